@@ -1,0 +1,55 @@
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := flop nor3 inv clkgate lodrv path dac cascode damper bias
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+CONFIG := signoff/wethex.toml
+CORNER ?= tt
+
+.PHONY: all netlists seq test unit logic-unit signoff burst trim clean
+
+all: netlists seq build/saves.spice
+
+# SCHEMATICS
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+		-o build/xschem -N $*.spice $<
+	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+
+# SEQUENCER
+seq: build/seq/seq.spice
+
+build/seq/seq.spice: rtl/seq.sv rtl/seq.ys rtl/seq_spice.py
+	@mkdir -p build/seq
+	TMPDIR=/tmp yosys -q -s rtl/seq.ys
+	python3 rtl/seq_spice.py build/seq/seq.json $@
+
+# SAVED VECTORS
+# The burst bench keeps every device terminal and nothing inside the device models.
+build/saves.spice: benches/savelist.py benches/stress.py benches/fixture.spice spice/*.spice $(NETLISTS) build/seq/seq.spice
+	python3 benches/savelist.py $@
+
+# TESTS
+unit:
+	python3 -m pytest -q tests
+
+logic-unit: build/seq/tb_seq
+	vvp -n build/seq/tb_seq
+
+build/seq/tb_seq: tests/seq/tb_seq.sv rtl/seq.sv
+	@mkdir -p build/seq
+	iverilog -g2012 -o $@ tests/seq/tb_seq.sv rtl/seq.sv
+
+test: all unit logic-unit signoff
+
+signoff: all
+	signoff run $(CONFIG)
+
+# DESIGN RUNS
+burst: all
+	signoff sim $(CONFIG) burst --corner $(CORNER)
+
+clean:
+	rm -rf build

@@ -1,0 +1,47 @@
+* wethex burst from power-down at one corner
+*----------------------------------------------------------------
+* PARAMETERS
+*----------------------------------------------------------------
+.param vcm=1.25 abb=0.125
+.param trim0=8 trim1=8 trim2=8 trim3=8 trim4=8 trim5=8
+* PD release, spectrum window (one baseband period), PD raised
+.param t_release=20n t_window=260n t_pd=360n
+*----------------------------------------------------------------
+* OPTIONS
+*----------------------------------------------------------------
+.option method=gear reltol=3e-3 vntol=1e-5 abstol=1e-10
+*----------------------------------------------------------------
+* FORCE
+*----------------------------------------------------------------
+Vpd pd_source 0 pwl(0 {vdd} {t_release} {vdd} {t_release+100p} 0 {t_pd} 0 {t_pd+100p} {vdd})
+Rpd pd_source pd 100
+Ven0 en0 0 {vdd}
+Ven1 en1 0 {vdd}
+Ven2 en2 0 {vdd}
+Ven3 en3 0 {vdd}
+Ven4 en4 0 {vdd}
+Ven5 en5 0 {vdd}
+* Asleep at the start: every delay stage of the sequencer holds a one, so the
+* bias loop is off and the clock is gated when PD is released.
+.ic v(xdut.xseq.xdelay_0.a_1108_47#)={vdd} v(xdut.xseq.xdelay_0.a_1283_21#)=0
+.ic v(xdut.xseq.xdelay_1.a_1108_47#)={vdd} v(xdut.xseq.xdelay_1.a_1283_21#)=0
+.ic v(xdut.xseq.xdelay_2.a_1108_47#)={vdd} v(xdut.xseq.xdelay_2.a_1283_21#)=0
+.ic v(xdut.xseq.xdelay_3.a_1108_47#)={vdd} v(xdut.xseq.xdelay_3.a_1283_21#)=0
+.ic v(xdut.xseq.xdelay_4.a_1108_47#)={vdd} v(xdut.xseq.xdelay_4.a_1283_21#)=0
+.ic v(xdut.xseq.xsleep.a_1108_47#)={vdd} v(xdut.xseq.xsleep.a_1283_21#)=0
+*----------------------------------------------------------------
+* DUT AND LOAD
+*----------------------------------------------------------------
+.include $ROOT/benches/fixture.spice
+*----------------------------------------------------------------
+* RUN
+*----------------------------------------------------------------
+* Every device terminal is kept for the stress figures.
+.include $ROOT/build/saves.spice
+.tran 5p 800n 0 20p
+.control
+set num_threads=1
+run
+write burst.raw
+.endc
+.end

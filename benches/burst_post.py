@@ -1,0 +1,110 @@
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import rawfile  # noqa: E402
+import spectrum  # noqa: E402
+import stress  # noqa: E402
+import wakeup  # noqa: E402
+
+BASEBAND = 10e6
+WANTED_BIN = 9           # fLO + fBB
+BINS = 34                # DC to 4 fLO + fBB
+LOAD_OHMS = 100.0
+CHOKE_HENRY = 1e-6
+LO_PERIOD = 12.5e-9
+ENVELOPE_WINDOW = 100e-9 / 3  # nulls 2 fLO+2fBB and the 30 MHz grid (image, 5th LO sideband, clock)
+
+
+def moving_average(time, value, width, step=10e-12):
+    grid = np.arange(time[0], time[-1], step)
+    uniform = np.interp(grid, time, value)
+    count = max(1, int(round(width / step)))
+    kernel = np.ones(count) / count
+    return grid, np.convolve(uniform, kernel, mode="same")
+
+
+def mode_change(vectors, start, stop, envelope):
+    """Peak choke L di/dt of the common-mode current and drain excursion beyond the burst envelope."""
+    time = vectors["time"]
+    common = (vectors["i(vchokep)"] + vectors["i(vchoken)"]) / 2
+    grid, smooth = moving_average(time, common, LO_PERIOD)
+    slope = np.gradient(smooth, grid)
+    inside = (grid >= start) & (grid <= stop)
+    didt = CHOKE_HENRY * float(np.max(np.abs(slope[inside])))
+    window = (time >= start) & (time <= stop)
+    drains = np.concatenate((rawfile.node(vectors, "outp")[window], rawfile.node(vectors, "outn")[window]))
+    excursion = max(float(drains.max()) - envelope[1], envelope[0] - float(drains.min()), 0.0)
+    return didt, excursion
+
+
+def measure(directory):
+    deck = os.path.join(directory, "run.sp")
+    params = stress.deck_params(deck)
+    for name in ("t_release", "t_window", "t_pd"):
+        if name not in params:
+            raise KeyError("the deck sets no .param %s" % name)
+    vectors = rawfile.read(os.path.join(directory, "burst.raw"))
+    time = vectors["time"]
+    outp = rawfile.node(vectors, "outp")
+    outn = rawfile.node(vectors, "outn")
+    differential = outp - outn
+    period = 1 / BASEBAND
+    figures = {}
+
+    # SPECTRUM
+    amplitudes = spectrum.bins(time, differential, params["t_window"], period, BINS)
+    worst, index = spectrum.worst_product(amplitudes, WANTED_BIN)
+    figures["worst_dbc"] = worst
+    figures["worst_product_mhz"] = index * BASEBAND / 1e6
+    figures["wanted_dbm"] = spectrum.dbm(abs(amplitudes[WANTED_BIN]), LOAD_OHMS)
+
+    # WAKE-UP
+    frequency = WANTED_BIN * BASEBAND
+    start = max(time[0], params["t_release"] - ENVELOPE_WINDOW)
+    centres, amplitude = wakeup.envelope(time, differential, frequency, ENVELOPE_WINDOW, start, params["t_pd"])
+    figures["wakeup_ns"] = 1e9 * wakeup.settling_time(
+        centres, amplitude, abs(amplitudes[WANTED_BIN]), params["t_release"])
+
+    # POWER
+    window = (time >= params["t_window"]) & (time <= params["t_window"] + period)
+    supply = -rawfile.node(vectors, "vdd") * vectors["i(vsupply)"]
+    figures["power_mw"] = 1e3 * np.trapezoid(supply[window], time[window]) / (time[window][-1] - time[window][0])
+
+    # MODE CHANGES
+    drains = np.concatenate((outp[window], outn[window]))
+    envelope = (float(drains.min()), float(drains.max()))
+    figures["wake_didt_v"], figures["wake_excursion_v"] = mode_change(
+        vectors, params["t_release"], params["t_window"], envelope)
+    figures["pd_didt_v"], figures["pd_excursion_v"] = mode_change(
+        vectors, params["t_pd"], time[-1], envelope)
+
+    # DEVICE VOLTAGES
+    subckts, top = stress.read_netlist(deck, root=os.environ.get("ROOT"))
+    found = stress.devices(subckts, top)
+    notes = []
+    for kind in ("1v8", "5v0"):
+        volts, device, pair, at = stress.worst(vectors, found, kind)
+        figures["stress_%s_v" % kind] = volts
+        notes.append("worst %s device %s, terminals %s, %.4f V at %.3f ns" % (kind, device, pair, volts, at * 1e9))
+    return figures, notes
+
+
+def main():
+    directory = os.environ.get("SIGNOFF_DIR") or (sys.argv[1] if len(sys.argv) > 1 else None)
+    if not directory:
+        print("usage: burst_post.py RUN_DIRECTORY (or SIGNOFF_DIR)", file=sys.stderr)
+        return 2
+    figures, notes = measure(directory)
+    for note in notes:
+        print(note)
+    for name, value in figures.items():
+        print("%s = %.6g" % (name, value))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,43 @@
+* wethex power-down current after a burst, clock running at the pin
+*----------------------------------------------------------------
+* PARAMETERS
+*----------------------------------------------------------------
+.param vcm=1.25 abb=0.125
+.param trim0=8 trim1=8 trim2=8 trim3=8 trim4=8 trim5=8
+* A short burst first, so the bias loop is running when power-down starts.
+.param t_release=20n t_pd=150n
+*----------------------------------------------------------------
+* OPTIONS
+*----------------------------------------------------------------
+.option method=gear reltol=3e-3 vntol=1e-5 abstol=1e-10
+*----------------------------------------------------------------
+* FORCE
+*----------------------------------------------------------------
+Vpd pd_source 0 pwl(0 {vdd} {t_release} {vdd} {t_release+100p} 0 {t_pd} 0 {t_pd+100p} {vdd})
+Rpd pd_source pd 100
+Ven0 en0 0 {vdd}
+Ven1 en1 0 {vdd}
+Ven2 en2 0 {vdd}
+Ven3 en3 0 {vdd}
+Ven4 en4 0 {vdd}
+Ven5 en5 0 {vdd}
+*----------------------------------------------------------------
+* DUT AND LOAD
+*----------------------------------------------------------------
+.include $ROOT/benches/fixture.spice
+*----------------------------------------------------------------
+* RUN
+*----------------------------------------------------------------
+.save v(xdut.sleep) i(vsupply) v(outp) v(outn)
+.tran 5p 700n 0 50p
+.control
+set num_threads=1
+run
+* 48 clock periods, so the clock kick through gate capacitance averages out
+meas tran supply_avg avg i(vsupply) from=600n to=700n
+meas tran sleep_level min v(xdut.sleep) from=600n to=700n
+let idd_ua = -supply_avg*1e6
+let sleep_v = sleep_level
+print idd_ua sleep_v
+.endc
+.end

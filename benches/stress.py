@@ -1,0 +1,191 @@
+import os
+import re
+
+import numpy as np
+
+# device classes by kit model name
+CLASSES = (
+    ("g5v0d10v5", "5v0"),
+    ("01v8", "1v8"),
+)
+MOS_TERMINALS = ("d", "g", "s", "b")
+
+
+def _logical_lines(path):
+    lines = []
+    with open(path, encoding="latin-1") as handle:
+        for raw in handle:
+            text = raw.rstrip("\n")
+            stripped = text.strip()
+            if not stripped or stripped.startswith("*"):
+                continue
+            if stripped.startswith("+"):
+                if not lines:
+                    raise ValueError("%s starts with a continuation line" % path)
+                lines[-1] += " " + stripped[1:]
+            else:
+                lines.append(stripped)
+    return lines
+
+
+def read_netlist(path, root=None):
+    """Subcircuit definitions and top-level instance lines, following .include."""
+    subckts = {}
+    top = []
+    seen = set()
+
+    def visit(name, base):
+        full = name if os.path.isabs(name) else os.path.join(base, name)
+        full = os.path.normpath(full)
+        if full in seen:
+            return
+        if not os.path.exists(full):
+            raise FileNotFoundError("netlist file %s is missing" % full)
+        seen.add(full)
+        current = None
+        in_control = False
+        for line in _logical_lines(full):
+            word = line.split()[0].lower()
+            if word == ".control":
+                in_control = True
+                continue
+            if word == ".endc":
+                in_control = False
+                continue
+            if in_control:
+                continue
+            if word in (".include", ".inc"):
+                target = line.split(None, 1)[1].strip().strip("'\"")
+                if root is not None:
+                    target = target.replace("$ROOT", root)
+                if "/pdk/" in target or "sky130_fd_pr" in target:
+                    continue
+                visit(target, os.path.dirname(full))
+                continue
+            if word == ".lib":
+                continue
+            if word == ".subckt":
+                fields = line.split()
+                ports = [field for field in fields[2:] if "=" not in field]
+                current = {"ports": [p.lower() for p in ports], "lines": []}
+                subckts[fields[1].lower()] = current
+                continue
+            if word == ".ends":
+                current = None
+                continue
+            if word.startswith("."):
+                continue
+            (current["lines"] if current is not None else top).append(line)
+
+    visit(os.path.abspath(path), "")
+    return subckts, top
+
+
+def _instance(line):
+    bare = re.sub(r"'[^']*'|\{[^}]*\}", "", line)
+    fields = []
+    for field in bare.split():
+        if "=" in field:
+            break
+        fields.append(field.lower())
+    if len(fields) < 3:
+        raise ValueError("cannot read instance line: %s" % line[:80])
+    return fields[0], fields[1:-1], fields[-1]
+
+
+def devices(subckts, top):
+    """Flattened transistors: (name, class, model, {terminal: node}) for every 1.8 V and 5 V device."""
+    found = []
+
+    def walk(lines, prefix, mapping):
+        for line in lines:
+            first = line[0].lower()
+            if first not in "xm":
+                continue
+            name, nodes, model = _instance(line)
+            local = [mapping.get(node, node if node in ("0", "gnd") else prefix + node)
+                     for node in nodes]
+            if model in subckts:
+                definition = subckts[model]
+                if len(definition["ports"]) != len(local):
+                    raise ValueError("%s%s: %d nodes for %s with %d ports"
+                                     % (prefix, name, len(local), model, len(definition["ports"])))
+                inner = dict(zip(definition["ports"], local))
+                walk(definition["lines"], prefix + name + ".", inner)
+                continue
+            for key, kind in CLASSES:
+                if key in model:
+                    if len(local) != 4:
+                        raise ValueError("%s%s: a transistor needs 4 nodes" % (prefix, name))
+                    found.append((prefix + name, kind, model, dict(zip(MOS_TERMINALS, local))))
+                    break
+
+    walk(top, "", {})
+    return found
+
+
+def worst(vectors, found, kind, start=None):
+    """Largest voltage across any terminal pair of the devices of one class.
+
+    Returns (volts, device, pair, time). Pairs shared by several devices are computed once.
+    """
+    time = vectors["time"]
+    mask = slice(None) if start is None else time >= start
+    cache = {}
+    best = (-1.0, None, None, None)
+    for name, device_kind, _, terminals in found:
+        if device_kind != kind:
+            continue
+        names = list(terminals)
+        for first in range(len(names)):
+            for second in range(first + 1, len(names)):
+                a = terminals[names[first]]
+                b = terminals[names[second]]
+                if a == b:
+                    continue
+                key = (a, b) if a < b else (b, a)
+                if key not in cache:
+                    difference = np.abs(_voltage(vectors, key[0])[mask] - _voltage(vectors, key[1])[mask])
+                    index = int(np.argmax(difference))
+                    cache[key] = (float(difference[index]), float(time[mask][index]))
+                volts, at = cache[key]
+                if volts > best[0]:
+                    best = (volts, name, names[first] + names[second], at)
+    if best[1] is None:
+        raise ValueError("no %s device in the netlist" % kind)
+    return best
+
+
+def _voltage(vectors, node):
+    if node in ("0", "gnd"):
+        return np.zeros_like(vectors["time"])
+    value = vectors.get("v(%s)" % node)
+    if value is None:
+        value = vectors.get(node)
+    if value is None:
+        raise KeyError("node %s was not saved" % node)
+    return value
+
+
+SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
+               "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text):
+    match = re.fullmatch(r"\s*([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?[a-z]*\s*", text.lower())
+    if not match:
+        raise ValueError("not a SPICE number: %r" % text)
+    return float(match.group(1)) * SPICE_SCALE.get(match.group(2) or "", 1.0)
+
+
+def deck_params(path):
+    """Numeric .param values of a deck (the last assignment wins)."""
+    params = {}
+    for line in _logical_lines(path):
+        if line.lower().startswith(".param"):
+            for name, value in re.findall(r"(\w+)\s*=\s*([^\s{}']+)", line[6:]):
+                try:
+                    params[name.lower()] = spice_number(value)
+                except ValueError:
+                    continue
+    return params

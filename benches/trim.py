@@ -1,0 +1,162 @@
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import rawfile  # noqa: E402
+import spectrum  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+PATHS = 6
+MID_CODE = 8
+GAIN_STEP = 4            # codes between the two DAC-gain measurements
+WANTED_BIN = 9
+BINS = 34
+BASEBAND_PERIOD = 100e-9
+SLOT = 120e-9            # one path enabled; the last 100 ns are the window
+SETTLE = 20e-9
+TRIM_TEMP = 27
+TRIM_VDD = 1.8
+STANDARD_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
+                              "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+
+
+def choose_codes(amplitudes, gain_per_code, low=0, high=15):
+    """Code for each path that brings its gain nearest the mean of all paths at mid-scale."""
+    magnitudes = np.abs(np.asarray(amplitudes, dtype=complex))
+    if magnitudes.size != PATHS or np.any(magnitudes <= 0):
+        raise ValueError("need %d non-zero path amplitudes" % PATHS)
+    if not gain_per_code > 0:
+        raise ValueError("the DAC gain per code must be positive, got %r" % gain_per_code)
+    target = magnitudes.mean()
+    codes = []
+    for magnitude in magnitudes:
+        step = (target / magnitude - 1) / gain_per_code
+        codes.append(int(min(high, max(low, MID_CODE + int(round(step))))))
+    return codes
+
+
+def gain_per_code(amplitude_mid, amplitude_up, steps=GAIN_STEP):
+    return (abs(amplitude_up) / abs(amplitude_mid) - 1) / steps
+
+
+def header_without_conditions(path):
+    """The corner header less its temperature and supply, which the trim deck sets itself."""
+    kept = []
+    with open(path) as handle:
+        for line in handle:
+            if re.match(r"\s*\.temp\b", line, re.I) or re.match(r"\s*\.param\s+vdd\s*=", line, re.I):
+                continue
+            kept.append(line)
+    return "".join(kept)
+
+
+def fixture():
+    """The shared bench fixture with its includes resolved against the project root."""
+    text = open(os.path.join(ROOT, "benches", "fixture.spice")).read()
+    return text.replace("$ROOT", ROOT)
+
+
+def enable_sources(schedule):
+    """One PWL source a path: schedule is a list of (start, stop) times, or None for always on."""
+    lines = []
+    for path in range(PATHS):
+        window = schedule[path]
+        if window is None:
+            lines.append("Ven%d en%d 0 {vdd}" % (path, path))
+            continue
+        start, stop = window
+        points = ["0", "0"] if start > 0 else ["0", "{vdd}"]
+        if start > 0:
+            points += ["%g" % start, "0", "%g" % (start + 100e-12), "{vdd}"]
+        points += ["%g" % stop, "{vdd}", "%g" % (stop + 100e-12), "0"]
+        lines.append("Ven%d en%d 0 pwl(%s)" % (path, path, " ".join(points)))
+    return "\n".join(lines)
+
+
+def deck(header, netlist, temp, vdd, codes, schedule, control):
+    params = " ".join("trim%d=%d" % (path, code) for path, code in enumerate(codes))
+    return "\n".join([
+        "* wethex trim",
+        header,
+        ".temp %g" % temp,
+        ".param vdd=%g" % vdd,
+        ".param vcm=1.25 abb=0.125",
+        ".param %s" % params,
+        ".include %s" % netlist,
+        ".include %s" % STANDARD_CELLS,
+        ".option method=gear reltol=3e-3 vntol=1e-5 abstol=1e-10",
+        "Vpd pd 0 0",
+        enable_sources(schedule),
+        fixture(),
+        ".save v(outp) v(outn)",
+        ".control",
+        "set num_threads=1",
+        control,
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def simulate(directory, name, text):
+    path = os.path.join(directory, name + ".sp")
+    with open(path, "w") as handle:
+        handle.write(text)
+    with open(os.path.join(directory, name + ".log"), "w") as log:
+        result = subprocess.run(["ngspice", "-b", path], cwd=directory, stdout=log, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise RuntimeError("ngspice failed on %s (see %s.log)" % (name, name))
+
+
+def wanted(vectors, start):
+    differential = rawfile.node(vectors, "outp") - rawfile.node(vectors, "outn")
+    return spectrum.bins(vectors["time"], differential, start, BASEBAND_PERIOD, BINS)
+
+
+def main():
+    directory = os.environ["SIGNOFF_DIR"]
+    header = header_without_conditions(os.environ["SIGNOFF_HEADER"])
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    corner_temp = float(os.environ["SIGNOFF_TEMP"])
+    corner_vdd = float(os.environ["SIGNOFF_VDD"])
+
+    # TRIM AT 27 C AND 1.8 V
+    schedule = [(path * SLOT, (path + 1) * SLOT) for path in range(PATHS)]
+    control = "\n".join([
+        "tran 5p %gn 0 20p" % (PATHS * SLOT * 1e9),
+        "write trim_paths.raw",
+        "alterparam trim0=%d" % (MID_CODE + GAIN_STEP),
+        "reset",
+        "tran 5p %gn 0 20p" % (SLOT * 1e9),
+        "write trim_gain.raw",
+    ])
+    simulate(directory, "trim", deck(header, netlist, TRIM_TEMP, TRIM_VDD, [MID_CODE] * PATHS, schedule, control))
+    paths = rawfile.read(os.path.join(directory, "trim_paths.raw"))
+    amplitudes = [wanted(paths, path * SLOT + SETTLE)[WANTED_BIN] for path in range(PATHS)]
+    raised = wanted(rawfile.read(os.path.join(directory, "trim_gain.raw")), SETTLE)[WANTED_BIN]
+    step = gain_per_code(amplitudes[0], raised)
+    codes = choose_codes(amplitudes, step)
+
+    # BURST AT THE CORNER, CODES HELD
+    control = "\n".join(["tran 5p %gn 0 20p" % ((SETTLE + BASEBAND_PERIOD) * 1e9), "write trim_burst.raw"])
+    simulate(directory, "burst", deck(header, netlist, corner_temp, corner_vdd, codes, [None] * PATHS, control))
+    burst = wanted(rawfile.read(os.path.join(directory, "trim_burst.raw")), SETTLE)
+    worst, index = spectrum.worst_product(burst, WANTED_BIN)
+
+    magnitudes = np.abs(amplitudes)
+    print("path gain spread before trim %.3f %% (max/min), dac step %.3f %% a code"
+          % (100 * (magnitudes.max() / magnitudes.min() - 1), 100 * step))
+    for path, code in enumerate(codes):
+        print("code%d = %d" % (path, code))
+    print("worst_product_mhz = %g" % (index * 10))
+    print("worst_dbc = %.6g" % worst)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

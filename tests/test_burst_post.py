@@ -1,0 +1,75 @@
+import math
+
+import numpy as np
+import pytest
+
+import burst_post
+from conftest import write_raw
+
+DECK = """* burst test deck
+.param t_release=20n t_window=250n t_pd=350n
+XM1 outp bb vss vss sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5
+XM2 bb bb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15
+.end
+"""
+
+
+def make_run(tmp_path, wanted=0.5, product=0.005, ramp_stop=120e-9):
+    tmp_path.mkdir(parents=True, exist_ok=True)
+    (tmp_path / "run.sp").write_text(DECK)
+    time = np.linspace(0, 500e-9, 250001)
+    gain = np.clip((time - 60e-9) / (ramp_stop - 60e-9), 0, 1)
+    gain = np.where(time > 350e-9, np.clip(1 - (time - 350e-9) / 100e-9, 0, 1), gain)
+    differential = gain * (wanted * np.cos(2 * math.pi * 90e6 * time)
+                           + product * np.cos(2 * math.pi * 30e6 * time))
+    common = 1.8 + 0.0 * time
+    outp = common + differential / 2
+    outn = common - differential / 2
+    choke = 13e-3 * gain
+    write_raw(tmp_path / "burst.raw", {
+        "time": time,
+        "v(outp)": outp,
+        "v(outn)": outn,
+        "v(vdd)": np.full_like(time, 1.8),
+        "i(vsupply)": -25e-3 * np.ones_like(time),
+        "i(vchokep)": choke,
+        "i(vchoken)": choke,
+        "v(bb)": np.full_like(time, 0.7),
+        "v(vss)": np.zeros_like(time),
+    })
+    return tmp_path
+
+
+def test_known_burst(tmp_path):
+    figures, notes = burst_post.measure(str(make_run(tmp_path)))
+    assert figures["wanted_dbm"] == pytest.approx(10 * math.log10(0.25 / 200 / 1e-3), abs=0.01)
+    assert figures["worst_dbc"] == pytest.approx(-40.0, abs=0.05)
+    assert figures["worst_product_mhz"] == pytest.approx(30)
+    assert figures["power_mw"] == pytest.approx(45.0, rel=1e-3)
+    # 1 dB below full 4.2 ns before the knee at 120 ns once the 33 ns window is centred, counted from 20 ns
+    assert figures["wakeup_ns"] == pytest.approx(95.8, abs=1)
+    # 13 mA in 60 ns through 1 uH
+    assert figures["wake_didt_v"] == pytest.approx(0.217, rel=0.05)
+    assert figures["pd_didt_v"] == pytest.approx(0.13, rel=0.05)
+    assert figures["stress_5v0_v"] == pytest.approx(1.8 + 0.25 + 0.0025, abs=0.01)
+    assert figures["stress_1v8_v"] == pytest.approx(0.7, abs=1e-6)
+    assert any("xm1" in note for note in notes)
+
+
+def test_slower_wake_reads_longer(tmp_path):
+    fast, _ = burst_post.measure(str(make_run(tmp_path / "a", ramp_stop=100e-9)))
+    slow, _ = burst_post.measure(str(make_run(tmp_path / "b", ramp_stop=200e-9)))
+    assert slow["wakeup_ns"] > fast["wakeup_ns"] + 80
+
+
+def test_missing_raw_fails(tmp_path):
+    (tmp_path / "run.sp").write_text(DECK)
+    with pytest.raises(FileNotFoundError):
+        burst_post.measure(str(tmp_path))
+
+
+def test_missing_param_fails(tmp_path):
+    make_run(tmp_path)
+    (tmp_path / "run.sp").write_text(DECK.replace("t_window=250n ", ""))
+    with pytest.raises(KeyError):
+        burst_post.measure(str(tmp_path))
