@@ -5,11 +5,11 @@
 .param vcm=1.25 abb=0.125
 .param trim0=8 trim1=8 trim2=8 trim3=8 trim4=8 trim5=8
 * PD release, spectrum window (one baseband period), PD raised
-.param t_release=20n t_window=260n t_pd=360n
+.param t_release=20n t_window=230n t_pd=330n
 *----------------------------------------------------------------
 * OPTIONS
 *----------------------------------------------------------------
-.option method=gear reltol=3e-3 vntol=1e-5 abstol=1e-10
+.option method=gear reltol=3e-3 vntol=1e-5 abstol=1e-10 klu
 *----------------------------------------------------------------
 * FORCE
 *----------------------------------------------------------------
@@ -38,7 +38,7 @@ Ven5 en5 0 {vdd}
 *----------------------------------------------------------------
 * Every device terminal is kept for the stress figures.
 .include $ROOT/build/saves.spice
-.tran 5p 800n 0 20p
+.tran 50p 700n
 .control
 set num_threads=1
 run

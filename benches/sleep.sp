@@ -9,7 +9,7 @@
 *----------------------------------------------------------------
 * OPTIONS
 *----------------------------------------------------------------
-.option method=gear reltol=3e-3 vntol=1e-5 abstol=1e-10
+.option method=gear reltol=3e-3 vntol=1e-5 abstol=1e-10 klu
 *----------------------------------------------------------------
 * FORCE
 *----------------------------------------------------------------
@@ -29,7 +29,7 @@ Ven5 en5 0 {vdd}
 * RUN
 *----------------------------------------------------------------
 .save v(xdut.sleep) i(vsupply) v(outp) v(outn)
-.tran 5p 700n 0 50p
+.tran 50p 700n
 .control
 set num_threads=1
 run

@@ -113,6 +113,8 @@ def devices(subckts, top):
                 inner = dict(zip(definition["ports"], local))
                 walk(definition["lines"], prefix + name + ".", inner)
                 continue
+            if not model.startswith("sky130_fd_pr__"):
+                raise ValueError("%s%s: no subcircuit %s" % (prefix, name, model))
             for key, kind in CLASSES:
                 if key in model:
                     if len(local) != 4:

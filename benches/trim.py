@@ -19,6 +19,7 @@ BINS = 34
 BASEBAND_PERIOD = 100e-9
 SLOT = 120e-9            # one path enabled; the last 100 ns are the window
 SETTLE = 20e-9
+FIRST = 60e-9            # extra settling from the op point before the first slot
 TRIM_TEMP = 27
 TRIM_VDD = 1.8
 STANDARD_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
@@ -42,6 +43,13 @@ def choose_codes(amplitudes, gain_per_code, low=0, high=15):
 
 def gain_per_code(amplitude_mid, amplitude_up, steps=GAIN_STEP):
     return (abs(amplitude_up) / abs(amplitude_mid) - 1) / steps
+
+
+# LO0 and LO1 high, clock low: the ring starts legal, so the op point is not metastable
+LEGAL_LO = (".ic v(xdut.xlogen.q1)={vdd} v(xdut.xlogen.q2)={vdd} v(xdut.xlogen.q3)=0"
+            " v(xdut.xlogen.q4)=0 v(xdut.xlogen.q5)=0 v(xdut.xlogen.q6)=0\n"
+            ".ic v(xdut.xlogen.xff1.a)=0 v(xdut.xlogen.xff2.a)={vdd} v(xdut.xlogen.xff3.a)={vdd}"
+            " v(xdut.xlogen.xff4.a)=0 v(xdut.xlogen.xff5.a)=0 v(xdut.xlogen.xff6.a)=0")
 
 
 def header_without_conditions(path):
@@ -89,8 +97,9 @@ def deck(header, netlist, temp, vdd, codes, schedule, control):
         ".param %s" % params,
         ".include %s" % netlist,
         ".include %s" % STANDARD_CELLS,
-        ".option method=gear reltol=3e-3 vntol=1e-5 abstol=1e-10",
+        ".option method=gear reltol=3e-3 vntol=1e-5 abstol=1e-10 klu",
         "Vpd pd 0 0",
+        LEGAL_LO,
         enable_sources(schedule),
         fixture(),
         ".save v(outp) v(outn)",
@@ -126,26 +135,26 @@ def main():
     corner_vdd = float(os.environ["SIGNOFF_VDD"])
 
     # TRIM AT 27 C AND 1.8 V
-    schedule = [(path * SLOT, (path + 1) * SLOT) for path in range(PATHS)]
+    schedule = [(FIRST + path * SLOT if path else 0, FIRST + (path + 1) * SLOT) for path in range(PATHS)]
     control = "\n".join([
-        "tran 5p %gn 0 20p" % (PATHS * SLOT * 1e9),
+        "tran 50p %gn" % ((FIRST + PATHS * SLOT) * 1e9),
         "write trim_paths.raw",
         "alterparam trim0=%d" % (MID_CODE + GAIN_STEP),
         "reset",
-        "tran 5p %gn 0 20p" % (SLOT * 1e9),
+        "tran 50p %gn" % ((FIRST + SLOT) * 1e9),
         "write trim_gain.raw",
     ])
     simulate(directory, "trim", deck(header, netlist, TRIM_TEMP, TRIM_VDD, [MID_CODE] * PATHS, schedule, control))
     paths = rawfile.read(os.path.join(directory, "trim_paths.raw"))
-    amplitudes = [wanted(paths, path * SLOT + SETTLE)[WANTED_BIN] for path in range(PATHS)]
-    raised = wanted(rawfile.read(os.path.join(directory, "trim_gain.raw")), SETTLE)[WANTED_BIN]
+    amplitudes = [wanted(paths, FIRST + path * SLOT + SETTLE)[WANTED_BIN] for path in range(PATHS)]
+    raised = wanted(rawfile.read(os.path.join(directory, "trim_gain.raw")), FIRST + SETTLE)[WANTED_BIN]
     step = gain_per_code(amplitudes[0], raised)
     codes = choose_codes(amplitudes, step)
 
     # BURST AT THE CORNER, CODES HELD
-    control = "\n".join(["tran 5p %gn 0 20p" % ((SETTLE + BASEBAND_PERIOD) * 1e9), "write trim_burst.raw"])
+    control = "\n".join(["tran 50p %gn" % ((FIRST + SETTLE + BASEBAND_PERIOD) * 1e9), "write trim_burst.raw"])
     simulate(directory, "burst", deck(header, netlist, corner_temp, corner_vdd, codes, [None] * PATHS, control))
-    burst = wanted(rawfile.read(os.path.join(directory, "trim_burst.raw")), SETTLE)
+    burst = wanted(rawfile.read(os.path.join(directory, "trim_burst.raw")), FIRST + SETTLE)
     worst, index = spectrum.worst_product(burst, WANTED_BIN)
 
     magnitudes = np.abs(amplitudes)

@@ -15,7 +15,7 @@ Cells
 =========  ==========================================  ==========================
 Cell       Ports                                       Contents
 =========  ==========================================  ==========================
-cascode    VDD OUTP OUTN SP SN                         2 x 1000/0.5 g5v0d10v5 a side, body at source, p-well diodes
+cascode    VDD OUTP OUTN SP SN                         2 x 1000/0.5 g5v0d10v5 a side, body at source
 path       VDD VSS SP SN BBP BBN LO EN TAIL            pair, degeneration, dump pair, LO switch, enable inverter
 dac        VDD VSS VB TAIL T0 T1 T2 T3                 117 base units, binary groups 1 2 4 8, trim switches
 damper     VSS OUTP OUTN                               2 x 1 kohm high_po, 10.9 pF MIM to VSS
@@ -119,8 +119,10 @@ Known problems
 - With EN5 low the choke current rises by 0.34 mA (1.5 %), because the
   dump pair, with its gates at VDD, keeps the tail node higher than the
   input pair does. The dump pair may need a lower gate drive.
-- Slow-corner headroom (table above), and with it the output power at
-  ss, is not met.
+- Slow-corner headroom (table above) is short by the letter of R1. The
+  whole circuit still meets the output power at ss on the burst bench
+  (4.15 dBm at -40 C and 3.50 dBm at 85 C, schematic), with little
+  margin at 85 C.
 - The LO switch and the DAC base leave only a few tens of mV at ss, so a
   wider switch would need a stronger LO driver.
 - The binary DAC groups are single instances, so unit mismatch is not

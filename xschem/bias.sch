@@ -39,12 +39,12 @@ C {devices/lab_pin.sym} 2180 -200 0 0 {name=l21 lab=ngate}
 C {devices/lab_pin.sym} 2220 -170 2 0 {name=l22 lab=VSS}
 C {devices/lab_pin.sym} 2220 -200 2 0 {name=l23 lab=VSS}
 T {2 x 10/1: 1:1 copy of MN1 for IMON} 2260 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -400 0 0 {name=MN4 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -400 0 0 {name=MN4 W=0.42 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -430 2 0 {name=l24 lab=ngate}
 C {devices/lab_pin.sym} 180 -400 0 0 {name=l25 lab=SLEEP}
 C {devices/lab_pin.sym} 220 -370 2 0 {name=l26 lab=VSS}
 C {devices/lab_pin.sym} 220 -400 2 0 {name=l27 lab=VSS}
-T {1/0.15: holds ngate at VSS in sleep} 260 -360 0 0 0.2 0.2 {}
+T {0.42/4, weak on purpose: a fast pull-down kicks nsrc below VSS and stalls the transient} 260 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -400 0 0 {name=MP3 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -370 2 0 {name=l28 lab=pgate}
 C {devices/lab_pin.sym} 580 -400 0 0 {name=l29 lab=sleep_b}

@@ -202,7 +202,7 @@ C {devices/lab_pin.sym} 980 -700 0 0 {name=l42 sig_type=std_logic lab=T0}
 C {devices/lab_pin.sym} 1020 -670 0 1 {name=l43 sig_type=std_logic lab=VB}
 C {devices/lab_pin.sym} 1020 -700 0 1 {name=l44 sig_type=std_logic lab=VSS}
 T {pass gate, carries no dc current} 1060 -660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 -700 0 0 {name=MTP0
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1400 -700 0 0 {name=MTP0
 W=1
 L=0.15
 nf=1
@@ -213,7 +213,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -670 0 1 {name=l45 sig_type=std_logic lab=GATE0}
 C {devices/lab_pin.sym} 1380 -700 0 0 {name=l46 sig_type=std_logic lab=T0_B}
@@ -238,7 +238,7 @@ C {devices/lab_pin.sym} 180 -950 0 0 {name=l50 sig_type=std_logic lab=T0_B}
 C {devices/lab_pin.sym} 220 -920 0 1 {name=l51 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 220 -950 0 1 {name=l52 sig_type=std_logic lab=VSS}
 T {pull-down, holds the group off} 260 -910 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -950 0 0 {name=MIP0
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 600 -950 0 0 {name=MIP0
 W=1
 L=0.15
 nf=1
@@ -249,7 +249,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -920 0 1 {name=l53 sig_type=std_logic lab=T0_B}
 C {devices/lab_pin.sym} 580 -950 0 0 {name=l54 sig_type=std_logic lab=T0}
@@ -310,7 +310,7 @@ C {devices/lab_pin.sym} 180 -1200 0 0 {name=l66 sig_type=std_logic lab=T1}
 C {devices/lab_pin.sym} 220 -1170 0 1 {name=l67 sig_type=std_logic lab=VB}
 C {devices/lab_pin.sym} 220 -1200 0 1 {name=l68 sig_type=std_logic lab=VSS}
 T {pass gate, carries no dc current} 260 -1160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -1200 0 0 {name=MTP1
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 600 -1200 0 0 {name=MTP1
 W=1
 L=0.15
 nf=1
@@ -321,7 +321,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -1170 0 1 {name=l69 sig_type=std_logic lab=GATE1}
 C {devices/lab_pin.sym} 580 -1200 0 0 {name=l70 sig_type=std_logic lab=T1_B}
@@ -346,7 +346,7 @@ C {devices/lab_pin.sym} 980 -1200 0 0 {name=l74 sig_type=std_logic lab=T1_B}
 C {devices/lab_pin.sym} 1020 -1170 0 1 {name=l75 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1020 -1200 0 1 {name=l76 sig_type=std_logic lab=VSS}
 T {pull-down, holds the group off} 1060 -1160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 -1200 0 0 {name=MIP1
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1400 -1200 0 0 {name=MIP1
 W=1
 L=0.15
 nf=1
@@ -357,7 +357,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -1170 0 1 {name=l77 sig_type=std_logic lab=T1_B}
 C {devices/lab_pin.sym} 1380 -1200 0 0 {name=l78 sig_type=std_logic lab=T1}
@@ -418,7 +418,7 @@ C {devices/lab_pin.sym} 980 -1450 0 0 {name=l90 sig_type=std_logic lab=T2}
 C {devices/lab_pin.sym} 1020 -1420 0 1 {name=l91 sig_type=std_logic lab=VB}
 C {devices/lab_pin.sym} 1020 -1450 0 1 {name=l92 sig_type=std_logic lab=VSS}
 T {pass gate, carries no dc current} 1060 -1410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 -1450 0 0 {name=MTP2
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1400 -1450 0 0 {name=MTP2
 W=1
 L=0.15
 nf=1
@@ -429,7 +429,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -1420 0 1 {name=l93 sig_type=std_logic lab=GATE2}
 C {devices/lab_pin.sym} 1380 -1450 0 0 {name=l94 sig_type=std_logic lab=T2_B}
@@ -454,7 +454,7 @@ C {devices/lab_pin.sym} 180 -1700 0 0 {name=l98 sig_type=std_logic lab=T2_B}
 C {devices/lab_pin.sym} 220 -1670 0 1 {name=l99 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 220 -1700 0 1 {name=l100 sig_type=std_logic lab=VSS}
 T {pull-down, holds the group off} 260 -1660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -1700 0 0 {name=MIP2
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 600 -1700 0 0 {name=MIP2
 W=1
 L=0.15
 nf=1
@@ -465,7 +465,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -1670 0 1 {name=l101 sig_type=std_logic lab=T2_B}
 C {devices/lab_pin.sym} 580 -1700 0 0 {name=l102 sig_type=std_logic lab=T2}
@@ -526,7 +526,7 @@ C {devices/lab_pin.sym} 180 -1950 0 0 {name=l114 sig_type=std_logic lab=T3}
 C {devices/lab_pin.sym} 220 -1920 0 1 {name=l115 sig_type=std_logic lab=VB}
 C {devices/lab_pin.sym} 220 -1950 0 1 {name=l116 sig_type=std_logic lab=VSS}
 T {pass gate, carries no dc current} 260 -1910 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -1950 0 0 {name=MTP3
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 600 -1950 0 0 {name=MTP3
 W=1
 L=0.15
 nf=1
@@ -537,7 +537,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -1920 0 1 {name=l117 sig_type=std_logic lab=GATE3}
 C {devices/lab_pin.sym} 580 -1950 0 0 {name=l118 sig_type=std_logic lab=T3_B}
@@ -562,7 +562,7 @@ C {devices/lab_pin.sym} 980 -1950 0 0 {name=l122 sig_type=std_logic lab=T3_B}
 C {devices/lab_pin.sym} 1020 -1920 0 1 {name=l123 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1020 -1950 0 1 {name=l124 sig_type=std_logic lab=VSS}
 T {pull-down, holds the group off} 1060 -1910 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 -1950 0 0 {name=MIP3
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1400 -1950 0 0 {name=MIP3
 W=1
 L=0.15
 nf=1
@@ -573,7 +573,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -1920 0 1 {name=l125 sig_type=std_logic lab=T3_B}
 C {devices/lab_pin.sym} 1380 -1950 0 0 {name=l126 sig_type=std_logic lab=T3}

@@ -114,7 +114,7 @@ C {devices/lab_pin.sym} 980 -450 0 0 {name=l24 sig_type=std_logic lab=LO}
 C {devices/lab_pin.sym} 1020 -420 0 1 {name=l25 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 1020 -450 0 1 {name=l26 sig_type=std_logic lab=VSS}
 T {120 um: about 7 ohm, 0.09 V at 13 mA, size fixed by the LO driver} 1060 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 -450 0 0 {name=MEP
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1400 -450 0 0 {name=MEP
 W=2
 L=0.15
 nf=1
@@ -125,7 +125,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -420 0 1 {name=l27 sig_type=std_logic lab=EN_B}
 C {devices/lab_pin.sym} 1380 -450 0 0 {name=l28 sig_type=std_logic lab=EN}

@@ -1,0 +1,79 @@
+# Wethex
+
+Wethex is a trimmed SKY130 hard macro for a burst-mode transmitter: a six-path polyphase multipath upconverter that puts the wanted sideband at fLO + fBB (90 MHz for an 80 MHz LO and a 10 MHz baseband) into a 100 ohm differential load through 1 uH chokes. Six switched-transconductor mixers share one always-on g5v0d10v5 cascode pair. Path k sees the baseband shifted by +60k degrees and its LO phase shifted by -60k degrees, so the wanted sideband adds in phase while the image, LO leakage, the 2nd to 4th LO-harmonic sidebands and the third-order counter-intermodulation cancel in the sum. The tail currents ramp in current on power-down and wake-up, so the macro reaches full power within 200 ns of PD falling without stressing the cascodes.
+
+```
+      CLK 480 MHz              PD          EN[5:0]   TRIMk[3:0]
+          |                     |             |           |
+   +------v-----------+ SLEEP +-v---+         |           |
+   | logen            |<------| seq |         |           |
+   | clock gate       |  SCLK +--+--+         |           |
+   | 6 flip-flops     |--------^ | RAMP_EN    |           |
+   | NOR3 feedback    |      +---v-------+    |           |
+   | LO drivers       |      | bias      | VB |           |
+   +--------+---------+      | beta mult |--+ |           |
+         LO[5:0]             | ramps     |  | |           |
+            |                +-----------+  | |           |
+   +--------v-------------------------------v-v-----------v--+
+   | core: shared g5v0d10v5 cascode pair, gates at VDD        |
+   |       6 x path (degenerated pair, dump pair, LO switch)  |
+   |       6 x dac tail bank, common-mode damper              |
+   +--------------+--------------+-------------------------+--+
+                OUTP           OUTN  -> 1 uH chokes to VDD, 100 ohm load
+```
+
+## Results
+
+Every figure is from the schematic netlists with estimated wire loads (no layout exists yet), mid-scale trim, from `signoff sim signoff/wethex.toml BENCH --corner CORNER` runs of the bench named.
+
+| Row | Limit | tt 27 C | ss -40 C | ss 85 C | ff 85 C | Bench | State |
+|---|---|---|---|---|---|---|---|
+| function_typical, function_corners: worst product DC to 330 MHz | -30 dBc | -44.6 | -48.2 | -40.2 | -45.1 | burst | met |
+| output_power: wanted sideband at 90 MHz | 3 dBm at ss | 5.33 | 4.15 | 3.50 | 5.09 | burst | met |
+| wakeup: PD low to within 1 dB | 200 ns | 78.6 | 114.3 | 107.6 | 62.0 | burst | met |
+| power: supply power in a burst | 55 mW at tt | 43.3 | 30.5 | 34.7 | 53.0 | burst | met |
+| stress_1v8: largest 1.8 V device voltage | 1.98 V | 2.264 | 2.041 | 2.059 | 2.411 | burst | missed |
+| stress_5v0: largest 5 V device voltage | 5.5 V | 1.176 | 1.280 | 1.149 | 1.092 | burst | met |
+| pd_current: power-down current | 5 uA at ff | | | | 4.27 | sleep | met |
+| bias_startup: loop current 300 ns after start | 1 uA | 10.3 | 8.1 | | 12.5 | startup | met |
+| rejection: worst product after trim | -30 dBc | TRIM_TT | | | | trim | open (schematic core) |
+| model_agreement, logic rows | | | | | | | not built |
+
+Rows that are not met or not built stand in `signoff/pending` with their reasons. The design review and its runs are in `doc/design_review.rst`, the datasheet in `doc/datasheet.rst`.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| CLK | input | 480 MHz clock, 6 fLO |
+| PD | input | power-down, high is off, asynchronous |
+| EN0 to EN5 | input | path enables, static; a disabled path steers its tail into its dump pair |
+| TRIM0_0 to TRIM5_3 | input | 4-bit gain trim of each path (bit 0 is the LSB), static, mid-scale 8 |
+| BB0 to BB5 | analog input | six-phase baseband, VCM 1.25 V, full scale 0.125 V peak on each pin |
+| OUTP, OUTN | analog output | open drains of the cascode pair |
+
+The benches drive CLK from 0 to VDD with 100 ps edges through 50 ohm and each BB pin through 100 ohm.
+
+## Use
+
+Tools: ngspice, xschem, Yosys with read_slang, Icarus Verilog, Python 3 with NumPy and pytest, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off tool the project needs. The sign-off's last line is its verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+
+```
+make burst            # whole-circuit burst at tt (CORNER=ss or ff for the others)
+make test             # unit tests, the sequencer's Icarus bench, and signoff run on signoff/wethex.toml
+```
+
+`.ci/run` installs what the run needs, builds everything from source, runs `make test` and prints `signoff/pending`.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| xschem/ | leaf cells: path, dac, cascode, damper, bias, flop, nor3, inv, clkgate, lodrv |
+| spice/ | levels above the leaves: logen, core, top (`wethex`) |
+| rtl/ | sequencer and its Yosys mapping to sky130_fd_sc_hd |
+| benches/ | sign-off decks (burst, sleep, startup), the trim command, the measurement scripts, block and review decks |
+| signoff/ | configuration, the copy of the locked limits, the pending list |
+| tests/ | unit tests of the measurements, the sequencer's Icarus bench |
+| doc/ | design notes, design review, datasheet |
