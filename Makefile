@@ -51,5 +51,9 @@ signoff: all
 burst: all
 	signoff sim $(CONFIG) burst --corner $(CORNER)
 
+# production trim at tt, with the rejection before and after
+trim: all
+	TRIM_BEFORE=1 signoff sim $(CONFIG) trim --corner tt --samples 0
+
 clean:
 	rm -rf build

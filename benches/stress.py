@@ -1,7 +1,12 @@
 import os
 import re
+import sys
 
 import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import rawfile  # noqa: E402
 
 # device classes by kit model name
 CLASSES = (
@@ -147,7 +152,7 @@ def worst(vectors, found, kind, start=None):
                     continue
                 key = (a, b) if a < b else (b, a)
                 if key not in cache:
-                    difference = np.abs(_voltage(vectors, key[0])[mask] - _voltage(vectors, key[1])[mask])
+                    difference = np.abs(rawfile.node(vectors, key[0])[mask] - rawfile.node(vectors, key[1])[mask])
                     index = int(np.argmax(difference))
                     cache[key] = (float(difference[index]), float(time[mask][index]))
                 volts, at = cache[key]
@@ -156,17 +161,6 @@ def worst(vectors, found, kind, start=None):
     if best[1] is None:
         raise ValueError("no %s device in the netlist" % kind)
     return best
-
-
-def _voltage(vectors, node):
-    if node in ("0", "gnd"):
-        return np.zeros_like(vectors["time"])
-    value = vectors.get("v(%s)" % node)
-    if value is None:
-        value = vectors.get(node)
-    if value is None:
-        raise KeyError("node %s was not saved" % node)
-    return value
 
 
 SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,

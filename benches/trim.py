@@ -127,6 +127,14 @@ def wanted(vectors, start):
     return spectrum.bins(vectors["time"], differential, start, BASEBAND_PERIOD, BINS)
 
 
+def corner_burst(directory, header, netlist, temp, vdd, codes, name):
+    """Worst product of a burst at the corner with the given codes, and its bin."""
+    raw = "trim_%s.raw" % name
+    control = "\n".join(["tran 50p %gn" % ((FIRST + SETTLE + BASEBAND_PERIOD) * 1e9), "write %s" % raw])
+    simulate(directory, name, deck(header, netlist, temp, vdd, codes, [None] * PATHS, control))
+    return spectrum.worst_product(wanted(rawfile.read(os.path.join(directory, raw)), FIRST + SETTLE), WANTED_BIN)
+
+
 def main():
     directory = os.environ["SIGNOFF_DIR"]
     header = header_without_conditions(os.environ["SIGNOFF_HEADER"])
@@ -152,10 +160,10 @@ def main():
     codes = choose_codes(amplitudes, step)
 
     # BURST AT THE CORNER, CODES HELD
-    control = "\n".join(["tran 50p %gn" % ((FIRST + SETTLE + BASEBAND_PERIOD) * 1e9), "write trim_burst.raw"])
-    simulate(directory, "burst", deck(header, netlist, corner_temp, corner_vdd, codes, [None] * PATHS, control))
-    burst = wanted(rawfile.read(os.path.join(directory, "trim_burst.raw")), FIRST + SETTLE)
-    worst, index = spectrum.worst_product(burst, WANTED_BIN)
+    worst, index = corner_burst(directory, header, netlist, corner_temp, corner_vdd, codes, "burst")
+    if os.environ.get("TRIM_BEFORE"):
+        before, _ = corner_burst(directory, header, netlist, corner_temp, corner_vdd, [MID_CODE] * PATHS, "before")
+        print("worst_before_dbc = %.6g" % before)
 
     magnitudes = np.abs(amplitudes)
     print("path gain spread before trim %.3f %% (max/min), dac step %.3f %% a code"
@@ -163,7 +171,9 @@ def main():
     for path, code in enumerate(codes):
         print("code%d = %d" % (path, code))
     print("worst_product_mhz = %g" % (index * 10))
-    print("worst_dbc = %.6g" % worst)
+    # The rejection rows are judged on the extracted core with mismatch. The core
+    # is not drawn yet, so the schematic figure goes out under its own name.
+    print("schematic_worst_dbc = %.6g" % worst)
     return 0
 
 

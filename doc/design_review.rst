@@ -58,7 +58,12 @@ test that now covers it, and the state of that run in this cut.
      - Weak-inversion multiplier with an n-diffusion resistor, the same
        type as the degeneration; budget path Gm.
      - ``benches/review/r4_bias.sp`` at tt, ss, ff and ss 85 C: tail
-       11.8, 9.3, 12.8 and 11.0 mA. Path Gm is not printed yet.
+       11.8, 9.3, 12.8 and 11.0 mA. ``benches/review/r4_gm.sp`` (one
+       path, its DAC at code 8 and the cascode on the bias block, the
+       other corners by swapping the model section, temperature, supply
+       and resistor and capacitor parameters): path Gm 47.6, 46.6, 47.1
+       and 40.5 mS, so Gm holds within 1.4 dB while the tail moves by
+       -22 to +11 %.
    * - R5
      - Simulation time of the whole circuit against CI's time limit.
      - serious

@@ -1,0 +1,59 @@
+import os
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import burst_post  # noqa: E402
+import rawfile  # noqa: E402
+import spectrum  # noqa: E402
+import stress  # noqa: E402
+import wakeup  # noqa: E402
+
+
+def finish(figure, axis, xlabel, ylabel, title, name):
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.set_title(title)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(os.path.join(os.path.dirname(os.path.abspath(__file__)), name))
+
+
+def main(directory, label):
+    params = stress.deck_params(os.path.join(directory, "run.sp"))
+    vectors = rawfile.read(os.path.join(directory, "burst.raw"))
+    time = vectors["time"]
+    differential = rawfile.node(vectors, "outp") - rawfile.node(vectors, "outn")
+    amplitudes = spectrum.bins(time, differential, params["t_window"], 100e-9, burst_post.BINS)
+    levels = 20 * np.log10(np.maximum(np.abs(amplitudes), 1e-12) / abs(amplitudes[burst_post.WANTED_BIN]))
+
+    # SPECTRUM
+    figure, axis = plt.subplots(figsize=(6, 3), dpi=100)
+    frequencies = 10 * np.arange(burst_post.BINS)
+    axis.vlines(frequencies, -90, levels, color="tab:blue")
+    axis.axhline(-30, color="tab:red", linestyle="--", linewidth=1)
+    axis.set_ylim(-90, 5)
+    finish(figure, axis, "frequency (MHz)", "level (dBc)", "Output spectrum, %s, schematic" % label, "spectrum.png")
+
+    # WAKE-UP
+    centres, amplitude = wakeup.envelope(time, differential, 90e6, burst_post.ENVELOPE_WINDOW,
+                                         max(time[0], params["t_release"] - burst_post.ENVELOPE_WINDOW),
+                                         time[-1])
+    figure, axis = plt.subplots(figsize=(6, 3), dpi=100)
+    power = 10 * np.log10(np.maximum(amplitude, 1e-6) ** 2 / (2 * burst_post.LOAD_OHMS) / 1e-3)
+    axis.plot((centres - params["t_release"]) * 1e9, power, color="tab:blue")
+    axis.axvline(200, color="tab:red", linestyle="--", linewidth=1)
+    axis.set_ylim(-30, 10)
+    finish(figure, axis, "time after PD falls (ns)", "90 MHz output (dBm)",
+           "Wake-up and power-down, %s, schematic" % label, "wakeup.png")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1], sys.argv[2])

@@ -36,7 +36,7 @@ Every figure is from the schematic netlists with estimated wire loads (no layout
 | stress_5v0: largest 5 V device voltage | 5.5 V | 1.176 | 1.280 | 1.149 | 1.092 | burst | met |
 | pd_current: power-down current | 5 uA at ff | | | | 4.27 | sleep | met |
 | bias_startup: loop current 300 ns after start | 1 uA | 10.3 | 8.1 | | 12.5 | startup | met |
-| rejection: worst product after trim | -30 dBc | TRIM_TT | | | | trim | open (schematic core) |
+| rejection: worst product after trim | -30 dBc | -44.7 on the schematic core, no mismatch | | | | trim | open: needs the extracted core |
 | model_agreement, logic rows | | | | | | | not built |
 
 Rows that are not met or not built stand in `signoff/pending` with their reasons. The design review and its runs are in `doc/design_review.rst`, the datasheet in `doc/datasheet.rst`.
@@ -62,6 +62,7 @@ Tools: ngspice, xschem, Yosys with read_slang, Icarus Verilog, Python 3 with Num
 ```
 make burst            # whole-circuit burst at tt (CORNER=ss or ff for the others)
 make test             # unit tests, the sequencer's Icarus bench, and signoff run on signoff/wethex.toml
+make trim             # production trim at tt: codes, and the worst product before and after
 ```
 
 `.ci/run` installs what the run needs, builds everything from source, runs `make test` and prints `signoff/pending`.
