@@ -48,8 +48,12 @@ signoff: all
 	signoff run $(CONFIG)
 
 # DESIGN RUNS
+# The output-power row adds both temperature ends to every corner's burst;
+# tt and ff keep their own temperature here, ss runs at -40 C and 85 C.
+AT_tt := --at temp=27
+AT_ff := --at temp=85
 burst: all
-	signoff sim $(CONFIG) burst --corner $(CORNER)
+	signoff sim $(CONFIG) burst --corner $(CORNER) $(AT_$(CORNER))
 
 # production trim at tt, with the rejection before and after
 trim: all

@@ -83,7 +83,8 @@ Sleep
 -----
 
 SLEEP high pulls ngate to VSS and pgate to VDD, which shuts the loop and every
-mirror. It also empties C1, clears sense and kick, and drains VB through a 1/1
+mirror. The ngate pull-down (MN4, 0.42/4) is weak on purpose, see the
+failures below. It also empties C1, clears sense and kick, and drains VB through a 1/1
 device over about 100 ns. A standard-Vt switch (MP17) in series with the lvt
 tail mirror and a standard-Vt device at the top of the NOR keep lvt leakage
 out of the sleep current.
@@ -204,6 +205,12 @@ Design failures
 - The lvt NOR pull-up and the lvt tail mirror leaked 0.52 uA in sleep at ff,
   85 C. A standard-Vt NOR input on SLEEP and a series switch in the tail
   brought the operating-point sleep current to 0.23 uA.
+- In the whole circuit the transient stopped with "timestep too small" on
+  ngate when SLEEP rose. The 1/0.15 pull-down dropped ngate so fast that
+  nsrc was kicked about 0.1 V below VSS, into the forward region of the
+  n-diffusion resistor's junction model. The block bench showed the same
+  once its SLEEP edge was sharp and its step held at 5 ps. MN4 is now
+  0.42/4 and both run through SLEEP.
 
 Known limits
 ------------
@@ -222,6 +229,10 @@ Known limits
 - VB sits at 0.82 to 0.85 V, so a DAC unit with its drain at 0.3 V is close to
   triode and carries 94 uA at tt instead of 104 uA. The 125-unit tail is then
   11.8 mA rather than the planned 13 mA.
-- The ramp bench does not yet run at ss (the transient stalled at -40 C), and
-  the sleep current has been taken from the block alone, not from the whole
-  circuit.
+- The ramp bench does not yet run at ss (the transient stalled at -40 C).
+  The whole-circuit burst bench does run at ss and gives a wake-up of
+  114 ns at -40 C.
+- The ramp-down leaves part of the reference on the diode, so a residue of
+  the tail current (about a tenth of the output amplitude) is stepped off
+  when SLEEP rises. The burst bench measures 0.10 to 0.18 V of choke L di/dt
+  on power-down entry, inside the 0.3 V budget.

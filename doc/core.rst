@@ -81,13 +81,13 @@ with resistors and capacitors high, 1.62 V, two conducting paths at the
 same baseband peak, 208 uA into the VB diodes). Each entry is vds minus
 vdsat, in mV, for the side that carries the peak current.
 
-===========  =========  ========  ========  ======  ====
-Temperature  Cascode    Cascode   Pair      Switch  Tail
+===========  ==========  ========  ========  ======  ====
+Temperature  Cascode     Cascode   Pair      Switch  Tail
              source (V)
-===========  =========  ========  ========  ======  ====
--40 C        0.481      595       -25       -130    67
-85 C         0.560      483       -42       -178    0
-===========  =========  ========  ========  ======  ====
+===========  ==========  ========  ========  ======  ====
+-40 C        0.481       595       -25       -130    67
+85 C         0.560       483       -42       -178    0
+===========  ==========  ========  ========  ======  ====
 
 The pair misses the 50 mV margin at both temperatures, the tail misses it
 at 85 C and the cascode source is below 0.5 V at -40 C. The switch is

@@ -132,8 +132,8 @@ The ``a`` nodes are the master latches, which are open while CLK is low and
 must agree with the D of each stage. At the first rising edge LO0 falls and LO2
 rises.
 
-Design issues found
--------------------
+Design failures
+---------------
 
 **Ring stuck low.** The first flop used weak long-channel keepers in both
 latches. The NOR3, with three 1.26 um pmos in series, could not overdrive the
@@ -155,8 +155,8 @@ the keepers were gone left 4.4 ps.
 ff and 85 C, mostly from the 96 um of driver pmos held off. Every pmos is now
 pfet_01v8_hvt, and the current fell to 0.029 uA.
 
-Open issues
------------
+Open problems
+-------------
 
 - The duty error reaches 29 ps at ss, -40 C and 30 ps at ff, 85 C, against
   20 ps. The pmos share of the rise path moves with the corner.

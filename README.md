@@ -36,7 +36,8 @@ Every figure is from the schematic netlists with estimated wire loads (no layout
 | stress_5v0: largest 5 V device voltage | 5.5 V | 1.176 | 1.280 | 1.149 | 1.092 | burst | met |
 | pd_current: power-down current | 5 uA at ff | | | | 4.27 | sleep | met |
 | bias_startup: loop current 300 ns after start | 1 uA | 10.3 | 8.1 | | 12.5 | startup | met |
-| rejection: worst product after trim | -30 dBc | -44.7 on the schematic core, no mismatch | | | | trim | open: needs the extracted core |
+| rejection: worst product after trim, two mismatch samples | -30 dBc | -43.9, -44.9 | -43.9, -46.4 | | -44.8, -45.5 | trim | open: schematic core, the row needs the extracted one |
+| rejection_stretch (stretch, gates nothing) | -40 dBc at tt | not measured | | | | trim | needs the extracted core |
 | model_agreement, logic rows | | | | | | | not built |
 
 Rows that are not met or not built stand in `signoff/pending` with their reasons. The design review and its runs are in `doc/design_review.rst`, the datasheet in `doc/datasheet.rst`.
