@@ -72,10 +72,10 @@ test that now covers it, and the state of that run in this cut.
      - A 100 ns run of the whole circuit at tt took 77 s of analysis
        (100 s with the op point and model loading) with KLU and a 20 ps
        step limit, about 13 CPU-minutes a microsecond against the 6 of the
-       budget. The 700 ns burst bench took about 9 minutes at tt. A whole
-       ``.ci/run`` on 8 cores took 19.6 minutes and 119 CPU-minutes
-       (5 burst, 6 trim, 1 sleep and 3 startup runs), against 110 in the
-       budget. Every bench sets ``minutes``. Open: over budget, see the
+       budget. The 700 ns burst bench took about 9 minutes at tt. Two whole
+       ``.ci/run`` passes on 8 cores took 19.6 and 18.1 minutes and 119
+       and 110 CPU-minutes (5 burst, 6 trim, 1 sleep and 3 startup runs),
+       at the 110 of the budget. Every bench sets ``minutes``. Open: over budget, see the
        integration notes.
    * - R6
      - A NAND of CLK and SLEEP passes the clock while asleep.
