@@ -7,10 +7,6 @@
 * PD release, spectrum window (one baseband period), PD raised
 .param t_release=20n t_window=230n t_pd=330n
 *----------------------------------------------------------------
-* OPTIONS
-*----------------------------------------------------------------
-.option method=gear reltol=3e-3 vntol=1e-5 abstol=1e-10 klu
-*----------------------------------------------------------------
 * FORCE
 *----------------------------------------------------------------
 Vpd pd_source 0 pwl(0 {vdd} {t_release} {vdd} {t_release+100p} 0 {t_pd} 0 {t_pd+100p} {vdd})

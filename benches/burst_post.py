@@ -41,31 +41,41 @@ def mode_change(vectors, start, stop, envelope):
     return didt, excursion
 
 
-def measure(directory):
-    deck = os.path.join(directory, "run.sp")
-    params = stress.deck_params(deck)
+def load(directory):
+    """Deck timing, saved vectors, differential output and its spectrum in the burst window."""
+    params = stress.deck_params(os.path.join(directory, "run.sp"))
     for name in ("t_release", "t_window", "t_pd"):
         if name not in params:
             raise KeyError("the deck sets no .param %s" % name)
     vectors = rawfile.read(os.path.join(directory, "burst.raw"))
+    differential = rawfile.node(vectors, "outp") - rawfile.node(vectors, "outn")
+    amplitudes = spectrum.bins(vectors["time"], differential, params["t_window"], 1 / BASEBAND, BINS)
+    return params, vectors, differential, amplitudes
+
+
+def wake_envelope(time, differential, params, stop):
+    """Wanted-sideband amplitude from just before PD falls until stop."""
+    start = max(time[0], params["t_release"] - ENVELOPE_WINDOW)
+    return wakeup.envelope(time, differential, WANTED_BIN * BASEBAND, ENVELOPE_WINDOW, start, stop)
+
+
+def measure(directory):
+    deck = os.path.join(directory, "run.sp")
+    params, vectors, differential, amplitudes = load(directory)
     time = vectors["time"]
     outp = rawfile.node(vectors, "outp")
     outn = rawfile.node(vectors, "outn")
-    differential = outp - outn
     period = 1 / BASEBAND
     figures = {}
 
     # SPECTRUM
-    amplitudes = spectrum.bins(time, differential, params["t_window"], period, BINS)
     worst, index = spectrum.worst_product(amplitudes, WANTED_BIN)
     figures["worst_dbc"] = worst
     figures["worst_product_mhz"] = index * BASEBAND / 1e6
     figures["wanted_dbm"] = spectrum.dbm(abs(amplitudes[WANTED_BIN]), LOAD_OHMS)
 
     # WAKE-UP
-    frequency = WANTED_BIN * BASEBAND
-    start = max(time[0], params["t_release"] - ENVELOPE_WINDOW)
-    centres, amplitude = wakeup.envelope(time, differential, frequency, ENVELOPE_WINDOW, start, params["t_pd"])
+    centres, amplitude = wake_envelope(time, differential, params, params["t_pd"])
     figures["wakeup_ns"] = 1e9 * wakeup.settling_time(
         centres, amplitude, abs(amplitudes[WANTED_BIN]), params["t_release"])
 

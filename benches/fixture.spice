@@ -1,3 +1,7 @@
+* OPTIONS
+* Gear with relaxed tolerances: the default trapezoid aborts on the switched tails.
+.option method=gear reltol=3e-3 vntol=1e-5 abstol=1e-10 klu
+
 * SUPPLY
 Vsupply vdd 0 {vdd}
 Vground vss 0 0

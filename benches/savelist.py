@@ -7,8 +7,6 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import stress  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-STANDARD_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
-                              "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 # bench vectors that are not device terminals
 EXTRA = ("i(vsupply)", "i(vchokep)", "i(vchoken)", "v(outp)", "v(outn)", "v(vdd)", "v(pd)", "v(xdut.sleep)")
 
@@ -27,7 +25,7 @@ def terminal_nodes(fixture, libraries):
 
 
 def main(target):
-    libraries = sorted(glob.glob(os.path.join(ROOT, "build", "xschem", "*.spice"))) + [STANDARD_CELLS]
+    libraries = sorted(glob.glob(os.path.join(ROOT, "build", "xschem", "*.spice"))) + [stress.STANDARD_CELLS]
     nodes = terminal_nodes(os.path.join(ROOT, "benches", "fixture.spice"), libraries)
     if not nodes:
         raise SystemExit("no device terminals found")

@@ -7,10 +7,6 @@
 * A short burst first, so the bias loop is running when power-down starts.
 .param t_release=20n t_pd=150n
 *----------------------------------------------------------------
-* OPTIONS
-*----------------------------------------------------------------
-.option method=gear reltol=3e-3 vntol=1e-5 abstol=1e-10 klu
-*----------------------------------------------------------------
 * FORCE
 *----------------------------------------------------------------
 Vpd pd_source 0 pwl(0 {vdd} {t_release} {vdd} {t_release+100p} 0 {t_pd} 0 {t_pd+100p} {vdd})

@@ -8,6 +8,9 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import rawfile  # noqa: E402
 
+STANDARD_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
+                              "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+
 # device classes by kit model name
 CLASSES = (
     ("g5v0d10v5", "5v0"),

@@ -9,21 +9,19 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import rawfile  # noqa: E402
 import spectrum  # noqa: E402
+from burst_post import BASEBAND, BINS, WANTED_BIN  # noqa: E402
+from stress import STANDARD_CELLS  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PATHS = 6
 MID_CODE = 8
 GAIN_STEP = 4            # codes between the two DAC-gain measurements
-WANTED_BIN = 9
-BINS = 34
-BASEBAND_PERIOD = 100e-9
+BASEBAND_PERIOD = 1 / BASEBAND
 SLOT = 120e-9            # one path enabled; the last 100 ns are the window
 SETTLE = 20e-9
 FIRST = 60e-9            # extra settling from the op point before the first slot
 TRIM_TEMP = 27
 TRIM_VDD = 1.8
-STANDARD_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
-                              "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 
 
 def choose_codes(amplitudes, gain_per_code, low=0, high=15):
@@ -97,7 +95,6 @@ def deck(header, netlist, temp, vdd, codes, schedule, control):
         ".param %s" % params,
         ".include %s" % netlist,
         ".include %s" % STANDARD_CELLS,
-        ".option method=gear reltol=3e-3 vntol=1e-5 abstol=1e-10 klu",
         "Vpd pd 0 0",
         LEGAL_LO,
         enable_sources(schedule),

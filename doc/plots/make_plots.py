@@ -11,10 +11,6 @@ ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import burst_post  # noqa: E402
-import rawfile  # noqa: E402
-import spectrum  # noqa: E402
-import stress  # noqa: E402
-import wakeup  # noqa: E402
 
 
 def finish(figure, axis, xlabel, ylabel, title, name):
@@ -27,11 +23,8 @@ def finish(figure, axis, xlabel, ylabel, title, name):
 
 
 def main(directory, label):
-    params = stress.deck_params(os.path.join(directory, "run.sp"))
-    vectors = rawfile.read(os.path.join(directory, "burst.raw"))
+    params, vectors, differential, amplitudes = burst_post.load(directory)
     time = vectors["time"]
-    differential = rawfile.node(vectors, "outp") - rawfile.node(vectors, "outn")
-    amplitudes = spectrum.bins(time, differential, params["t_window"], 100e-9, burst_post.BINS)
     levels = 20 * np.log10(np.maximum(np.abs(amplitudes), 1e-12) / abs(amplitudes[burst_post.WANTED_BIN]))
 
     # SPECTRUM
@@ -43,9 +36,7 @@ def main(directory, label):
     finish(figure, axis, "frequency (MHz)", "level (dBc)", "Output spectrum, %s, schematic" % label, "spectrum.png")
 
     # WAKE-UP
-    centres, amplitude = wakeup.envelope(time, differential, 90e6, burst_post.ENVELOPE_WINDOW,
-                                         max(time[0], params["t_release"] - burst_post.ENVELOPE_WINDOW),
-                                         time[-1])
+    centres, amplitude = burst_post.wake_envelope(time, differential, params, time[-1])
     figure, axis = plt.subplots(figsize=(6, 3), dpi=100)
     power = 10 * np.log10(np.maximum(amplitude, 1e-6) ** 2 / (2 * burst_post.LOAD_OHMS) / 1e-3)
     axis.plot((centres - params["t_release"]) * 1e9, power, color="tab:blue")
