@@ -1,11 +1,12 @@
 PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := flop nor3 inv clkgate lodrv path dac cascode damper bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/wethex.toml
 CORNER ?= tt
 
-.PHONY: all netlists seq test unit logic-unit signoff burst trim clean
+.PHONY: all netlists seq test unit logic-unit signoff burst trim clean FORCE
 
 all: netlists seq build/saves.spice
 
@@ -21,15 +22,23 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 # SEQUENCER
 seq: build/seq/seq.spice
 
-build/seq/seq.spice: rtl/seq.sv rtl/seq.ys rtl/seq_spice.py
+build/seq/seq.spice: rtl/seq.sv rtl/seq.tcl rtl/seq_spice.py
 	@mkdir -p build/seq
-	TMPDIR=/tmp yosys -q -s rtl/seq.ys
+	TMPDIR=/tmp yosys -q -c rtl/seq.tcl
 	python3 rtl/seq_spice.py build/seq/seq.json $@
 
 # SAVED VECTORS
-# The burst bench keeps every device terminal and nothing inside the device models.
-build/saves.spice: benches/savelist.py benches/stress.py benches/fixture.spice spice/*.spice $(NETLISTS) build/seq/seq.spice
-	python3 benches/savelist.py $@
+# The burst bench keeps every device terminal of the netlists it simulates, extracted
+# ones included. Extraction takes seconds and follows the layout, so it always runs.
+build/saves.spice: benches/savelist.py benches/stress.py benches/fixture.spice $(CONFIG) spice/*.spice $(NETLISTS) build/seq/seq.spice FORCE
+	python3 benches/savelist.py $(CONFIG) $@
+
+# KIT MODELS
+# Model includes of one corner for hand-run decks (.include build/kit/ss.spice);
+# ss_low, ff_high and the like give the process with the other passives.
+build/kit/%.spice: benches/kit.py
+	@mkdir -p build/kit
+	python3 benches/kit.py $* $@
 
 # TESTS
 unit:

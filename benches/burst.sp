@@ -4,27 +4,21 @@
 *----------------------------------------------------------------
 .param vcm=1.25 abb=0.125
 .param trim0=8 trim1=8 trim2=8 trim3=8 trim4=8 trim5=8
-* PD release, spectrum window (one baseband period), PD raised
-.param t_release=20n t_window=230n t_pd=330n
+* PD is held high from the start until the sequencer has raised SLEEP from
+* whatever state the operating point left (24 SCLK periods of 12.5 ns after
+* the ring is legal), so the burst starts asleep without naming inner nodes.
+* Then PD release, spectrum window (one baseband period), PD raised.
+.param t_release=340n t_window=550n t_pd=650n
 *----------------------------------------------------------------
 * FORCE
 *----------------------------------------------------------------
 Vpd pd_source 0 pwl(0 {vdd} {t_release} {vdd} {t_release+100p} 0 {t_pd} 0 {t_pd+100p} {vdd})
-Rpd pd_source pd 100
-Ven0 en0 0 {vdd}
-Ven1 en1 0 {vdd}
-Ven2 en2 0 {vdd}
-Ven3 en3 0 {vdd}
-Ven4 en4 0 {vdd}
-Ven5 en5 0 {vdd}
-* Asleep at the start: every delay stage of the sequencer holds a one, so the
-* bias loop is off and the clock is gated when PD is released.
-.ic v(xdut.xseq.xdelay_0.a_1108_47#)={vdd} v(xdut.xseq.xdelay_0.a_1283_21#)=0
-.ic v(xdut.xseq.xdelay_1.a_1108_47#)={vdd} v(xdut.xseq.xdelay_1.a_1283_21#)=0
-.ic v(xdut.xseq.xdelay_2.a_1108_47#)={vdd} v(xdut.xseq.xdelay_2.a_1283_21#)=0
-.ic v(xdut.xseq.xdelay_3.a_1108_47#)={vdd} v(xdut.xseq.xdelay_3.a_1283_21#)=0
-.ic v(xdut.xseq.xdelay_4.a_1108_47#)={vdd} v(xdut.xseq.xdelay_4.a_1283_21#)=0
-.ic v(xdut.xseq.xsleep.a_1108_47#)={vdd} v(xdut.xseq.xsleep.a_1283_21#)=0
+Ven0 en0_source 0 {vdd}
+Ven1 en1_source 0 {vdd}
+Ven2 en2_source 0 {vdd}
+Ven3 en3_source 0 {vdd}
+Ven4 en4_source 0 {vdd}
+Ven5 en5_source 0 {vdd}
 *----------------------------------------------------------------
 * DUT AND LOAD
 *----------------------------------------------------------------
@@ -34,7 +28,7 @@ Ven5 en5 0 {vdd}
 *----------------------------------------------------------------
 * Every device terminal is kept for the stress figures.
 .include $ROOT/build/saves.spice
-.tran 50p 700n
+.tran 50p 1020n
 .control
 set num_threads=1
 run

@@ -59,6 +59,21 @@ def wake_envelope(time, differential, params, stop):
     return wakeup.envelope(time, differential, WANTED_BIN * BASEBAND, ENVELOPE_WINDOW, start, stop)
 
 
+def check_sleep(vectors, params):
+    """The run must start asleep, wake at PD release and be asleep again at its end."""
+    time = vectors["time"]
+    sleep = rawfile.node(vectors, "xdut.sleep")
+    high = 0.9 * rawfile.node(vectors, "vdd")
+    before = params["t_release"] - 1e-9
+    if not np.interp(before, time, sleep) > np.interp(before, time, high):
+        raise ValueError("SLEEP is not high at PD release, the lead-in is too short")
+    awake = (time > params["t_release"] + 5e-9) & (time < params["t_pd"])
+    if np.any(sleep[awake] > high[awake]):
+        raise ValueError("SLEEP is high during the burst")
+    if not sleep[-1] > high[-1]:
+        raise ValueError("SLEEP has not risen by the end of the run")
+
+
 def measure(directory):
     deck = os.path.join(directory, "run.sp")
     params, vectors, differential, amplitudes = load(directory)
@@ -67,6 +82,7 @@ def measure(directory):
     outn = rawfile.node(vectors, "outn")
     period = 1 / BASEBAND
     figures = {}
+    check_sleep(vectors, params)
 
     # SPECTRUM
     worst, index = spectrum.worst_product(amplitudes, WANTED_BIN)

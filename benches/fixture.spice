@@ -52,14 +52,27 @@ Vtrim5_1 trim5_1 0 {vdd*(floor(trim5/2)-2*floor(trim5/4))}
 Vtrim5_2 trim5_2 0 {vdd*(floor(trim5/4)-2*floor(trim5/8))}
 Vtrim5_3 trim5_3 0 {vdd*(floor(trim5/8)-2*floor(trim5/16))}
 
+* CONTROL PINS
+* Each deck drives pd_source and en0_source to en5_source.
+Rpd pd_source pd 100
+Ren0 en0_source en0 100
+Ren1 en1_source en1 100
+Ren2 en2_source en2 100
+Ren3 en3_source en3 100
+Ren4 en4_source en4 100
+Ren5 en5_source en5 100
+
 * LOAD
-* 1 uH chokes with Q 30 at 90 MHz, 100 ohm differential
+* 1 uH chokes, 0.5 ohm of winding resistance and a parallel loss for Q 30 at 90 MHz,
+* 100 ohm differential
 Vchokep vdd chokep 0
-Lchokep chokep chokep_series 1u
-Rchokep chokep_series outp 18.85
+Rchokep_winding chokep chokep_coil 0.5
+Lchokep chokep_coil outp 1u
+Rchokep_loss chokep_coil outp 17.4k
 Vchoken vdd choken 0
-Lchoken choken choken_series 1u
-Rchoken choken_series outn 18.85
+Rchoken_winding choken choken_coil 0.5
+Lchoken choken_coil outn 1u
+Rchoken_loss choken_coil outn 17.4k
 Rload outp outn 100
 
 * MACRO

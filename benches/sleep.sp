@@ -10,13 +10,12 @@
 * FORCE
 *----------------------------------------------------------------
 Vpd pd_source 0 pwl(0 {vdd} {t_release} {vdd} {t_release+100p} 0 {t_pd} 0 {t_pd+100p} {vdd})
-Rpd pd_source pd 100
-Ven0 en0 0 {vdd}
-Ven1 en1 0 {vdd}
-Ven2 en2 0 {vdd}
-Ven3 en3 0 {vdd}
-Ven4 en4 0 {vdd}
-Ven5 en5 0 {vdd}
+Ven0 en0_source 0 {vdd}
+Ven1 en1_source 0 {vdd}
+Ven2 en2_source 0 {vdd}
+Ven3 en3_source 0 {vdd}
+Ven4 en4_source 0 {vdd}
+Ven5 en5_source 0 {vdd}
 *----------------------------------------------------------------
 * DUT AND LOAD
 *----------------------------------------------------------------

@@ -21,6 +21,8 @@ def bins(time, value, start, period, count, samples=8192):
     if count > samples // 2:
         raise ValueError("too few samples for %d bins" % count)
     _, uniform = resample(time, value, start, period, samples)
+    if not np.all(np.isfinite(uniform)):
+        raise ValueError("the waveform holds values that are not finite")
     spectrum = np.fft.rfft(uniform) / samples
     amplitudes = spectrum[:count].copy()
     amplitudes[1:] *= 2
@@ -28,16 +30,22 @@ def bins(time, value, start, period, count, samples=8192):
 
 
 def worst_product(amplitudes, wanted):
-    """Highest bin other than the wanted one, in dB below the wanted bin, and its index."""
+    """Highest bin other than the wanted one, in dB of power below the wanted bin, and its index.
+
+    Bin 0 holds a DC level, which carries twice the power of a sine of the same peak.
+    """
+    if wanted == 0:
+        raise ValueError("the wanted bin cannot be DC")
     reference = abs(amplitudes[wanted])
-    if reference <= 0:
+    if not reference > 0:
         raise ValueError("the wanted bin is empty")
     worst_index = None
     worst = -math.inf
     for index, amplitude in enumerate(amplitudes):
         if index == wanted:
             continue
-        level = 20 * math.log10(max(abs(amplitude), 1e-30) / reference)
+        peak = abs(amplitude) * (math.sqrt(2) if index == 0 else 1)
+        level = 20 * math.log10(max(peak, 1e-30) / reference)
         if level > worst:
             worst, worst_index = level, index
     return worst, worst_index

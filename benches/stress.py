@@ -8,8 +8,15 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import rawfile  # noqa: E402
 
-STANDARD_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
-                              "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+
+
+def standard_cells():
+    """The kit's standard-cell netlists, under $PDK_ROOT."""
+    kit = os.environ.get("PDK_ROOT")
+    if not kit:
+        raise RuntimeError("PDK_ROOT is not set")
+    return os.path.join(kit, "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+
 
 # device classes by kit model name
 CLASSES = (

@@ -9,8 +9,9 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import rawfile  # noqa: E402
 import spectrum  # noqa: E402
+import stress  # noqa: E402
 from burst_post import BASEBAND, BINS, WANTED_BIN  # noqa: E402
-from stress import STANDARD_CELLS  # noqa: E402
+from stress import standard_cells  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PATHS = 6
@@ -50,15 +51,54 @@ LEGAL_LO = (".ic v(xdut.xlogen.q1)={vdd} v(xdut.xlogen.q2)={vdd} v(xdut.xlogen.q
             " v(xdut.xlogen.xff4.a)=0 v(xdut.xlogen.xff5.a)=0 v(xdut.xlogen.xff6.a)=0")
 
 
-def header_without_conditions(path):
-    """The corner header less its temperature and supply, which the trim deck sets itself."""
+SUPPLY = re.compile(r"(?<![\w.])vdd\s*=\s*(\{[^}]*\}|'[^']*'|[^\s{}']+)", re.I)
+
+
+def header_without_conditions(text):
+    """The corner header less its .temp line and its vdd parameter, which the trim deck sets itself."""
     kept = []
-    with open(path) as handle:
-        for line in handle:
-            if re.match(r"\s*\.temp\b", line, re.I) or re.match(r"\s*\.param\s+vdd\s*=", line, re.I):
+    for line in text.splitlines(keepends=True):
+        if re.match(r"\s*\.temp\b", line, re.I):
+            continue
+        if re.match(r"\s*\.param\b", line, re.I) and SUPPLY.search(line):
+            line = SUPPLY.sub("", line)
+            if re.fullmatch(r"\s*\.param\s*", line, re.I):
                 continue
-            kept.append(line)
+        kept.append(line)
     return "".join(kept)
+
+
+def kit_cells(netlist, used):
+    """The kit cells that the sequencer uses and the bench netlist does not define itself.
+
+    A kit cell listed with parasitics arrives extracted in the bench netlist, and the
+    kit's own copy must then stay out of the deck.
+    """
+    defined, _ = stress.read_netlist(netlist)
+    library, _ = stress.read_netlist(standard_cells())
+    missing = [name for name in sorted(used) if name not in defined]
+    for name in missing:
+        if name not in library:
+            raise ValueError("kit cell %s is not in the kit" % name)
+    blocks = []
+    current = None
+    with open(standard_cells(), encoding="latin-1") as handle:
+        for line in handle:
+            words = line.split()
+            if words and words[0].lower() == ".subckt":
+                current = [] if words[1].lower() in missing else None
+            if current is not None:
+                current.append(line)
+                if words and words[0].lower() == ".ends":
+                    blocks.append("".join(current))
+                    current = None
+    return "".join(blocks)
+
+
+def sequencer_cells():
+    """Kit cells instantiated by the mapped sequencer."""
+    subckts, _ = stress.read_netlist(os.path.join(ROOT, "build", "seq", "seq.spice"))
+    return {line.split()[-1].lower() for line in subckts["seq"]["lines"] if line[0].lower() == "x"}
 
 
 def fixture():
@@ -73,18 +113,18 @@ def enable_sources(schedule):
     for path in range(PATHS):
         window = schedule[path]
         if window is None:
-            lines.append("Ven%d en%d 0 {vdd}" % (path, path))
+            lines.append("Ven%d en%d_source 0 {vdd}" % (path, path))
             continue
         start, stop = window
         points = ["0", "0"] if start > 0 else ["0", "{vdd}"]
         if start > 0:
             points += ["%g" % start, "0", "%g" % (start + 100e-12), "{vdd}"]
         points += ["%g" % stop, "{vdd}", "%g" % (stop + 100e-12), "0"]
-        lines.append("Ven%d en%d 0 pwl(%s)" % (path, path, " ".join(points)))
+        lines.append("Ven%d en%d_source 0 pwl(%s)" % (path, path, " ".join(points)))
     return "\n".join(lines)
 
 
-def deck(header, netlist, temp, vdd, codes, schedule, control):
+def deck(header, netlist, kit, temp, vdd, codes, schedule, control):
     params = " ".join("trim%d=%d" % (path, code) for path, code in enumerate(codes))
     return "\n".join([
         "* wethex trim",
@@ -94,8 +134,8 @@ def deck(header, netlist, temp, vdd, codes, schedule, control):
         ".param vcm=1.25 abb=0.125",
         ".param %s" % params,
         ".include %s" % netlist,
-        ".include %s" % STANDARD_CELLS,
-        "Vpd pd 0 0",
+        kit,
+        "Vpd pd_source 0 0",
         LEGAL_LO,
         enable_sources(schedule),
         fixture(),
@@ -124,18 +164,20 @@ def wanted(vectors, start):
     return spectrum.bins(vectors["time"], differential, start, BASEBAND_PERIOD, BINS)
 
 
-def corner_burst(directory, header, netlist, temp, vdd, codes, name):
+def corner_burst(directory, header, netlist, kit, temp, vdd, codes, name):
     """Worst product of a burst at the corner with the given codes, and its bin."""
     raw = "trim_%s.raw" % name
     control = "\n".join(["tran 50p %gn" % ((FIRST + SETTLE + BASEBAND_PERIOD) * 1e9), "write %s" % raw])
-    simulate(directory, name, deck(header, netlist, temp, vdd, codes, [None] * PATHS, control))
+    simulate(directory, name, deck(header, netlist, kit, temp, vdd, codes, [None] * PATHS, control))
     return spectrum.worst_product(wanted(rawfile.read(os.path.join(directory, raw)), FIRST + SETTLE), WANTED_BIN)
 
 
 def main():
     directory = os.environ["SIGNOFF_DIR"]
-    header = header_without_conditions(os.environ["SIGNOFF_HEADER"])
+    with open(os.environ["SIGNOFF_HEADER"]) as handle:
+        header = header_without_conditions(handle.read())
     netlist = os.environ["SIGNOFF_NETLIST"]
+    kit = kit_cells(netlist, sequencer_cells())
     corner_temp = float(os.environ["SIGNOFF_TEMP"])
     corner_vdd = float(os.environ["SIGNOFF_VDD"])
 
@@ -149,7 +191,7 @@ def main():
         "tran 50p %gn" % ((FIRST + SLOT) * 1e9),
         "write trim_gain.raw",
     ])
-    simulate(directory, "trim", deck(header, netlist, TRIM_TEMP, TRIM_VDD, [MID_CODE] * PATHS, schedule, control))
+    simulate(directory, "trim", deck(header, netlist, kit, TRIM_TEMP, TRIM_VDD, [MID_CODE] * PATHS, schedule, control))
     paths = rawfile.read(os.path.join(directory, "trim_paths.raw"))
     amplitudes = [wanted(paths, FIRST + path * SLOT + SETTLE)[WANTED_BIN] for path in range(PATHS)]
     raised = wanted(rawfile.read(os.path.join(directory, "trim_gain.raw")), FIRST + SETTLE)[WANTED_BIN]
@@ -157,9 +199,9 @@ def main():
     codes = choose_codes(amplitudes, step)
 
     # BURST AT THE CORNER, CODES HELD
-    worst, index = corner_burst(directory, header, netlist, corner_temp, corner_vdd, codes, "burst")
+    worst, index = corner_burst(directory, header, netlist, kit, corner_temp, corner_vdd, codes, "burst")
     if os.environ.get("TRIM_BEFORE"):
-        before, _ = corner_burst(directory, header, netlist, corner_temp, corner_vdd, [MID_CODE] * PATHS, "before")
+        before, _ = corner_burst(directory, header, netlist, kit, corner_temp, corner_vdd, [MID_CODE] * PATHS, "before")
         print("worst_before_dbc = %.6g" % before)
 
     magnitudes = np.abs(amplitudes)

@@ -24,17 +24,24 @@ def envelope(time, value, frequency, window, start, stop, step=5e-12):
 
 
 def settling_time(centres, amplitude, final, release, limit_db=1.0):
-    """Time from release until the amplitude stays within limit_db of final for good."""
-    if final <= 0:
+    """Time from release until the amplitude stays within limit_db of final for good.
+
+    The output must be more than limit_db below final at release, otherwise
+    there is no wake-up to time and the measurement fails.
+    """
+    if not final > 0:
         raise ValueError("final amplitude must be positive")
+    if not centres[0] <= release <= centres[-1]:
+        raise ValueError("the release at %.4g s lies outside the envelope" % release)
+    at_release = 20 * np.log10(max(float(np.interp(release, centres, amplitude)), 1e-30) / final)
+    if at_release >= -limit_db:
+        raise ValueError("the output is already %.2f dB from final at release, not off" % at_release)
     after = centres >= release
-    if not np.any(after):
-        raise ValueError("no envelope sample after the release")
     level = 20 * np.log10(np.maximum(amplitude[after], 1e-30) / final)
     outside = np.abs(level) > limit_db
     if outside[-1]:
         raise ValueError("the amplitude never settles within %.3g dB" % limit_db)
     if not np.any(outside):
-        return 0.0
+        return centres[after][0] - release
     last = np.nonzero(outside)[0][-1]
     return centres[after][last + 1] - release

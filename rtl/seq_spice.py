@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 import json
+import os
 import re
 import sys
 
-CELLS = "/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 PORTS = ["VDD", "VSS", "CLK", "PD", "SLEEP", "RAMP_EN"]
 POWER = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
 
@@ -21,7 +22,9 @@ def kit_ports(path):
 def main(source, target):
     design = json.load(open(source))
     module = design["modules"]["seq"]
-    kit = kit_ports(CELLS)
+    if not os.environ.get("PDK_ROOT"):
+        sys.exit("PDK_ROOT is not set")
+    kit = kit_ports(os.path.join(os.environ["PDK_ROOT"], CELLS))
 
     # NET NAMES
     names = {}

@@ -14,11 +14,21 @@ XM2 bb bb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15
 """
 
 
-def make_run(tmp_path, wanted=0.5, product=0.005, ramp_stop=120e-9):
+def flat(time, level):
+    return np.full_like(time, level)
+
+
+def asleep(time):
+    # high until PD release at 20 ns, high again 110 ns after PD rose at 350 ns
+    return np.where((time < 20e-9) | (time > 460e-9), 1.8, 0.0)
+
+
+def make_run(tmp_path, wanted=0.5, product=0.005, ramp_stop=120e-9, time=None, supply=None, current=None,
+             sleep=asleep, start_gain=0.0):
     tmp_path.mkdir(parents=True, exist_ok=True)
     (tmp_path / "run.sp").write_text(DECK)
-    time = np.linspace(0, 500e-9, 250001)
-    gain = np.clip((time - 60e-9) / (ramp_stop - 60e-9), 0, 1)
+    time = np.linspace(0, 500e-9, 250001) if time is None else time
+    gain = np.clip((time - 60e-9) / (ramp_stop - 60e-9), start_gain, 1)
     gain = np.where(time > 350e-9, np.clip(1 - (time - 350e-9) / 100e-9, 0, 1), gain)
     differential = gain * (wanted * np.cos(2 * math.pi * 90e6 * time)
                            + product * np.cos(2 * math.pi * 30e6 * time))
@@ -30,8 +40,9 @@ def make_run(tmp_path, wanted=0.5, product=0.005, ramp_stop=120e-9):
         "time": time,
         "v(outp)": outp,
         "v(outn)": outn,
-        "v(vdd)": np.full_like(time, 1.8),
-        "i(vsupply)": -25e-3 * np.ones_like(time),
+        "v(vdd)": flat(time, 1.8) if supply is None else supply(time),
+        "i(vsupply)": flat(time, -25e-3) if current is None else current(time),
+        "v(xdut.sleep)": sleep(time),
         "i(vchokep)": choke,
         "i(vchoken)": choke,
         "v(bb)": np.full_like(time, 0.7),
@@ -73,3 +84,52 @@ def test_missing_param_fails(tmp_path):
     (tmp_path / "run.sp").write_text(DECK.replace("t_window=250n ", ""))
     with pytest.raises(KeyError):
         burst_post.measure(str(tmp_path))
+
+
+# POWER
+def test_power_from_varying_current(tmp_path):
+    # supply and current swing together at 10 MHz: 1.8 V x 25 mA + 0.1 V x 10 mA / 2 = 45.5 mW,
+    # on a time grid ten times denser where the current is high
+    coarse = np.arange(0, 500e-9, 20e-12)
+    fine = np.arange(0, 500e-9, 2e-12)
+    fine = fine[np.cos(2 * math.pi * 10e6 * fine) > 0.5]
+    time = np.union1d(coarse, fine)
+
+    def wave(t):
+        return np.cos(2 * math.pi * 10e6 * t)
+
+    run = make_run(tmp_path, time=time, supply=lambda t: 1.8 + 0.1 * wave(t),
+                   current=lambda t: -(25e-3 + 10e-3 * wave(t)))
+    figures, _ = burst_post.measure(str(run))
+    assert figures["power_mw"] == pytest.approx(45.5, rel=2e-3)
+
+
+def test_power_sign(tmp_path):
+    # a supply that takes current in, as ngspice reports it, is positive power
+    figures, _ = burst_post.measure(str(make_run(tmp_path, current=lambda t: flat(t, -10e-3))))
+    assert figures["power_mw"] == pytest.approx(18.0, rel=1e-3)
+
+
+# ASLEEP AT BOTH ENDS
+def test_awake_at_release_fails(tmp_path):
+    run = make_run(tmp_path, sleep=lambda t: np.where(t > 460e-9, 1.8, 0.0))
+    with pytest.raises(ValueError, match="release"):
+        burst_post.measure(str(run))
+
+
+def test_no_sleep_at_the_end_fails(tmp_path):
+    run = make_run(tmp_path, sleep=lambda t: np.where(t < 20e-9, 1.8, 0.0))
+    with pytest.raises(ValueError, match="end"):
+        burst_post.measure(str(run))
+
+
+def test_sleep_during_the_burst_fails(tmp_path):
+    run = make_run(tmp_path, sleep=lambda t: np.where((t < 20e-9) | (t > 200e-9), 1.8, 0.0))
+    with pytest.raises(ValueError, match="during"):
+        burst_post.measure(str(run))
+
+
+def test_output_on_at_release_fails(tmp_path):
+    # full output before PD release: no wake-up to time, so the run must not pass as 0 ns
+    with pytest.raises(ValueError, match="release"):
+        burst_post.measure(str(make_run(tmp_path, start_gain=1.0)))

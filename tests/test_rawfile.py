@@ -54,3 +54,21 @@ def test_ngspice_raw(tmp_path):
     # one time constant after the step: 1 - 1/e
     at = np.interp(2.001e-9, time, out)
     assert at == pytest.approx(1 - np.exp(-1), abs=0.01)
+
+
+def test_time_reversed_fails(tmp_path):
+    time = np.linspace(0, 1e-9, 11)
+    write_raw(tmp_path / "a.raw", {"time": time[::-1], "v(out)": time})
+    with pytest.raises(rawfile.RawError, match="monotonic"):
+        rawfile.read(tmp_path / "a.raw")
+    # one step back in an otherwise rising time vector
+    stepped = time.copy()
+    stepped[5], stepped[6] = stepped[6], stepped[5]
+    write_raw(tmp_path / "b.raw", {"time": stepped, "v(out)": time})
+    with pytest.raises(rawfile.RawError, match="monotonic"):
+        rawfile.read(tmp_path / "b.raw")
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        rawfile.read(tmp_path / "none.raw")

@@ -58,3 +58,35 @@ def test_empty_wanted_fails():
         spectrum.worst_product(np.zeros(34, dtype=complex), 9)
     with pytest.raises(ValueError):
         spectrum.dbm(0.0, 100)
+
+
+# DC BIN
+def test_dc_counts_as_power():
+    # a DC level carries twice the power of a sine of the same peak
+    time = np.linspace(0, 100e-9, 20001)
+    amplitudes = spectrum.bins(time, signal(time, [(9, 1.0, 0)]) + 0.01, 0, PERIOD, 34)
+    worst, index = spectrum.worst_product(amplitudes, 9)
+    assert index == 0
+    assert worst == pytest.approx(-40 + 10 * math.log10(2), abs=0.02)
+    # a negative offset is as bad as a positive one
+    amplitudes = spectrum.bins(time, signal(time, [(9, 1.0, 0)]) - 0.01, 0, PERIOD, 34)
+    assert spectrum.worst_product(amplitudes, 9)[0] == pytest.approx(-36.99, abs=0.02)
+
+
+def test_dc_against_a_sine_in_both_orders():
+    # 0.008 V of DC is -38.9 dBc, a 0.0105 V sine is -39.6 dBc
+    time = np.linspace(0, 100e-9, 20001)
+    first = signal(time, [(9, 1.0, 0), (5, 0.0105, 0)]) + 0.008
+    assert spectrum.worst_product(spectrum.bins(time, first, 0, PERIOD, 34), 9)[1] == 0
+    second = signal(time, [(9, 1.0, 0), (5, 0.0125, 0)]) + 0.008
+    assert spectrum.worst_product(spectrum.bins(time, second, 0, PERIOD, 34), 9)[1] == 5
+
+
+def test_garbled_waveform_fails():
+    time = np.linspace(0, 100e-9, 2001)
+    value = signal(time, [(9, 1.0, 0)])
+    value[700] = np.nan
+    with pytest.raises(ValueError):
+        spectrum.bins(time, value, 0, PERIOD, 34)
+    with pytest.raises(ValueError):
+        spectrum.worst_product(np.zeros(34, dtype=complex) + 1, 0)

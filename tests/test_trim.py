@@ -1,7 +1,24 @@
+import os
+import re
+
 import numpy as np
 import pytest
 
 import trim
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases", "extracted")
+
+# a corner header as signoff writes it for a mismatch sample at ss
+HEADER = """* run at ss, 1.62 V, -40 C, res high, cap high
+.param MC_MM_SWITCH=1
+.param MC_PR_SWITCH=0
+.include /kit/continuous/parameters_fet_ss.spice
+.option seed=2
+.temp -40
+.param vdd=1.62
+.param vddio=3.3 vdd_ring=1.2
+"""
 
 
 def test_equal_paths_stay_mid_scale():
@@ -50,6 +67,61 @@ def test_bad_inputs_fail():
 def test_enable_schedule():
     text = trim.enable_sources([(0, 120e-9), (120e-9, 240e-9), None, None, None, None])
     lines = text.splitlines()
-    assert lines[0].startswith("Ven0 en0 0 pwl(0 {vdd} 1.2e-07 {vdd}")
+    assert lines[0].startswith("Ven0 en0_source 0 pwl(0 {vdd} 1.2e-07 {vdd}")
     assert "1.2e-07 0 1.201e-07 {vdd}" in lines[1]
-    assert lines[2] == "Ven2 en2 0 {vdd}"
+    assert lines[2] == "Ven2 en2_source 0 {vdd}"
+
+
+# HEADER AND DECK
+def test_header_drops_only_temperature_and_supply():
+    assert trim.header_without_conditions(HEADER) == HEADER.replace(".temp -40\n", "").replace(
+        ".param vdd=1.62\n", "")
+    # a supply among other parameters leaves the others on the line
+    kept = trim.header_without_conditions(".param corner_x=2 vdd=1.62 vddio=3.3\n.temp 85\n")
+    assert kept.split() == [".param", "corner_x=2", "vddio=3.3"]
+    assert trim.header_without_conditions(".param vdd = {1.62}\n") == ""
+
+
+def test_trim_deck_runs_at_27_c_and_1v8():
+    text = trim.deck(trim.header_without_conditions(HEADER), "cells.spice", "", 27, 1.8, [8] * 6,
+                     [None] * 6, "run")
+    assert re.findall(r"^\.temp\s+(\S+)", text, re.M) == ["27"]
+    assert re.findall(r"(?<![\w.])vdd\s*=\s*([^\s{}']+)", text) == ["1.8"]
+    for line in (".param MC_MM_SWITCH=1", ".option seed=2", ".param vddio=3.3 vdd_ring=1.2",
+                 ".include /kit/continuous/parameters_fet_ss.spice"):
+        assert line in text.splitlines()
+    # the corner's own conditions in the other order
+    text = trim.deck(trim.header_without_conditions(HEADER.replace("-40", "85").replace("1.62", "1.98")),
+                     "cells.spice", "", 85, 1.98, [8] * 6, [None] * 6, "run")
+    assert re.findall(r"^\.temp\s+(\S+)", text, re.M) == ["85"]
+    assert re.findall(r"(?<![\w.])vdd\s*=\s*([^\s{}']+)", text) == ["1.98"]
+
+
+def test_control_pins_match_the_burst_bench():
+    # PD and EN reach the macro through the fixture's source resistors on both benches
+    text = trim.deck("", "cells.spice", "", 27, 1.8, [8] * 6, [(0, 120e-9)] + [None] * 5, "run")
+    burst = open(os.path.join(ROOT, "benches", "burst.sp")).read()
+    for pin in ["pd"] + ["en%d" % path for path in range(6)]:
+        assert re.search(r"^V%s %s_source 0 " % (pin, pin), text, re.M | re.I)
+        assert re.search(r"^V%s %s_source 0 " % (pin, pin), burst, re.M | re.I)
+        assert not re.search(r"^V\w+ %s 0 " % pin, text, re.M | re.I)
+        assert re.search(r"^R%s %s_source %s 100$" % (pin, pin, pin), text, re.M | re.I)
+
+
+# KIT CELLS
+def test_kit_cells_leave_out_extracted_ones(monkeypatch, tmp_path):
+    kit = tmp_path / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice"
+    kit.mkdir(parents=True)
+    (kit / "sky130_fd_sc_hd.spice").write_text(open(os.path.join(CASES, "kit.spice")).read())
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    used = {"sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__inv_1"}
+    # the bench netlist holds the extracted nand2, so only the kit's inverter is added
+    text = trim.kit_cells(os.path.join(CASES, "extracted", "sky130_fd_sc_hd__nand2_1.spice"), used)
+    assert re.findall(r"^\.subckt (\S+)", text, re.M) == ["sky130_fd_sc_hd__inv_1"]
+    text = trim.kit_cells(os.path.join(CASES, "stage.spice"), used)
+    assert sorted(re.findall(r"^\.subckt (\S+)", text, re.M)) == ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1"]
+    with pytest.raises(ValueError):
+        trim.kit_cells(os.path.join(CASES, "stage.spice"), {"sky130_fd_sc_hd__nokit_1"})
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(RuntimeError):
+        trim.kit_cells(os.path.join(CASES, "stage.spice"), used)

@@ -59,3 +59,51 @@ def test_span_outside_run_fails():
     time = np.linspace(0, 100e-9, 1001)
     with pytest.raises(ValueError):
         wakeup.envelope(time, np.zeros_like(time), FREQUENCY, WINDOW, 0, 200e-9)
+
+
+def test_on_at_release_fails():
+    # the output already at full amplitude when PD is released gives no wake-up to time
+    time = np.linspace(0, 400e-9, 200001)
+    centres, amplitude = wakeup.envelope(time, burst(time, 0, 1e-9), FREQUENCY, WINDOW, 0, 400e-9)
+    with pytest.raises(ValueError):
+        wakeup.settling_time(centres, amplitude, 0.5, 100e-9)
+    # 0.5 dB low at release is still on
+    centres, amplitude = wakeup.envelope(time, 0.944 * burst(time, 0, 1e-9), FREQUENCY, WINDOW, 0, 400e-9)
+    with pytest.raises(ValueError):
+        wakeup.settling_time(centres, amplitude, 0.5, 100e-9)
+    # 3 dB high at release is not off either
+    value = np.where(time < 150e-9, 1.41, 1.0) * burst(time, 0, 1e-9)
+    centres, amplitude = wakeup.envelope(time, value, FREQUENCY, WINDOW, 0, 400e-9)
+    with pytest.raises(ValueError):
+        wakeup.settling_time(centres, amplitude, 0.5, 100e-9)
+
+
+def test_half_on_at_release_is_timed():
+    # 6 dB low at release counts as off, and the time runs to the end of the ramp
+    time = np.linspace(0, 400e-9, 200001)
+    value = np.maximum(0.5, np.clip((time - 50e-9) / 50e-9, 0, 1)) * burst(time, 0, 1e-9)
+    centres, amplitude = wakeup.envelope(time, value, FREQUENCY, WINDOW, 0, 400e-9)
+    assert 55e-9 < wakeup.settling_time(centres, amplitude, 0.5, 20e-9) < 80e-9
+
+
+def test_overshoot_counts_until_it_settles():
+    # a ramp that reaches full amplitude at 100 ns and overshoots by 3 dB until 200 ns
+    time = np.linspace(0, 400e-9, 200001)
+    value = burst(time, 50e-9, 100e-9) * np.where((time > 100e-9) & (time < 200e-9), 1.41, 1.0)
+    centres, amplitude = wakeup.envelope(time, value, FREQUENCY, WINDOW, 0, 400e-9)
+    settled = wakeup.settling_time(centres, amplitude, 0.5, 20e-9)
+    # the centred window falls to +1 dB once 70 % of it lies past the step at 200 ns,
+    # 6.7 ns after the step
+    assert settled == pytest.approx(206.7e-9 - 20e-9, abs=2e-9)
+    # without the overshoot the same ramp settles near 77 ns
+    centres, amplitude = wakeup.envelope(time, burst(time, 50e-9, 100e-9), FREQUENCY, WINDOW, 0, 400e-9)
+    assert wakeup.settling_time(centres, amplitude, 0.5, 20e-9) < 80e-9
+
+
+def test_release_outside_envelope_fails():
+    time = np.linspace(0, 400e-9, 200001)
+    centres, amplitude = wakeup.envelope(time, burst(time, 50e-9, 100e-9), FREQUENCY, WINDOW, 50e-9, 400e-9)
+    with pytest.raises(ValueError):
+        wakeup.settling_time(centres, amplitude, 0.5, 20e-9)
+    with pytest.raises(ValueError):
+        wakeup.settling_time(centres, amplitude, float("nan"), 100e-9)
