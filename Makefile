@@ -64,9 +64,12 @@ AT_ff := --at temp=85
 burst: all
 	signoff sim $(CONFIG) burst --corner $(CORNER) $(AT_$(CORNER))
 
-# production trim at tt, with the rejection before and after
+# PRODUCTION TRIM
+# Each fixed-seed mismatch sample is one chip, trimmed at 27 C and 1.8 V as a tester
+# would, with the rejection before and after. signoff takes no single sample, so the
+# two that CI uses run side by side.
 trim: all
-	TRIM_BEFORE=1 signoff sim $(CONFIG) trim --corner tt --samples 0
+	TRIM_BEFORE=1 signoff sim $(CONFIG) trim --corner tt --samples 2 -j 2
 
 clean:
 	rm -rf build

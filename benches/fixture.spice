@@ -1,6 +1,7 @@
 * OPTIONS
-* Gear with relaxed tolerances: the default trapezoid aborts on the switched tails.
-.option method=gear reltol=3e-3 vntol=1e-5 abstol=1e-10 klu
+* Gear, because the default trapezoid aborts on the switched tails. At reltol 3e-3
+* the stress_5v0 peak moved by 14 mV against 1e-3, so 1e-3 it is.
+.option method=gear reltol=1e-3 vntol=1e-5 abstol=1e-10 klu
 
 * SUPPLY
 Vsupply vdd 0 {vdd}

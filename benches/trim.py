@@ -23,6 +23,7 @@ SETTLE = 20e-9
 FIRST = 60e-9            # extra settling from the op point before the first slot
 TRIM_TEMP = 27
 TRIM_VDD = 1.8
+MAX_STEP = 50e-12
 
 
 def choose_codes(amplitudes, gain_per_code, low=0, high=15):
@@ -149,6 +150,10 @@ def deck(header, netlist, kit, temp, vdd, codes, schedule, control):
     ])
 
 
+def transient(stop):
+    return "tran 50p %gn 0 %gp" % (stop * 1e9, MAX_STEP * 1e12)
+
+
 def simulate(directory, name, text):
     path = os.path.join(directory, name + ".sp")
     with open(path, "w") as handle:
@@ -167,7 +172,7 @@ def wanted(vectors, start):
 def corner_burst(directory, header, netlist, kit, temp, vdd, codes, name):
     """Worst product of a burst at the corner with the given codes, and its bin."""
     raw = "trim_%s.raw" % name
-    control = "\n".join(["tran 50p %gn" % ((FIRST + SETTLE + BASEBAND_PERIOD) * 1e9), "write %s" % raw])
+    control = "\n".join([transient(FIRST + SETTLE + BASEBAND_PERIOD), "write %s" % raw])
     simulate(directory, name, deck(header, netlist, kit, temp, vdd, codes, [None] * PATHS, control))
     return spectrum.worst_product(wanted(rawfile.read(os.path.join(directory, raw)), FIRST + SETTLE), WANTED_BIN)
 
@@ -184,11 +189,11 @@ def main():
     # TRIM AT 27 C AND 1.8 V
     schedule = [(FIRST + path * SLOT if path else 0, FIRST + (path + 1) * SLOT) for path in range(PATHS)]
     control = "\n".join([
-        "tran 50p %gn" % ((FIRST + PATHS * SLOT) * 1e9),
+        transient(FIRST + PATHS * SLOT),
         "write trim_paths.raw",
         "alterparam trim0=%d" % (MID_CODE + GAIN_STEP),
         "reset",
-        "tran 50p %gn" % ((FIRST + SLOT) * 1e9),
+        transient(FIRST + SLOT),
         "write trim_gain.raw",
     ])
     simulate(directory, "trim", deck(header, netlist, kit, TRIM_TEMP, TRIM_VDD, [MID_CODE] * PATHS, schedule, control))

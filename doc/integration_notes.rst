@@ -61,3 +61,89 @@ standard-Vt pfets, which leak about 40 nA/um at that corner.
 
 Fix: they are ``pfet_01v8_hvt`` now, like the LO generator's. The sleep bench then
 gave 4.27 uA.
+
+Burst bench breaks once a cell is extracted
+-------------------------------------------
+
+The burst bench started asleep from ``.ic`` lines on inner nodes of the
+sequencer's kit flip-flops (``xdut.xseq.xdelay_0.a_1108_47#``), and its
+save list was written from the schematic netlists. Extraction flattens a
+cell and renames its inner nets (``x1/n`` becomes ``x1_n``, ``a_1108_47#``
+becomes ``a_1108_47``), so once the core or a kit cell is extracted the
+initial conditions point nowhere and the stress figures find no saved
+terminals.
+
+Fix: the bench reaches its asleep start through the pins. PD is held high
+for 340 ns from the start, which covers the 24 SCLK periods of the
+sequencer delay from any state plus the ring's start, and the post script
+fails unless SLEEP is high just before PD release, low through the burst
+and high again at the end. The save list is built from the netlists that
+are simulated. A cell with a layout key, or a kit cell listed with
+parasitics, takes the flat netlist that ``signoff extract`` writes to
+``build/extracted``, and every other cell its schematic. The stress device
+list is read from the deck that ran, so a terminal missing from the saved
+vectors stops the post script. The trim decks take the kit's netlist only
+for the sequencer cells that the bench netlist does not already define.
+``tests/cases/extracted`` holds a small made-up flat netlist for the test.
+
+Wake-up read 0 ns with the output already on
+--------------------------------------------
+
+The wake-up measurement returned 0 ns when no envelope sample after PD
+release lay outside 1 dB of the final amplitude. A bench whose output was
+already on at release, for example after a failed asleep start, therefore
+passed with the best possible figure.
+
+Fix: the measurement fails unless the output at release is more than
+1 dB below its final value. An overshoot above final still counts until
+the envelope is back within 1 dB.
+
+DC product read 3 dB low
+------------------------
+
+The spectrum's bin 0 holds the mean of the differential output and every
+other bin a peak amplitude, and the worst-product search compared them
+alike. A DC offset carries twice the power of a sine with the same peak,
+so it was read 3 dB low.
+
+Fix: bin 0 is scaled by the square root of 2 before it is compared with
+the wanted sideband.
+
+Choke loss as a DC drop
+-----------------------
+
+The chokes were 1 uH with 18.85 ohm in series, which gives Q 30 at
+90 MHz but also drops about 0.24 V at the 13 mA of each side, so every
+drain sat that much lower than with a real part.
+
+Fix: each choke is 1 uH with 0.5 ohm of winding resistance in series and
+17.4 kohm across the inductor, Q 30 at 90 MHz in all. The drains now sit
+close to VDD. In the burst at tt (reltol 3e-3, schematic) stress_5v0 rose
+from 1.176 V to 1.376 V, the drain excursion at wake-up from 0.044 V to
+0.117 V, and the worst product moved from -44.6 to -46.4 dBc with the
+other changes of the same run.
+
+Production trim without mismatch
+--------------------------------
+
+``make trim`` ran with ``--samples 0``, so the trim corrected a circuit
+without mismatch. Its decks also drove PD and EN with ideal sources while
+the burst bench drove PD through 100 ohm, and the header filter dropped a
+whole ``.param`` line when it held the supply.
+
+Fix: ``make trim`` trims each of the two fixed-seed mismatch samples that
+CI uses, each as one chip (signoff runs no single sample). PD and EN reach
+the macro through the fixture's 100 ohm resistors in every bench, and the
+header filter removes only the ``.temp`` line and the ``vdd`` assignment.
+
+Kit path written into scripts
+-----------------------------
+
+The Yosys script and the sequencer's netlist writer named ``/opt/pdk``.
+Yosys scripts cannot read the environment, so the mapping is now a Tcl
+script (``yosys -c rtl/seq.tcl``) that reads ``$PDK_ROOT``, and the Python
+scripts stop when ``PDK_ROOT`` is not set. Hand-run decks include
+``build/kit/CORNER.spice`` (``make build/kit/ss.spice``, or ``ss_low`` and
+the like for the other passives), which holds the kit's model sections for
+that corner under ``$PDK_ROOT`` without the slow ``.lib`` call. ngspice
+also expands ``$PDK_ROOT`` in an ``.include`` path.

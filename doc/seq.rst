@@ -61,7 +61,7 @@ netlist. The script stops on an unknown cell or an undriven bit.
 
 Build from the project root::
 
-   TMPDIR=/tmp yosys -q -s rtl/seq.ys
+   TMPDIR=/tmp yosys -q -c rtl/seq.tcl
    python3 rtl/seq_spice.py build/seq/seq.json build/seq/seq.spice
 
 Results
