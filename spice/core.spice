@@ -31,10 +31,23 @@ cwire_outn OUTN VSS 300f
 cwire_sp SP VSS 300f
 cwire_sn SN VSS 300f
 cwire_vb VB VSS 500f
-cwire_lo0 LO0 VSS 30f
-cwire_lo1 LO1 VSS 30f
-cwire_lo2 LO2 VSS 30f
-cwire_lo3 LO3 VSS 30f
-cwire_lo4 LO4 VSS 30f
-cwire_lo5 LO5 VSS 30f
+* LO lines cross the row of paths, several hundred um each
+cwire_lo0 LO0 VSS 150f
+cwire_lo1 LO1 VSS 150f
+cwire_lo2 LO2 VSS 150f
+cwire_lo3 LO3 VSS 150f
+cwire_lo4 LO4 VSS 150f
+cwire_lo5 LO5 VSS 150f
+cwire_tail0 TAIL0 VSS 50f
+cwire_tail1 TAIL1 VSS 50f
+cwire_tail2 TAIL2 VSS 50f
+cwire_tail3 TAIL3 VSS 50f
+cwire_tail4 TAIL4 VSS 50f
+cwire_tail5 TAIL5 VSS 50f
+
+* CASCODE WELL ESTIMATE
+* p-well to deep n-well junction of the isolated cascode well, about 6000 um2 a side,
+* as a linear capacitor because the kit's diode model stalls the transient
+cwell_p SP VDD 1.8p
+cwell_n SN VDD 1.8p
 .ends core

@@ -214,42 +214,42 @@ C {devices/lab_pin.sym} 2200 -1230 2 0 {name=l136 lab=vref}
 C {devices/lab_pin.sym} 2200 -1170 2 0 {name=l137 lab=VSS}
 C {devices/lab_pin.sym} 2180 -1200 0 0 {name=l138 lab=VSS}
 T {1/125 um, 15 kohm: vref 0.3 V, near the foot of the ramp} 2260 -1160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -1400 0 0 {name=MN16 W=8 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -1400 0 0 {name=MN16 W=16 L=0.5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -1430 2 0 {name=l139 lab=VB}
 C {devices/lab_pin.sym} 180 -1400 0 0 {name=l140 lab=VB}
 C {devices/lab_pin.sym} 220 -1370 2 0 {name=l141 lab=VSS}
 C {devices/lab_pin.sym} 220 -1400 2 0 {name=l142 lab=VSS}
-T {8/0.5: DAC unit, half of the VB diode} 260 -1360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -1400 0 0 {name=MN17 W=8 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {16/0.5: half of the VB diode, DAC finger density} 260 -1360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -1400 0 0 {name=MN17 W=16 L=0.5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -1430 2 0 {name=l143 lab=VB}
 C {devices/lab_pin.sym} 580 -1400 0 0 {name=l144 lab=VB}
 C {devices/lab_pin.sym} 620 -1370 2 0 {name=l145 lab=VSS}
 C {devices/lab_pin.sym} 620 -1400 2 0 {name=l146 lab=VSS}
-T {8/0.5: DAC unit, half of the VB diode} 660 -1360 0 0 0.2 0.2 {}
+T {16/0.5: half of the VB diode, DAC finger density} 660 -1360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -1400 0 0 {name=MP15 W=5 L=1 nf=1 mult=2 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -1370 2 0 {name=l147 lab=pre}
 C {devices/lab_pin.sym} 980 -1400 0 0 {name=l148 lab=pgate}
 C {devices/lab_pin.sym} 1020 -1430 2 0 {name=l149 lab=VDD}
 C {devices/lab_pin.sym} 1020 -1400 2 0 {name=l150 lab=VDD}
 T {2 x 5/1 lvt: 20 uA into the precharge replica} 1060 -1360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 -1400 0 0 {name=MN18 W=8 L=0.15 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -1400 0 0 {name=MN18 W=8 L=0.15 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -1430 2 0 {name=l151 lab=pre}
 C {devices/lab_pin.sym} 1380 -1400 0 0 {name=l152 lab=pre}
 C {devices/lab_pin.sym} 1420 -1370 2 0 {name=l153 lab=pre_mid}
 C {devices/lab_pin.sym} 1420 -1400 2 0 {name=l154 lab=VSS}
-T {4 x 8/0.15: replica of the follower MN20} 1460 -1360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 -1400 0 0 {name=MN19 W=8 L=0.5 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+T {8 x 8/0.15: replica of the follower MN20} 1460 -1360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -1400 0 0 {name=MN19 W=8 L=0.5 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -1430 2 0 {name=l155 lab=pre_mid}
 C {devices/lab_pin.sym} 1780 -1400 0 0 {name=l156 lab=pre_mid}
 C {devices/lab_pin.sym} 1820 -1370 2 0 {name=l157 lab=VSS}
 C {devices/lab_pin.sym} 1820 -1400 2 0 {name=l158 lab=VSS}
-T {2 x 8/0.5: replica of the VB diode} 1860 -1360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 -1400 0 0 {name=MN20 W=8 L=0.15 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+T {4 x 8/0.5: replica of the VB diode} 1860 -1360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 -1400 0 0 {name=MN20 W=8 L=0.15 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2220 -1430 2 0 {name=l159 lab=VDD}
 C {devices/lab_pin.sym} 2180 -1400 0 0 {name=l160 lab=pre}
 C {devices/lab_pin.sym} 2220 -1370 2 0 {name=l161 lab=VB}
 C {devices/lab_pin.sym} 2220 -1400 2 0 {name=l162 lab=VSS}
-T {4 x 8/0.15: follower, lifts the 25 pF VB load to its 20 uA level at wake} 2260 -1360 0 0 0.2 0.2 {}
+T {8 x 8/0.15: follower, lifts the 50 pF VB load to its 20 uA level at wake} 2260 -1360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -1600 0 0 {name=MN24 W=1 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 -1630 2 0 {name=l163 lab=VDD}
 C {devices/lab_pin.sym} 180 -1600 0 0 {name=l164 lab=pre_mid}
@@ -262,12 +262,12 @@ C {devices/lab_pin.sym} 580 -1600 0 0 {name=l168 lab=ramp_en_b}
 C {devices/lab_pin.sym} 620 -1570 2 0 {name=l169 lab=VSS}
 C {devices/lab_pin.sym} 620 -1600 2 0 {name=l170 lab=VSS}
 T {0.42/0.15: drops the precharge while RAMP_EN is low} 660 -1560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -1600 0 0 {name=MN22 W=1 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -1600 0 0 {name=MN22 W=2 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -1630 2 0 {name=l171 lab=VB}
 C {devices/lab_pin.sym} 980 -1600 0 0 {name=l172 lab=SLEEP}
 C {devices/lab_pin.sym} 1020 -1570 2 0 {name=l173 lab=VSS}
 C {devices/lab_pin.sym} 1020 -1600 2 0 {name=l174 lab=VSS}
-T {1/1: drains VB over about 100 ns in sleep} 1060 -1560 0 0 0.2 0.2 {}
+T {2/1: drains VB over about 100 ns in sleep} 1060 -1560 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -200 -200 0 0 {name=p0 lab=VDD}
 C {devices/iopin.sym} -200 -240 0 0 {name=p1 lab=VSS}
 C {devices/ipin.sym} -200 -280 0 0 {name=p2 lab=SLEEP}

@@ -5,9 +5,9 @@ V {}
 S {}
 E {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -200 0 0 {name=MB0
-W=104
+W=192
 L=0.5
-nf=13
+nf=24
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -21,11 +21,11 @@ C {devices/lab_pin.sym} 220 -230 0 1 {name=l1 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 180 -200 0 0 {name=l2 sig_type=std_logic lab=VB}
 C {devices/lab_pin.sym} 220 -170 0 1 {name=l3 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 220 -200 0 1 {name=l4 sig_type=std_logic lab=VSS}
-T {base, 13 units of 8/0.5, 9 x 13 = 117} 260 -160 0 0 0.2 0.2 {}
+T {base, 24 fingers of 8/0.5, 9 x 24 = 216 fingers, 54 units} 260 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -200 0 0 {name=MB1
-W=104
+W=192
 L=0.5
-nf=13
+nf=24
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -39,11 +39,11 @@ C {devices/lab_pin.sym} 620 -230 0 1 {name=l5 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 580 -200 0 0 {name=l6 sig_type=std_logic lab=VB}
 C {devices/lab_pin.sym} 620 -170 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 620 -200 0 1 {name=l8 sig_type=std_logic lab=VSS}
-T {base, 13 units of 8/0.5} 660 -160 0 0 0.2 0.2 {}
+T {base, 24 fingers of 8/0.5} 660 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -200 0 0 {name=MB2
-W=104
+W=192
 L=0.5
-nf=13
+nf=24
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -57,11 +57,11 @@ C {devices/lab_pin.sym} 1020 -230 0 1 {name=l9 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 980 -200 0 0 {name=l10 sig_type=std_logic lab=VB}
 C {devices/lab_pin.sym} 1020 -170 0 1 {name=l11 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1020 -200 0 1 {name=l12 sig_type=std_logic lab=VSS}
-T {base, 13 units of 8/0.5} 1060 -160 0 0 0.2 0.2 {}
+T {base, 24 fingers of 8/0.5} 1060 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 -200 0 0 {name=MB3
-W=104
+W=192
 L=0.5
-nf=13
+nf=24
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -75,11 +75,11 @@ C {devices/lab_pin.sym} 1420 -230 0 1 {name=l13 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 1380 -200 0 0 {name=l14 sig_type=std_logic lab=VB}
 C {devices/lab_pin.sym} 1420 -170 0 1 {name=l15 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1420 -200 0 1 {name=l16 sig_type=std_logic lab=VSS}
-T {base, 13 units of 8/0.5} 1460 -160 0 0 0.2 0.2 {}
+T {base, 24 fingers of 8/0.5} 1460 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -450 0 0 {name=MB4
-W=104
+W=192
 L=0.5
-nf=13
+nf=24
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -93,11 +93,11 @@ C {devices/lab_pin.sym} 220 -480 0 1 {name=l17 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 180 -450 0 0 {name=l18 sig_type=std_logic lab=VB}
 C {devices/lab_pin.sym} 220 -420 0 1 {name=l19 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 220 -450 0 1 {name=l20 sig_type=std_logic lab=VSS}
-T {base, 13 units of 8/0.5} 260 -410 0 0 0.2 0.2 {}
+T {base, 24 fingers of 8/0.5} 260 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -450 0 0 {name=MB5
-W=104
+W=192
 L=0.5
-nf=13
+nf=24
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -111,11 +111,11 @@ C {devices/lab_pin.sym} 620 -480 0 1 {name=l21 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 580 -450 0 0 {name=l22 sig_type=std_logic lab=VB}
 C {devices/lab_pin.sym} 620 -420 0 1 {name=l23 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 620 -450 0 1 {name=l24 sig_type=std_logic lab=VSS}
-T {base, 13 units of 8/0.5} 660 -410 0 0 0.2 0.2 {}
+T {base, 24 fingers of 8/0.5} 660 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -450 0 0 {name=MB6
-W=104
+W=192
 L=0.5
-nf=13
+nf=24
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -129,11 +129,11 @@ C {devices/lab_pin.sym} 1020 -480 0 1 {name=l25 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 980 -450 0 0 {name=l26 sig_type=std_logic lab=VB}
 C {devices/lab_pin.sym} 1020 -420 0 1 {name=l27 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1020 -450 0 1 {name=l28 sig_type=std_logic lab=VSS}
-T {base, 13 units of 8/0.5} 1060 -410 0 0 0.2 0.2 {}
+T {base, 24 fingers of 8/0.5} 1060 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 -450 0 0 {name=MB7
-W=104
+W=192
 L=0.5
-nf=13
+nf=24
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -147,11 +147,11 @@ C {devices/lab_pin.sym} 1420 -480 0 1 {name=l29 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 1380 -450 0 0 {name=l30 sig_type=std_logic lab=VB}
 C {devices/lab_pin.sym} 1420 -420 0 1 {name=l31 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1420 -450 0 1 {name=l32 sig_type=std_logic lab=VSS}
-T {base, 13 units of 8/0.5} 1460 -410 0 0 0.2 0.2 {}
+T {base, 24 fingers of 8/0.5} 1460 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -700 0 0 {name=MB8
-W=104
+W=192
 L=0.5
-nf=13
+nf=24
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -165,11 +165,11 @@ C {devices/lab_pin.sym} 220 -730 0 1 {name=l33 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 180 -700 0 0 {name=l34 sig_type=std_logic lab=VB}
 C {devices/lab_pin.sym} 220 -670 0 1 {name=l35 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 220 -700 0 1 {name=l36 sig_type=std_logic lab=VSS}
-T {base, 13 units of 8/0.5} 260 -660 0 0 0.2 0.2 {}
+T {base, 24 fingers of 8/0.5} 260 -660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -700 0 0 {name=MU0
-W=8
+W=32
 L=0.5
-nf=1
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -183,7 +183,7 @@ C {devices/lab_pin.sym} 620 -730 0 1 {name=l37 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 580 -700 0 0 {name=l38 sig_type=std_logic lab=GATE0}
 C {devices/lab_pin.sym} 620 -670 0 1 {name=l39 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 620 -700 0 1 {name=l40 sig_type=std_logic lab=VSS}
-T {bit 0, 1 unit of 8/0.5} 660 -660 0 0 0.2 0.2 {}
+T {bit 0, 1 unit of 32/0.5: 1.6 % of the tail} 660 -660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -700 0 0 {name=MTN0
 W=1
 L=0.15
@@ -275,9 +275,9 @@ C {devices/lab_pin.sym} 1020 -920 0 1 {name=l59 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1020 -950 0 1 {name=l60 sig_type=std_logic lab=VSS}
 T {static bit inverter} 1060 -910 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 -950 0 0 {name=MU1
-W=16
+W=64
 L=0.5
-nf=2
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -291,7 +291,7 @@ C {devices/lab_pin.sym} 1420 -980 0 1 {name=l61 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 1380 -950 0 0 {name=l62 sig_type=std_logic lab=GATE1}
 C {devices/lab_pin.sym} 1420 -920 0 1 {name=l63 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1420 -950 0 1 {name=l64 sig_type=std_logic lab=VSS}
-T {bit 1, 2 units of 8/0.5} 1460 -910 0 0 0.2 0.2 {}
+T {bit 1, 2 units of 32/0.5} 1460 -910 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -1200 0 0 {name=MTN1
 W=1
 L=0.15
@@ -383,9 +383,9 @@ C {devices/lab_pin.sym} 220 -1420 0 1 {name=l83 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 220 -1450 0 1 {name=l84 sig_type=std_logic lab=VSS}
 T {static bit inverter} 260 -1410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -1450 0 0 {name=MU2
-W=32
+W=128
 L=0.5
-nf=4
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -399,7 +399,7 @@ C {devices/lab_pin.sym} 620 -1480 0 1 {name=l85 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 580 -1450 0 0 {name=l86 sig_type=std_logic lab=GATE2}
 C {devices/lab_pin.sym} 620 -1420 0 1 {name=l87 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 620 -1450 0 1 {name=l88 sig_type=std_logic lab=VSS}
-T {bit 2, 4 units of 8/0.5} 660 -1410 0 0 0.2 0.2 {}
+T {bit 2, 4 units of 32/0.5} 660 -1410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -1450 0 0 {name=MTN2
 W=1
 L=0.15
@@ -491,9 +491,9 @@ C {devices/lab_pin.sym} 1020 -1670 0 1 {name=l107 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1020 -1700 0 1 {name=l108 sig_type=std_logic lab=VSS}
 T {static bit inverter} 1060 -1660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 -1700 0 0 {name=MU3
-W=64
+W=256
 L=0.5
-nf=8
+nf=32
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -507,7 +507,7 @@ C {devices/lab_pin.sym} 1420 -1730 0 1 {name=l109 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 1380 -1700 0 0 {name=l110 sig_type=std_logic lab=GATE3}
 C {devices/lab_pin.sym} 1420 -1670 0 1 {name=l111 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1420 -1700 0 1 {name=l112 sig_type=std_logic lab=VSS}
-T {bit 3, 8 units of 8/0.5} 1460 -1660 0 0 0.2 0.2 {}
+T {bit 3, 8 units of 32/0.5} 1460 -1660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -1950 0 0 {name=MTN3
 W=1
 L=0.15

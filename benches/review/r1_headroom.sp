@@ -14,20 +14,23 @@ Wethex one conducting path pair at the slow corner, baseband frozen at its peaks
 .include /opt/pdk/sky130A/libs.tech/combined/continuous/models_resistors.spice
 .include /opt/pdk/sky130A/libs.tech/combined/continuous/models_capacitors.spice
 
+.include ../../build/xschem/bias.spice
 .include ../../build/xschem/cascode.spice
 .include ../../build/xschem/path.spice
 .include ../../build/xschem/dac.spice
 
 vdd vdd 0 {supply}
 
-* BIAS REFERENCE
-ibias vdd vb 208u
-xdiode0 vb vb 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xdiode1 vb vb 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* BIAS
+* The bias block runs at full ramp, so the tail follows its own corner spread.
+vsleep sleep 0 0
+vramp ramp_en 0 {supply}
+vimon imon 0 {supply/2}
+xbias vdd 0 sleep ramp_en vb imon bias
 
 * CHOKES AT DC
-rchoke_p vdd outp 18.85
-rchoke_n vdd outn 18.85
+rchoke_p vdd outp 0.5
+rchoke_n vdd outn 0.5
 
 * TWO CONDUCTING PATHS
 * Both adjacent paths see the same peak, so the shared cascode carries its largest share.
@@ -41,11 +44,14 @@ xdac1 vdd 0 vb tail1 0 0 0 vdd dac
 
 .control
 set num_threads=1
+* the same common mode and amplitude as the parameters above
+set vcm = 1.25
+set amp = 0.125
 foreach celsius -40 85
   option temp=$celsius
   foreach sign 1 -1
-    alter vbbp dc = 1.25 + $sign*0.125
-    alter vbbn dc = 1.25 - $sign*0.125
+    alter vbbp dc = $vcm + $sign*$amp
+    alter vbbn dc = $vcm - $sign*$amp
     op
     let cascode_p = @m.xcascode.xmcp0.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xcascode.xmcp0.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
     let cascode_n = @m.xcascode.xmcn0.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xcascode.xmcn0.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
@@ -64,6 +70,8 @@ foreach celsius -40 85
     echo "margin_pair_n_v = $&pair_n"
     echo "margin_switch_v = $&switch"
     echo "margin_tail_v = $&tail"
+    let tail_ma = -1e3*i(vdd)
+    echo "supply_ma = $&tail_ma"
   end
 end
 .endc
