@@ -14,8 +14,8 @@ Vimon imon 0 pwl(0 0 {tramp} {vdd/2})
 * DUT
 *----------------------------------------------------------------
 xdut vdd 0 sleep ramp_en vb imon bias
-* VB load: DAC gates of six paths and wire
-Xload 0 vb 0 0 sky130_fd_pr__nfet_01v8 W=50 L=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 m=126
+* VB load: DAC gates of six paths at code 8 and wire
+Xload 0 vb 0 0 sky130_fd_pr__nfet_01v8 W=50 L=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 m=238
 Cvb vb 0 0.5p
 *----------------------------------------------------------------
 * PROBE
