@@ -192,11 +192,11 @@ C {devices/lab_pin.sym} 600 -1170 2 0 {name=l122 lab=src_diode}
 C {devices/lab_pin.sym} 580 -1200 0 0 {name=l123 lab=VSS}
 T {2/3 um: same as R2} 660 -1160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -1200 0 0 {name=MP12 W=20 L=0.5 nf=1 mult=8 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1020 -1170 2 0 {name=l124 lab=VSS}
+C {devices/lab_pin.sym} 1020 -1170 2 0 {name=l124 lab=dump_mirror}
 C {devices/lab_pin.sym} 980 -1200 0 0 {name=l125 lab=ramp}
 C {devices/lab_pin.sym} 1020 -1230 2 0 {name=l126 lab=src_dump}
 C {devices/lab_pin.sym} 1020 -1200 2 0 {name=l127 lab=VDD}
-T {8 x 20/0.5 lvt: dump side, drain at VSS} 1060 -1160 0 0 0.2 0.2 {}
+T {8 x 20/0.5 lvt: dump side, into the VB sink mirror} 1060 -1160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -1200 0 0 {name=MP13 W=20 L=0.5 nf=1 mult=8 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -1170 2 0 {name=l128 lab=VB}
 C {devices/lab_pin.sym} 1380 -1200 0 0 {name=l129 lab=vref}
@@ -269,6 +269,24 @@ C {devices/lab_pin.sym} 1020 -1570 2 0 {name=l173 lab=VSS}
 C {devices/lab_pin.sym} 1020 -1600 2 0 {name=l174 lab=VSS}
 T {2/1: drains VB over about 100 ns in sleep} 1060 -1560 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -200 -200 0 0 {name=p0 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -1600 0 0 {name=MN26 W=8 L=0.5 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1420 -1630 2 0 {name=l175 lab=dump_mirror}
+C {devices/lab_pin.sym} 1380 -1600 0 0 {name=l176 lab=dump_mirror}
+C {devices/lab_pin.sym} 1420 -1570 2 0 {name=l177 lab=VSS}
+C {devices/lab_pin.sym} 1420 -1600 2 0 {name=l178 lab=VSS}
+T {4 x 8/0.5: takes the dump current} 1460 -1560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -1600 0 0 {name=MN27 W=8 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 -1630 2 0 {name=l179 lab=sink}
+C {devices/lab_pin.sym} 1780 -1600 0 0 {name=l180 lab=dump_mirror}
+C {devices/lab_pin.sym} 1820 -1570 2 0 {name=l181 lab=VSS}
+C {devices/lab_pin.sym} 1820 -1600 2 0 {name=l182 lab=VSS}
+T {8/0.5: a quarter of the dump current drains VB} 1860 -1560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 -1600 0 0 {name=MN28 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2220 -1630 2 0 {name=l183 lab=VB}
+C {devices/lab_pin.sym} 2180 -1600 0 0 {name=l184 lab=ramp_en_b}
+C {devices/lab_pin.sym} 2220 -1570 2 0 {name=l185 lab=sink}
+C {devices/lab_pin.sym} 2220 -1600 2 0 {name=l186 lab=VSS}
+T {2/0.15: sink only while RAMP_EN is low} 2260 -1560 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -200 -240 0 0 {name=p1 lab=VSS}
 C {devices/ipin.sym} -200 -280 0 0 {name=p2 lab=SLEEP}
 C {devices/ipin.sym} -200 -320 0 0 {name=p3 lab=RAMP_EN}

@@ -42,6 +42,8 @@ meas tran down_1 when diode=0.01*full fall=1
 meas tran residue find diode at=699n
 meas tran rate_up max rate from=20n to=400n
 meas tran rate_down min rate from=400n to=700n
+* the same after the RAMP_EN edge, which couples into VB through the sink switch
+meas tran rate_ramp_down min rate from=405n to=700n
 meas tran idd_sleep avg i(vdd) from=780n to=800n
 let full_ua = full * 1e6
 * wake counts from SLEEP falling, so it includes the start of the loop
@@ -53,7 +55,8 @@ let down_end_ns = (down_1 - 400n) * 1e9
 let residue_pct = 100 * residue / full
 let rate_up_ua_ns = rate_up * 1e-3
 let rate_down_ua_ns = -rate_down * 1e-3
+let rate_ramp_down_ua_ns = -rate_ramp_down * 1e-3
 let idd_sleep_ua = -idd_sleep * 1e6
-print full_ua up_90_ns down_start_ns down_ns down_end_ns down_span_ns residue_pct rate_up_ua_ns rate_down_ua_ns idd_sleep_ua
+print full_ua up_90_ns down_start_ns down_ns down_end_ns down_span_ns residue_pct rate_up_ua_ns rate_down_ua_ns rate_ramp_down_ua_ns idd_sleep_ua
 .endc
 .end
