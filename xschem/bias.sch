@@ -191,12 +191,18 @@ C {devices/lab_pin.sym} 600 -1230 2 0 {name=l121 lab=tail}
 C {devices/lab_pin.sym} 600 -1170 2 0 {name=l122 lab=src_diode}
 C {devices/lab_pin.sym} 580 -1200 0 0 {name=l123 lab=VSS}
 T {2/3 um: same as R2} 660 -1160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -1200 0 0 {name=MP12 W=20 L=0.5 nf=1 mult=8 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1020 -1170 2 0 {name=l124 lab=dump_mirror}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -1200 0 0 {name=MP12 W=20 L=0.5 nf=1 mult=6 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1020 -1170 2 0 {name=l124 lab=VSS}
 C {devices/lab_pin.sym} 980 -1200 0 0 {name=l125 lab=ramp}
 C {devices/lab_pin.sym} 1020 -1230 2 0 {name=l126 lab=src_dump}
 C {devices/lab_pin.sym} 1020 -1200 2 0 {name=l127 lab=VDD}
-T {8 x 20/0.5 lvt: dump side, into the VB sink mirror} 1060 -1160 0 0 0.2 0.2 {}
+T {6 x 20/0.5 lvt: dump side, drain at VSS} 1060 -1160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -1800 0 0 {name=MP18 W=20 L=0.5 nf=1 mult=2 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1020 -1770 2 0 {name=l187 lab=dump_mirror}
+C {devices/lab_pin.sym} 980 -1800 0 0 {name=l188 lab=ramp}
+C {devices/lab_pin.sym} 1020 -1830 2 0 {name=l189 lab=src_dump}
+C {devices/lab_pin.sym} 1020 -1800 2 0 {name=l190 lab=VDD}
+T {2 x 20/0.5 lvt: rest of the dump side, a quarter into the sink mirror} 1060 -1760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -1200 0 0 {name=MP13 W=20 L=0.5 nf=1 mult=8 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -1170 2 0 {name=l128 lab=VB}
 C {devices/lab_pin.sym} 1380 -1200 0 0 {name=l129 lab=vref}
@@ -269,18 +275,18 @@ C {devices/lab_pin.sym} 1020 -1570 2 0 {name=l173 lab=VSS}
 C {devices/lab_pin.sym} 1020 -1600 2 0 {name=l174 lab=VSS}
 T {2/1: drains VB over about 100 ns in sleep} 1060 -1560 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -200 -200 0 0 {name=p0 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 -1600 0 0 {name=MN26 W=8 L=0.5 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 -1600 0 0 {name=MN26 W=8 L=0.5 nf=1 mult=2 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -1630 2 0 {name=l175 lab=dump_mirror}
 C {devices/lab_pin.sym} 1380 -1600 0 0 {name=l176 lab=dump_mirror}
 C {devices/lab_pin.sym} 1420 -1570 2 0 {name=l177 lab=VSS}
 C {devices/lab_pin.sym} 1420 -1600 2 0 {name=l178 lab=VSS}
-T {4 x 8/0.5: takes the dump current} 1460 -1560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 -1600 0 0 {name=MN27 W=8 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {2 x 8/0.5 lvt: low drop, so MP18 never starves MP12} 1460 -1560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 -1600 0 0 {name=MN27 W=8 L=0.5 nf=1 mult=2 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -1630 2 0 {name=l179 lab=sink}
 C {devices/lab_pin.sym} 1780 -1600 0 0 {name=l180 lab=dump_mirror}
 C {devices/lab_pin.sym} 1820 -1570 2 0 {name=l181 lab=VSS}
 C {devices/lab_pin.sym} 1820 -1600 2 0 {name=l182 lab=VSS}
-T {8/0.5: a quarter of the dump current drains VB} 1860 -1560 0 0 0.2 0.2 {}
+T {2 x 8/0.5 lvt: 1:1, a quarter of the dump current drains VB} 1860 -1560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 -1600 0 0 {name=MN28 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2220 -1630 2 0 {name=l183 lab=VB}
 C {devices/lab_pin.sym} 2180 -1600 0 0 {name=l184 lab=ramp_en_b}

@@ -1,0 +1,96 @@
+import os
+import re
+import subprocess
+import sys
+import tempfile
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CONTINUOUS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "combined", "continuous")
+
+# CROSSINGS
+# name: (devices, resistors and capacitors, supply, temperature)
+CROSSINGS = {
+    "slow_cold": ("ss", "high", 1.62, -40),
+    "fast_hot_low_supply": ("ff", "low", 1.62, 85),
+    "slow_devices_fast_passives": ("ss", "low", 1.62, -40),
+    "fast_devices_slow_passives": ("ff", "high", 1.98, 85),
+}
+
+# BLOCK DECKS
+# The shortest bench of each block that stays a schematic, with the cells that a
+# sign-off deck leaves to signoff.
+DECKS = {
+    "bias_ramp": ("benches/blocks/bias_ramp.sp", []),
+    "startup": ("benches/startup.sp", ["build/xschem/bias.spice"]),
+    "logen": ("benches/blocks/logen.sp", []),
+    "seq": ("benches/blocks/seq.sp", []),
+}
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def header(devices, passives, supply, temperature):
+    lines = [".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
+    for name in ("parameters_fet_%s" % devices, "parameters_res_%s" % passives, "parameters_cap_%s" % passives,
+                 "models_global", "models_fet", "models_diodes", "models_resistors", "models_capacitors"):
+        lines.append(".include %s" % os.path.join(CONTINUOUS, name + ".spice"))
+    lines.append(".param vdd=%g" % supply)
+    lines.append(".temp %g" % temperature)
+    return "\n".join(lines) + "\n"
+
+
+def adapt(deck_path, cells, crossing):
+    """The deck with its own corner lines replaced by the crossing's, and its paths made absolute."""
+    deck_dir = os.path.dirname(os.path.join(ROOT, deck_path))
+    text = open(os.path.join(ROOT, deck_path)).read()
+    lines = text.splitlines()
+    kept = [lines[0]]
+    for line in lines[1:]:
+        if re.match(r"\s*\.lib\b", line, re.I) or re.match(r"\s*\.temp\b", line, re.I):
+            continue
+        if re.match(r"\s*\.param\s+vdd\s*=", line, re.I):
+            continue
+        line = line.replace("$ROOT", ROOT)
+        include = re.match(r"(\s*\.include\s+)(\S+)", line, re.I)
+        if include and not os.path.isabs(include.group(2)):
+            base = deck_dir if include.group(2).startswith("..") else ROOT
+            line = include.group(1) + os.path.normpath(os.path.join(base, include.group(2)))
+        kept.append(line)
+    kept.insert(1, header(*CROSSINGS[crossing]) + "".join(".include %s\n" % os.path.join(ROOT, cell) for cell in cells))
+    return "\n".join(kept) + "\n"
+
+
+def figures(log):
+    found = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    return found
+
+
+def run(block, crossing):
+    with tempfile.TemporaryDirectory() as folder:
+        deck = os.path.join(folder, "run.sp")
+        with open(deck, "w") as handle:
+            handle.write(adapt(*DECKS[block], crossing))
+        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    if result.returncode != 0 or re.search(r"^\s*error", log, re.I | re.M):
+        raise RuntimeError("%s at %s failed:\n%s" % (block, crossing, log[-2000:]))
+    found = figures(log)
+    if not found:
+        raise RuntimeError("%s at %s printed no figure" % (block, crossing))
+    return found
+
+
+def main(blocks, crossings):
+    for block in blocks:
+        for crossing in crossings:
+            found = run(block, crossing)
+            print("%s %s: %s" % (block, crossing, ", ".join("%s=%.4g" % item for item in sorted(found.items()))))
+
+
+if __name__ == "__main__":
+    chosen = sys.argv[1:] or list(DECKS)
+    main(chosen, list(CROSSINGS))
