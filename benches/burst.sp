@@ -7,7 +7,8 @@
 * PD is held high from the start until the sequencer has raised SLEEP from
 * whatever state the operating point left (24 SCLK periods of 12.5 ns after
 * the ring is legal), so the burst starts asleep without naming inner nodes.
-* Then PD release, spectrum window (one baseband period), PD raised.
+* Then PD release, spectrum window (one baseband period), PD raised. SLEEP
+* follows PD by 24 SCLK periods, about 300 ns, and the run ends 40 ns later.
 .param t_release=340n t_window=550n t_pd=650n
 *----------------------------------------------------------------
 * FORCE
@@ -28,7 +29,7 @@ Ven5 en5_source 0 {vdd}
 *----------------------------------------------------------------
 * Every device terminal is kept for the stress figures.
 .include $ROOT/build/saves.spice
-.tran 50p 1020n
+.tran 50p 990n
 .control
 set num_threads=1
 run

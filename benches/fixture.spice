@@ -1,6 +1,6 @@
 * OPTIONS
-* Gear, because the default trapezoid aborts on the switched tails. At reltol 3e-3
-* the stress_5v0 peak moved by 14 mV against 1e-3, so 1e-3 it is.
+* Gear, because the default trapezoid aborts on the switched tails. Against 1e-3,
+* reltol 3e-3 moved the stress_1v8 peak by 23 mV at tt.
 .option method=gear reltol=1e-3 vntol=1e-5 abstol=1e-10 klu
 
 * SUPPLY

@@ -24,7 +24,7 @@ def asleep(time):
 
 
 def make_run(tmp_path, wanted=0.5, product=0.005, ramp_stop=120e-9, time=None, supply=None, current=None,
-             sleep=asleep, start_gain=0.0):
+             sleep=asleep, start_gain=0.0, kick_p=None, kick_n=None):
     tmp_path.mkdir(parents=True, exist_ok=True)
     (tmp_path / "run.sp").write_text(DECK)
     time = np.linspace(0, 500e-9, 250001) if time is None else time
@@ -33,8 +33,8 @@ def make_run(tmp_path, wanted=0.5, product=0.005, ramp_stop=120e-9, time=None, s
     differential = gain * (wanted * np.cos(2 * math.pi * 90e6 * time)
                            + product * np.cos(2 * math.pi * 30e6 * time))
     common = 1.8 + 0.0 * time
-    outp = common + differential / 2
-    outn = common - differential / 2
+    outp = common + differential / 2 + (0 if kick_p is None else kick_p(time))
+    outn = common - differential / 2 + (0 if kick_n is None else kick_n(time))
     choke = 13e-3 * gain
     write_raw(tmp_path / "burst.raw", {
         "time": time,
@@ -133,3 +133,20 @@ def test_output_on_at_release_fails(tmp_path):
     # full output before PD release: no wake-up to time, so the run must not pass as 0 ns
     with pytest.raises(ValueError, match="release"):
         burst_post.measure(str(make_run(tmp_path, start_gain=1.0)))
+
+
+# DRAIN EXCURSION
+def pulse(start, height):
+    return lambda t: np.where((t > start) & (t < start + 2e-9), height, 0.0)
+
+
+def test_excursion_beyond_the_envelope(tmp_path):
+    # the burst envelope reaches 1.8 +- 0.2525 V (both tones peak at 300 ns); a 0.4 V kick on
+    # OUTP after the ramp-down has ended pokes 0.1475 V out
+    figures, _ = burst_post.measure(str(make_run(tmp_path / "a", kick_p=pulse(455e-9, 0.4))))
+    assert figures["pd_excursion_v"] == pytest.approx(0.1475, abs=0.002)
+    assert figures["wake_excursion_v"] == pytest.approx(0.0, abs=1e-6)
+    # a dip on OUTN before the ramp-up, the other node and the other sign
+    figures, _ = burst_post.measure(str(make_run(tmp_path / "b", kick_n=pulse(40e-9, -0.55))))
+    assert figures["wake_excursion_v"] == pytest.approx(0.2975, abs=0.002)
+    assert figures["pd_excursion_v"] == pytest.approx(0.0, abs=1e-6)
