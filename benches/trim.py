@@ -23,6 +23,7 @@ SETTLE = 20e-9
 FIRST = 60e-9            # extra settling from the op point before the first slot
 TRIM_TEMP = 27
 TRIM_VDD = 1.8
+# With a 100 ps step limit one path's code moved at tt, so the trim keeps 50 ps.
 MAX_STEP = 50e-12
 
 

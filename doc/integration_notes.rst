@@ -147,3 +147,63 @@ scripts stop when ``PDK_ROOT`` is not set. Hand-run decks include
 the like for the other passives), which holds the kit's model sections for
 that corner under ``$PDK_ROOT`` without the slow ``.lib`` call. ngspice
 also expands ``$PDK_ROOT`` in an ``.include`` path.
+
+Trim on a mismatch sample raises the baseband feedthrough
+---------------------------------------------------------
+
+``make trim`` at tt on the schematic (two fixed-seed samples, reltol 1e-3)
+found a path gain spread of 2.17 % and 1.95 % (max over min of the 90 MHz
+amplitude, one path enabled at a time) and a DAC step of 1.11 % and 0.93 %
+a code. It moved one or two paths by one code (8 8 9 8 8 7 and 8 9 8 8 8 7),
+and the corner burst with those codes came out worse than at mid-scale:
+
+=========  =====================  ======================
+Sample     Mid-scale codes        Trimmed codes
+=========  =====================  ======================
+1          -44.4 dBc at 270 MHz   -41.5 dBc at 10 MHz
+2          -45.5 dBc at DC        -42.0 dBc at 10 MHz
+=========  =====================  ======================
+
+The 10 MHz product, baseband feedthrough, rose from -49.4 and -47.0 dBc to
+-41.5 and -42.0 dBc. Path 5 reads highest in both samples, which points at
+a systematic difference rather than mismatch. One reading is that the
+path amplitudes at 90 MHz differ through the LO phases (duty or skew) and
+not through the pair's Gm, so equal 90 MHz amplitudes leave unequal Gm,
+which the six-phase sum no longer cancels at fBB. This is not resolved.
+The rejection rows stay on the pending list and the trim target needs
+a fix before the core is trimmed on its extraction.
+
+Simulator tolerances
+--------------------
+
+Every whole-circuit deck ran gear with reltol 3e-3. We ran the burst
+bench at tt, 27 C on the schematic with other tolerances and step limits
+(``signoff sim signoff/wethex.toml burst --corner tt --at temp=27 -j 1``,
+the variants from copies of the deck and fixture that differ only in the
+option shown). The 3e-3 run covered 1020 ns, the others 990 ns, and no
+figure peaks after 990 ns.
+
+==================  ==========  ===========  ===========  ============  ============  =======
+reltol              step limit  worst (dBc)  wanted (dBm) stress_1v8    stress_5v0    CPU (s)
+==================  ==========  ===========  ===========  ============  ============  =======
+3e-3                50 ps       -44.91       5.808        2.283 V       1.343 V       452
+1e-3                50 ps       -44.95       5.812        2.260 V       1.339 V       491
+1e-3                100 ps      -44.90       5.815        2.267 V       1.334 V       431
+3e-4                50 ps       -45.04       5.807        2.234 V       1.342 V       712
+1e-3, trtol 1       50 ps       -45.01       5.805        2.222 V       1.345 V       619
+==================  ==========  ===========  ===========  ============  ============  =======
+
+The spectrum and the output power hold within 0.15 dB in every run. The
+stress_1v8 peak sits on inner nodes of the sequencer's kit cells, and it
+falls each time the step control is tightened, by 23 mV from 3e-3 to
+1e-3 and by 26 to 38 mV more at 3e-4 or trtol 1. It has not settled
+within 10 mV at the tightest run, so the looser runs read the peak high.
+We moved every deck to reltol 1e-3, the default, and kept the 50 ps step
+limit in the burst bench, because at 100 ps stress_5v0 read 6 mV lower
+than at 50 ps. The trim decks keep 50 ps as well. With 100 ps the trim of
+sample 1 at tt chose code 9 instead of 8 for path 3, a path close to the
+middle between two codes, and its corner burst read -40.5 dBc instead of
+-41.5 dBc.
+For a row with a maximum an over-reading cannot pass a failing circuit,
+but a stress_1v8 figure within about 50 mV of its limit must be confirmed
+with a tighter run before it is taken as met.
