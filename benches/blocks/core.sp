@@ -2,7 +2,7 @@ Wethex core at mid-scale trim, six-phase LO and baseband from the bench
 
 .param supply=1.8 vcm=1.25 amp=0.125 enable5={supply}
 .param tclk={1/480e6} tlo={6*tclk} tedge=100p start=0.5n
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../build/xschem/cascode.spice
 .include ../../build/xschem/path.spice
 .include ../../build/xschem/dac.spice

@@ -6,7 +6,7 @@
 .csparam vdd={vdd}
 .csparam tclk={tclk}
 .temp 85
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ff
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ff
 .include build/xschem/inv.spice
 .include build/xschem/clkgate.spice
 .include build/xschem/flop.spice

@@ -7,7 +7,7 @@
 .csparam vdd={vdd}
 .csparam tclk={tclk}
 .temp 27
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include build/xschem/inv.spice
 .include build/xschem/clkgate.spice
 .include build/xschem/flop.spice
