@@ -207,3 +207,41 @@ middle between two codes, and its corner burst read -40.5 dBc instead of
 For a row with a maximum an over-reading cannot pass a failing circuit,
 but a stress_1v8 figure within about 50 mV of its limit must be confirmed
 with a tighter run before it is taken as met.
+
+Bench CPU time
+--------------
+
+CPU time (user plus system) of each bench on the schematic, one ngspice
+run a core with ``-j 1`` on a machine shared with other jobs, after the
+changes above (reltol 1e-3, burst of 990 ns with its 340 ns lead-in):
+
+========  ==============  ==========  =================================================
+Bench     Corner          CPU (s)     Run
+========  ==============  ==========  =================================================
+burst     tt, 27 C        491         ``signoff sim ... burst --corner tt --at temp=27``
+burst     ss, -40 C       417         ``signoff sim ... burst --corner ss --at temp=-40``
+trim      tt, 2 samples   1327        ``make trim`` (each sample also runs the mid-scale burst)
+sleep     ff              350         ``signoff sim ... sleep --corner ff``
+startup   tt              5           ``signoff sim ... startup --corner tt``
+========  ==============  ==========  =================================================
+
+A whole CI pass runs five bursts, six trims (without the mid-scale burst),
+one sleep and three start-up runs, about 95 CPU-minutes by these figures
+before any fault. The trims cost most, about 600 s each. The cold burst no
+longer takes 2.5 times the warm one. It ran faster than tt here, with the
+asleep start reached through PD rather than through initial conditions.
+
+What we tried:
+
+- The burst now ends 40 ns after SLEEP (990 ns instead of 1020 ns).
+- A 100 ps step limit saved 12 % on the burst but read stress_5v0 6 mV
+  low, and on the trim it moved a code, so both keep 50 ps.
+- The lead-in takes about a third of the burst's time points, with SLEEP
+  already high and the clock pin still toggling the clock gate. It must
+  cover a start with the delay line empty, so it stays.
+- The saved vectors (409 on the burst) are not the cost, and the trim
+  decks save only the outputs.
+
+Not tried: measuring the DAC gain in a seventh slot of the trim run
+instead of a second run from the operating point, which would save about
+a tenth of each trim.
