@@ -118,10 +118,11 @@ drain sat that much lower than with a real part.
 
 Fix: each choke is 1 uH with 0.5 ohm of winding resistance in series and
 17.4 kohm across the inductor, Q 30 at 90 MHz in all. The drains now sit
-close to VDD. In the burst at tt (reltol 3e-3, schematic) stress_5v0 rose
-from 1.176 V to 1.376 V, the drain excursion at wake-up from 0.044 V to
-0.117 V, and the worst product moved from -44.6 to -46.4 dBc with the
-other changes of the same run.
+close to VDD. In the burst at tt (reltol 3e-3, schematic, before the core
+was resized) stress_5v0 rose from 1.176 V to 1.376 V and the drain
+excursion at wake-up from 0.044 V to 0.117 V. The worst product moved from
+-44.6 to -46.4 dBc in the same pair of runs, which also differ in the
+asleep start.
 
 Production trim without mismatch
 --------------------------------
@@ -146,7 +147,8 @@ scripts stop when ``PDK_ROOT`` is not set. Hand-run decks include
 ``build/kit/CORNER.spice`` (``make build/kit/ss.spice``, or ``ss_low`` and
 the like for the other passives), which holds the kit's model sections for
 that corner under ``$PDK_ROOT`` without the slow ``.lib`` call. ngspice
-also expands ``$PDK_ROOT`` in an ``.include`` path.
+also expands ``$PDK_ROOT`` in an ``.include`` or ``.lib`` path, which the
+block decks now use.
 
 Trim on a mismatch sample raises the baseband feedthrough
 ---------------------------------------------------------
@@ -204,6 +206,7 @@ than at 50 ps. The trim decks keep 50 ps as well. With 100 ps the trim of
 sample 1 at tt chose code 9 instead of 8 for path 3, a path close to the
 middle between two codes, and its corner burst read -40.5 dBc instead of
 -41.5 dBc.
+
 For a row with a maximum an over-reading cannot pass a failing circuit,
 but a stress_1v8 figure within about 50 mV of its limit must be confirmed
 with a tighter run before it is taken as met.
@@ -226,10 +229,10 @@ startup   tt              5           ``signoff sim ... startup --corner tt``
 ========  ==============  ==========  =================================================
 
 A whole CI pass runs five bursts, six trims (without the mid-scale burst),
-one sleep and three start-up runs, about 95 CPU-minutes by these figures
-before any fault. The trims cost most, about 600 s each. The cold burst no
-longer takes 2.5 times the warm one. It ran faster than tt here, with the
-asleep start reached through PD rather than through initial conditions.
+one sleep and three start-up runs, about 100 CPU-minutes by these figures
+before any fault. The trims cost most, 550 to 650 s each. The cold burst
+took less than the one at tt. The first cut recorded cold runs at about
+2.5 times the warm ones, and we did not trace which change removed that.
 
 What we tried:
 
@@ -239,8 +242,8 @@ What we tried:
 - The lead-in takes about a third of the burst's time points, with SLEEP
   already high and the clock pin still toggling the clock gate. It must
   cover a start with the delay line empty, so it stays.
-- The saved vectors (409 on the burst) are not the cost, and the trim
-  decks save only the outputs.
+- We did not time the saved vectors. The burst keeps 409, the terminals
+  that the stress figures need, and the trim decks save only the outputs.
 
 Not tried: measuring the DAC gain in a seventh slot of the trim run
 instead of a second run from the operating point, which would save about
