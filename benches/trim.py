@@ -18,8 +18,11 @@ PATHS = 6
 MID_CODE = 8
 GAIN_STEP = 4            # codes between the two DAC-gain measurements
 BASEBAND_PERIOD = 1 / BASEBAND
-SLOT = 120e-9            # one path enabled; the last 100 ns are the window
-SETTLE = 20e-9
+# Each EN change turns the path's 10 MHz feedthrough by 60 degrees, and the chokes
+# and the load settle from it with L/R of about 20 ns. After 20 ns the 90 MHz
+# reading still moved by 1 to 2 % with the window's start, so 60 ns it is.
+SETTLE = 60e-9
+SLOT = SETTLE + 100e-9   # one path enabled; the last 100 ns are the window
 FIRST = 60e-9            # extra settling from the op point before the first slot
 TRIM_TEMP = 27
 TRIM_VDD = 1.8

@@ -150,6 +150,32 @@ that corner under ``$PDK_ROOT`` without the slow ``.lib`` call. ngspice
 also expands ``$PDK_ROOT`` in an ``.include`` or ``.lib`` path, which the
 block decks now use.
 
+Burst figures after these changes
+---------------------------------
+
+The burst bench with the lead-in, the new chokes and reltol 1e-3, on the
+schematic with mid-scale codes and no mismatch
+(``signoff sim signoff/wethex.toml burst --corner C --at temp=T -j 1``):
+
+===============  ========  ========  ========  ========
+Figure           tt 27 C   ss -40 C  ss 85 C   ff 85 C
+===============  ========  ========  ========  ========
+worst_dbc        -44.95    -40.49    -45.30    -46.19
+wanted_dbm       5.81      4.49      4.49      5.81
+wakeup_ns        94.9      144.7     131.0     75.6
+power_mw         46.0      30.7      37.2      57.3
+stress_1v8_v     2.260     2.087     2.060     2.397
+stress_5v0_v     1.339     1.430     1.327     1.289
+pd_didt_v        0.149     0.094     0.114     0.199
+pd_excursion_v   0.011     0.019     0.000     0.125
+CPU (s)          491       417       390       519
+===============  ========  ========  ========  ========
+
+At ff the stress_1v8 peak (mux2 ``xdut.xseq.x7``, drain to source) falls
+at 34 ns, inside the lead-in, while the sequencer counts towards SLEEP
+with PD high. The stress figure covers the lead-in on purpose, because
+that is the macro powered up with PD high and the clock running.
+
 Trim on a mismatch sample raises the baseband feedthrough
 ---------------------------------------------------------
 
@@ -223,6 +249,8 @@ Bench     Corner          CPU (s)     Run
 ========  ==============  ==========  =================================================
 burst     tt, 27 C        491         ``signoff sim ... burst --corner tt --at temp=27``
 burst     ss, -40 C       417         ``signoff sim ... burst --corner ss --at temp=-40``
+burst     ss, 85 C        390         ``signoff sim ... burst --corner ss --at temp=85``
+burst     ff, 85 C        519         ``signoff sim ... burst --corner ff --at temp=85``
 trim      tt, 2 samples   1327        ``make trim`` (each sample also runs the mid-scale burst)
 sleep     ff              350         ``signoff sim ... sleep --corner ff``
 startup   tt              5           ``signoff sim ... startup --corner tt``
