@@ -176,30 +176,44 @@ at 34 ns, inside the lead-in, while the sequencer counts towards SLEEP
 with PD high. The stress figure covers the lead-in on purpose, because
 that is the macro powered up with PD high and the clock running.
 
-Trim on a mismatch sample raises the baseband feedthrough
----------------------------------------------------------
+Trim readings not settled
+-------------------------
 
 ``make trim`` at tt on the schematic (two fixed-seed samples, reltol 1e-3)
-found a path gain spread of 2.17 % and 1.95 % (max over min of the 90 MHz
-amplitude, one path enabled at a time) and a DAC step of 1.11 % and 0.93 %
-a code. It moved one or two paths by one code (8 8 9 8 8 7 and 8 9 8 8 8 7),
-and the corner burst with those codes came out worse than at mid-scale:
+first allowed 20 ns of settling after each EN change. It found a path
+gain spread of 2.17 % and 1.95 % (max over min of the 90 MHz amplitude,
+one path enabled at a time), moved one or two paths by a code, and the
+corner burst with those codes came out worse than at mid-scale, with
+baseband feedthrough at 10 MHz as the worst product.
 
-=========  =====================  ======================
-Sample     Mid-scale codes        Trimmed codes
-=========  =====================  ======================
-1          -44.4 dBc at 270 MHz   -41.5 dBc at 10 MHz
-2          -45.5 dBc at DC        -42.0 dBc at 10 MHz
-=========  =====================  ======================
+Cause: each EN change turns the enabled path's 10 MHz feedthrough, about
+as large as its 90 MHz output, by 60 degrees, and the chokes and the load
+settle from that step with L/R of about 20 ns. Moving the start of the
+100 ns window from 10 to 20 ns changed single paths' 90 MHz readings by
+1 to 2 %, as much as a DAC code. The corner bursts in the trim bench also
+started their window only 80 ns after the operating point.
 
-The 10 MHz product, baseband feedthrough, rose from -49.4 and -47.0 dBc to
--41.5 and -42.0 dBc. Path 5 reads highest in both samples, which points at
-a systematic difference rather than mismatch. One reading is that the
-path amplitudes at 90 MHz differ through the LO phases (duty or skew) and
-not through the pair's Gm, so equal 90 MHz amplitudes leave unequal Gm,
-which the six-phase sum no longer cancels at fBB. This is not resolved.
-The rejection rows stay on the pending list and the trim target needs
-a fix before the core is trimmed on its extraction.
+Fix: 60 ns of settling after each EN change, and after the operating point
+in the corner bursts. Between window starts of 50 and 60 ns the readings
+then moved by at most 0.15 %.
+
+====================  ===================  ===================
+``make trim``, tt     sample 1             sample 2
+====================  ===================  ===================
+20 ns: spread, codes  2.17 %, 8 8 9 8 8 7  1.95 %, 8 9 8 8 8 7
+20 ns: mid-scale      -44.4 dBc, 270 MHz   -45.5 dBc, DC
+20 ns: trimmed        -41.5 dBc, 10 MHz    -42.0 dBc, 10 MHz
+60 ns: spread, codes  1.25 %, 8 7 8 8 8 8  0.63 %, 8 8 8 8 8 8
+60 ns: mid-scale      -44.1 dBc, 270 MHz   -45.2 dBc, 270 MHz
+60 ns: trimmed        -43.9 dBc, 270 MHz   -45.2 dBc, 270 MHz
+====================  ===================  ===================
+
+The DAC step from code 8 to 12 on path 0 read 1.11 % and 0.93 % a code.
+Still open: in sample 1 the one code down on path 1 (8 to 7, across the
+DAC's major carry) raised the image at 70 MHz from -54.3 to -44.9 dBc and
+the 10 MHz product from -55.5 to -47.3 dBc. That takes a gain change of
+several percent, far more than one step of 1.1 %, so the step across the
+carry needs a look. The trim only measures the step from 8 to 12.
 
 Simulator tolerances
 --------------------
@@ -228,10 +242,9 @@ falls each time the step control is tightened, by 23 mV from 3e-3 to
 within 10 mV at the tightest run, so the looser runs read the peak high.
 We moved every deck to reltol 1e-3, the default, and kept the 50 ps step
 limit in the burst bench, because at 100 ps stress_5v0 read 6 mV lower
-than at 50 ps. The trim decks keep 50 ps as well. With 100 ps the trim of
-sample 1 at tt chose code 9 instead of 8 for path 3, a path close to the
-middle between two codes, and its corner burst read -40.5 dBc instead of
--41.5 dBc.
+than at 50 ps. The trim decks keep 50 ps as well. With 100 ps, and still
+20 ns of settling, the trim of sample 1 at tt chose code 9 instead of 8
+for path 3, and its corner burst read -40.5 dBc instead of -41.5 dBc.
 
 For a row with a maximum an over-reading cannot pass a failing circuit,
 but a stress_1v8 figure within about 50 mV of its limit must be confirmed
@@ -251,7 +264,7 @@ burst     tt, 27 C        491         ``signoff sim ... burst --corner tt --at t
 burst     ss, -40 C       417         ``signoff sim ... burst --corner ss --at temp=-40``
 burst     ss, 85 C        390         ``signoff sim ... burst --corner ss --at temp=85``
 burst     ff, 85 C        519         ``signoff sim ... burst --corner ff --at temp=85``
-trim      tt, 2 samples   1327        ``make trim`` (each sample also runs the mid-scale burst)
+trim      tt, 2 samples   1357        ``make trim`` (each sample also runs the mid-scale burst)
 sleep     ff              350         ``signoff sim ... sleep --corner ff``
 startup   tt              5           ``signoff sim ... startup --corner tt``
 ========  ==============  ==========  =================================================
@@ -267,6 +280,8 @@ What we tried:
 - The burst now ends 40 ns after SLEEP (990 ns instead of 1020 ns).
 - A 100 ps step limit saved 12 % on the burst but read stress_5v0 6 mV
   low, and on the trim it moved a code, so both keep 50 ps.
+- The longer settling of the trim (60 ns a slot) added 280 ns to each
+  trim run, which the table includes.
 - The lead-in takes about a third of the burst's time points, with SLEEP
   already high and the clock pin still toggling the clock gate. It must
   cover a start with the delay line empty, so it stays.
