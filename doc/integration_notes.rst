@@ -280,7 +280,7 @@ What we tried:
 - The burst now ends 40 ns after SLEEP (990 ns instead of 1020 ns).
 - A 100 ps step limit saved 12 % on the burst but read stress_5v0 6 mV
   low, and on the trim it moved a code, so both keep 50 ps.
-- The longer settling of the trim (60 ns a slot) added 280 ns to each
+- The longer settling of the trim (60 ns a slot) added 320 ns to each
   trim run, which the table includes.
 - The lead-in takes about a third of the burst's time points, with SLEEP
   already high and the clock pin still toggling the clock gate. It must
