@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/wethex.toml
 CORNER ?= tt
 
-.PHONY: all netlists seq test unit logic-unit signoff burst trim clean
+.PHONY: all netlists seq layout test unit logic-unit signoff burst trim clean
 
 all: netlists seq build/saves.spice
 
@@ -30,6 +30,23 @@ build/seq/seq.spice: rtl/seq.sv rtl/seq.ys rtl/seq_spice.py
 # The burst bench keeps every device terminal and nothing inside the device models.
 build/saves.spice: benches/savelist.py benches/stress.py benches/fixture.spice spice/*.spice $(NETLISTS) build/seq/seq.spice
 	python3 benches/savelist.py $@
+
+# LAYOUT
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/core.gds build/lvs/core.spice
+
+build/layout/core.gds: layout/core.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl < /dev/null > core.log 2>&1
+	@grep -E "^core:" build/layout/core.log
+	@! grep -iE "error|spacing:|must be at least" build/layout/core.log
+	@test -s $@
+
+# The LVS schematic is the core without the estimated wire and well capacitors.
+build/lvs/core.spice: spice/core.spice build/xschem/path.spice build/xschem/dac.spice build/xschem/cascode.spice build/xschem/damper.spice
+	@mkdir -p build/lvs
+	cat build/xschem/path.spice build/xschem/dac.spice build/xschem/cascode.spice build/xschem/damper.spice > $@
+	grep -v -i -E '^c(wire|well)_' spice/core.spice >> $@
 
 # TESTS
 unit:
