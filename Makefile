@@ -7,7 +7,7 @@ CORNER ?= tt
 
 .PHONY: all netlists seq layout test unit logic-unit signoff burst trim clean
 
-all: netlists seq build/saves.spice
+all: netlists seq layout build/saves.spice
 
 # SCHEMATICS
 netlists: $(NETLISTS)
@@ -33,7 +33,7 @@ build/saves.spice: benches/savelist.py benches/stress.py benches/fixture.spice s
 
 # LAYOUT
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-layout: build/layout/core.gds build/lvs/core.spice
+layout: build/layout/core.gds build/lvs/core.spice build/extracted/core_merged.spice
 
 build/layout/core.gds: layout/core.tcl
 	@mkdir -p build/layout
@@ -47,6 +47,11 @@ build/lvs/core.spice: spice/core.spice build/xschem/path.spice build/xschem/dac.
 	@mkdir -p build/lvs
 	cat build/xschem/path.spice build/xschem/dac.spice build/xschem/cascode.spice build/xschem/damper.spice > $@
 	grep -v -i -E '^c(wire|well)_' spice/core.spice >> $@
+
+# Magic writes one device a finger; the simulated netlist has the fingers merged.
+build/extracted/core_merged.spice: build/layout/core.gds build/lvs/core.spice layout/merge_fingers.py
+	signoff extract signoff/core.toml core
+	python3 layout/merge_fingers.py build/extracted/core.spice $@
 
 # TESTS
 unit:

@@ -40,6 +40,7 @@ set line_pitch 1.4
 set channel_pitch 1.0
 
 # GRID AND PAINT
+# Magic's own snap command is used by the generators, so the grid procedure has another name.
 proc on_grid {v} {return [expr {round($v * 200.0) / 200.0}]}
 
 proc rect {layer x0 y0 x1 y1} {
@@ -442,6 +443,7 @@ proc column {k x0 y0} {
     set rp [sky130::sky130_fd_pr__res_generic_nd_defaults]
     dict set rp w $degen_w
     dict set rp l $degen_l
+    # The generator's default minimum length is 2.1 um, which would double the resistance.
     dict set rp lmin $degen_l
     set rwidth [expr {$degen_w + 1.05}]
     set ytop [expr {$y + 2.31 + $degen_l - 1.0}]
@@ -549,6 +551,7 @@ proc vdd_line {} {return 23.9}
 proc vss_line {} {return 25.3}
 
 # TOP CELL
+# The generators need a box before the first device is placed.
 cellname rename (UNNAMED) core
 box values 0 0 0 0
 

@@ -1,0 +1,138 @@
+"""Merge the per-finger transistors of a Magic extraction into one device each."""
+
+import sys
+
+SUMMED = ("w", "ad", "as", "pd", "ps")
+SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
+
+
+SCALE = (("meg", 1e6), ("t", 1e12), ("g", 1e9), ("k", 1e3), ("m", 1e-3), ("u", 1e-6), ("n", 1e-9),
+         ("p", 1e-12), ("f", 1e-15), ("a", 1e-18))
+
+
+class NetlistError(Exception):
+    pass
+
+
+def number(text):
+    lowered = text.lower()
+    for suffix, scale in SCALE:
+        if lowered.endswith(suffix):
+            return float(lowered[: -len(suffix)]) * scale
+    return float(lowered)
+
+
+def parameters(words, line):
+    values = {}
+    for word in words:
+        if "=" not in word:
+            raise NetlistError(f"unreadable parameter {word!r} in: {line}")
+        name, value = word.split("=", 1)
+        try:
+            values[name.lower()] = number(value)
+        except ValueError:
+            raise NetlistError(f"unreadable value {word!r} in: {line}") from None
+    return values
+
+
+def joined_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+"):
+            if not lines:
+                raise NetlistError("continuation line before any element")
+            lines[-1] += " " + raw[1:].strip()
+        else:
+            lines.append(raw.strip())
+    return lines
+
+
+def merge(text):
+    header = None
+    devices = {}
+    others = []
+    capacitors = {}
+    ended = False
+    for line in joined_lines(text):
+        if not line or line.startswith("*"):
+            continue
+        words = line.split()
+        first = words[0].lower()
+        if first == ".subckt":
+            header = line
+        elif first == ".ends":
+            ended = True
+        elif first.startswith("c"):
+            if len(words) != 4:
+                raise NetlistError(f"unreadable capacitor: {line}")
+            try:
+                value = number(words[3])
+            except ValueError:
+                raise NetlistError(f"unreadable capacitor: {line}") from None
+            pair = tuple(sorted(words[1:3]))
+            if pair[0] != pair[1]:
+                capacitors[pair] = capacitors.get(pair, 0.0) + value
+        elif first.startswith("x"):
+            model_index = next((i for i, word in enumerate(words) if "sky130_fd_pr__" in word), None)
+            if model_index is None:
+                raise NetlistError(f"element without a kit model: {line}")
+            model = words[model_index]
+            if "fet" in model:
+                if model_index != 5:
+                    raise NetlistError(f"transistor without four terminals: {line}")
+                drain, gate, source, body = words[1:5]
+                values = parameters(words[6:], line)
+                if "w" not in values or "l" not in values:
+                    raise NetlistError(f"transistor without w and l: {line}")
+                # shorted devices (edge dummies) carry no current and are dropped
+                if drain == source == gate == body:
+                    continue
+                # alternate fingers swap drain and source on their shared strips
+                ends = tuple(sorted((drain, source)))
+                key = (model, gate, body, ends, values["l"])
+                entry = devices.setdefault(key, {name: 0.0 for name in SUMMED} | {"nf": 0})
+                # areas follow the net, so a swapped finger adds its source area to the drain
+                for name in SUMMED:
+                    target = name if drain == ends[0] else SWAPPED.get(name, name)
+                    entry[target] += values.get(name, 0.0)
+                entry["nf"] += 1
+            else:
+                others.append(words[1:])
+        else:
+            raise NetlistError(f"unknown element: {line}")
+    if header is None or not ended:
+        raise NetlistError("no complete .subckt in the netlist")
+
+    out = ["* merged fingers of the Magic extraction", header]
+    for index, ((model, gate, body, ends, length), entry) in enumerate(sorted(devices.items())):
+        drain, source = ends
+        out.append(
+            f"X{index} {drain} {gate} {source} {body} {model} w={entry['w']:.6g} l={length:.6g} "
+            f"nf={entry['nf']} ad={entry['ad']:.6g} as={entry['as']:.6g} pd={entry['pd']:.6g} ps={entry['ps']:.6g}"
+        )
+    for index, words in enumerate(others):
+        out.append(f"XP{index} " + " ".join(words))
+    for index, ((a, b), value) in enumerate(sorted(capacitors.items())):
+        out.append(f"C{index} {a} {b} {value:.6g}")
+    out.append(".ends")
+    return "\n".join(out) + "\n"
+
+
+def main(argv):
+    if len(argv) != 3:
+        print("usage: merge_fingers.py EXTRACTED MERGED", file=sys.stderr)
+        return 2
+    try:
+        with open(argv[1]) as handle:
+            text = handle.read()
+        merged = merge(text)
+    except (OSError, NetlistError) as error:
+        print(f"merge_fingers: {error}", file=sys.stderr)
+        return 1
+    with open(argv[2], "w") as handle:
+        handle.write(merged)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
