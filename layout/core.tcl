@@ -232,6 +232,7 @@ proc draw_lines {} {
                 set xc [expr {($x0 + $x1) / 2}]
                 set yc [expr {($y0 + $y1) / 2}]
                 via2 $xc $yc
+                rect m3 [expr {$xc - 0.3}] [expr {$yc - 0.25}] [expr {$xc + 0.3}] [expr {$yc + 0.25}]
                 via3 [expr {$xc - 0.2}] [expr {$yc - 0.2}] [expr {$xc + 0.2}] [expr {$yc + 0.2}]
             } else {
                 via3 [expr {$x0 + 0.06}] $y0 [expr {$x1 - 0.06}] $y1
@@ -274,7 +275,7 @@ proc check_spacing {} {
 proc dummy {type x y w l nf} {
     set g [device $type $x $y $w $l $nf]
     gate_bars $g
-    set ym [expr {[diff_bottom $g] + $w / 2}]
+    set ym [expr {[diff_bottom $g] + $w / 2.0}]
     rect m1 [dict get $g x] [expr {$ym - 0.15}] [strip_x $g $nf] [expr {$ym + 0.15}]
     ring_contact $g $ym
     return $g
@@ -287,7 +288,7 @@ proc dummy {type x y w l nf} {
 proc small {type x y w drain gate source body ylines order} {
     global logic_l channel_pitch
     set g [device $type $x $y $w $logic_l 1]
-    set ys [expr {[diff_bottom $g] + $w / 2}]
+    set ys [expr {[diff_bottom $g] + $w / 2.0}]
     set xs [expr {[strip_x $g 0] - 0.24}]
     set xd [expr {[strip_x $g 1] + 0.24}]
     set xg [gate_x $g 0]
@@ -295,6 +296,8 @@ proc small {type x y w drain gate source body ylines order} {
     set yr [expr {[top $g] - 0.5}]
     via1 $xs $ys
     via1 $xd $ys
+    # the unused bottom gate pad alone is under the metal 1 minimum area
+    rect m1 [expr {$xg - 0.2}] [expr {[bottom_pad $g] - 0.26}] [expr {$xg + 0.2}] [bottom_pad $g]
     setbox [expr {$xg - 0.13}] [top_pad $g] [expr {$xg + 0.13}] [expr {[top_pad $g] + 0.26}]
     sky130::via1_draw
     mcon [right $g] $yr
