@@ -49,8 +49,12 @@ build/lvs/core.spice: spice/core.spice build/xschem/path.spice build/xschem/dac.
 	grep -v -i -E '^c(wire|well)_' spice/core.spice >> $@
 
 # Magic writes one device a finger; the simulated netlist has the fingers merged.
-build/extracted/core_merged.spice: build/layout/core.gds build/lvs/core.spice layout/merge_fingers.py
-	signoff extract signoff/core.toml core
+# Magic's netlist comes from a copy of the configuration without the extracted key,
+# because with the key signoff writes the project's netlist in its place.
+build/extracted/core_merged.spice: build/layout/core.gds build/lvs/core.spice layout/merge_fingers.py signoff/core.toml
+	grep -v '^extracted' signoff/core.toml > build/lvs/core_magic.toml
+	signoff extract build/lvs/core_magic.toml core
+	grep -q 'extracted by Magic' build/extracted/core.spice
 	python3 layout/merge_fingers.py build/extracted/core.spice $@
 
 # TESTS

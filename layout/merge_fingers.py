@@ -4,6 +4,7 @@ import sys
 
 SUMMED = ("w", "ad", "as", "pd", "ps")
 SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
+MAX_WIDTH = 1000.0  # the kit's model bins stop at 1000 um of total width
 
 
 SCALE = (("meg", 1e6), ("t", 1e12), ("g", 1e9), ("k", 1e3), ("m", 1e-3), ("u", 1e-6), ("n", 1e-9),
@@ -104,12 +105,19 @@ def merge(text):
         raise NetlistError("no complete .subckt in the netlist")
 
     out = ["* merged fingers of the Magic extraction", header]
-    for index, ((model, gate, body, ends, length), entry) in enumerate(sorted(devices.items())):
+    index = 0
+    for (model, gate, body, ends, length), entry in sorted(devices.items()):
         drain, source = ends
-        out.append(
-            f"X{index} {drain} {gate} {source} {body} {model} w={entry['w']:.6g} l={length:.6g} "
-            f"nf={entry['nf']} ad={entry['ad']:.6g} as={entry['as']:.6g} pd={entry['pd']:.6g} ps={entry['ps']:.6g}"
-        )
+        parts = max(1, min(entry["nf"], -int(-entry["w"] // MAX_WIDTH)))
+        for part in range(parts):
+            fingers = entry["nf"] // parts + (1 if part < entry["nf"] % parts else 0)
+            share = fingers / entry["nf"]
+            out.append(
+                f"X{index} {drain} {gate} {source} {body} {model} w={entry['w'] * share:.6g} l={length:.6g} "
+                f"nf={fingers} ad={entry['ad'] * share:.6g} as={entry['as'] * share:.6g} "
+                f"pd={entry['pd'] * share:.6g} ps={entry['ps'] * share:.6g}"
+            )
+            index += 1
     for index, words in enumerate(others):
         out.append(f"XP{index} " + " ".join(words))
     for index, ((a, b), value) in enumerate(sorted(capacitors.items())):

@@ -88,3 +88,15 @@ def test_truncated_netlist_fails():
 def test_missing_file_fails(tmp_path):
     assert merge_fingers.main(["merge_fingers.py", str(tmp_path / "none.spice"), str(tmp_path / "out.spice")]) == 1
     assert not (tmp_path / "out.spice").exists()
+
+
+def test_wide_device_split_under_the_model_limit():
+    lines = [".subckt bank T G VSS"]
+    for finger in range(216):
+        ends = "T G VSS" if finger % 2 else "VSS G T"
+        lines.append(f"X{finger} {ends} VSS sky130_fd_pr__nfet_01v8 ad=1.16 pd=8.29 as=1.16 ps=8.29 w=8 l=0.5")
+    lines.append(".ends")
+    found = elements(merge_fingers.merge("\n".join(lines) + "\n"))
+    widths = sorted(values(words)["w"] for words in found.values())
+    assert widths == pytest.approx([864, 864])
+    assert sum(values(words)["nf"] for words in found.values()) == 216
