@@ -94,6 +94,99 @@ at 85 C and the cascode source is below 0.5 V at -40 C. The switch is
 meant to work in triode, so its negative margin is expected. The slow
 corner is not closed in this cut.
 
+Layout
+------
+
+The core is drawn by ``layout/core.tcl``, a Magic script that places the
+kit's own device generators (nfet_01v8, pfet_01v8_hvt, nfet_g5v0d10v5,
+res_generic_nd, res_high_po_1p41, cap_mim_m3_1 and the deep n-well
+ring) and wires them with straight lines. ``make layout`` writes
+build/layout/core.gds and a plot (below) is made from it by
+``layout/plot.py``. Every size is a variable at the top of the script
+and must equal the leaf schematics.
+
+.. image:: plots/core_layout.png
+
+Floorplan
+~~~~~~~~~
+
+The core is 481.4 um wide and 240.6 um high (0.116 mm2). From the
+bottom edge up:
+
+- A bundle of horizontal metal 3 lines: the three VB star tracks,
+  BB0 to BB5, LO0 to LO5, VDD and VSS. The EN and TRIM pins sit at the
+  bottom edge on metal 4, VB at its centre, and LO, BB, VDD and VSS at
+  the left edge.
+- Six columns at a 76.4 um pitch, one a path. Each column holds, from the
+  bottom, the trim switches and enable inverter, the tail bank, the
+  degeneration resistors with the LO switch, the dump pair and the input
+  pair.
+- The cascode: eight 1000/0.5 devices, each in its own isolated p-well
+  over deep n-well, in two rows of four. The lower row is P N | N P and
+  the upper row N P | P N about the two output trunks, so each side has
+  its centroid on the trunks.
+- The damper: the two high_po resistors beside the trunks and the six
+  30 x 30 um MIM units above them. OUTP and OUTN leave at the top edge on
+  metal 4.
+
+Matching and wiring
+~~~~~~~~~~~~~~~~~~~
+
+- Each pair device is 8 segments of 16 fingers (5/0.15). The segments
+  run ABBAABBA along one row and BAABBAAB along the next, for the input
+  pair and for the dump pair.
+- The tail bank is three rows of 92 unit fingers (8/0.5) under one
+  generator each. The 60 bit fingers are spread evenly along every row,
+  and each row ends in a dummy finger between two VSS strips.
+- Pair and tail rows end in dummy segments at both ends of the row of
+  six columns. A dummy has every terminal on VSS, so LVS drops it.
+- Strips of one net are joined by a metal 2 bar over the fingers, and
+  the bars reach metal 3 lines that run over the rows. Metal 4 risers
+  join the lines of one net, with vias wherever a riser crosses a line
+  of its own net.
+- The six LO lines run the full width of the core, so they have equal
+  length and each crosses all six columns. VB runs from its pin to a star
+  point and then on its own track to each column.
+
+Extraction
+~~~~~~~~~~
+
+Magic writes one device a finger, so the extracted core has 5,816
+devices (with the dummies). The whole circuit then ran a 100 ns burst
+at tt in 420 s against 48 s with the schematic core, so the simulated
+netlist is ``build/extracted/core_merged.spice``, made by
+``layout/merge_fingers.py`` from Magic's netlist: fingers with the same
+nets and length become one device (with nf and summed areas), devices
+over the model's 1000 um width limit are split evenly, shorted dummies
+are dropped and every wiring capacitor is kept. It has 226 devices and
+17.6 pF of wiring capacitance, equal to Magic's.
+
+Wiring capacitance of the main nets, Magic's extraction of the layout,
+total from the net to every other net:
+
+==============  ==========  ==========================================
+Net             fF          Note
+==============  ==========  ==========================================
+OUTP, OUTN      828, 835    503 fF of OUTP is to SP, under the P wells
+SP, SN          3397, 3461  910 and 933 fF of it to VDD (well, gates)
+VB              2107        tail-bank gate lines and stubs
+LO0 to LO5      93 to 97    each line crosses the whole core
+TAIL0 to TAIL5  422         lines over three tail-bank rows
+BB0 to BB5      263 to 274
+==============  ==========  ==========================================
+
+Isolated well capacitance
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Magic extracts the p-well to deep n-well capacitance as a linear area
+term of 0.12 fF/um2 (the kit's extraction rules), with no junction model.
+The isolated wells cover 4,875 um2 a side, which gives 0.59 pF, and the
+whole extracted capacitance from SP and SN to VDD is 0.91 and 0.93 pF.
+The schematic estimate (1.8 pF a side at 6,000 um2) assumed about
+0.3 fF/um2 of junction capacitance, so the extracted netlist carries
+about half of it. No device was added to the layout to make up the
+difference.
+
 Design failures
 ---------------
 
@@ -112,6 +205,29 @@ With a 160 um pair and VCM 1.2 V the tail node sat at 0.15 V, deep in
 triode, and the pair went into triode at the peak. Widening the pair to
 640 um and cutting the degeneration to 6 ohm fixed tt, but the same
 stack is short by about 50 to 70 mV at the slow corner.
+
+The first extraction missed the joins of the LO switch gates and of the
+degeneration resistors to the switch. Two risers ended at the centre of
+their target line, which left less overlap than the 0.32 um a via needs,
+so no via was drawn there. LVS found it. Risers now end at the far edge
+of their line.
+
+The first pair segments were 16 times too wide, because the generator's
+width is that of one finger and the script passed the segment's width.
+LVS reported 10,240 um against 640 um, and the script now passes the
+finger width.
+
+The first DRC run found three rules broken in the trim switches and
+channels: half of an integer width rounded to zero, which put the source
+and drain vias on the gate pads (metal 1 spacing); the unused bottom
+gate pad of a single-finger device was under the metal 1 minimum area;
+and the metal 3 pads at riser crossings of the gate channels were under
+the metal 3 minimum area. All three were fixed in the script and DRC
+passes.
+
+The first merged netlist failed in ngspice with no valid model, because
+the 216 base fingers of a tail bank merged into one 1728 um device and
+the kit's bins end at 1000 um. The merge now splits such a device evenly.
 
 Known problems
 --------------
