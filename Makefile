@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/wethex.toml
 CORNER ?= tt
 
-.PHONY: all netlists seq layout test unit logic-unit signoff burst trim clean
+.PHONY: all netlists seq layout layout-plot test unit logic-unit signoff burst trim clean
 
 all: netlists seq layout build/saves.spice
 
@@ -41,6 +41,10 @@ build/layout/core.gds: layout/core.tcl
 	@grep -E "^core:" build/layout/core.log
 	@! grep -iE "error|spacing:|must be at least" build/layout/core.log
 	@test -s $@
+
+# committed plot of the layout; needs the klayout Python module
+layout-plot: build/layout/core.gds
+	$${PYTHON_EXE:-python3} layout/plot.py build/layout/core.gds doc/plots/core_layout.png 1000
 
 # The LVS schematic is the core without the estimated wire and well capacitors.
 build/lvs/core.spice: spice/core.spice build/xschem/path.spice build/xschem/dac.spice build/xschem/cascode.spice build/xschem/damper.spice
