@@ -74,8 +74,9 @@ build/seq/tb_seq: tests/seq/tb_seq.sv rtl/seq.sv
 
 test: all unit logic-unit signoff
 
+# Both configurations run, and either failing fails the target.
 signoff: all
-	signoff run $(CONFIG)
+	status=0; signoff run signoff/core.toml || status=1; signoff run $(CONFIG) || status=1; exit $$status
 
 # DESIGN RUNS
 # The output-power row adds both temperature ends to every corner's burst;
