@@ -153,13 +153,26 @@ Extraction
 
 Magic writes one device a finger, so the extracted core has 5,816
 devices (with the dummies). The whole circuit then ran a 100 ns burst
-at tt in 420 s against 48 s with the schematic core, so the simulated
-netlist is ``build/extracted/core_merged.spice``, made by
+at tt in 420 s against 48 s with the schematic core (table below), so
+the simulated netlist is ``build/extracted/core_merged.spice``, made by
 ``layout/merge_fingers.py`` from Magic's netlist: fingers with the same
 nets and length become one device (with nf and summed areas), devices
 over the model's 1000 um width limit are split evenly, shorted dummies
 are dropped and every wiring capacitor is kept. It has 226 devices and
 17.6 pF of wiring capacitance, equal to Magic's.
+
+A 100 ns run of the burst bench (700 ns cut to 100 ns, only OUTP and
+OUTN saved) at tt, ngspice time of one run on one thread:
+
+================================  ==========  =========
+Core netlist                      Devices     Time (s)
+================================  ==========  =========
+Schematic, with wire estimates    about 240   48
+Magic's extraction, per finger    5,816       420
+Merged extraction (signed off)    226         48
+================================  ==========  =========
+
+The full 700 ns burst at tt on the merged extraction took 291 s.
 
 Wiring capacitance of the main nets, Magic's extraction of the layout,
 total from the net to every other net:
@@ -174,6 +187,27 @@ LO0 to LO5      93 to 97    each line crosses the whole core
 TAIL0 to TAIL5  422         lines over three tail-bank rows
 BB0 to BB5      263 to 274
 ==============  ==========  ==========================================
+
+Sign-off
+~~~~~~~~
+
+``signoff run signoff/core.toml`` passes: DRC (the kit's KLayout deck
+and Magic's full rules), LVS against the core with its leaf cells and
+without the estimated capacitors, the extraction (17,618 fF of wiring,
+115,579 um2), and the row below on the merged extraction. The planted
+fault (the SP risers stop short of the cascode source line) is refused
+by LVS.
+
+==============  ==========  ==========  ==========  ==========
+Row             Limit       tt 27 C     ss -40 C    ff 85 C
+==============  ==========  ==========  ==========  ==========
+core_function   -30 dBc     -41.26      -42.76      -40.82
+==============  ==========  ==========  ==========  ==========
+
+The wanted sideband of the core alone at tt is 5.98 dBm. The bench
+(``benches/core.sp``) drives VB from 208 uA into two 16/0.5 diodes, the
+LO through 10 ohm with 100 ps edges and the baseband through 100 ohm,
+with the chokes and the 100 ohm load. Devices are nominal.
 
 Isolated well capacitance
 ~~~~~~~~~~~~~~~~~~~~~~~~~
