@@ -1,5 +1,3 @@
-# Run from build/layout: magic -dnull -noconsole -rcfile <kit magicrc> ../../layout/core.tcl
-
 # DEVICE SIZES
 # Each must equal the schematic of its leaf cell (xschem/path.sch, dac.sch, cascode.sch, damper.sch).
 set pair_w 640                  ;# MP MN MDP MDN
@@ -36,7 +34,6 @@ set mim_count 6
 # FLOORPLAN
 set dummy_nf 2                  ;# edge dummies of the pair and DAC rows
 set column_gap 1.0
-set line_pitch 1.4
 set channel_pitch 1.0
 
 # GRID AND PAINT
