@@ -48,8 +48,10 @@ def adapt(deck_path, cells, crossing):
     for line in lines[1:]:
         if re.match(r"\s*\.lib\b", line, re.I) or re.match(r"\s*\.temp\b", line, re.I):
             continue
-        if re.match(r"\s*\.param\s+vdd\s*=", line, re.I):
-            continue
+        if re.match(r"\s*\.param\b", line, re.I):
+            line = re.sub(r"\bvdd\s*=\s*\S+", "", line, flags=re.I)
+            if not line.split()[1:]:
+                continue
         line = line.replace("$ROOT", ROOT)
         include = re.match(r"(\s*\.include\s+)(\S+)", line, re.I)
         if include and not os.path.isabs(include.group(2)):

@@ -12,11 +12,14 @@ power-down begins. It contains four parts:
 - a start-up circuit;
 - a ramp capacitor charged and discharged by mirrored constant currents;
 - a degenerated PMOS pair that steers a mirrored reference current between the
-  VB diode and a dump to VSS.
+  VB diode and a dump to VSS;
+- a sink that drains VB with a quarter of the dump current while RAMP_EN is
+  low.
 
-VB is the gate and drain of two DAC units (nfet_01v8 W=8 L=0.5, two
-instances), so it stays a low-impedance node under the LO kicks. At full ramp
-the diode carries 208 uA at tt and each DAC unit mirrors about 104 uA.
+VB is the gate and drain of two 16/0.5 devices in 8 um fingers, the finger
+of the DAC, so it stays a low-impedance node under the LO kicks. At full ramp
+the diode carries about 205 uA at tt, and a path's tail at code 8 (1984 um of
+the same fingers) mirrors 62 times that.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -71,7 +74,7 @@ voltage ramp becomes a nearly linear current ramp into the VB diode. The ramp
 is stopped just above the steering span by an lvt diode (MN14), so the
 ramp-down starts without a long dead time.
 
-The VB load is about 25 pF. Charging it from 0 V to the diode threshold with
+The VB load is about 50 pF. Charging it from 0 V to the diode threshold with
 the ramp current alone would take most of the wake-up budget, and the diode
 current would then jump up in a step. A follower (MN20) therefore lifts VB at
 wake to the level of a replica stack (MN18, MN19) that carries 20 uA, which is
@@ -79,26 +82,41 @@ wake to the level of a replica stack (MN18, MN19) that carries 20 uA, which is
 above that level. It is disabled while RAMP_EN is low, so the ramp-down runs
 to zero.
 
+Without help the ramp-down ends in a slow tail. Once the pair has steered
+the reference to the dump, only the diode itself discharges the 50 pF on VB,
+and in weak inversion its current then decays roughly as 1/t. The first cut
+still had 3.4 to 4.6 % of full current on the diode when SLEEP rose 300 ns
+after RAMP_EN. Two of the eight dump devices (MP18) therefore feed an lvt
+mirror (MN26, MN27) whose output drains VB through MN28 while RAMP_EN is
+low. At full ramp the dump carries nothing, so RAMP_EN falling causes no
+step. As the ramp falls the sink grows, the diode current reaches zero a
+little before the pair has fully steered, and VB is then pulled down with
+about 50 uA. The other six dump devices (MP12) keep their drains at VSS, so
+the pair still steers completely when the mirror diode leaves MP18 little
+drain voltage at low supply.
+
 Sleep
 -----
 
 SLEEP high pulls ngate to VSS and pgate to VDD, which shuts the loop and every
 mirror. The ngate pull-down (MN4, 0.42/4) is weak on purpose, see the
 failures below. It also empties C1, clears sense and kick, and drains VB through a 1/1
-device over about 100 ns. A standard-Vt switch (MP17) in series with the lvt
+device (2/1) over about 100 ns. A standard-Vt switch (MP17) in series with the lvt
 tail mirror and a standard-Vt device at the top of the NOR keep lvt leakage
 out of the sleep current.
 
 Results
 -------
 
-R4 figures come from benches/review/r4_bias.sp (bias with the 6300/0.5 um VB
-load, its drain switched between 0 and 0.3 V at 480 MHz, averaged over ten
-clock periods after 400 ns). Loop is the IMON current, diode is the sum of
-both VB devices, unit is one W=8 L=0.5 DAC unit mirrored from VB with its drain
-at 0.3 V, and tail is 125 units. The deck carries the tt section. The other
-corners swap the .lib section, supply and temperature, and include the kit's
-high (ss) or low (ff) resistor and capacitor parameters after it.
+All figures are from the schematic. R4 figures come from
+benches/review/r4_bias.sp (bias with the VB load of six tails at code 8, its
+drain switched between 0 and 0.3 V at 480 MHz, averaged over ten clock
+periods after 400 ns). Loop is the IMON current, diode is the sum of both VB
+devices, finger is one 8/0.5 DAC finger mirrored from VB with its drain at
+0.3 V, and tail is 248 fingers (code 8). The deck carries the tt section;
+for the other corners its model line, supply and temperature were replaced
+with the kit's continuous models at the corner's devices, resistors and
+capacitors, the way ``benches/crossings.py`` does it.
 
 .. list-table:: R4
    :header-rows: 1
@@ -107,38 +125,43 @@ high (ss) or low (ff) resistor and capacitor parameters after it.
      - Loop (uA)
      - VB (V)
      - Diode (uA)
-     - Unit (uA)
+     - Finger (uA)
      - Tail (mA)
    * - tt, 1.8 V, 27 C
      - 10.32
-     - 0.835
-     - 204.9
-     - 94.1
-     - 11.77
-   * - ss, 1.62 V, -40 C
+     - 0.765
+     - 205.4
+     - 47.6
+     - 11.81
+   * - ss, 1.62 V, -40 C, R and C high
      - 8.21
-     - 0.846
-     - 160.4
-     - 74.0
-     - 9.25
-   * - ff, 1.98 V, 85 C
+     - 0.791
+     - 160.1
+     - 36.7
+     - 9.11
+   * - ff, 1.98 V, 85 C, R and C low
      - 12.51
-     - 0.818
-     - 225.4
-     - 102.6
-     - 12.83
-   * - ss, 1.62 V, 85 C
+     - 0.741
+     - 232.7
+     - 54.1
+     - 13.42
+   * - ss, 1.62 V, 85 C, R and C high
      - 9.87
-     - 0.836
-     - 192.1
-     - 87.7
-     - 10.97
+     - 0.760
+     - 193.3
+     - 44.7
+     - 11.07
 
 Ramp figures come from benches/blocks/bias_ramp.sp, with the VB load drains
-held at 0.15 V so that the diode current has no clock ripple. Wake is the time
-from SLEEP falling (RAMP_EN rising at the same instant) to 90 % of full
-current. Down is the time from RAMP_EN falling to 10 %, and span is the
-90 % to 10 % time of the ramp-down. Rates are the peak diode-current slopes.
+held at 0.15 V so that the diode current has no clock ripple. These runs use
+the kit's .lib sections, so resistors and capacitors are nominal. Wake is
+the time from SLEEP falling (RAMP_EN rising at the same instant) to 90 % of
+full current. Start is the time from RAMP_EN falling to 90 %, down the time
+to 10 %, end the time to 1 %, and span the 90 % to 10 % time. Residue is the
+diode current 299 ns after RAMP_EN fell, just before SLEEP, as a share of
+full. The peak down rate is taken from 5 ns after the RAMP_EN edge, because
+the edge itself couples a short spike into VB through the
+sink switch (5.3 to 7.0 uA/ns, at the edge only).
 
 .. list-table:: Ramps
    :header-rows: 1
@@ -146,27 +169,56 @@ current. Down is the time from RAMP_EN falling to 10 %, and span is the
    * - Corner
      - Full (uA)
      - Wake (ns)
+     - Start (ns)
      - Down (ns)
+     - End (ns)
      - Span (ns)
-     - Peak up (uA/ns)
+     - Residue (%)
      - Peak down (uA/ns)
      - Sleep IDD (uA)
    * - tt, 1.8 V, 27 C
-     - 204.4
-     - 80.8
-     - 135.8
-     - 108.6
-     - 4.11
-     - 2.22
-     - 0.23
+     - 205.3
+     - 92.9
+     - 28.2
+     - 120.5
+     - 201.2
+     - 92.3
+     - 0.05
+     - 2.38
+     - 0.21
+   * - ss, 1.62 V, -40 C
+     - 176.5
+     - 115.9
+     - 62.1
+     - 154.0
+     - 235.2
+     - 91.9
+     - 0.13
+     - 2.13
+     - 0.21
+   * - ss, 1.62 V, 85 C
+     - 212.5
+     - 119.0
+     - 23.1
+     - 118.6
+     - 207.8
+     - 95.6
+     - 0.08
+     - 2.39
+     - 0.41
    * - ff, 1.98 V, 85 C
-     - 225.0
-     - 64.3
-     - 104.4
-     - 91.8
-     - 5.03
-     - 3.17
-     - 0.45
+     - 208.2
+     - 85.5
+     - 14.1
+     - 101.7
+     - 200.4
+     - 87.6
+     - 0.10
+     - 2.65
+     - 0.46
+
+The first cut peaked at 2.1 to 2.3 uA/ns on the way down, and the whole
+circuit turned that into 0.10 to 0.18 V of choke L di/dt.
 
 The start-up bench (benches/startup.sp, run by ``signoff sim`` at each
 corner) gives the lower IMON current of the supply-ramp and PD-release cases:
@@ -211,6 +263,14 @@ Design failures
   n-diffusion resistor's junction model. The block bench showed the same
   once its SLEEP edge was sharp and its step held at 5 ps. MN4 is now
   0.42/4 and both run through SLEEP.
+- The ramp-down left 3.4 to 4.6 % of full current on the diode at SLEEP,
+  because VB drained only through the diode once the ramp had steered away.
+  A sink fed by the whole dump side cured that at the four corners, but at
+  ff, 85 C and 1.62 V (resistors low) the mirror diode left the dump devices
+  too little drain voltage, the pair could no longer steer fully and 56 uA
+  stayed on MP13 (7.2 % residue at SLEEP). Only two of the eight dump devices
+  now feed the sink, through an lvt mirror, and the residue is at most
+  0.46 % at every corner and crossing.
 
 Known limits
 ------------
@@ -218,21 +278,20 @@ Known limits
 - The bleed draws about 1 uA while the loop runs, so the start-up is not free
   of current in a burst. It draws nothing in sleep.
 - The current ramp has a soft foot, set by the exponential tail of the pair
-  and the weak-inversion time constant of the 25 pF VB node. Wake takes
-  80.8 ns at tt, already over the 80 ns that ss must meet, and the peak up
-  rate at ff (5.0 uA/ns) is above the 4.8 uA/ns limit. A ramp that
-  meets both at ss and ff needs a more linear transfer, for example a higher
-  vref with a ramp floor at the foot of the span.
+  and the weak-inversion time constant of the 50 pF VB node. Wake to 90 %
+  takes 85 ns at ff, 93 ns at tt and up to 119 ns at ss, against the 80 ns
+  that the plan gives the ramp at ss. The whole circuit still reaches 1 dB of
+  final power 143 ns after PD falls at ss, -40 C (burst bench, schematic),
+  inside the 200 ns of the specification. A faster up ramp would raise the
+  choke L di/dt at wake, which is already the larger of the two directions.
 - The clamp (MN14) tracks the span only loosely. At ff and 85 C part of the
   reference still flows to the dump at full ramp, which lowers the diode
   current there.
-- VB sits at 0.82 to 0.85 V, so a DAC unit with its drain at 0.3 V is close to
-  triode and carries 94 uA at tt instead of 104 uA. The 125-unit tail is then
-  11.8 mA rather than the planned 13 mA.
-- The ramp bench does not yet run at ss (the transient stalled at -40 C).
-  The whole-circuit burst bench does run at ss and gives a wake-up of
-  114 ns at -40 C.
-- The ramp-down leaves part of the reference on the diode, so a residue of
-  the tail current (about a tenth of the output amplitude) is stepped off
-  when SLEEP rises. The burst bench measures 0.10 to 0.18 V of choke L di/dt
-  on power-down entry, inside the 0.3 V budget.
+- At full ramp MP13 keeps only 22 mV above its saturation voltage at ff, 85 C
+  (0.209 V across it against 0.187 V, benches/blocks/bias_ramp.sp at 390 ns)
+  and 189 mV at ss, -40 C. MP13 then works as a switch. The diode current is
+  still the tail mirror's, because MP11 keeps 0.58 V (ff) and 0.18 V (ss) of
+  margin, so no fix was made.
+- VB sits at 0.74 to 0.79 V, so a DAC finger with its drain at 0.3 V is
+  close to triode and the tail at code 8 is 11.8 mA at tt rather than the
+  planned 13 mA.

@@ -23,10 +23,10 @@ Rsw sw_src sw 5
 * DUT
 *----------------------------------------------------------------
 xdut vdd 0 sleep ramp_en vb imon bias
-* VB load: 6 x 132 DAC units and wire
-Xload sw vb 0 0 sky130_fd_pr__nfet_01v8 W=50 L=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 m=126
+* VB load: 6 x 1984 um of DAC fingers at code 8, and wire
+Xload sw vb 0 0 sky130_fd_pr__nfet_01v8 W=50 L=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 m=238
 Cvb vb 0 0.5p
-* one DAC unit with its drain at 0.3 V
+* one 8 um DAC finger with its drain at 0.3 V
 Vunit unit 0 0.3
 Xunit unit vb 0 0 sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 *----------------------------------------------------------------
@@ -45,7 +45,8 @@ meas tran unit_avg avg i(vunit) from=379.17n to=400n
 let loop_ua = -1e6 * loop_avg
 let diode_ua = 1e6 * diode_avg
 let unit_ua = -1e6 * unit_avg
-let tail_ma = 125e3 * -unit_avg
+* a tail at code 8 is 248 fingers
+let tail_ma = 248e3 * -unit_avg
 print loop_ua vb_v diode_ua unit_ua tail_ma
 .endc
 .end
