@@ -15,9 +15,9 @@ Cells
 =========  ==========================================  ==========================
 Cell       Ports                                       Contents
 =========  ==========================================  ==========================
-cascode    VDD OUTP OUTN SP SN                         2 x 1000/0.5 g5v0d10v5 a side, body at source
+cascode    VDD OUTP OUTN SP SN                         4 x 1000/0.5 g5v0d10v5 a side, body at source
 path       VDD VSS SP SN BBP BBN LO EN TAIL            pair, degeneration, dump pair, LO switch, enable inverter
-dac        VDD VSS VB TAIL T0 T1 T2 T3                 117 base units, binary groups 1 2 4 8, trim switches
+dac        VDD VSS VB TAIL T0 T1 T2 T3                 216 base fingers, binary groups 1 2 4 8, trim switches
 damper     VSS OUTP OUTN                               2 x 1 kohm high_po, 10.9 pF MIM to VSS
 core       VDD VSS OUTP OUTN VB BB0..BB5 LO0..LO5      six paths, six dacs, cascode, damper, wire estimates
            EN0..EN5 TRIM0_0..TRIM5_3
@@ -26,10 +26,11 @@ core       VDD VSS OUTP OUTN VB BB0..BB5 LO0..LO5      six paths, six dacs, casc
 Sizing
 ------
 
-- The cascode is 2000 um wide a side (two 1000 um devices, since the
-  model bins stop at 1000 um). At 13 mA a side this is about 7 uA/um, so
-  vgs stays close to threshold and the source sits as high as the gate
-  at VDD allows.
+- The cascode is 4000 um wide a side (two 1000 um devices with m=2 each,
+  since the model bins stop at 1000 um). At 13 mA a side this is about
+  3.5 uA/um, so vgs stays close to threshold and the source sits as high
+  as the gate at VDD allows. The first cut used half the width and left the
+  pair 2 to 28 mV short of its margin at ss (headroom table below).
 - The pair devices are 640/0.15 (128 fingers). The width keeps vgs low so
   the tail node stays near 0.3 V at tt, and the pair stays saturated at
   the baseband peak.
@@ -38,9 +39,20 @@ Sizing
 - The dump pair matches the input pair and shares its drain and source
   nodes, so a disabled path keeps its common-mode current in the chokes.
 - The LO switch is 120/0.15 in 12 fingers, as the LO driver expects.
-- The tail units are 8/0.5. In this cut the base is nine instances of
-  13 units and each binary group is one instance with one finger a unit,
-  so the groups do not mismatch unit by unit yet.
+- The tail is built from 8/0.5 fingers. The base is nine instances of 24
+  fingers (1728 um) and one trim unit is four fingers (32 um), so bit k
+  switches 2^k units and code 8 gives 1984 um. The first cut had 1000 um at
+  code 8, which ran the tail near 13 uA/um and left it 0 mV of margin at
+  ss, 85 C. Twice the width at the same current lowers its overdrive, and
+  the VB diode in the bias doubled with it.
+- One unit is 1.6 % of the tail at code 8. The path gain moves by about
+  0.6 of the tail's share, so a code is 0.97 % of path gain at tt
+  (``benches/review/dac_step.sp``: the first harmonic of one path's current
+  over a 0.125 V peak baseband, from operating points with the LO switch
+  on). Code 15 gives +6.8 % and code 0 -8.7 %. The first cut's unit was
+  0.8 % of the tail and gave 0.42 to 0.65 % of gain a code.
+- In this cut each binary group is one instance, so the groups do not
+  mismatch unit by unit.
 
 Baseband drive
 --------------
@@ -57,7 +69,8 @@ voltage of the DAC units.
 Results
 -------
 
-All figures are from the schematic netlists with estimated wire loads.
+These figures are from the schematic netlists with estimated wire loads,
+with the first cut's sizes (half the cascode and DAC width of today).
 
 =================================  ==========  ==================================
 Figure                             Value       Deck
@@ -78,21 +91,27 @@ the 100 ps edges allow.
 
 Headroom at the slow corner (benches/review/r1_headroom.sp, ss devices
 with resistors and capacitors high, 1.62 V, two conducting paths at the
-same baseband peak, 208 uA into the VB diodes). Each entry is vds minus
-vdsat, in mV, for the side that carries the peak current.
+same baseband peak, the bias block at full ramp, chokes as 0.5 ohm at DC).
+Each entry is vds minus vdsat, in mV, for the side that carries the peak
+current. All figures are from the schematic.
 
 ===========  ==========  ========  ========  ======  ====
 Temperature  Cascode     Cascode   Pair      Switch  Tail
              source (V)
 ===========  ==========  ========  ========  ======  ====
--40 C        0.481       595       -25       -130    67
-85 C         0.560       483       -42       -178    0
+-40 C        0.574       942       52        -129    172
+85 C         0.663       792       51        -171    78
 ===========  ==========  ========  ========  ======  ====
 
-The pair misses the 50 mV margin at both temperatures, the tail misses it
-at 85 C and the cascode source is below 0.5 V at -40 C. The switch is
-meant to work in triode, so its negative margin is expected. The slow
-corner is not closed in this cut.
+Every device that must stay saturated keeps at least 50 mV, and the cascode
+source is above 0.5 V. The switch is meant to work in triode, so its
+negative margin is expected. The first cut, run with an ideal 208 uA into
+the VB diode, gave -25 and -42 mV on the pair and 67 and 0 mV on the tail.
+With the bias block and the first cut's core the pair was at -2 and -28 mV
+and the tail at 164 and 69 mV after the DAC was widened; doubling the
+cascode then lifted the cascode source by about 60 mV. Lowering VCM to
+1.20 V instead would have moved the pair to 37 and 10 mV and cost the tail
+the same 50 mV, so VCM stays at 1.25 V.
 
 Design failures
 ---------------
@@ -119,11 +138,10 @@ Known problems
 - With EN5 low the choke current rises by 0.34 mA (1.5 %), because the
   dump pair, with its gates at VDD, keeps the tail node higher than the
   input pair does. The dump pair may need a lower gate drive.
-- Slow-corner headroom (table above) is short by the letter of R1. The
-  whole circuit still meets the output power at ss on the burst bench
-  (4.15 dBm at -40 C and 3.50 dBm at 85 C, schematic), with little
-  margin at 85 C.
-- The LO switch and the DAC base leave only a few tens of mV at ss, so a
-  wider switch would need a stronger LO driver.
+- The wider cascode adds drain capacitance on OUTP and OUTN. With the
+  chokes this tank sits near fLO, but across 50 ohm a side its reactance
+  at 90 MHz is still about 2 kohm. The burst bench gives 4.47 dBm at
+  ss, -40 C and 4.44 dBm at ss, 85 C on the schematic with the new sizes
+  (first cut 4.15 and 3.50 dBm).
 - The binary DAC groups are single instances, so unit mismatch is not
   modelled independently yet.
