@@ -138,9 +138,9 @@ Known problems
 - With EN5 low the choke current rises by 0.34 mA (1.5 %), because the
   dump pair, with its gates at VDD, keeps the tail node higher than the
   input pair does. The dump pair may need a lower gate drive.
-- The wider cascode adds drain capacitance on OUTP and OUTN. With the
-  chokes this tank sits near fLO, but across 50 ohm a side its reactance
-  at 90 MHz is still about 2 kohm. The burst bench gives 4.47 dBm at
+- The wider cascode adds drain capacitance on OUTP and OUTN, which tunes
+  the chokes toward fLO. Against the 50 ohm a side of the load it costs
+  little, and the burst bench gives 4.47 dBm at
   ss, -40 C and 4.44 dBm at ss, 85 C on the schematic with the new sizes
   (first cut 4.15 and 3.50 dBm).
 - The binary DAC groups are single instances, so unit mismatch is not
