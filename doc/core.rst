@@ -35,7 +35,8 @@ Sizing
   the tail node stays near 0.3 V at tt, and the pair stays saturated at
   the baseband peak.
 - The degeneration is 6 ohm of n-diffusion (20/1) a side, the same
-  resistor type as the bias, so gm times R tracks over corners.
+  resistor type as the bias, so gm times R (about 0.5) tracks over
+  corners.
 - The dump pair matches the input pair and shares its drain and source
   nodes, so a disabled path keeps its common-mode current in the chokes.
 - The LO switch is 120/0.15 in 12 fingers, as the LO driver expects.

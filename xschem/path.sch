@@ -49,7 +49,7 @@ mult=1}
 C {devices/lab_pin.sym} 1000 -230 0 1 {name=l9 sig_type=std_logic lab=SOURCEP}
 C {devices/lab_pin.sym} 1000 -170 0 1 {name=l10 sig_type=std_logic lab=COMMON}
 C {devices/lab_pin.sym} 980 -200 0 0 {name=l11 sig_type=std_logic lab=VSS}
-T {6 ohm: gm R near 1 for h5 below -60 dBc} 1060 -160 0 0 0.2 0.2 {}
+T {6 ohm: gm R about 0.5, h5 near -80 dBc in a DC sweep} 1060 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_nd.sym} 1400 -200 0 0 {name=RN
 W=20
 L=1
@@ -59,7 +59,7 @@ mult=1}
 C {devices/lab_pin.sym} 1400 -230 0 1 {name=l12 sig_type=std_logic lab=SOURCEN}
 C {devices/lab_pin.sym} 1400 -170 0 1 {name=l13 sig_type=std_logic lab=COMMON}
 C {devices/lab_pin.sym} 1380 -200 0 0 {name=l14 sig_type=std_logic lab=VSS}
-T {6 ohm: gm R near 1 for h5 below -60 dBc} 1460 -160 0 0 0.2 0.2 {}
+T {6 ohm: gm R about 0.5, h5 near -80 dBc in a DC sweep} 1460 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -450 0 0 {name=MDP
 W=640
 L=0.15
