@@ -3,9 +3,11 @@ Design review
 
 The plan was reviewed twice before design work, by reading the
 requirements, the plan and the kit's model files and by hand calculation.
-The first review gave R1 to R7, the second S1 to S3. The plan carries the
-fixes of the first review. This table keeps each finding with the run or
-test that now covers it, and the state of that run in this cut.
+The first review gave R1 to R7, the second S1 to S3. The first cut was then
+reviewed against its own runs (C1 to C11), and the plan change for the
+drawn core was reviewed once more (D1 to D5). The plan carries the fixes of
+the first review. This table keeps each finding with the run or test that
+now covers it, and the state of that run in this cut.
 
 .. list-table::
    :header-rows: 1
@@ -114,3 +116,60 @@ test that now covers it, and the state of that run in this cut.
      - Not built: the core is not drawn yet, so ``rejection`` and
        ``rejection_stretch`` stay on the pending list until the trim bench
        runs on the extracted core.
+   * - C3
+     - Headroom at ss: the pair missed vdsat + 50 mV by 25 and 42 mV at
+       -40 C and 85 C, the tail had 0 mV at 85 C, and output power at ss,
+       85 C was 3.50 dBm before any layout capacitance.
+     - serious
+     - DAC twice as wide at the same current (VB diode doubled with it),
+       cascode twice as wide (4 x 1000 um a side). VCM stays 1.25 V.
+     - ``benches/review/r1_headroom.sp``, now with the bias block and
+       0.5 ohm chokes, schematic: pair 52 and 51 mV, tail 172 and 78 mV,
+       cascode source 0.574 and 0.663 V at -40 C and 85 C. Burst at ss on
+       the schematic (``signoff sim signoff/wethex.toml burst --corner
+       ss``): 4.47 dBm at -40 C and 4.44 dBm at 85 C.
+   * - C5
+     - The ramp-down stopped near VB = 0.6 V and SLEEP stepped the residue
+       off; at ss, -40 C about 8 % of the amplitude was left at SLEEP.
+     - serious
+     - The ramp itself reached its floor about 150 ns after RAMP_EN at ss,
+       -40 C; the residue was VB draining through its own diode. A quarter
+       of the dump current now drains VB while RAMP_EN is low. SLEEP stays
+       at 300 ns.
+     - ``benches/blocks/bias_ramp.sp`` at tt, ss -40 C, ss 85 C and ff,
+       schematic: 1 % of full current 200 to 235 ns after RAMP_EN, residue
+       at SLEEP 0.05 to 0.13 %, ramp-down span 88 to 96 ns. Whole circuit,
+       schematic: choke L di/dt on power-down entry 0.147 V at tt and
+       0.198 V at ff (budget 0.3 V).
+   * - C6
+     - The p-well to deep n-well junction of the cascode well was left out
+       of the schematic.
+     - minor
+     - A linear 1.8 pF estimate from each cascode source to VDD at the core
+       level (twice the first estimate, for the doubled cascode), which the
+       LVS schematic leaves out.
+     - Schematic burst runs carry it.
+   * - C11
+     - Smaller items: the degeneration comment, MP13 of the bias in triode
+       at full ramp, the chokes' DC drop, file headers.
+     - minor
+     - gm R is given as about 0.5. MP13 keeps 22 mV of margin at ff and
+       works as a switch there, while the tail mirror MP11 sets the
+       current with 0.58 V of margin, so no fix.
+     - ``benches/blocks/bias_ramp.sp`` at 390 ns, ff and ss, schematic.
+   * - D3
+     - A slip in a drawn leaf changes no simulated figure once the core is
+       extracted.
+     - serious
+     - The circuit fault goes into the bias, which stays a schematic.
+     - ``tests/faults/bias_startup_gate.patch`` (start-up device's gate on
+       sense), caught by ``bias_startup``: 0.00016 uA at tt against
+       10.3 uA clean (``signoff sim signoff/wethex.toml startup --corner
+       tt`` on a patched copy).
+   * - D5
+     - Seven codes of 0.8 % reach only 5.6 %.
+     - minor
+     - One unit is 1.6 % of the tail, which gives 0.97 % of path gain a
+       code at tt.
+     - ``benches/review/dac_step.sp`` at tt, schematic: code 15 is
+       +6.8 %, code 0 is -8.7 %.
