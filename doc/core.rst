@@ -173,8 +173,8 @@ Extraction
 
 Magic writes one device a finger, so the extracted core has 5,816
 devices (with the dummies). The whole circuit then ran a 100 ns burst
-at tt in 420 s against 48 s with the schematic core (table below), so
-the simulated netlist is ``build/extracted/core_merged.spice``, made by
+at tt about 18 times slower than with the schematic core (table
+below), so the simulated netlist is ``build/extracted/core_merged.spice``, made by
 ``layout/merge_fingers.py`` from Magic's netlist: fingers with the same
 nets and length become one device (with nf and summed areas), devices
 over the model's 1000 um width limit are split evenly, shorted dummies
@@ -182,17 +182,19 @@ are dropped and every wiring capacitor is kept. It has 226 devices and
 17.6 pF of wiring capacitance, equal to Magic's.
 
 A 100 ns run of the burst bench (700 ns cut to 100 ns, only OUTP and
-OUTN saved) at tt, ngspice time of one run on one thread:
+OUTN saved) at tt, the other blocks as schematics, ngspice CPU time
+of one run on one thread:
 
-================================  ==========  =========
-Core netlist                      Devices     Time (s)
-================================  ==========  =========
-Schematic, with wire estimates    about 240   48
-Magic's extraction, per finger    5,816       420
-Merged extraction (signed off)    226         48
-================================  ==========  =========
+================================  ==========  ============
+Core netlist                      Devices     CPU time (s)
+================================  ==========  ============
+Schematic, with wire estimates    about 240   63
+Magic's extraction, per finger    5,816       1160
+Merged extraction (signed off)    226         57
+================================  ==========  ============
 
-The full 700 ns burst at tt on the merged extraction took 291 s.
+A full 700 ns burst at tt on the merged extraction ran in about 290 s
+of wall time (signoff sim of the burst bench).
 
 Wiring capacitance of the main nets, Magic's extraction of the layout,
 total from the net to every other net:
