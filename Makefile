@@ -6,9 +6,9 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/wethex.toml
 CORNER ?= tt
 
-.PHONY: all netlists seq test unit logic-unit signoff burst trim clean FORCE
+.PHONY: all netlists seq layout layout-plot test unit logic-unit signoff burst trim clean FORCE
 
-all: netlists seq build/saves.spice
+all: netlists seq layout build/saves.spice
 
 # SCHEMATICS
 netlists: $(NETLISTS)
@@ -30,7 +30,7 @@ build/seq/seq.spice: rtl/seq.sv rtl/seq.tcl rtl/seq_spice.py
 # SAVED VECTORS
 # The burst bench keeps every device terminal of the netlists it simulates, extracted
 # ones included. Extraction takes seconds and follows the layout, so it always runs.
-build/saves.spice: benches/savelist.py benches/stress.py benches/fixture.spice $(CONFIG) spice/*.spice $(NETLISTS) build/seq/seq.spice FORCE
+build/saves.spice: benches/savelist.py benches/stress.py benches/fixture.spice $(CONFIG) spice/*.spice $(NETLISTS) build/seq/seq.spice layout FORCE
 	python3 benches/savelist.py $(CONFIG) $@
 
 # KIT MODELS
@@ -39,6 +39,36 @@ build/saves.spice: benches/savelist.py benches/stress.py benches/fixture.spice $
 build/kit/%.spice: benches/kit.py
 	@mkdir -p build/kit
 	python3 benches/kit.py $* $@
+
+# LAYOUT
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/core.gds build/lvs/core.spice build/extracted/core_merged.spice
+
+build/layout/core.gds: layout/core.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl < /dev/null > core.log 2>&1
+	@grep -E "^core:" build/layout/core.log
+	@! grep -iE "error|spacing:|must be at least" build/layout/core.log
+	@test -s $@
+
+# committed plot of the layout; needs the klayout Python module
+layout-plot: build/layout/core.gds
+	$${PYTHON_EXE:-python3} layout/plot.py build/layout/core.gds doc/plots/core_layout.png 1000
+
+# The LVS schematic is the core without the estimated wire and well capacitors.
+build/lvs/core.spice: spice/core.spice build/xschem/path.spice build/xschem/dac.spice build/xschem/cascode.spice build/xschem/damper.spice
+	@mkdir -p build/lvs
+	cat build/xschem/path.spice build/xschem/dac.spice build/xschem/cascode.spice build/xschem/damper.spice > $@
+	grep -v -i -E '^c(wire|well)_' spice/core.spice >> $@
+
+# Magic writes one device a finger; the simulated netlist has the fingers merged.
+# Magic's netlist comes from a copy of the configuration without the extracted key,
+# because with the key signoff writes the project's netlist in its place.
+build/extracted/core_merged.spice: build/layout/core.gds build/lvs/core.spice layout/merge_fingers.py signoff/core.toml
+	grep -v '^extracted' signoff/core.toml > build/lvs/core_magic.toml
+	signoff extract build/lvs/core_magic.toml core
+	grep -q 'extracted by Magic' build/extracted/core.spice
+	python3 layout/merge_fingers.py build/extracted/core.spice $@
 
 # TESTS
 unit:
@@ -53,8 +83,9 @@ build/seq/tb_seq: tests/seq/tb_seq.sv rtl/seq.sv
 
 test: all unit logic-unit signoff
 
+# Both configurations run, and either failing fails the target.
 signoff: all
-	signoff run $(CONFIG)
+	status=0; signoff run signoff/core.toml || status=1; signoff run $(CONFIG) || status=1; exit $$status
 
 # DESIGN RUNS
 # The output-power row adds both temperature ends to every corner's burst;

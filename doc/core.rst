@@ -15,9 +15,9 @@ Cells
 =========  ==========================================  ==========================
 Cell       Ports                                       Contents
 =========  ==========================================  ==========================
-cascode    VDD OUTP OUTN SP SN                         2 x 1000/0.5 g5v0d10v5 a side, body at source
+cascode    VDD OUTP OUTN SP SN                         4 x 1000/0.5 g5v0d10v5 a side, body at source
 path       VDD VSS SP SN BBP BBN LO EN TAIL            pair, degeneration, dump pair, LO switch, enable inverter
-dac        VDD VSS VB TAIL T0 T1 T2 T3                 117 base units, binary groups 1 2 4 8, trim switches
+dac        VDD VSS VB TAIL T0 T1 T2 T3                 216 base fingers, binary groups 1 2 4 8, trim switches
 damper     VSS OUTP OUTN                               2 x 1 kohm high_po, 10.9 pF MIM to VSS
 core       VDD VSS OUTP OUTN VB BB0..BB5 LO0..LO5      six paths, six dacs, cascode, damper, wire estimates
            EN0..EN5 TRIM0_0..TRIM5_3
@@ -26,21 +26,34 @@ core       VDD VSS OUTP OUTN VB BB0..BB5 LO0..LO5      six paths, six dacs, casc
 Sizing
 ------
 
-- The cascode is 2000 um wide a side (two 1000 um devices, since the
-  model bins stop at 1000 um). At 13 mA a side this is about 7 uA/um, so
-  vgs stays close to threshold and the source sits as high as the gate
-  at VDD allows.
+- The cascode is 4000 um wide a side (two 1000 um devices with m=2 each,
+  since the model bins stop at 1000 um). At 13 mA a side this is about
+  3.5 uA/um, so vgs stays close to threshold and the source sits as high
+  as the gate at VDD allows. The first cut used half the width and left the
+  pair 2 to 28 mV short of its margin at ss (headroom table below).
 - The pair devices are 640/0.15 (128 fingers). The width keeps vgs low so
   the tail node stays near 0.3 V at tt, and the pair stays saturated at
   the baseband peak.
 - The degeneration is 6 ohm of n-diffusion (20/1) a side, the same
-  resistor type as the bias, so gm times R tracks over corners.
+  resistor type as the bias, so gm times R (about 0.5) tracks over
+  corners.
 - The dump pair matches the input pair and shares its drain and source
   nodes, so a disabled path keeps its common-mode current in the chokes.
 - The LO switch is 120/0.15 in 12 fingers, as the LO driver expects.
-- The tail units are 8/0.5. In this cut the base is nine instances of
-  13 units and each binary group is one instance with one finger a unit,
-  so the groups do not mismatch unit by unit yet.
+- The tail is built from 8/0.5 fingers. The base is nine instances of 24
+  fingers (1728 um) and one trim unit is four fingers (32 um), so bit k
+  switches 2^k units and code 8 gives 1984 um. The first cut had 1000 um at
+  code 8, which ran the tail near 13 uA/um and left it 0 mV of margin at
+  ss, 85 C. Twice the width at the same current lowers its overdrive, and
+  the VB diode in the bias doubled with it.
+- One unit is 1.6 % of the tail at code 8. The path gain moves by about
+  0.6 of the tail's share, so a code is 0.97 % of path gain at tt
+  (``benches/review/dac_step.sp``: the first harmonic of one path's current
+  over a 0.125 V peak baseband, from operating points with the LO switch
+  on). Code 15 gives +6.8 % and code 0 -8.7 %. The first cut's unit was
+  0.8 % of the tail and gave 0.42 to 0.65 % of gain a code.
+- In this cut each binary group is one instance, so the groups do not
+  mismatch unit by unit.
 
 Baseband drive
 --------------
@@ -57,7 +70,8 @@ voltage of the DAC units.
 Results
 -------
 
-All figures are from the schematic netlists with estimated wire loads.
+These figures are from the schematic netlists with estimated wire loads,
+with the first cut's sizes (half the cascode and DAC width of today).
 
 =================================  ==========  ==================================
 Figure                             Value       Deck
@@ -78,21 +92,156 @@ the 100 ps edges allow.
 
 Headroom at the slow corner (benches/review/r1_headroom.sp, ss devices
 with resistors and capacitors high, 1.62 V, two conducting paths at the
-same baseband peak, 208 uA into the VB diodes). Each entry is vds minus
-vdsat, in mV, for the side that carries the peak current.
+same baseband peak, the bias block at full ramp, chokes as 0.5 ohm at DC).
+Each entry is vds minus vdsat, in mV, for the side that carries the peak
+current. All figures are from the schematic.
 
 ===========  ==========  ========  ========  ======  ====
 Temperature  Cascode     Cascode   Pair      Switch  Tail
              source (V)
 ===========  ==========  ========  ========  ======  ====
--40 C        0.481       595       -25       -130    67
-85 C         0.560       483       -42       -178    0
+-40 C        0.574       942       52        -129    172
+85 C         0.663       792       51        -171    78
 ===========  ==========  ========  ========  ======  ====
 
-The pair misses the 50 mV margin at both temperatures, the tail misses it
-at 85 C and the cascode source is below 0.5 V at -40 C. The switch is
-meant to work in triode, so its negative margin is expected. The slow
-corner is not closed in this cut.
+Every device that must stay saturated keeps at least 50 mV, and the cascode
+source is above 0.5 V. The switch is meant to work in triode, so its
+negative margin is expected. The first cut, run with an ideal 208 uA into
+the VB diode, gave -25 and -42 mV on the pair and 67 and 0 mV on the tail.
+With the bias block and the first cut's core the pair was at -2 and -28 mV
+and the tail at 164 and 69 mV after the DAC was widened; doubling the
+cascode then lifted the cascode source by about 60 mV. Lowering VCM to
+1.20 V instead would have moved the pair to 37 and 10 mV and cost the tail
+the same 50 mV, so VCM stays at 1.25 V.
+
+Layout
+------
+
+The core is drawn by ``layout/core.tcl``, a Magic script that places the
+kit's own device generators (nfet_01v8, pfet_01v8_hvt, nfet_g5v0d10v5,
+res_generic_nd, res_high_po_1p41, cap_mim_m3_1 and the deep n-well
+ring) and wires them with straight lines. ``make layout`` writes
+build/layout/core.gds and a plot (below) is made from it by
+``layout/plot.py``. Every size is a variable at the top of the script
+and must equal the leaf schematics.
+
+.. image:: plots/core_layout.png
+
+Floorplan
+~~~~~~~~~
+
+The core is 481.4 um wide and 240.6 um high (0.116 mm2). From the
+bottom edge up:
+
+- A bundle of horizontal metal 3 lines: the three VB star tracks,
+  BB0 to BB5, LO0 to LO5, VDD and VSS. The EN and TRIM pins sit at the
+  bottom edge on metal 4, VB at its centre, and LO, BB, VDD and VSS at
+  the left edge.
+- Six columns at a 76.4 um pitch, one a path. Each column holds, from the
+  bottom, the trim switches and enable inverter, the tail bank, the
+  degeneration resistors with the LO switch, the dump pair and the input
+  pair.
+- The cascode: eight 1000/0.5 devices, each in its own isolated p-well
+  over deep n-well, in two rows of four. The lower row is P N | N P and
+  the upper row N P | P N about the two output trunks, so each side has
+  its centroid on the trunks.
+- The damper: the two high_po resistors beside the trunks and the six
+  30 x 30 um MIM units above them. OUTP and OUTN leave at the top edge on
+  metal 4.
+
+Matching and wiring
+~~~~~~~~~~~~~~~~~~~
+
+- Each pair device is 8 segments of 16 fingers (5/0.15). The segments
+  run ABBAABBA along one row and BAABBAAB along the next, for the input
+  pair and for the dump pair.
+- The tail bank is three rows of 92 unit fingers (8/0.5) under one
+  generator each. The 60 bit fingers are spread evenly along every row,
+  and each row ends in a dummy finger between two VSS strips.
+- Pair and tail rows end in dummy segments at both ends of the row of
+  six columns. A dummy has every terminal on VSS, so LVS drops it.
+- Strips of one net are joined by a metal 2 bar over the fingers, and
+  the bars reach metal 3 lines that run over the rows. Metal 4 risers
+  join the lines of one net, with vias wherever a riser crosses a line
+  of its own net.
+- The six LO lines run the full width of the core, so they have equal
+  length and each crosses all six columns. VB runs from its pin to a star
+  point and then on its own track to each column.
+
+Extraction
+~~~~~~~~~~
+
+Magic writes one device a finger, so the extracted core has 5,816
+devices (with the dummies). The whole circuit then ran a 100 ns burst
+at tt about 18 times slower than with the schematic core (table
+below), so the simulated netlist is ``build/extracted/core_merged.spice``, made by
+``layout/merge_fingers.py`` from Magic's netlist: fingers with the same
+nets and length become one device (with nf and summed areas), devices
+over the model's 1000 um width limit are split evenly, shorted dummies
+are dropped and every wiring capacitor is kept. It has 226 devices and
+17.6 pF of wiring capacitance, equal to Magic's.
+
+A 100 ns run of the burst bench (700 ns cut to 100 ns, only OUTP and
+OUTN saved) at tt, the other blocks as schematics, ngspice CPU time
+of one run on one thread:
+
+================================  ==========  ============
+Core netlist                      Devices     CPU time (s)
+================================  ==========  ============
+Schematic, with wire estimates    about 240   63
+Magic's extraction, per finger    5,816       1160
+Merged extraction (signed off)    226         57
+================================  ==========  ============
+
+A full 700 ns burst at tt on the merged extraction ran in about 290 s
+of wall time (signoff sim of the burst bench).
+
+Wiring capacitance of the main nets, Magic's extraction of the layout,
+total from the net to every other net:
+
+==============  ==========  ==========================================
+Net             fF          Note
+==============  ==========  ==========================================
+OUTP, OUTN      828, 835    503 fF of OUTP is to SP, under the P wells
+SP, SN          3397, 3461  910 and 933 fF of it to VDD (well, gates)
+VB              2107        tail-bank gate lines and stubs
+LO0 to LO5      93 to 97    each line crosses the whole core
+TAIL0 to TAIL5  422         lines over three tail-bank rows
+BB0 to BB5      263 to 274
+==============  ==========  ==========================================
+
+Sign-off
+~~~~~~~~
+
+``signoff run signoff/core.toml`` passes: DRC (the kit's KLayout deck
+and Magic's full rules), LVS against the core with its leaf cells and
+without the estimated capacitors, the extraction (17,618 fF of wiring,
+115,579 um2), and the row below on the merged extraction. The planted
+fault (the SP risers stop short of the cascode source line) is refused
+by LVS.
+
+==============  ==========  ==========  ==========  ==========
+Row             Limit       tt 27 C     ss -40 C    ff 85 C
+==============  ==========  ==========  ==========  ==========
+core_function   -30 dBc     -41.26      -42.76      -40.82
+==============  ==========  ==========  ==========  ==========
+
+The wanted sideband of the core alone at tt is 5.98 dBm. The bench
+(``benches/core.sp``) drives VB from 208 uA into two 16/0.5 diodes, the
+LO through 10 ohm with 100 ps edges and the baseband through 100 ohm,
+with the chokes and the 100 ohm load. Devices are nominal.
+
+Isolated well capacitance
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Magic extracts the p-well to deep n-well capacitance as a linear area
+term of 0.12 fF/um2 (the kit's extraction rules), with no junction model.
+The isolated wells cover 4,875 um2 a side, which gives 0.59 pF, and the
+whole extracted capacitance from SP and SN to VDD is 0.91 and 0.93 pF.
+The schematic estimate (1.8 pF a side at 6,000 um2) assumed about
+0.3 fF/um2 of junction capacitance, so the extracted netlist carries
+about half of it. No device was added to the layout to make up the
+difference.
 
 Design failures
 ---------------
@@ -113,17 +262,39 @@ triode, and the pair went into triode at the peak. Widening the pair to
 640 um and cutting the degeneration to 6 ohm fixed tt, but the same
 stack is short by about 50 to 70 mV at the slow corner.
 
+The first extraction missed the joins of the LO switch gates and of the
+degeneration resistors to the switch. Two risers ended at the centre of
+their target line, which left less overlap than the 0.32 um a via needs,
+so no via was drawn there. LVS found it. Risers now end at the far edge
+of their line.
+
+The first pair segments were 16 times too wide, because the generator's
+width is that of one finger and the script passed the segment's width.
+LVS reported 10,240 um against 640 um, and the script now passes the
+finger width.
+
+The first DRC run found three rules broken in the trim switches and
+channels: half of an integer width rounded to zero, which put the source
+and drain vias on the gate pads (metal 1 spacing); the unused bottom
+gate pad of a single-finger device was under the metal 1 minimum area;
+and the metal 3 pads at riser crossings of the gate channels were under
+the metal 3 minimum area. All three were fixed in the script and DRC
+passes.
+
+The first merged netlist failed in ngspice with no valid model, because
+the 216 base fingers of a tail bank merged into one 1728 um device and
+the kit's bins end at 1000 um. The merge now splits such a device evenly.
+
 Known problems
 --------------
 
 - With EN5 low the choke current rises by 0.34 mA (1.5 %), because the
   dump pair, with its gates at VDD, keeps the tail node higher than the
   input pair does. The dump pair may need a lower gate drive.
-- Slow-corner headroom (table above) is short by the letter of R1. The
-  whole circuit still meets the output power at ss on the burst bench
-  (4.15 dBm at -40 C and 3.50 dBm at 85 C, schematic), with little
-  margin at 85 C.
-- The LO switch and the DAC base leave only a few tens of mV at ss, so a
-  wider switch would need a stronger LO driver.
+- The wider cascode adds drain capacitance on OUTP and OUTN, which tunes
+  the chokes toward fLO. Against the 50 ohm a side of the load it costs
+  little, and the burst bench gives 4.47 dBm at
+  ss, -40 C and 4.44 dBm at ss, 85 C on the schematic with the new sizes
+  (first cut 4.15 and 3.50 dBm).
 - The binary DAC groups are single instances, so unit mismatch is not
   modelled independently yet.
