@@ -86,6 +86,13 @@ vectors stops the post script. The trim decks take the kit's netlist only
 for the sequencer cells that the bench netlist does not already define.
 ``tests/cases/extracted`` holds a small made-up flat netlist for the test.
 
+Run: ``signoff sim signoff/wethex.toml burst --corner tt --at temp=27 -j 1``
+with the drawn core simulated from its merged-finger extraction (the other
+blocks schematic) saved the core's flat names (``xdut.xcore.xpath0_common``)
+and printed every figure: worst product -43.74 dBc at 270 MHz, wanted
+5.92 dBm, wake-up 98.6 ns, power 46.6 mW, stress_1v8 2.253 V and
+stress_5v0 1.312 V, in 378 s of CPU time with signoff's own extraction.
+
 Wake-up read 0 ns with the output already on
 --------------------------------------------
 
