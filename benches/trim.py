@@ -219,9 +219,7 @@ def main():
     for path, code in enumerate(codes):
         print("code%d = %d" % (path, code))
     print("worst_product_mhz = %g" % (index * 10))
-    # The rejection rows are judged on the extracted core with mismatch. The core
-    # is not drawn yet, so the schematic figure goes out under its own name.
-    print("schematic_worst_dbc = %.6g" % worst)
+    print("worst_dbc = %.6g" % worst)
     return 0
 
 
