@@ -23,6 +23,7 @@ seq: build/seq/seq.spice
 
 build/seq/seq.spice: rtl/seq.sv rtl/seq.ys rtl/seq_spice.py
 	@mkdir -p build/seq
+	ln -sf $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib build/seq/cells.lib
 	TMPDIR=/tmp yosys -q -s rtl/seq.ys
 	python3 rtl/seq_spice.py build/seq/seq.json $@
 
@@ -35,8 +36,9 @@ build/saves.spice: benches/savelist.py benches/stress.py benches/fixture.spice s
 unit:
 	python3 -m pytest -q tests
 
+# The bench has its own watchdog. The timeout also stops a hung simulator, and counts as a failure.
 logic-unit: build/seq/tb_seq
-	vvp -n build/seq/tb_seq
+	timeout 300 vvp -n build/seq/tb_seq
 
 build/seq/tb_seq: tests/seq/tb_seq.sv rtl/seq.sv
 	@mkdir -p build/seq

@@ -1,25 +1,21 @@
-// Power-down sequencer: RAMP_EN follows PD at once, SLEEP follows it 24 clocks later.
-module seq (
+// Power-down sequencer that raises SLEEP a fixed number of clocks after PD.
+module seq #(
+    parameter int STAGES = 24  // SCLK cycles from PD high to SLEEP, 300 ns at 80 MHz
+) (
     input  logic CLK,
     input  logic PD,
     output logic SLEEP,
     output logic RAMP_EN
 );
-  localparam int STAGES = 6;  // 6 ticks of 4 clocks, 300 ns at 80 MHz
-
-  logic [1:0] prescale;
   logic [STAGES-1:0] delay;
 
-  // PRESCALER
-  always_ff @(posedge CLK or negedge PD)
-    if (!PD) prescale <= '0;
-    else prescale <= prescale + 2'd1;
-
   // DELAY LINE
-  // It fills with ones, so any state held with PD high ends with SLEEP set.
+  // A plain shift line that fills with ones, so SLEEP resolves from any state
+  // (X included) within STAGES clocks once PD is high. A counter or prescaler
+  // would feed its own state back and could stay unknown.
   always_ff @(posedge CLK or negedge PD)
     if (!PD) delay <= '0;
-    else if (&prescale) delay <= {delay[STAGES-2:0], 1'b1};
+    else delay <= {delay[STAGES-2:0], 1'b1};
 
   assign SLEEP = delay[STAGES-1];
   assign RAMP_EN = ~PD;

@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 import json
+import os
 import re
 import sys
 
-CELLS = "/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 PORTS = ["VDD", "VSS", "CLK", "PD", "SLEEP", "RAMP_EN"]
 POWER = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
 
