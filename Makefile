@@ -5,9 +5,9 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/wethex.toml
 CORNER ?= tt
 
-.PHONY: all netlists seq test unit logic-unit signoff burst trim clean
+.PHONY: all netlists seq kitcells test unit logic-unit signoff burst trim clean
 
-all: netlists seq build/saves.spice
+all: netlists seq kitcells build/saves.spice
 
 # SCHEMATICS
 netlists: $(NETLISTS)
@@ -27,9 +27,17 @@ build/seq/seq.spice: rtl/seq.sv rtl/seq.ys rtl/seq_spice.py
 	TMPDIR=/tmp yosys -q -s rtl/seq.ys
 	python3 rtl/seq_spice.py build/seq/seq.json $@
 
+# KIT CELLS
+# The sequencer's kit cells as every bench simulates them, extracted from the kit's layouts.
+KITCELLS := sky130_fd_sc_hd__dfrtp_1 sky130_fd_sc_hd__clkinv_1
+kitcells: $(KITCELLS:%=build/extracted/%.spice)
+
+build/extracted/%.spice: $(CONFIG)
+	signoff extract $(CONFIG) $*
+
 # SAVED VECTORS
 # The burst bench keeps every device terminal and nothing inside the device models.
-build/saves.spice: benches/savelist.py benches/stress.py benches/fixture.spice spice/*.spice $(NETLISTS) build/seq/seq.spice
+build/saves.spice build/asleep.spice: benches/savelist.py benches/stress.py benches/fixture.spice spice/*.spice $(NETLISTS) build/seq/seq.spice kitcells
 	python3 benches/savelist.py $@
 
 # TESTS

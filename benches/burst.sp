@@ -17,14 +17,10 @@ Ven2 en2 0 {vdd}
 Ven3 en3 0 {vdd}
 Ven4 en4 0 {vdd}
 Ven5 en5 0 {vdd}
-* Asleep at the start: every delay stage of the sequencer holds a one, so the
-* bias loop is off and the clock is gated when PD is released.
-.ic v(xdut.xseq.xdelay_0.a_1108_47#)={vdd} v(xdut.xseq.xdelay_0.a_1283_21#)=0
-.ic v(xdut.xseq.xdelay_1.a_1108_47#)={vdd} v(xdut.xseq.xdelay_1.a_1283_21#)=0
-.ic v(xdut.xseq.xdelay_2.a_1108_47#)={vdd} v(xdut.xseq.xdelay_2.a_1283_21#)=0
-.ic v(xdut.xseq.xdelay_3.a_1108_47#)={vdd} v(xdut.xseq.xdelay_3.a_1283_21#)=0
-.ic v(xdut.xseq.xdelay_4.a_1108_47#)={vdd} v(xdut.xseq.xdelay_4.a_1283_21#)=0
-.ic v(xdut.xseq.xsleep.a_1108_47#)={vdd} v(xdut.xseq.xsleep.a_1283_21#)=0
+* Asleep at the start: every flop of the sequencer holds a one, so the bias
+* loop is off and the clock is gated when PD is released. The node names are
+* taken from the cell netlists that are simulated.
+.include $ROOT/build/asleep.spice
 *----------------------------------------------------------------
 * DUT AND LOAD
 *----------------------------------------------------------------

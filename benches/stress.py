@@ -44,7 +44,10 @@ def read_netlist(path, root=None):
 
     def visit(name, base):
         full = name if os.path.isabs(name) else os.path.join(base, name)
-        full = os.path.normpath(full)
+        # block decks name their includes from the project root, where they are run
+        if not os.path.isabs(name) and not os.path.exists(full) and os.path.exists(name):
+            full = name
+        full = os.path.normpath(os.path.abspath(full))
         if full in seen:
             return
         if not os.path.exists(full):
@@ -166,6 +169,36 @@ def worst(vectors, found, kind, start=None):
     return best
 
 
+def ranked(vectors, found, kind, count, start=None):
+    """The count devices with the largest voltage on any terminal pair, largest first.
+
+    Each entry is (volts, device, pair, time) for that device's own worst pair.
+    """
+    time = vectors["time"]
+    mask = slice(None) if start is None else time >= start
+    entries = []
+    for name, device_kind, _, terminals in found:
+        if device_kind != kind:
+            continue
+        names = list(terminals)
+        best = None
+        for first in range(len(names)):
+            for second in range(first + 1, len(names)):
+                a, b = terminals[names[first]], terminals[names[second]]
+                if a == b:
+                    continue
+                difference = np.abs(rawfile.node(vectors, a)[mask] - rawfile.node(vectors, b)[mask])
+                index = int(np.argmax(difference))
+                if best is None or difference[index] > best[0]:
+                    best = (float(difference[index]), name, names[first] + names[second], float(time[mask][index]))
+        if best is not None:
+            entries.append(best)
+    if not entries:
+        raise ValueError("no %s device in the netlist" % kind)
+    entries.sort(key=lambda entry: -entry[0])
+    return entries[:count]
+
+
 SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
                "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
@@ -188,3 +221,23 @@ def deck_params(path):
                 except ValueError:
                     continue
     return params
+
+
+def main(arguments):
+    """Largest terminal voltages of the 1.8 V devices of a deck, from its raw file."""
+    if len(arguments) not in (2, 3):
+        print("usage: stress.py DECK RAW [COUNT]", file=sys.stderr)
+        return 2
+    deck, raw = arguments[:2]
+    count = int(arguments[2]) if len(arguments) == 3 else 10
+    vectors = rawfile.read(raw)
+    found = devices(*read_netlist(deck))
+    for volts, name, pair, at in ranked(vectors, found, "1v8", count):
+        print("%s %s %.4f V at %.3f ns" % (name, pair, volts, at * 1e9))
+    volts, name, pair, at = worst(vectors, found, "1v8")
+    print("stress_1v8_v = %.4f" % volts)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

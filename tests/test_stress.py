@@ -92,3 +92,26 @@ def test_params(tmp_path):
         stress.spice_number("abc")
     assert stress.spice_number("3meg") == pytest.approx(3e6)
     assert stress.spice_number("2m") == pytest.approx(2e-3)
+
+
+def test_ranked_orders_devices(tmp_path):
+    deck = tmp_path / "run.sp"
+    deck.write_text(NETLIST)
+    found = stress.devices(*stress.read_netlist(str(deck)))
+    time = np.array([0.0, 1e-9, 2e-9])
+    low = vectors_for(time, **{"in": np.array([0.0, 1.8, 0.0]), "out": np.array([1.8, 2.3, 1.8]),
+                               "vdd": np.full(3, 1.8), "xdut.src": np.array([0.0, 0.0, 3.0])})
+    entries = stress.ranked(low, found, "1v8", 5)
+    assert [entry[1] for entry in entries] == ["xdut.x1.xmn", "xdut.x1.xmp"]
+    assert entries[0][0] == pytest.approx(2.3)
+    assert entries[0][3] == pytest.approx(1e-9)
+    assert entries[1][0] == pytest.approx(1.8)
+    assert stress.ranked(low, found, "1v8", 1)[0][1] == "xdut.x1.xmn"
+
+
+def test_main_fails_on_missing_raw(tmp_path):
+    deck = tmp_path / "run.sp"
+    deck.write_text(NETLIST)
+    with pytest.raises(FileNotFoundError):
+        stress.main([str(deck), str(tmp_path / "missing.raw")])
+    assert stress.main([str(deck)]) == 2

@@ -27,7 +27,7 @@ C {devices/lab_pin.sym} 120 -330 0 1 {name=l1 sig_type=std_logic lab=ckb}
 C {devices/lab_pin.sym} 120 -270 0 1 {name=l2 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 80 -300 0 0 {name=l3 sig_type=std_logic lab=CLK}
 C {devices/lab_pin.sym} 120 -300 0 1 {name=l4 sig_type=std_logic lab=VSS}
-T {0.65 um: local clock inverter into 2.6 um of gate, small lag behind CLK} 160 -260 0 0 0.2 0.2 {}
+T {0.65 um: local clock inverter} 160 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 420 -300 0 0 {name=M2
 W=1.3
 L=0.15
@@ -103,7 +103,7 @@ C {devices/lab_pin.sym} 120 -110 0 1 {name=l17 sig_type=std_logic lab=b}
 C {devices/lab_pin.sym} 120 -50 0 1 {name=l18 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 80 -80 0 0 {name=l19 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 120 -80 0 1 {name=l20 sig_type=std_logic lab=VSS}
-T {0.65 um: drives the slave TG into 3 um of gate} 160 -40 0 0 0.2 0.2 {}
+T {0.65 um: drives the slave TG} 160 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 420 -80 0 0 {name=M6
 W=1.3
 L=0.15
@@ -123,7 +123,7 @@ C {devices/lab_pin.sym} 440 -50 0 1 {name=l22 sig_type=std_logic lab=b}
 C {devices/lab_pin.sym} 400 -80 0 0 {name=l23 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 440 -80 0 1 {name=l24 sig_type=std_logic lab=VDD}
 T {1.3 um: twice the nmos} 480 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 740 -80 0 0 {name=M7
+C {sky130_fd_pr/nfet_01v8.sym} 740 -80 0 0 {name=M7
 W=0.42
 L=0.15
 nf=1
@@ -134,14 +134,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8_hvt
+model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 760 -110 0 1 {name=l25 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 760 -50 0 1 {name=l26 sig_type=std_logic lab=fp1}
+C {devices/lab_pin.sym} 760 -110 0 1 {name=l25 sig_type=std_logic lab=fa}
+C {devices/lab_pin.sym} 760 -50 0 1 {name=l26 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 720 -80 0 0 {name=l27 sig_type=std_logic lab=b}
-C {devices/lab_pin.sym} 760 -80 0 1 {name=l28 sig_type=std_logic lab=VDD}
-T {minimum: master hold, clocked so a write never fights it} 800 -40 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 760 -80 0 1 {name=l28 sig_type=std_logic lab=VSS}
+T {minimum: master hold inverter} 800 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1060 -80 0 0 {name=M8
 W=0.42
 L=0.15
@@ -156,11 +156,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1080 -110 0 1 {name=l29 sig_type=std_logic lab=fp1}
-C {devices/lab_pin.sym} 1080 -50 0 1 {name=l30 sig_type=std_logic lab=a}
-C {devices/lab_pin.sym} 1040 -80 0 0 {name=l31 sig_type=std_logic lab=ckb}
+C {devices/lab_pin.sym} 1080 -110 0 1 {name=l29 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1080 -50 0 1 {name=l30 sig_type=std_logic lab=fa}
+C {devices/lab_pin.sym} 1040 -80 0 0 {name=l31 sig_type=std_logic lab=b}
 C {devices/lab_pin.sym} 1080 -80 0 1 {name=l32 sig_type=std_logic lab=VDD}
-T {minimum: master hold, on while CLK is high} 1120 -40 0 0 0.2 0.2 {}
+T {minimum: master hold inverter} 1120 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 140 0 0 {name=M9
 W=0.42
 L=0.15
@@ -176,11 +176,11 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 120 110 0 1 {name=l33 sig_type=std_logic lab=a}
-C {devices/lab_pin.sym} 120 170 0 1 {name=l34 sig_type=std_logic lab=fn1}
+C {devices/lab_pin.sym} 120 170 0 1 {name=l34 sig_type=std_logic lab=fa}
 C {devices/lab_pin.sym} 80 140 0 0 {name=l35 sig_type=std_logic lab=CLK}
 C {devices/lab_pin.sym} 120 140 0 1 {name=l36 sig_type=std_logic lab=VSS}
-T {minimum: master hold, on while CLK is high} 160 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 140 0 0 {name=M10
+T {minimum: master hold TG, on while CLK is high} 160 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 420 140 0 0 {name=M10
 W=0.42
 L=0.15
 nf=1
@@ -191,14 +191,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 440 110 0 1 {name=l37 sig_type=std_logic lab=fn1}
-C {devices/lab_pin.sym} 440 170 0 1 {name=l38 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 400 140 0 0 {name=l39 sig_type=std_logic lab=b}
-C {devices/lab_pin.sym} 440 140 0 1 {name=l40 sig_type=std_logic lab=VSS}
-T {minimum: master hold} 480 180 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 440 110 0 1 {name=l37 sig_type=std_logic lab=fa}
+C {devices/lab_pin.sym} 440 170 0 1 {name=l38 sig_type=std_logic lab=a}
+C {devices/lab_pin.sym} 400 140 0 0 {name=l39 sig_type=std_logic lab=ckb}
+C {devices/lab_pin.sym} 440 140 0 1 {name=l40 sig_type=std_logic lab=VDD}
+T {minimum: master hold TG} 480 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 740 140 0 0 {name=M11
 W=0.65
 L=0.15
@@ -236,7 +236,7 @@ C {devices/lab_pin.sym} 1080 110 0 1 {name=l45 sig_type=std_logic lab=b}
 C {devices/lab_pin.sym} 1080 170 0 1 {name=l46 sig_type=std_logic lab=c}
 C {devices/lab_pin.sym} 1040 140 0 0 {name=l47 sig_type=std_logic lab=ckb}
 C {devices/lab_pin.sym} 1080 140 0 1 {name=l48 sig_type=std_logic lab=VDD}
-T {1.3 um: passes the high of c, matched to the nmos passing the low} 1120 180 0 0 0.2 0.2 {}
+T {1.3 um: passes the high of c, matched to the nmos} 1120 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 360 0 0 {name=M13
 W=1.3
 L=0.15
@@ -255,7 +255,7 @@ C {devices/lab_pin.sym} 120 330 0 1 {name=l49 sig_type=std_logic lab=Q}
 C {devices/lab_pin.sym} 120 390 0 1 {name=l50 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 80 360 0 0 {name=l51 sig_type=std_logic lab=c}
 C {devices/lab_pin.sym} 120 360 0 1 {name=l52 sig_type=std_logic lab=VSS}
-T {1.3 um: drives a driver NAND, a NOR input and the next D (about 25 fF)} 160 400 0 0 0.2 0.2 {}
+T {1.3 um: drives a driver NAND, a NOR input and the next D} 160 400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 420 360 0 0 {name=M14
 W=2
 L=0.15
@@ -275,7 +275,7 @@ C {devices/lab_pin.sym} 440 390 0 1 {name=l54 sig_type=std_logic lab=Q}
 C {devices/lab_pin.sym} 400 360 0 0 {name=l55 sig_type=std_logic lab=c}
 C {devices/lab_pin.sym} 440 360 0 1 {name=l56 sig_type=std_logic lab=VDD}
 T {2 um: Q rise delay matched to its fall} 480 400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 740 360 0 0 {name=M15
+C {sky130_fd_pr/nfet_01v8.sym} 740 360 0 0 {name=M15
 W=0.42
 L=0.15
 nf=1
@@ -286,14 +286,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8_hvt
+model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 760 330 0 1 {name=l57 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 760 390 0 1 {name=l58 sig_type=std_logic lab=fp2}
+C {devices/lab_pin.sym} 760 330 0 1 {name=l57 sig_type=std_logic lab=fc}
+C {devices/lab_pin.sym} 760 390 0 1 {name=l58 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 720 360 0 0 {name=l59 sig_type=std_logic lab=Q}
-C {devices/lab_pin.sym} 760 360 0 1 {name=l60 sig_type=std_logic lab=VDD}
-T {minimum: slave hold, clocked so a write never fights it} 800 400 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 760 360 0 1 {name=l60 sig_type=std_logic lab=VSS}
+T {minimum: slave hold inverter} 800 400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1060 360 0 0 {name=M16
 W=0.42
 L=0.15
@@ -308,11 +308,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1080 330 0 1 {name=l61 sig_type=std_logic lab=fp2}
-C {devices/lab_pin.sym} 1080 390 0 1 {name=l62 sig_type=std_logic lab=c}
-C {devices/lab_pin.sym} 1040 360 0 0 {name=l63 sig_type=std_logic lab=CLK}
+C {devices/lab_pin.sym} 1080 330 0 1 {name=l61 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1080 390 0 1 {name=l62 sig_type=std_logic lab=fc}
+C {devices/lab_pin.sym} 1040 360 0 0 {name=l63 sig_type=std_logic lab=Q}
 C {devices/lab_pin.sym} 1080 360 0 1 {name=l64 sig_type=std_logic lab=VDD}
-T {minimum: slave hold, on while CLK is low} 1120 400 0 0 0.2 0.2 {}
+T {minimum: slave hold inverter} 1120 400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 580 0 0 {name=M17
 W=0.42
 L=0.15
@@ -328,11 +328,11 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 120 550 0 1 {name=l65 sig_type=std_logic lab=c}
-C {devices/lab_pin.sym} 120 610 0 1 {name=l66 sig_type=std_logic lab=fn2}
+C {devices/lab_pin.sym} 120 610 0 1 {name=l66 sig_type=std_logic lab=fc}
 C {devices/lab_pin.sym} 80 580 0 0 {name=l67 sig_type=std_logic lab=ckb}
 C {devices/lab_pin.sym} 120 580 0 1 {name=l68 sig_type=std_logic lab=VSS}
-T {minimum: slave hold, on while CLK is low} 160 620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 580 0 0 {name=M18
+T {minimum: slave hold TG, on while CLK is low} 160 620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 420 580 0 0 {name=M18
 W=0.42
 L=0.15
 nf=1
@@ -343,11 +343,13 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 440 550 0 1 {name=l69 sig_type=std_logic lab=fn2}
-C {devices/lab_pin.sym} 440 610 0 1 {name=l70 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 400 580 0 0 {name=l71 sig_type=std_logic lab=Q}
-C {devices/lab_pin.sym} 440 580 0 1 {name=l72 sig_type=std_logic lab=VSS}
-T {minimum: slave hold} 480 620 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 440 550 0 1 {name=l69 sig_type=std_logic lab=fc}
+C {devices/lab_pin.sym} 440 610 0 1 {name=l70 sig_type=std_logic lab=c}
+C {devices/lab_pin.sym} 400 580 0 0 {name=l71 sig_type=std_logic lab=CLK}
+C {devices/lab_pin.sym} 440 580 0 1 {name=l72 sig_type=std_logic lab=VDD}
+T {minimum: slave hold TG} 480 620 0 0 0.2 0.2 {}
+T {Each latch holds through a plain inverter and a transmission gate, so every node is driven} -300 -520 0 0 0.2 0.2 {}
+T {through an on device in both clock phases and none floats between two off devices.} -300 -500 0 0 0.2 0.2 {}

@@ -10,7 +10,7 @@ C {devices/ipin.sym} -300 -320 0 0 {name=p3 lab=Q}
 C {devices/ipin.sym} -300 -280 0 0 {name=p4 lab=SLEEPB}
 C {devices/opin.sym} -300 -240 0 0 {name=p5 lab=LO}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 100 -300 0 0 {name=M1
-W=4.5
+W=6.5
 L=0.15
 nf=1
 mult=1
@@ -27,9 +27,9 @@ C {devices/lab_pin.sym} 120 -330 0 1 {name=l1 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 120 -270 0 1 {name=l2 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 80 -300 0 0 {name=l3 sig_type=std_logic lab=Q}
 C {devices/lab_pin.sym} 120 -300 0 1 {name=l4 sig_type=std_logic lab=VDD}
-T {4.5 um: rise of x matched to the fall through two nmos} 160 -260 0 0 0.2 0.2 {}
+T {6.5 um: rise of x matched to the fall through two nmos} 160 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 420 -300 0 0 {name=M2
-W=4.5
+W=6.5
 L=0.15
 nf=1
 mult=1
@@ -46,9 +46,9 @@ C {devices/lab_pin.sym} 440 -330 0 1 {name=l5 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 440 -270 0 1 {name=l6 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 400 -300 0 0 {name=l7 sig_type=std_logic lab=SLEEPB}
 C {devices/lab_pin.sym} 440 -300 0 1 {name=l8 sig_type=std_logic lab=VDD}
-T {4.5 um: holds x high, so LO low, while asleep} 480 -260 0 0 0.2 0.2 {}
+T {6.5 um: holds x high, so LO low, while asleep} 480 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 740 -300 0 0 {name=M3
-W=3
+W=4.4
 L=0.15
 nf=1
 mult=1
@@ -65,9 +65,9 @@ C {devices/lab_pin.sym} 760 -330 0 1 {name=l9 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 760 -270 0 1 {name=l10 sig_type=std_logic lab=m}
 C {devices/lab_pin.sym} 720 -300 0 0 {name=l11 sig_type=std_logic lab=Q}
 C {devices/lab_pin.sym} 760 -300 0 1 {name=l12 sig_type=std_logic lab=VSS}
-T {3 um: two in series, matched to the pmos} 800 -260 0 0 0.2 0.2 {}
+T {4.4 um: two in series, matched to the pmos} 800 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1060 -300 0 0 {name=M4
-W=3
+W=4.4
 L=0.15
 nf=1
 mult=1
@@ -84,9 +84,9 @@ C {devices/lab_pin.sym} 1080 -330 0 1 {name=l13 sig_type=std_logic lab=m}
 C {devices/lab_pin.sym} 1080 -270 0 1 {name=l14 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1040 -300 0 0 {name=l15 sig_type=std_logic lab=SLEEPB}
 C {devices/lab_pin.sym} 1080 -300 0 1 {name=l16 sig_type=std_logic lab=VSS}
-T {3 um: enable at the bottom of the stack} 1120 -260 0 0 0.2 0.2 {}
+T {4.4 um: enable at the bottom of the stack} 1120 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 -80 0 0 {name=M5
-W=10
+W=14.5
 L=0.15
 nf=1
 mult=1
@@ -103,9 +103,9 @@ C {devices/lab_pin.sym} 120 -110 0 1 {name=l17 sig_type=std_logic lab=LO}
 C {devices/lab_pin.sym} 120 -50 0 1 {name=l18 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 80 -80 0 0 {name=l19 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 120 -80 0 1 {name=l20 sig_type=std_logic lab=VSS}
-T {10 um: 0.33 pF of switch gate and wire, fall about 100 ps} 160 -40 0 0 0.2 0.2 {}
+T {14.5 um: switch gate and 150 fF of wire (about 0.45 pF), fall about 110 ps} 160 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 420 -80 0 0 {name=M6
-W=18
+W=31
 L=0.15
 nf=1
 mult=1
@@ -122,4 +122,4 @@ C {devices/lab_pin.sym} 440 -110 0 1 {name=l21 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 440 -50 0 1 {name=l22 sig_type=std_logic lab=LO}
 C {devices/lab_pin.sym} 400 -80 0 0 {name=l23 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 440 -80 0 1 {name=l24 sig_type=std_logic lab=VDD}
-T {18 um: LO rise delay matched to the fall path} 480 -40 0 0 0.2 0.2 {}
+T {31 um: LO rise delay matched to the fall path} 480 -40 0 0 0.2 0.2 {}

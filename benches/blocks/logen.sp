@@ -29,19 +29,19 @@ xlogen vdd 0 clk sleep lo0 lo1 lo2 lo3 lo4 lo5 sclk logen
 *----------------------------------------------------------------
 * LOAD
 *----------------------------------------------------------------
-* one core switch gate and 30 fF of wire on each LO
-xsw0 tail lo0 tail 0 sky130_fd_pr__nfet_01v8 L=0.15 W=120 nf=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
-xsw1 tail lo1 tail 0 sky130_fd_pr__nfet_01v8 L=0.15 W=120 nf=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
-xsw2 tail lo2 tail 0 sky130_fd_pr__nfet_01v8 L=0.15 W=120 nf=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
-xsw3 tail lo3 tail 0 sky130_fd_pr__nfet_01v8 L=0.15 W=120 nf=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
-xsw4 tail lo4 tail 0 sky130_fd_pr__nfet_01v8 L=0.15 W=120 nf=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
-xsw5 tail lo5 tail 0 sky130_fd_pr__nfet_01v8 L=0.15 W=120 nf=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
-cwire0 lo0 0 30f
-cwire1 lo1 0 30f
-cwire2 lo2 0 30f
-cwire3 lo3 0 30f
-cwire4 lo4 0 30f
-cwire5 lo5 0 30f
+* one core switch gate and 150 fF of wire on each LO
+xsw0 tail lo0 tail 0 sky130_fd_pr__nfet_01v8 L=0.15 W=120 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
+xsw1 tail lo1 tail 0 sky130_fd_pr__nfet_01v8 L=0.15 W=120 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
+xsw2 tail lo2 tail 0 sky130_fd_pr__nfet_01v8 L=0.15 W=120 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
+xsw3 tail lo3 tail 0 sky130_fd_pr__nfet_01v8 L=0.15 W=120 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
+xsw4 tail lo4 tail 0 sky130_fd_pr__nfet_01v8 L=0.15 W=120 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
+xsw5 tail lo5 tail 0 sky130_fd_pr__nfet_01v8 L=0.15 W=120 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
+cwire0 lo0 0 150f
+cwire1 lo1 0 150f
+cwire2 lo2 0 150f
+cwire3 lo3 0 150f
+cwire4 lo4 0 150f
+cwire5 lo5 0 150f
 * sequencer clock pins and wire
 csclk sclk 0 20f
 *----------------------------------------------------------------
