@@ -1,6 +1,6 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS := flop nor3 inv clkgate lodrv path dac cascode damper bias
+CELLS := flop nor3 inv clkgate lodrv rail path dac cascode damper bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/wethex.toml
 CORNER ?= tt

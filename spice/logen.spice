@@ -1,6 +1,6 @@
 * six-phase LO generator
 
-.subckt logen VDD VSS CLK SLEEP LO0 LO1 LO2 LO3 LO4 LO5 SCLK
+.subckt logen VDD VSS CLK SLEEP LO0 LO1 LO2 LO3 LO4 LO5 SCLK VDDO
 
 * CLOCK GATE
 xsleepinv VDD VSS SLEEP sleepb inv
@@ -24,12 +24,13 @@ xnor VDD VSS q2 q3 q4 d1 nor3
 xnordummy VDD VSS q5 q6 q1 ddummy nor3
 
 * LO DRIVERS
-xdrv0 VDD VSS q1 sleepb LO0 lodrv
-xdrv1 VDD VSS q2 sleepb LO1 lodrv
-xdrv2 VDD VSS q3 sleepb LO2 lodrv
-xdrv3 VDD VSS q4 sleepb LO3 lodrv
-xdrv4 VDD VSS q5 sleepb LO4 lodrv
-xdrv5 VDD VSS q6 sleepb LO5 lodrv
+* The drivers run from their own rail VDDO.
+xdrv0 VDDO VSS q1 sleepb LO0 lodrv
+xdrv1 VDDO VSS q2 sleepb LO1 lodrv
+xdrv2 VDDO VSS q3 sleepb LO2 lodrv
+xdrv3 VDDO VSS q4 sleepb LO3 lodrv
+xdrv4 VDDO VSS q5 sleepb LO4 lodrv
+xdrv5 VDDO VSS q6 sleepb LO5 lodrv
 
 * SEQUENCER CLOCK
 xsclk0a VDD VSS LO0 sclkb inv

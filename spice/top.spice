@@ -4,11 +4,16 @@
 + TRIM4_0 TRIM4_1 TRIM4_2 TRIM4_3 TRIM5_0 TRIM5_1 TRIM5_2 TRIM5_3
 + BB0 BB1 BB2 BB3 BB4 BB5 OUTP OUTN
 
+* LOGIC RAILS
+* The LO generator and the sequencer run below VDD, and PD reaches the
+* sequencer's kit cells through a slow edge.
+xrail VDD VSS PD VDDO VDDL VDDS PDS rail
+
 * LO GENERATOR
-xlogen VDD VSS CLK SLEEP LO0 LO1 LO2 LO3 LO4 LO5 SCLK logen
+xlogen VDDL VSS CLK SLEEP LO0 LO1 LO2 LO3 LO4 LO5 SCLK VDDO logen
 
 * SEQUENCER
-xseq VDD VSS SCLK PD SLEEP RAMP_EN seq
+xseq VDDS VSS SCLK PDS SLEEP RAMP_EN seq
 
 * BIAS
 * The loop-current monitor is only read on the bias bench.

@@ -103,9 +103,9 @@ C {devices/lab_pin.sym} 120 -110 0 1 {name=l17 sig_type=std_logic lab=LO}
 C {devices/lab_pin.sym} 120 -50 0 1 {name=l18 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 80 -80 0 0 {name=l19 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 120 -80 0 1 {name=l20 sig_type=std_logic lab=VSS}
-T {14.5 um: switch gate and 150 fF of wire (about 0.45 pF), fall about 110 ps} 160 -40 0 0 0.2 0.2 {}
+T {14.5 um: switch gate and 150 fF of wire (about 0.45 pF), fall about 120 ps} 160 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 420 -80 0 0 {name=M6
-W=31
+W=37
 L=0.15
 nf=1
 mult=1
@@ -122,4 +122,4 @@ C {devices/lab_pin.sym} 440 -110 0 1 {name=l21 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 440 -50 0 1 {name=l22 sig_type=std_logic lab=LO}
 C {devices/lab_pin.sym} 400 -80 0 0 {name=l23 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 440 -80 0 1 {name=l24 sig_type=std_logic lab=VDD}
-T {31 um: LO rise delay matched to the fall path} 480 -40 0 0 0.2 0.2 {}
+T {37 um: LO rise delay matched to the fall path} 480 -40 0 0 0.2 0.2 {}

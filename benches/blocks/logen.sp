@@ -12,6 +12,7 @@
 .include build/xschem/flop.spice
 .include build/xschem/nor3.spice
 .include build/xschem/lodrv.spice
+.include build/xschem/rail.spice
 .include spice/logen.spice
 *----------------------------------------------------------------
 * FORCE
@@ -25,7 +26,9 @@ vtail tail 0 0.25
 *----------------------------------------------------------------
 * DUT
 *----------------------------------------------------------------
-xlogen vdd 0 clk sleep lo0 lo1 lo2 lo3 lo4 lo5 sclk logen
+* logen runs from its rails, as in the macro
+xrail vdd 0 0 vddo vddl vdds pds rail
+xlogen vddl 0 clk sleep lo0 lo1 lo2 lo3 lo4 lo5 sclk vddo logen
 *----------------------------------------------------------------
 * LOAD
 *----------------------------------------------------------------
@@ -57,8 +60,8 @@ csclk sclk 0 20f
 *----------------------------------------------------------------
 * PROBE
 *----------------------------------------------------------------
-.save v(lo0) v(lo1) v(lo2) v(lo3) v(lo4) v(lo5) v(sclk) i(vdd)
-.tran 50p 50n
+.save v(lo0) v(lo1) v(lo2) v(lo3) v(lo4) v(lo5) v(sclk) i(vdd) v(vddl) v(vddo)
+.tran 50p 90n
 
 .control
 set num_threads=1
@@ -68,7 +71,8 @@ rusage trantime tranpoints
 let vmid = vdd/2
 let vlow = 0.1*vdd
 let vhigh = 0.9*vdd
-meas tran r0 when v(lo0)=$&vmid rise=1 td=25n
+* the rails settle within about 50 ns of the start
+meas tran r0 when v(lo0)=$&vmid rise=1 td=65n
 let tref = r0 - 0.3*tclk
 foreach k 0 1 2 3 4 5
   meas tran rise$k when v(lo$k)=$&vmid rise=1 td=$&tref
@@ -85,8 +89,11 @@ foreach k 0 1 2 3 4 5
   let duty_error_ps = (fall$k - rise$k - 2*tclk)*1e12
   echo "lo$k rise_ps = $&rise_ps fall_ps = $&fall_ps skew_rise_ps = $&skew_rise_ps skew_fall_ps = $&skew_fall_ps duty_error_ps = $&duty_error_ps"
 end
-meas tran idd_avg avg i(vdd) from=25n to=37.5n
+meas tran idd_avg avg i(vdd) from=65n to=77.5n
+meas tran vddl_v avg v(vddl) from=65n to=77.5n
+meas tran vddo_v avg v(vddo) from=65n to=77.5n
 let power_mw = -idd_avg*vdd*1e3
 echo "power_mw = $&power_mw"
+echo "vddl_v = $&vddl_v vddo_v = $&vddo_v"
 .endc
 .end

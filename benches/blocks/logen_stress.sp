@@ -26,7 +26,7 @@ vtail tail 0 0.25
 *----------------------------------------------------------------
 * DUT
 *----------------------------------------------------------------
-xlogen vdd 0 clk sleep lo0 lo1 lo2 lo3 lo4 lo5 sclk logen
+xlogen vdd 0 clk sleep lo0 lo1 lo2 lo3 lo4 lo5 sclk vdd logen
 *----------------------------------------------------------------
 * LOAD
 *----------------------------------------------------------------

@@ -13,6 +13,7 @@
 .include build/xschem/flop.spice
 .include build/xschem/nor3.spice
 .include build/xschem/lodrv.spice
+.include build/xschem/rail.spice
 .include spice/logen.spice
 * kit cells extracted from their layouts (make kitcells)
 .include build/extracted/sky130_fd_sc_hd__dfrtp_1.spice
@@ -32,8 +33,9 @@ vtail tail 0 0.25
 *----------------------------------------------------------------
 * DUT
 *----------------------------------------------------------------
-xlogen vdd 0 clk sleep lo0 lo1 lo2 lo3 lo4 lo5 sclk logen
-xseq vdd 0 sclk pd sleep ramp_en seq
+xrail vdd 0 pd vddo vddl vdds pds rail
+xlogen vddl 0 clk sleep lo0 lo1 lo2 lo3 lo4 lo5 sclk vddo logen
+xseq vdds 0 sclk pds sleep ramp_en seq
 csleep sleep 0 20f
 cramp ramp_en 0 10f
 csclk sclk 0 15f

@@ -1,0 +1,33 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+P 4 5 -60 -20 60 -20 60 140 -60 140 -60 -20 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=VDD dir=inout}
+L 4 -80 0 -60 0 {}
+T {VDD} -55 -6 0 0 0.2 0.2 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=VSS dir=inout}
+L 4 -80 20 -60 20 {}
+T {VSS} -55 14 0 0 0.2 0.2 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=PD dir=in}
+L 4 -80 40 -60 40 {}
+T {PD} -55 34 0 0 0.2 0.2 {}
+B 5 77.5 -2.5 82.5 2.5 {name=VDDO dir=inout}
+L 4 60 0 80 0 {}
+T {VDDO} 55 -6 0 1 0.2 0.2 {}
+B 5 77.5 17.5 82.5 22.5 {name=VDDL dir=inout}
+L 4 60 20 80 20 {}
+T {VDDL} 55 14 0 1 0.2 0.2 {}
+B 5 77.5 37.5 82.5 42.5 {name=VDDS dir=inout}
+L 4 60 40 80 40 {}
+T {VDDS} 55 34 0 1 0.2 0.2 {}
+B 5 77.5 57.5 82.5 62.5 {name=PDS dir=out}
+L 4 60 60 80 60 {}
+T {PDS} 55 54 0 1 0.2 0.2 {}
+T {@symname} 0 -35 0 0 0.25 0.25 {hcenter=true}
+T {@name} 0 145 0 0 0.2 0.2 {hcenter=true}
