@@ -8,11 +8,13 @@ high and falls into that pattern from any of its 64 states. LO[k] is the
 output of stage k + 1 through its own driver, so LO[k] is high for two clock
 periods starting k periods after LO[0].
 
-The block is one SPICE subcircuit over five xschem leaf cells.
+The block is one SPICE subcircuit over five xschem leaf cells. It runs from
+two logic rails below VDD, made by the rail cell at the top level (see Logic
+rails below).
 
 ::
 
-   logen VDD VSS CLK SLEEP LO0 LO1 LO2 LO3 LO4 LO5 SCLK
+   logen VDD VSS CLK SLEEP LO0 LO1 LO2 LO3 LO4 LO5 SCLK VDDO
 
 =========  =====================================  ===========================
 Cell       Ports                                  Use
@@ -22,7 +24,11 @@ clkgate    VDD VSS CLK SLEEPB GCLK                clock gate and buffer
 flop       VDD VSS CLK D Q                        ring stage
 nor3       VDD VSS A B C Y                        feedback gate
 lodrv      VDD VSS Q SLEEPB LO                    LO driver
+rail       VDD VSS PD VDDO VDDL VDDS PDS          logic rails, PD filter
 =========  =====================================  ===========================
+
+In the macro, logen's VDD port is the rail VDDL and its drivers run from
+VDDO.
 
 Design
 ------
@@ -32,10 +38,12 @@ flops see CLK AND NOT SLEEP. The enable device sits at the bottom of the nmos
 stack and the clock device next to the output. A gated clock therefore draws
 no supply current, and the internal clock rests low in power-down.
 
-The flip-flop is a master-slave latch pair with transmission gates, a local
-clock inverter and clocked feedback in both latches (18 devices). It is static
-with the clock stopped, so no node floats in power-down and the ring keeps its
-state while asleep.
+The flip-flop is a master-slave pair with transmission gates and a local
+clock inverter (16 devices). Each latch holds its state through a plain
+inverter and a second transmission gate, so every node is driven through an
+on device in both clock phases. There is no node between two off devices for
+a clock edge to kick. The flop is static with the clock stopped, so the ring
+keeps its state while asleep.
 
 Every Q carries the same load:
 
@@ -45,71 +53,109 @@ Every Q carries the same load:
   have on the real one.
 
 Each driver is a NAND of Q and SLEEPB into an inverter, so LO is forced low
-while SLEEP is high. A sleeping path then has two off devices in series. SCLK
-is LO0 through two inverters, and LO1 to LO5 carry the same two inverters with
-open outputs. The gated clock net carries a 50 fF wire estimate.
+while SLEEP is high. A sleeping path then has two off devices in series. A
+small pmos driven by SLEEPB holds the NAND's stack node at the driver's rail
+while asleep. The clock gate has the same hold device. Without it the falling
+SLEEPB edge pulled the stack node about 0.15 V below VSS.
+
+SCLK is LO0 through two inverters, and LO1 to LO5 carry the same two
+inverters with open outputs. The gated clock net carries a 50 fF wire
+estimate.
 
 All pmos devices are pfet_01v8_hvt. The standard pfet_01v8 leaks about
 43 nA/um when off at ff and 85 C, which alone would exceed the power-down
 budget.
 
+Logic rails
+-----------
+
+At ff VDD is 1.98 V, the limit of the 1.8 V devices. Every switching CMOS
+node leaves its own rail for a moment, and the kit's flops overshoot theirs
+by about 0.25 V. The logic therefore runs from rails below VDD, each fed by a
+kit poly resistor and decoupled by MIM capacitors:
+
+=====  ===================================  =========  ===============  ===============
+Rail   Feeds                                Feed       ff, 1.98 V       ss, 1.62 V
+                                                       85 C             -40 C
+=====  ===================================  =========  ===============  ===============
+VDDO   LO drivers                           130 ohm    1.927 V          1.582 V
+VDDL   clock gate, ring, NOR3, SCLK buffer  950 ohm    1.824 V          1.508 V
+VDDS   sequencer (from VDDL)                4.2 kohm   see doc/seq.rst  see doc/seq.rst
+=====  ===================================  =========  ===============  ===============
+
+The rail voltages are the mean over one LO period in a burst, from
+benches/blocks/logen.sp. The drop is the logic's own current through the feed,
+so the rails return to VDD when the logic stops drawing current in
+power-down. The LO drivers get the smallest drop because the LO high level
+is the switch gate drive of the core, which matters at ss. Their drop covers
+the LO line's own overshoot.
+
+The rail cell also holds the PD filter of the sequencer (9.7 kohm and
+0.4 pF), described in doc/seq.rst.
+
 Sizing
 ------
 
-- Driver output stage 10 um nmos and 18 um pmos into one 120 um switch gate
-  plus 30 fF of wire (about 0.33 pF). The pmos width sets the LO duty, since
+- Driver output stage 14.5 um nmos and 37 um pmos into one 120 um switch gate
+  plus 150 fF of wire (about 0.45 pF). The pmos width sets the LO duty, since
   the rise and fall paths through flop, NAND and inverter differ.
-- Driver NAND 3 um nmos in series and 4.5 um pmos, fan-out of about four.
+- Driver NAND 4.4 um nmos in series and 6.5 um pmos.
 - Flop output inverter 1.3 um nmos and 2 um pmos, so Q rises and falls in
   about the same time into some 25 fF.
-- Slave transmission gate pmos 1.3 um. It passes the rising edge of the slave
-  node, and a smaller one made the high time about 90 ps too long.
+- Slave transmission gate 0.65 um nmos and 1.3 um pmos, master transmission
+  gate and both hold paths at minimum size.
 - NOR3 pmos 1.26 um, three in series. Larger pmos devices add a
   state-dependent gate load on input A and showed up as LO1 and LO4 skew.
 
 Results
 -------
 
-All runs use the real LO load (one nfet_01v8 W=120 L=0.15 gate with source and
-drain at 0.25 V, plus 30 fF), CLK from 0 to VDD with 100 ps edges through
-50 ohm, and 20 fF on SCLK. Edges are 10 to 90 %, and skew and duty are taken at
-VDD/2 against LO0 and against two clock periods.
+All runs use the real LO load (one nfet_01v8 W=120 L=0.15 nf=12 gate with
+source and drain at 0.25 V, plus 150 fF of wire), the rail cell, CLK from 0 to
+VDD with 100 ps edges through 50 ohm, and 20 fF on SCLK. Edges are 10 to
+90 %, and skew and duty are taken at VDD/2 against LO0 and against two clock
+periods. Every figure is from the schematic, by benches/blocks/logen.sp with
+its library section, temperature and vdd changed, measured 65 ns after the
+start when the rails have settled.
 
-==========================  =========  ==========  ==========  ==========
-Figure                      tt 1.8 V   ss 1.62 V   ss 1.62 V   ff 1.98 V
-                            27 C       -40 C       85 C        85 C
-==========================  =========  ==========  ==========  ==========
-LO rise time (ps)           193 - 195  274 - 275   242 - 243   177 - 179
-LO fall time (ps)           100 - 104  115 - 118   131 - 132   115 - 116
-Skew, rising edges (ps)     4.4        3.9         6.1         5.5
-Skew, falling edges (ps)    1.1        3.0         1.8         0.9
-Duty error (ps)             3.9 - 8.1  22 - 29     -5.6 - 0.9  25 - 30
-Supply power (mW)           0.65       0.50        0.52        0.84
-==========================  =========  ==========  ==========  ==========
+=============================  =============  ===============  ==============  ===============
+Figure                         tt, 1.8 V      ss, 1.62 V       ss, 1.62 V      ff, 1.98 V
+                               27 C           -40 C            85 C            85 C
+=============================  =============  ===============  ==============  ===============
+LO rise time (ps)              191 - 193      277 - 279        245 - 247       176 - 178
+LO fall time (ps)              123 - 124      143 - 144        154 - 156       128 - 129
+Skew, rising edges (ps)        5.4            8.5              8.4             5.6
+Skew, falling edges (ps)       1.1            3.6              2.7             1.2
+Duty error (ps)                -5.6 to 0.2    2.0 to 16.3      -16.1 to -5.7   -6.6 to -0.7
+LO above VDD (mV)              -3.4           9.0              -2.3            -28.5
+LO below VSS (mV)              19.3           24.9             18.3            7.0
+Supply power (mW)              0.87           0.68             0.70            1.10
+=============================  =============  ===============  ==============  ===============
 
-Skew is the largest deviation of any phase from its ideal position. These
-come from benches/blocks/logen.sp, run at the other corners with its library
-section, temperature and vdd changed.
+Skew is the largest deviation of any phase from its ideal position. A
+negative "LO above VDD" means the LO high level stays below VDD. The LO line
+still overshoots its own rail by 25 to 47 mV, but that rail sits 45 to
+55 mV below VDD.
 
 Other figures:
 
-==============================================================  ================  =================================
+==============================================================  ================  ==================================
 Figure                                                          Value             Deck
-==============================================================  ================  =================================
+==============================================================  ================  ==================================
 Clocks to a legal LO at tt from 000000, 111111, 101010, 011100  2, 4, 5, 3        benches/blocks/logen_recover.sp
 The same at ss, 1.62 V, -40 C                                   2, 4, 5, 3        benches/blocks/logen_recover.sp
-Power-down current, CLK running, ff, 1.98 V, 85 C               0.029 uA          benches/blocks/logen_sleep.sp
-Highest LO in power-down, same run                              1.5 uV            benches/blocks/logen_sleep.sp
-Clocks to a legal LO after SLEEP falls, from 101101, tt         5                 benches/blocks/logen_wake.sp
-First gated edge after SLEEP falls with CLK high                0.54 ns           benches/blocks/logen_wake.sp
-Largest terminal pair, ff, 1.98 V, 85 C                         2.275 V           benches/blocks/logen_stress.sp
-Transient analysis time, 100 ns at tt                           13.0 s            benches/blocks/logen.sp to 100 ns
-==============================================================  ================  =================================
+Power-down current, CLK running, ff, 1.98 V, 85 C               0.030 uA          benches/blocks/logen_sleep.sp
+Highest LO in power-down, same run                              0.9 uV            benches/blocks/logen_sleep.sp
+Clocks to a legal LO after SLEEP falls, from 101101, tt         4                 benches/blocks/logen_wake.sp
+First gated edge after SLEEP falls with CLK high                0.73 ns           benches/blocks/logen_wake.sp
+Largest terminal pair with the sequencer, ff, 1.98 V, 85 C      2.110 V           benches/blocks/logic_stress.sp
+==============================================================  ================  ==================================
 
-The power-down current is the mean over ten clock periods, so the charge that
-CLK couples in and out of the gate cancels. The stress deck writes every node
-voltage, and the six terminal pairs of each device were compared from that
-file by a script that is not part of the project.
+The recovery, sleep and wake decks run logen from one rail at VDD. The
+power-down current is the mean over ten clock periods, so the charge that
+CLK couples in and out of the gate cancels. The last row is taken before the
+NAND hold devices were added. The stress figures of the whole circuit are in
+the attempt records (doc/attempts).
 
 Starting from a legal state
 ---------------------------
@@ -155,20 +201,32 @@ the keepers were gone left 4.4 ps.
 ff and 85 C, mostly from the 96 um of driver pmos held off. Every pmos is now
 pfet_01v8_hvt, and the current fell to 0.029 uA.
 
+**Stacked nodes kicked above VDD.** The clocked feedback of the first flop
+left a node between its data and clock devices floating whenever the data
+device was off. Clock edges coupled into it and took it about 0.3 V above VDD
+at every corner (2.275 V at ff, drain to source of the slave feedback pmos of
+the dummy flop). The peaks repeat each period and do not grow, so this is
+capacitive coupling, not charge pumping. The flop now holds through an
+inverter and a transmission gate, and its largest pair in a burst at ff fell
+to 2.09 V, mostly at wake-up and power-down entry.
+
+**Duty error with the LO wire.** Sized for 30 fF of wire, the drivers gave
+duty errors of -26 to -15 ps at 150 fF with the new flop. A 31 um output pmos
+centred them at one rail. With the NAND on the lower rail VDDL and only the
+output stage on VDDO, the NAND's high level fell short of the output pmos
+source by 0.1 to 0.15 V, the error spread over 46 ps between ss and ff, and
+at ss, -40 C with a 1.3 kohm feed the ring missed its loop time. The whole
+driver now runs from VDDO, the VDDL feed is 950 ohm and the output pmos is
+37 um.
+
 Open problems
 -------------
 
-- The duty error reaches 29 ps at ss, -40 C and 30 ps at ff, 85 C, against
-  20 ps. The pmos share of the rise path moves with the corner.
-- At ff the stacked node between the data and clock devices of each clocked
-  feedback floats when the data device is off and is pumped by every clock
-  edge to about 0.3 V above VDD. The worst pair is drain to source of the
-  slave feedback pmos of the dummy flop at 2.275 V. A transmission gate after
-  a plain feedback inverter has no such node. Other high pairs are the NAND
-  stack nodes of the clock gate and the drivers (2.14 V at SLEEP edges) and
-  the Q overshoot of the flops (2.12 V).
-- The block costs about 13 CPU-seconds for 100 ns at tt, most of it in the
-  seven 18-device flops.
-- LO1 and LO4 still carry about 4 ps of rising-edge skew from the NOR3. Four
+- The LO rise is 277 ps at ss, -40 C. It is set by the duty budget with the
+  150 fF wire estimate and must be checked again once the core's extraction
+  gives the LO lines' real load.
+- The rails are at VDD when the logic wakes up, so the first edges after PD
+  falls still overshoot VDD by some 20 mV at ff (see doc/attempts).
+- LO1 and LO4 still carry 5 to 8.5 ps of rising-edge skew from the NOR3. Four
   more NOR3 dummies in rotation would make every Q see the same switching
   pattern.

@@ -123,3 +123,22 @@ C {devices/lab_pin.sym} 440 -50 0 1 {name=l22 sig_type=std_logic lab=LO}
 C {devices/lab_pin.sym} 400 -80 0 0 {name=l23 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 440 -80 0 1 {name=l24 sig_type=std_logic lab=VDD}
 T {37 um: LO rise delay matched to the fall path} 480 -40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 740 -80 0 0 {name=M7
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 760 -110 0 1 {name=l101 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 760 -50 0 1 {name=l102 sig_type=std_logic lab=m}
+C {devices/lab_pin.sym} 720 -80 0 0 {name=l103 sig_type=std_logic lab=SLEEPB}
+C {devices/lab_pin.sym} 760 -80 0 1 {name=l104 sig_type=std_logic lab=VDD}
+T {1 um: holds the stack node at VDD while asleep, so the SLEEPB edge cannot kick it below VSS} 800 -40 0 0 0.2 0.2 {}

@@ -95,5 +95,10 @@ meas tran vddo_v avg v(vddo) from=65n to=77.5n
 let power_mw = -idd_avg*vdd*1e3
 echo "power_mw = $&power_mw"
 echo "vddl_v = $&vddl_v vddo_v = $&vddo_v"
+meas tran lo_max max v(lo0) from=65n to=90n
+meas tran lo_min min v(lo0) from=65n to=90n
+let lo_over_vdd_mv = (lo_max - vdd)*1e3
+let lo_under_vss_mv = -lo_min*1e3
+echo "lo_over_vdd_mv = $&lo_over_vdd_mv lo_under_vss_mv = $&lo_under_vss_mv"
 .endc
 .end
