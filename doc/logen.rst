@@ -80,7 +80,7 @@ Rail   Feeds                                Feed       ff, 1.98 V       ss, 1.62
 =====  ===================================  =========  ===============  ===============
 VDDO   LO drivers                           130 ohm    1.927 V          1.582 V
 VDDL   clock gate, ring, NOR3, SCLK buffer  950 ohm    1.824 V          1.508 V
-VDDS   sequencer (from VDDL)                4.2 kohm   see doc/seq.rst  see doc/seq.rst
+VDDS   sequencer                            8.9 kohm   see doc/seq.rst  see doc/seq.rst
 =====  ===================================  =========  ===============  ===============
 
 The rail voltages are the mean over one LO period in a burst, from
@@ -148,14 +148,17 @@ Power-down current, CLK running, ff, 1.98 V, 85 C               0.030 uA        
 Highest LO in power-down, same run                              0.9 uV            benches/blocks/logen_sleep.sp
 Clocks to a legal LO after SLEEP falls, from 101101, tt         4                 benches/blocks/logen_wake.sp
 First gated edge after SLEEP falls with CLK high                0.73 ns           benches/blocks/logen_wake.sp
-Largest terminal pair with the sequencer, ff, 1.98 V, 85 C      2.110 V           benches/blocks/logic_stress.sp
+Largest terminal pair with the sequencer, ff, 1.98 V, 85 C      2.088 V           benches/blocks/logic_stress.sp
 ==============================================================  ================  ==================================
 
 The recovery, sleep and wake decks run logen from one rail at VDD. The
 power-down current is the mean over ten clock periods, so the charge that
-CLK couples in and out of the gate cancels. The last row is taken before the
-NAND hold devices were added. The stress figures of the whole circuit are in
-the attempt records (doc/attempts).
+CLK couples in and out of the gate cancels. The stress deck's largest pair
+comes at the first clock edge after its forced start, with the rails still at
+VDD (slave node of the fifth flop, 2.4 ns). In the whole-circuit burst at ff
+the largest pair inside logen is 2.017 V, in the clock gate at wake-up. The
+stress figures of the whole circuit are in the attempt records
+(doc/attempts).
 
 Starting from a legal state
 ---------------------------
@@ -215,7 +218,8 @@ duty errors of -26 to -15 ps at 150 fF with the new flop. A 31 um output pmos
 centred them at one rail. With the NAND on the lower rail VDDL and only the
 output stage on VDDO, the NAND's high level fell short of the output pmos
 source by 0.1 to 0.15 V, the error spread over 46 ps between ss and ff, and
-at ss, -40 C with a 1.3 kohm feed the ring missed its loop time. The whole
+at ss, -40 C with a 1.3 kohm feed LO0 rose about 100 ps late, a sign that
+the first stage no longer met its setup time. The whole
 driver now runs from VDDO, the VDDL feed is 950 ohm and the output pmos is
 37 um.
 

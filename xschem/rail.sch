@@ -33,14 +33,14 @@ C {devices/lab_pin.sym} 580 -200 0 0 {name=l6 sig_type=std_logic lab=VSS}
 T {950 ohm: about 0.16 V below VDD for the ring, clock gate and sequencer clock at ff, so the ring still meets its loop time at ss, -40 C} 620 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1000 -200 0 0 {name=RS
 W=1.41
-L=17
+L=37.5
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 1000 -230 0 1 {name=l7 sig_type=std_logic lab=VDDL}
+C {devices/lab_pin.sym} 1000 -230 0 1 {name=l7 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1000 -170 0 1 {name=l8 sig_type=std_logic lab=VDDS}
 C {devices/lab_pin.sym} 980 -200 0 0 {name=l9 sig_type=std_logic lab=VSS}
-T {4.2 kohm: about 0.13 V more for the sequencer's kit cells} 1020 -160 0 0 0.2 0.2 {}
+T {8.9 kohm: about 0.39 V below VDD for the sequencer's kit cells at ff, fed from VDD so their current does not slow the ring at ss} 1020 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1400 -200 0 0 {name=RPD
 W=1.41
 L=41

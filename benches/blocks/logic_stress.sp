@@ -75,6 +75,11 @@ cwire5 lo5 0 150f
 set num_threads=1
 run
 rusage trantime
+meas tran vddo_burst avg v(vddo) from=100n to=300n
+meas tran vddl_burst avg v(vddl) from=100n to=300n
+meas tran vdds_burst avg v(vdds) from=100n to=300n
+meas tran vdds_asleep find v(vdds) at=339n
+meas tran sleep_at when v(sleep)=0.5 rise=1
 write logic_stress.raw
 .endc
 .end
