@@ -66,7 +66,7 @@ from 2.251 V to about 2.00 V at ff.
 ==========================  ==================  ==================
 Figure                      ff, 1.98 V, 85 C    ss, 1.62 V, -40 C
 ==========================  ==================  ==================
-VDDS in a burst             1.59 V              1.30 V
+VDDS in a burst             1.63 V              1.30 V
 ==========================  ==================  ==================
 
 These are means over the burst bench's spectrum window (230 to 330 ns). The

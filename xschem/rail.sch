@@ -59,10 +59,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 600 100 0 0 {name=CL model=cap_mim_m3_1 W=30 L
 C {devices/lab_pin.sym} 600 70 0 1 {name=l15 sig_type=std_logic lab=VDDL}
 C {devices/lab_pin.sym} 600 130 0 1 {name=l16 sig_type=std_logic lab=VSS}
 T {about 11 pF} 620 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 100 0 0 {name=CS model=cap_mim_m3_1 W=30 L=30 MF=3 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 100 0 0 {name=CS model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 70 0 1 {name=l17 sig_type=std_logic lab=VDDS}
 C {devices/lab_pin.sym} 1000 130 0 1 {name=l18 sig_type=std_logic lab=VSS}
-T {about 5 pF: holds the sequencer rail over one SCLK period} 1020 140 0 0 0.2 0.2 {}
+T {about 1.9 pF: 17 ns with RS, so VDDS is back at VDD well before power-down current is measured} 1020 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 100 0 0 {name=CPD model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1400 70 0 1 {name=l19 sig_type=std_logic lab=PDS}
 C {devices/lab_pin.sym} 1400 130 0 1 {name=l20 sig_type=std_logic lab=VSS}

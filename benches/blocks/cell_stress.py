@@ -1,9 +1,4 @@
 #!/usr/bin/env python3
-"""Largest terminal voltages inside single kit flops, clocked and reset at ff, 85 C.
-
-Usage: cell_stress.py RAIL CELL [CELL ...], run from the project root after
-`signoff extract signoff/wethex.toml sky130_fd_sc_hd__CELL` for each cell.
-"""
 import os
 import subprocess
 import sys
@@ -17,6 +12,8 @@ import stress  # noqa: E402
 EXTRACTED = os.path.join(ROOT, "build", "extracted")
 WORK = os.path.join(ROOT, "build", "blocks", "cell_stress")
 PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
+USAGE = ("usage: cell_stress.py RAIL CELL [CELL ...], from the project root, after\n"
+         "signoff extract signoff/wethex.toml sky130_fd_sc_hd__CELL for each cell and for inv_2")
 PINS = {"VGND": "0", "VNB": "0", "VPB": "rail", "VPWR": "rail", "CLK": "clk", "CLK_N": "clk",
         "GATE": "clk", "GATE_N": "clk", "D": "d", "RESET_B": "reset", "SET_B": "reset", "DE": "rail",
         "Q": "q", "Q_N": "qn"}
@@ -61,6 +58,7 @@ def cell_ports(netlist, cell):
 
 
 def run(rail, cell):
+    """Worst pair of one cell at ff, 85 C, clocked at 80 MHz with a reset pulse."""
     netlist = os.path.join(EXTRACTED, "sky130_fd_sc_hd__%s.spice" % cell)
     driver = os.path.join(EXTRACTED, "sky130_fd_sc_hd__inv_2.spice")
     for path in (netlist, driver):
@@ -83,7 +81,7 @@ def run(rail, cell):
 
 def main(arguments):
     if len(arguments) < 2:
-        print(__doc__, file=sys.stderr)
+        print(USAGE, file=sys.stderr)
         return 2
     rail = float(arguments[0])
     for cell in arguments[1:]:

@@ -1,0 +1,84 @@
+stress_1v8, attempt 3: logic rails below VDD and a slow PD edge
+===============================================================
+
+What was changed
+----------------
+
+On top of attempt 2:
+
+- The rail cell (xschem/rail.sch) feeds the logic from VDD through kit poly
+  resistors (res_high_po), each rail decoupled by MIM capacitors. VDDO feeds
+  the LO drivers through 130 ohm and 20 pF, VDDL feeds the clock gate, ring,
+  NOR3 and SCLK buffers through 950 ohm and 11 pF, and VDDS feeds the
+  sequencer through 8.9 kohm and 5 pF. The drop is the logic's own current,
+  so each rail sits below VDD while the logic runs.
+- PD reaches the sequencer's kit cells through 9.7 kohm and 0.4 pF (an edge
+  of about 10 ns), which removes most of the reset-stack kick.
+- A small pmos driven by SLEEPB holds the NAND stack node of each LO driver
+  and of the clock gate at its rail while asleep.
+- The LO drivers were retuned for the rails (37 um output pmos) so the duty
+  budget still holds at 150 fF. The LO edges were not slowed.
+- No kit cell was swapped for another. Every kit flop and latch tried
+  overshoots its rail by the same amount (attempt 2), so there is no better
+  cell for Yosys to choose.
+
+Result
+------
+
+============================  ==================================================  ==========  ==========
+Corner                        Worst device and terminal pair                      Time        Voltage
+============================  ==================================================  ==========  ==========
+ff, 1.98 V, 85 C              ``xdut.xcore.xpath1.xmep`` (enable inverter of a    36.0 ns     2.109 V
+                              core path), drain to gate
+ss, 1.62 V, -40 C             ``xdut.xseq.xdelay_1.x23`` (dfrtp_1 reset stack),   31.3 ns     1.971 V
+                              drain to source
+============================  ==================================================  ==========  ==========
+
+Both come from the burst bench on the schematic,
+``signoff sim signoff/wethex.toml burst --corner ff --at temp=85`` and
+``--corner ss --at temp=-40``. The row is met at ss, -40 C and missed at ff
+by 0.129 V. The same ff run gave worst_dbc -45.65 dBc, wanted_dbm 5.06 dBm,
+wakeup_ns 66.1 and power_mw 52.9. The ss run gave worst_dbc -47.83 dBc,
+wanted_dbm 4.15 dBm (the first cut gave 4.15 dBm), wakeup_ns 123.7 and
+power_mw 30.6.
+
+Largest pair of each part in the burst at ff:
+
+==============================================  ==========  ==========================
+Device                                          Voltage     When
+==============================================  ==========  ==========================
+core path enable inverter (``xpath1.xmep``)     2.109 V     wake-up, 16 ns after PD
+core dump pair gate (``xpath0.xmdp``)           2.052 V     wake-up
+bias (``xbias.xmp10``)                          2.037 V     SLEEP rises
+clock gate stack (``xclkgate.xm3``)             2.023 V     power-down, CLK running
+ring flop slave node (``xff1.xm11``)            2.021 V     first clocks after wake-up
+sequencer reset stack (``xdelay_22.x23``)       2.001 V     PD falls
+==============================================  ==========  ==========================
+
+In the same run VDDO, VDDL and VDDS averaged 1.947, 1.833 and 1.634 V over
+the spectrum window and were all at 1.980 V just before PD fell.
+
+Analysis
+--------
+
+The logic's own peaks fell from 2.25 V to 2.02 V. The rest no longer
+depends on the logic:
+
+- The largest pair is now in the core. The drain of the enable inverter's
+  pmos (EN_B) goes about 0.13 V below VSS at wake-up while EN sits at VDD.
+  EN_B drives two 640 um dump-pair gates and is held at VSS by a 1 um nmos,
+  so the likely cause is coupling from the dump pair's channel and source
+  nodes when the tails start. A stronger enable inverter or a capacitor on
+  EN_B would reduce it. The core is outside this attempt.
+- The bias switches its own inverters from VDD at SLEEP edges (2.037 V).
+- A passive feed gives no drop without current, so in power-down every rail
+  is back at VDD. The clock gate still takes the clock at the pin at full
+  rail (2.023 V), and the first edges after PD falls come before the rails
+  have dropped (2.021 V in the ring, 2.001 V in the sequencer). Holding the
+  rails low in power-down needs a standing current, and the power-down
+  budget has about 0.7 uA left.
+
+With VDD at 1.98 V, equal to the limit, any node of a CMOS circuit that
+switches from VDD and overshoots its rail by a millivolt breaks the row, and
+the core and the bias contain such nodes. The row is therefore missed after
+three attempts.
