@@ -58,7 +58,7 @@ Supply and PD edge
 The kit's flip-flops leave their own rail by about 0.25 V at ff on clock and
 reset edges (doc/attempts), and at ff VDD is already the 1.8 V device limit.
 In the macro the sequencer therefore runs from VDDS, which the rail cell feeds
-from VDD through 8.9 kohm with 5 pF of MIM decoupling, and its PD input comes
+from VDD through 8.9 kohm with 1.9 pF of MIM decoupling, and its PD input comes
 through the rail cell's filter (9.7 kohm and 0.4 pF with the reset pins, an
 edge of about 10 ns). The slow edge took the reset stack's pair at wake-up
 from 2.251 V to about 2.00 V at ff.
@@ -66,7 +66,7 @@ from 2.251 V to about 2.00 V at ff.
 ==========================  ==================  ==================
 Figure                      ff, 1.98 V, 85 C    ss, 1.62 V, -40 C
 ==========================  ==================  ==================
-VDDS in a burst             1.63 V              1.30 V
+VDDS in a burst             1.63 V              1.29 V
 ==========================  ==================  ==================
 
 These are means over the burst bench's spectrum window (230 to 330 ns). The
@@ -179,3 +179,10 @@ period without growing. Extraction from the kit's layouts and a line with no
 mux2_1 brought it to 2.25 V. Every kit flop and latch tried reaches 2.22 to
 2.28 V at ff (benches/blocks/cell_stress.py), so the sequencer now runs from
 VDDS below VDD and takes a slow PD edge.
+
+**Power-down current from the rail capacitor.** With 5 pF on VDDS the rail
+took 45 ns to return to VDD through its 8.9 kohm feed, and it was still
+recharging in the sleep bench's window, 150 ns after SLEEP. The bench read
+4.89 uA at ff, 1.98 V, 85 C against 5 uA. With 1.9 pF it reads 4.34 uA
+(``signoff sim signoff/wethex.toml sleep --corner ff``, schematic), and VDDS
+dips to 1.24 V at ss, -40 C in a burst.

@@ -10,7 +10,7 @@ On top of attempt 2:
   resistors (res_high_po), each rail decoupled by MIM capacitors. VDDO feeds
   the LO drivers through 130 ohm and 20 pF, VDDL feeds the clock gate, ring,
   NOR3 and SCLK buffers through 950 ohm and 11 pF, and VDDS feeds the
-  sequencer through 8.9 kohm and 5 pF. The drop is the logic's own current,
+  sequencer through 8.9 kohm and 1.9 pF. The drop is the logic's own current,
   so each rail sits below VDD while the logic runs.
 - PD reaches the sequencer's kit cells through 9.7 kohm and 0.4 pF (an edge
   of about 10 ns), which removes most of the reset-stack kick.
@@ -30,7 +30,7 @@ Corner                        Worst device and terminal pair                    
 ============================  ==================================================  ==========  ==========
 ff, 1.98 V, 85 C              ``xdut.xcore.xpath1.xmep`` (enable inverter of a    36.0 ns     2.109 V
                               core path), drain to gate
-ss, 1.62 V, -40 C             ``xdut.xseq.xdelay_1.x23`` (dfrtp_1 reset stack),   31.3 ns     1.971 V
+ss, 1.62 V, -40 C             ``xdut.xseq.xsleep.x23`` (dfrtp_1 reset stack),     31.7 ns     1.872 V
                               drain to source
 ============================  ==================================================  ==========  ==========
 
@@ -38,25 +38,28 @@ Both come from the burst bench on the schematic,
 ``signoff sim signoff/wethex.toml burst --corner ff --at temp=85`` and
 ``--corner ss --at temp=-40``. The row is met at ss, -40 C and missed at ff
 by 0.129 V. The same ff run gave worst_dbc -45.65 dBc, wanted_dbm 5.06 dBm,
-wakeup_ns 66.1 and power_mw 52.9. The ss run gave worst_dbc -47.83 dBc,
-wanted_dbm 4.15 dBm (the first cut gave 4.15 dBm), wakeup_ns 123.7 and
-power_mw 30.6.
+wakeup_ns 66.4 and power_mw 52.9. The ss run gave worst_dbc -47.82 dBc,
+wanted_dbm 4.15 dBm (the first cut gave 4.15 dBm), wakeup_ns 123.9 and
+power_mw 30.6. With 5 pF in place of 1.9 pF on VDDS the ss figure was
+1.971 V and the ff figure the same 2.109 V.
 
 Largest pair of each part in the burst at ff:
 
-==============================================  ==========  ==========================
+==============================================  ==========  ================================
 Device                                          Voltage     When
-==============================================  ==========  ==========================
-core path enable inverter (``xpath1.xmep``)     2.109 V     wake-up, 16 ns after PD
-core dump pair gate (``xpath0.xmdp``)           2.052 V     wake-up
-bias (``xbias.xmp10``)                          2.037 V     SLEEP rises
-clock gate stack (``xclkgate.xm3``)             2.023 V     power-down, CLK running
-ring flop slave node (``xff1.xm11``)            2.021 V     first clocks after wake-up
-sequencer reset stack (``xdelay_22.x23``)       2.001 V     PD falls
-==============================================  ==========  ==========================
+==============================================  ==========  ================================
+core path enable inverter (``xpath1.xmep``)     2.109 V     wake-up, 16 ns after PD falls
+core dump pair gate (``xpath3.xmdp``)           2.051 V     wake-up
+bias (``xbias.xmp10``)                          2.038 V     SLEEP rises
+clock gate NAND output (``xclkgate.xm3``)       2.031 V     first clock edges after wake-up
+ring flop slave node (``xff1.xm11``)            2.022 V     first clock edges after wake-up
+sequencer reset pmos (``xdelay_0.x20``)         2.002 V     PD high, before SLEEP
+==============================================  ==========  ================================
 
-In the same run VDDO, VDDL and VDDS averaged 1.947, 1.833 and 1.634 V over
-the spectrum window and were all at 1.980 V just before PD fell.
+In the same run VDDO, VDDL and VDDS averaged 1.947, 1.833 and 1.627 V over
+the spectrum window and were all at 1.980 V just before PD fell. Of the 200
+devices with the largest pairs, 85 are in logen, 24 in the bias, 21 in the
+core and 17 in the sequencer, nearly all at wake-up.
 
 Analysis
 --------
@@ -72,11 +75,14 @@ depends on the logic:
   EN_B would reduce it. The core is outside this attempt.
 - The bias switches its own inverters from VDD at SLEEP edges (2.037 V).
 - A passive feed gives no drop without current, so in power-down every rail
-  is back at VDD. The clock gate still takes the clock at the pin at full
-  rail (2.023 V), and the first edges after PD falls come before the rails
-  have dropped (2.021 V in the ring, 2.001 V in the sequencer). Holding the
+  is back at VDD, and the first edges after PD falls come before the rails
+  have dropped (2.031 V in the clock gate, 2.022 V in the ring). Holding the
   rails low in power-down needs a standing current, and the power-down
-  budget has about 0.7 uA left.
+  budget has about 0.7 uA left (4.34 uA of 5 uA in the sleep bench at ff).
+- The PD filter swings to VDD while the sequencer runs from VDDS, so the
+  reset pmos of a dfrtp_1 sees the full PD level on its gate against an
+  inner node slightly below VSS (2.002 V). A kit buffer on VDDS after the
+  filter would remove it.
 
 With VDD at 1.98 V, equal to the limit, any node of a CMOS circuit that
 switches from VDD and overshoots its rail by a millivolt breaks the row, and
