@@ -156,7 +156,7 @@ power-down current is the mean over ten clock periods, so the charge that
 CLK couples in and out of the gate cancels. The stress deck's largest pair
 comes at the first clock edge after its forced start, with the rails still at
 VDD (slave node of the fifth flop, 2.4 ns). In the whole-circuit burst at ff
-the largest pair inside logen is 2.017 V, in the clock gate at wake-up. The
+the largest pair inside logen is 2.029 V, in the clock gate at wake-up. The
 stress figures of the whole circuit are in the attempt records
 (doc/attempts).
 
@@ -231,6 +231,10 @@ Open problems
   gives the LO lines' real load.
 - The rails are at VDD when the logic wakes up, so the first edges after PD
   falls still overshoot VDD by some 20 mV at ff (see doc/attempts).
-- LO1 and LO4 still carry 5 to 8.5 ps of rising-edge skew from the NOR3. Four
-  more NOR3 dummies in rotation would make every Q see the same switching
-  pattern.
+- LO1 and LO4 still carry 5 to 8.5 ps of rising-edge skew from the NOR3. In
+  the whole-circuit burst at ss, -40 C (150 fF LO wire estimates in the core,
+  VDDL 1.486 V) LO1 rises 13.6 to 14.0 ps late in three windows 30 ns apart,
+  over the 10 ps budget, and the duty error spans -14 to +11 ps. Four more
+  NOR3 dummies in rotation, so that every Q sees each input position once,
+  or a smaller VDDL feed are the next steps. The burst at ff has not been
+  checked for skew.

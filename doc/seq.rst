@@ -158,9 +158,10 @@ SLEEP 20 ns later              1.535 V            1.529 V
 The kit's Liberty gives a minimum high pulse on CLK of 0.64 ns at ss, -40 C,
 1.40 V and 1.16 ns at 1.28 V (0.48 ns at ss, 100 C, 1.40 V), so the cut pulse
 has at least twice the width it needs. In the burst at ss, -40 C, where VDDS
-is 1.30 V, SLEEP rose 4.11 ns after the SCLK edge, after SCLK had already
-fallen, and the pulse was not cut at all (4.00 ns, the same as the one
-before it).
+is 1.29 V, SLEEP rose 4.26 ns after the SCLK edge, after SCLK had already
+fallen, and the pulse was not cut at all (3.98 ns, against 3.99 ns for the
+one before it). In the burst at ff SLEEP came 0.89 ns after the edge and cut
+the pulse to 1.89 ns.
 
 Design failures
 ---------------

@@ -30,7 +30,8 @@ corner                               feedback stack), drain to source
 ===================================  =========================================  ==========  ==========
 
 The burst figure comes from ``signoff sim signoff/wethex.toml burst --corner
-ff --at temp=85``. The block figure comes from benches/blocks/logic_stress.sp
+ff --at temp=85``, on the core before its DAC and cascode were widened, with
+30 fF LO wire estimates. The block figure comes from benches/blocks/logic_stress.sp
 (logen and sequencer at ff, 1.98 V, 85 C, through a PD cycle) and
 ``python3 benches/stress.py benches/blocks/logic_stress.sp logic_stress.raw``.
 The same burst gave worst_dbc -45.50 dBc, wanted_dbm 5.07 dBm, wakeup_ns 62.0

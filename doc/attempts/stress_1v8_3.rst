@@ -25,40 +25,44 @@ On top of attempt 2:
 Result
 ------
 
+The figures below are on the core with the wider DAC and cascode and its
+150 fF LO wire estimates, from the burst bench on the schematic
+(``signoff sim signoff/wethex.toml burst --corner ff --at temp=85``, and the
+same with ``--corner ss --at temp=-40``).
+
 ============================  ==================================================  ==========  ==========
 Corner                        Worst device and terminal pair                      Time        Voltage
 ============================  ==================================================  ==========  ==========
-ff, 1.98 V, 85 C              ``xdut.xcore.xpath1.xmep`` (enable inverter of a    36.0 ns     2.109 V
+ff, 1.98 V, 85 C              ``xdut.xcore.xpath3.xmep`` (enable inverter of a    25.5 ns     2.143 V
                               core path), drain to gate
-ss, 1.62 V, -40 C             ``xdut.xseq.xsleep.x23`` (dfrtp_1 reset stack),     31.7 ns     1.872 V
+ss, 1.62 V, -40 C             ``xdut.xseq.xsleep.x23`` (dfrtp_1 reset stack),     31.8 ns     1.873 V
                               drain to source
 ============================  ==================================================  ==========  ==========
 
-Both come from the burst bench on the schematic,
-``signoff sim signoff/wethex.toml burst --corner ff --at temp=85`` and
-``--corner ss --at temp=-40``. The row is met at ss, -40 C and missed at ff
-by 0.129 V. The same ff run gave worst_dbc -45.65 dBc, wanted_dbm 5.06 dBm,
-wakeup_ns 66.4 and power_mw 52.9. The ss run gave worst_dbc -47.82 dBc,
-wanted_dbm 4.15 dBm (the first cut gave 4.15 dBm), wakeup_ns 123.9 and
-power_mw 30.6. With 5 pF in place of 1.9 pF on VDDS the ss figure was
-1.971 V and the ff figure the same 2.109 V.
+The row is missed at ff by 0.163 V. The same ff run gave worst_dbc
+-42.39 dBc, wanted_dbm 5.71 dBm, wakeup_ns 79.0 and power_mw 57.2.
+The ss run gave worst_dbc -40.77 dBc, wanted_dbm 4.51 dBm, wakeup_ns 151.8
+and power_mw 31.1. TT_TEXT
+
+On the core before that change, with 30 fF LO wire estimates, the same
+attempt gave 2.109 V at ff (the same enable inverter, in path 1, at 36.0 ns)
+and 1.872 V at ss, -40 C (dfrtp_1 reset stack, 31.7 ns).
 
 Largest pair of each part in the burst at ff:
 
 ==============================================  ==========  ================================
 Device                                          Voltage     When
 ==============================================  ==========  ================================
-core path enable inverter (``xpath1.xmep``)     2.109 V     wake-up, 16 ns after PD falls
-core dump pair gate (``xpath3.xmdp``)           2.051 V     wake-up
+core path enable inverter (``xpath3.xmep``)     2.143 V     wake-up, 5.5 ns after PD falls
+core dump pair gate (``xpath3.xmdn``)           2.115 V     wake-up
 bias (``xbias.xmp10``)                          2.038 V     SLEEP rises
-clock gate NAND output (``xclkgate.xm3``)       2.031 V     first clock edges after wake-up
-ring flop slave node (``xff1.xm11``)            2.022 V     first clock edges after wake-up
+clock gate (``xclkgate.xm5``)                   2.029 V     first clock edges after wake-up
 sequencer reset pmos (``xdelay_0.x20``)         2.002 V     PD high, before SLEEP
 ==============================================  ==========  ================================
 
-In the same run VDDO, VDDL and VDDS averaged 1.947, 1.833 and 1.627 V over
+In the same run VDDO, VDDL and VDDS averaged 1.934, 1.833 and 1.628 V over
 the spectrum window and were all at 1.980 V just before PD fell. Of the 200
-devices with the largest pairs, 85 are in logen, 24 in the bias, 21 in the
+devices with the largest pairs, 85 are in logen, 26 in the bias, 21 in the
 core and 17 in the sequencer, nearly all at wake-up.
 
 Analysis
@@ -68,15 +72,17 @@ The logic's own peaks fell from 2.25 V to 2.02 V. The rest no longer
 depends on the logic:
 
 - The largest pair is now in the core. The drain of the enable inverter's
-  pmos (EN_B) goes about 0.13 V below VSS at wake-up while EN sits at VDD.
+  pmos (EN_B) goes about 0.16 V below VSS at wake-up while EN sits at VDD.
   EN_B drives two 640 um dump-pair gates and is held at VSS by a 1 um nmos,
   so the likely cause is coupling from the dump pair's channel and source
   nodes when the tails start. A stronger enable inverter or a capacitor on
   EN_B would reduce it. The core is outside this attempt.
+- The ring flop's largest pair is 2.021 V, at the first clock edges after
+  wake-up.
 - The bias switches its own inverters from VDD at SLEEP edges (2.037 V).
 - A passive feed gives no drop without current, so in power-down every rail
   is back at VDD, and the first edges after PD falls come before the rails
-  have dropped (2.031 V in the clock gate, 2.022 V in the ring). Holding the
+  have dropped (2.029 V in the clock gate). Holding the
   rails low in power-down needs a standing current, and the power-down
   budget has about 0.7 uA left (4.34 uA of 5 uA in the sleep bench at ff).
 - The PD filter swings to VDD while the sequencer runs from VDDS, so the
