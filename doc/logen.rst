@@ -236,5 +236,6 @@ Open problems
   VDDL 1.486 V) LO1 rises 13.6 to 14.0 ps late in three windows 30 ns apart,
   over the 10 ps budget, and the duty error spans -14 to +11 ps. Four more
   NOR3 dummies in rotation, so that every Q sees each input position once,
-  or a smaller VDDL feed are the next steps. The burst at ff has not been
-  checked for skew.
+  or a smaller VDDL feed are the next steps. The burst at tt gives 8.2 ps of
+  skew on LO1 and duty errors of -14.8 to -4.5 ps. The burst at ff has not
+  been checked for skew.

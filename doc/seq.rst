@@ -70,11 +70,11 @@ VDDS in a burst             1.63 V              1.29 V
 ==========================  ==================  ==================
 
 These are means over the burst bench's spectrum window (230 to 330 ns). The
-kit's cells are characterised down
-to 1.28 V at ss. SLEEP and RAMP_EN then swing to VDDS. The bias and logen read
-them correctly because a high level only needs to turn an nmos on in a burst,
-and in power-down, when the high level of SLEEP matters to pmos gates, the
-logic draws no current and VDDS is back at VDD.
+kit's cells are characterised down to 1.28 V at ss. SLEEP and RAMP_EN swing
+to VDDS. In a burst only RAMP_EN is high, and the pmos of the bias inverter
+that it drives sees at most 0.35 V of gate drive (at ff), against a fully on
+nmos. In power-down, where SLEEP holds pmos gates off, the logic draws no
+current and VDDS is back at VDD.
 
 Implementation
 --------------
@@ -185,5 +185,6 @@ VDDS below VDD and takes a slow PD edge.
 took 45 ns to return to VDD through its 8.9 kohm feed, and it was still
 recharging in the sleep bench's window, 150 ns after SLEEP. The bench read
 4.89 uA at ff, 1.98 V, 85 C against 5 uA. With 1.9 pF it reads 4.34 uA
-(``signoff sim signoff/wethex.toml sleep --corner ff``, schematic), and VDDS
-dips to 1.24 V at ss, -40 C in a burst.
+(``signoff sim signoff/wethex.toml sleep --corner ff``, schematic), and
+4.27 uA on the core with the wider DAC and the bias with its VB sink. VDDS
+then dips to 1.24 V at ss, -40 C in a burst.

@@ -42,7 +42,9 @@ ss, 1.62 V, -40 C             ``xdut.xseq.xsleep.x23`` (dfrtp_1 reset stack),   
 The row is missed at ff by 0.163 V. The same ff run gave worst_dbc
 -42.39 dBc, wanted_dbm 5.71 dBm, wakeup_ns 79.0 and power_mw 57.2.
 The ss run gave worst_dbc -40.77 dBc, wanted_dbm 4.51 dBm, wakeup_ns 151.8
-and power_mw 31.1. TT_TEXT
+and power_mw 31.1. At tt, 1.8 V, 27 C the same bench gave 1.949 V (the core
+path enable inverter at 26.9 ns), so the row is met at tt and at ss, -40 C,
+and missed at ff.
 
 On the core before that change, with 30 fF LO wire estimates, the same
 attempt gave 2.109 V at ff (the same enable inverter, in path 1, at 36.0 ns)
@@ -68,7 +70,7 @@ core and 17 in the sequencer, nearly all at wake-up.
 Analysis
 --------
 
-The logic's own peaks fell from 2.25 V to 2.02 V. The rest no longer
+The logic's own peaks fell from 2.25 V to 2.03 V. The rest no longer
 depends on the logic:
 
 - The largest pair is now in the core. The drain of the enable inverter's
@@ -79,12 +81,12 @@ depends on the logic:
   EN_B would reduce it. The core is outside this attempt.
 - The ring flop's largest pair is 2.021 V, at the first clock edges after
   wake-up.
-- The bias switches its own inverters from VDD at SLEEP edges (2.037 V).
+- The bias switches its own inverters from VDD at SLEEP edges (2.038 V).
 - A passive feed gives no drop without current, so in power-down every rail
   is back at VDD, and the first edges after PD falls come before the rails
-  have dropped (2.029 V in the clock gate). Holding the
-  rails low in power-down needs a standing current, and the power-down
-  budget has about 0.7 uA left (4.34 uA of 5 uA in the sleep bench at ff).
+  have dropped (2.029 V in the clock gate). Holding the rails low in
+  power-down needs a standing current, and the power-down budget has under
+  1 uA left (4.27 uA of 5 uA in the sleep bench at ff).
 - The PD filter swings to VDD while the sequencer runs from VDDS, so the
   reset pmos of a dfrtp_1 sees the full PD level on its gate against an
   inner node slightly below VSS (2.002 V). A kit buffer on VDDS after the
