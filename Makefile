@@ -1,7 +1,7 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS := flop nor3 inv clkgate lodrv path dac cascode damper bias
+CELLS := flop nor3 inv clkgate lodrv rail path dac cascode damper bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/wethex.toml
 CORNER ?= tt
@@ -74,8 +74,9 @@ build/extracted/core_merged.spice: build/layout/core.gds build/lvs/core.spice la
 unit:
 	python3 -m pytest -q tests
 
+# The bench has its own watchdog. The timeout also stops a hung simulator, and counts as a failure.
 logic-unit: build/seq/tb_seq
-	vvp -n build/seq/tb_seq
+	timeout 300 vvp -n build/seq/tb_seq
 
 build/seq/tb_seq: tests/seq/tb_seq.sv rtl/seq.sv
 	@mkdir -p build/seq

@@ -12,6 +12,7 @@
 .include build/xschem/flop.spice
 .include build/xschem/nor3.spice
 .include build/xschem/lodrv.spice
+.include build/xschem/rail.spice
 .include spice/logen.spice
 *----------------------------------------------------------------
 * FORCE
@@ -25,23 +26,25 @@ vtail tail 0 0.25
 *----------------------------------------------------------------
 * DUT
 *----------------------------------------------------------------
-xlogen vdd 0 clk sleep lo0 lo1 lo2 lo3 lo4 lo5 sclk logen
+* logen runs from its rails, as in the macro
+xrail vdd 0 0 vddo vddl vdds pds rail
+xlogen vddl 0 clk sleep lo0 lo1 lo2 lo3 lo4 lo5 sclk vddo logen
 *----------------------------------------------------------------
 * LOAD
 *----------------------------------------------------------------
-* one core switch gate and 30 fF of wire on each LO
-xsw0 tail lo0 tail 0 sky130_fd_pr__nfet_01v8 L=0.15 W=120 nf=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
-xsw1 tail lo1 tail 0 sky130_fd_pr__nfet_01v8 L=0.15 W=120 nf=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
-xsw2 tail lo2 tail 0 sky130_fd_pr__nfet_01v8 L=0.15 W=120 nf=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
-xsw3 tail lo3 tail 0 sky130_fd_pr__nfet_01v8 L=0.15 W=120 nf=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
-xsw4 tail lo4 tail 0 sky130_fd_pr__nfet_01v8 L=0.15 W=120 nf=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
-xsw5 tail lo5 tail 0 sky130_fd_pr__nfet_01v8 L=0.15 W=120 nf=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
-cwire0 lo0 0 30f
-cwire1 lo1 0 30f
-cwire2 lo2 0 30f
-cwire3 lo3 0 30f
-cwire4 lo4 0 30f
-cwire5 lo5 0 30f
+* one core switch gate and 150 fF of wire on each LO
+xsw0 tail lo0 tail 0 sky130_fd_pr__nfet_01v8 L=0.15 W=120 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
+xsw1 tail lo1 tail 0 sky130_fd_pr__nfet_01v8 L=0.15 W=120 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
+xsw2 tail lo2 tail 0 sky130_fd_pr__nfet_01v8 L=0.15 W=120 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
+xsw3 tail lo3 tail 0 sky130_fd_pr__nfet_01v8 L=0.15 W=120 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
+xsw4 tail lo4 tail 0 sky130_fd_pr__nfet_01v8 L=0.15 W=120 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
+xsw5 tail lo5 tail 0 sky130_fd_pr__nfet_01v8 L=0.15 W=120 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
+cwire0 lo0 0 150f
+cwire1 lo1 0 150f
+cwire2 lo2 0 150f
+cwire3 lo3 0 150f
+cwire4 lo4 0 150f
+cwire5 lo5 0 150f
 * sequencer clock pins and wire
 csclk sclk 0 20f
 *----------------------------------------------------------------
@@ -57,8 +60,8 @@ csclk sclk 0 20f
 *----------------------------------------------------------------
 * PROBE
 *----------------------------------------------------------------
-.save v(lo0) v(lo1) v(lo2) v(lo3) v(lo4) v(lo5) v(sclk) i(vdd)
-.tran 50p 50n
+.save v(lo0) v(lo1) v(lo2) v(lo3) v(lo4) v(lo5) v(sclk) i(vdd) v(vddl) v(vddo)
+.tran 50p 90n
 
 .control
 set num_threads=1
@@ -68,7 +71,8 @@ rusage trantime tranpoints
 let vmid = vdd/2
 let vlow = 0.1*vdd
 let vhigh = 0.9*vdd
-meas tran r0 when v(lo0)=$&vmid rise=1 td=25n
+* the rails settle within about 50 ns of the start
+meas tran r0 when v(lo0)=$&vmid rise=1 td=65n
 let tref = r0 - 0.3*tclk
 foreach k 0 1 2 3 4 5
   meas tran rise$k when v(lo$k)=$&vmid rise=1 td=$&tref
@@ -85,8 +89,16 @@ foreach k 0 1 2 3 4 5
   let duty_error_ps = (fall$k - rise$k - 2*tclk)*1e12
   echo "lo$k rise_ps = $&rise_ps fall_ps = $&fall_ps skew_rise_ps = $&skew_rise_ps skew_fall_ps = $&skew_fall_ps duty_error_ps = $&duty_error_ps"
 end
-meas tran idd_avg avg i(vdd) from=25n to=37.5n
+meas tran idd_avg avg i(vdd) from=65n to=77.5n
+meas tran vddl_v avg v(vddl) from=65n to=77.5n
+meas tran vddo_v avg v(vddo) from=65n to=77.5n
 let power_mw = -idd_avg*vdd*1e3
 echo "power_mw = $&power_mw"
+echo "vddl_v = $&vddl_v vddo_v = $&vddo_v"
+meas tran lo_max max v(lo0) from=65n to=90n
+meas tran lo_min min v(lo0) from=65n to=90n
+let lo_over_vdd_mv = (lo_max - vdd)*1e3
+let lo_under_vss_mv = -lo_min*1e3
+echo "lo_over_vdd_mv = $&lo_over_vdd_mv lo_under_vss_mv = $&lo_under_vss_mv"
 .endc
 .end
