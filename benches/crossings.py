@@ -24,6 +24,7 @@ DECKS = {
     "startup": ("benches/startup.sp", ["build/xschem/bias.spice"]),
     "logen": ("benches/blocks/logen.sp", []),
     "seq": ("benches/blocks/seq.sp", []),
+    "core": ("benches/core.sp", ["build/extracted/core_merged.spice"]),
 }
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
@@ -34,6 +35,10 @@ def header(devices, passives, supply, temperature):
     for name in ("parameters_fet_%s" % devices, "parameters_res_%s" % passives, "parameters_cap_%s" % passives,
                  "models_global", "models_fet", "models_diodes", "models_resistors", "models_capacitors"):
         lines.append(".include %s" % os.path.join(CONTINUOUS, name + ".spice"))
+    # the discrete resistor models, res_high_po_1p41 among them
+    rescap = {"high": "res_high__cap_high", "low": "res_low__cap_low", "nom": "res_typical__cap_typical"}[passives]
+    for name in (rescap, rescap + "__lin"):
+        lines.append(".include %s" % os.path.join(os.path.dirname(CONTINUOUS), "rescap", name + ".spice"))
     lines.append(".param vdd=%g" % supply)
     lines.append(".temp %g" % temperature)
     return "\n".join(lines) + "\n"
@@ -52,7 +57,7 @@ def adapt(deck_path, cells, crossing):
             line = re.sub(r"\bvdd\s*=\s*\S+", "", line, flags=re.I)
             if not line.split()[1:]:
                 continue
-        line = line.replace("$ROOT", ROOT)
+        line = os.path.expandvars(line.replace("$ROOT", ROOT))
         include = re.match(r"(\s*\.include\s+)(\S+)", line, re.I)
         if include and not os.path.isabs(include.group(2)):
             base = deck_dir if include.group(2).startswith("..") else ROOT
