@@ -16,6 +16,7 @@ BINS = 34                # DC to 4 fLO + fBB
 LOAD_OHMS = 100.0
 CHOKE_HENRY = 1e-6
 LO_PERIOD = 12.5e-9
+SLEEP_CLEAR = 30e-9       # PD reaches the sequencer through a filter of about 10 ns
 ENVELOPE_WINDOW = 100e-9 / 3  # nulls 2 fLO+2fBB and the 30 MHz grid (image, 5th LO sideband, clock)
 
 
@@ -67,7 +68,7 @@ def check_sleep(vectors, params):
     before = params["t_release"] - 1e-9
     if not np.interp(before, time, sleep) > np.interp(before, time, high):
         raise ValueError("SLEEP is not high at PD release, the lead-in is too short")
-    awake = (time > params["t_release"] + 5e-9) & (time < params["t_pd"])
+    awake = (time > params["t_release"] + SLEEP_CLEAR) & (time < params["t_pd"])
     if np.any(sleep[awake] > high[awake]):
         raise ValueError("SLEEP is high during the burst")
     if not sleep[-1] > high[-1]:

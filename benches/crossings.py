@@ -27,18 +27,20 @@ DECKS = {
     "core": ("benches/core.sp", ["build/extracted/core_merged.spice"]),
 }
 
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+PAIR = re.compile(r"([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)(?=\s|$)")
+PREFIX = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s+[A-Za-z_]")
 
 
 def header(devices, passives, supply, temperature):
-    lines = [".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
-    for name in ("parameters_fet_%s" % devices, "parameters_res_%s" % passives, "parameters_cap_%s" % passives,
-                 "models_global", "models_fet", "models_diodes", "models_resistors", "models_capacitors"):
-        lines.append(".include %s" % os.path.join(CONTINUOUS, name + ".spice"))
-    # the discrete resistor models, res_high_po_1p41 among them
+    """The kit's corner library with the crossing's own devices, resistors and capacitors, in the kit's order."""
+    combined = os.path.dirname(CONTINUOUS)
     rescap = {"high": "res_high__cap_high", "low": "res_low__cap_low", "nom": "res_typical__cap_typical"}[passives]
-    for name in (rescap, rescap + "__lin"):
-        lines.append(".include %s" % os.path.join(os.path.dirname(CONTINUOUS), "rescap", name + ".spice"))
+    files = ["continuous/parameters_fet_%s" % devices, "continuous/parameters_res_%s" % passives,
+             "continuous/parameters_cap_%s" % passives]
+    files += ["continuous/models_%s" % name for name in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
+    files += ["corners/%s" % devices, "corners/%s/specialized_cells" % devices, "rescap/" + rescap, "rescap/%s__lin" % rescap]
+    lines = [".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
+    lines += [".include %s" % os.path.join(combined, name + ".spice") for name in files]
     lines.append(".param vdd=%g" % supply)
     lines.append(".temp %g" % temperature)
     return "\n".join(lines) + "\n"
@@ -54,9 +56,10 @@ def adapt(deck_path, cells, crossing):
         if re.match(r"\s*\.lib\b", line, re.I) or re.match(r"\s*\.temp\b", line, re.I):
             continue
         if re.match(r"\s*\.param\b", line, re.I):
-            line = re.sub(r"\bvdd\s*=\s*\S+", "", line, flags=re.I)
-            if not line.split()[1:]:
+            kept_parameters = re.sub(r"\bvdd\s*=\s*\S+", "", line, flags=re.I).split()[1:]
+            if not kept_parameters:
                 continue
+            line = ".param " + " ".join(kept_parameters)
         line = os.path.expandvars(line.replace("$ROOT", ROOT))
         include = re.match(r"(\s*\.include\s+)(\S+)", line, re.I)
         if include and not os.path.isabs(include.group(2)):
@@ -68,11 +71,17 @@ def adapt(deck_path, cells, crossing):
 
 
 def figures(log):
+    """Every "name = value" of the log; a line that opens with a bare word (lo0 rise_ps = ...) prefixes its names."""
     found = {}
     for line in log.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            found[match.group(1)] = float(match.group(2))
+        pairs = PAIR.findall(line)
+        if not pairs or not re.match(r"^\s*[A-Za-z_][A-Za-z0-9_]*(\s+[A-Za-z_][A-Za-z0-9_]*)?\s*=", line):
+            continue
+        prefix = PREFIX.match(line)
+        for name, value in pairs:
+            if name in ("at", "from", "to"):
+                continue
+            found[(prefix.group(1) + "." if prefix else "") + name] = float(value)
     return found
 
 

@@ -116,6 +116,96 @@ now covers it, and the state of that run in this cut.
      - Not built: the core is not drawn yet, so ``rejection`` and
        ``rejection_stretch`` stay on the pending list until the trim bench
        runs on the extracted core.
+   * - C1
+     - 1.8 V stress is coupling into stacked nodes (kit dfrtp master latch,
+       reset stack, mux2, ring flop), not edge overshoot. The LO line also
+       overshot VDD by 28 mV at tt.
+     - blocking
+     - Three recorded attempts: the first cut's measurement, then kit cells
+       from their layouts with a ring flop of inverters and transmission
+       gates, then logic rails below VDD through kit resistors with MIM
+       decoupling and a filtered PD.
+     - Burst bench on the extracted core, ``doc/attempts/stress_1v8_1.rst``
+       to ``_3.rst``. ff: 2.411, 2.251 and 2.143 V; tt 1.949 V and ss,
+       -40 C 1.873 V after attempt 3. Still missed at ff, where the worst
+       pair is the core's enable inverter at wake-up; pending.
+   * - C2
+     - With PD high from time 0 the prescaler is a plain counter and SLEEP
+       stays X in Icarus.
+     - blocking
+     - The delay is one 24-stage shift line that fills with ones.
+     - ``tests/seq/tb_seq.sv`` under ``timeout 300``: PD high from time 0,
+       115 start states of the 24-stage line and all 4096 of a 12-stage
+       copy, RAMP_EN at every change, SLEEP once a PD-high period, a
+       watchdog. 16984 passed, 0 failed.
+   * - C4
+     - The LO lines cross the drawn core, so 30 fF a line was too low, and
+       the TAIL nets had no wire load.
+     - serious
+     - LO drivers sized for 150 fF by the duty and skew budgets; the drawn
+       core's extraction replaces the estimates.
+     - ``benches/blocks/logen.sp`` at 150 fF, schematic: skew 5.4 to 8.5 ps,
+       duty error within 16.3 ps at tt, ss and ff. Extraction: 93 to 97 fF
+       a LO line, 422 fF a TAIL net. In the whole circuit at ss, -40 C, LO1
+       skews 13.6 to 14.0 ps; pending.
+   * - C5b
+     - SLEEP may cut an SCLK pulse short at ss.
+     - minor
+     - None needed.
+     - ``benches/blocks/sclk_cut.sp``: 3.12 ns at ss, -40 C and 2.65 ns at
+       ss, 85 C against the kit flop's 0.64 to 1.16 ns minimum pulse width.
+   * - C7
+     - The production trim ran without mismatch, and its PD and EN sources
+       differed from the burst bench's.
+     - blocking for the trim target
+     - ``make trim`` runs two fixed mismatch samples; PD and EN go through
+       100 ohm in the shared fixture; each EN change settles 60 ns.
+     - ``signoff sim signoff/wethex.toml trim --corner tt`` on the
+       extracted core: worst -44.1 and -43.0 dBc after trim. Open: on one
+       sample a code change across the DAC's major carry moved the image
+       by more than one code's worth (integration notes), while the
+       extracted core's DC gain steps 0.85 % from code 7 to 8 at nominal.
+   * - C8
+     - Wake-up read 0 ns with the output already on, the DC bin was 3 dB
+       low, and several tests could not fail.
+     - serious
+     - Wake-up fails unless the output at release is 1 dB below final; the
+       DC bin is compared as power; new tests.
+     - ``python3 -m pytest tests``: 82 passed.
+   * - C9
+     - numpy 2 was not pinned, and the kit's path was written into scripts.
+     - minor
+     - ``.ci/run`` pins numpy; every script and deck reads ``$PDK_ROOT``.
+     - ``.ci/run`` in a fresh clone with an empty HOME.
+   * - C10
+     - Every deck ran gear with reltol 3e-3 untested.
+     - minor
+     - Every deck now runs reltol 1e-3.
+     - Burst at tt with five tolerance settings (integration notes):
+       spectrum and power within 0.15 dB, stress_1v8 23 mV lower at 1e-3
+       and still falling at tighter settings.
+   * - D1
+     - Extraction renames nodes, so the save list and the asleep start
+       break.
+     - blocking
+     - The save list is built from the simulated netlists; the burst
+       starts asleep through a 340 ns PD-high lead-in.
+     - Burst on the extracted core at tt prints every figure
+       (integration notes).
+   * - D2
+     - The extracted core has one device a finger.
+     - blocking
+     - The project's own merged extraction is signed off
+       (``layout/merge_fingers.py``), with all of Magic's capacitance.
+     - 100 ns whole-circuit run at tt: 63 s on the schematic, 1,160 s on
+       Magic's 5,816-device netlist, 57 s on the 226-device merged one.
+   * - D4
+     - Stronger LO drivers raise overshoot, softer edges break duty.
+     - serious
+     - LO drivers sized for duty and skew and fed from their own rail;
+       each stress attempt is its own record.
+     - The three attempt records; the LO line peak is 3.4 mV below VDD at
+       tt and 28.5 mV below at ff in ``benches/blocks/logen.sp``.
    * - C3
      - Headroom at ss: the pair missed vdsat + 50 mV by 25 and 42 mV at
        -40 C and 85 C, the tail had 0 mV at 85 C, and output power at ss,
@@ -148,7 +238,8 @@ now covers it, and the state of that run in this cut.
      - A linear 1.8 pF estimate from each cascode source to VDD at the core
        level (twice the first estimate, for the doubled cascode), which the
        LVS schematic leaves out.
-     - Schematic burst runs carry it.
+     - Schematic burst runs carry it. Magic extracts the well as a linear
+       0.12 fF/um2 (0.59 pF a side), which the extracted core carries.
    * - C11
      - Smaller items: the degeneration comment, MP13 of the bias in triode
        at full ramp, the chokes' DC drop, file headers.

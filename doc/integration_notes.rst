@@ -17,9 +17,12 @@ cascode source) made it run. The kit's ``diode_pw2nd_05v5`` in their place
 stalled as well. The cascode sources float while the tails are off, and
 the diode models do not converge there.
 
-Fix: the diodes are left out of the cascode schematic. The junction
-capacitance they stood for (a few pF on each cascode source) is missing
-from the schematic figures until the drawn core is extracted.
+Fix: the diodes are left out of the cascode schematic. The core level
+carries a linear 1.8 pF estimate from each cascode source to VDD in their
+place, which only the schematic runs use. The extracted core carries the
+well as Magic extracts it, a linear area term of 0.12 fF/um2 (0.59 pF a
+side, 0.91 and 0.93 pF from SP and SN to VDD in all), so the junction's
+voltage dependence is not simulated.
 
 Transient stalls when SLEEP shuts the bias loop
 -----------------------------------------------

@@ -129,6 +129,16 @@ def test_sleep_during_the_burst_fails(tmp_path):
         burst_post.measure(str(run))
 
 
+def test_sleep_clears_through_the_pd_filter(tmp_path):
+    # SLEEP falls 20 ns after release, inside the filter allowance; 40 ns is too late
+    release = 20e-9
+    passing = make_run(tmp_path / "a", sleep=lambda t: np.where((t < release + 20e-9) | (t > 460e-9), 1.8, 0.0))
+    burst_post.measure(str(passing))
+    late = make_run(tmp_path / "b", sleep=lambda t: np.where((t < release + 40e-9) | (t > 460e-9), 1.8, 0.0))
+    with pytest.raises(ValueError, match="during"):
+        burst_post.measure(str(late))
+
+
 def test_output_on_at_release_fails(tmp_path):
     # full output before PD release: no wake-up to time, so the run must not pass as 0 ns
     with pytest.raises(ValueError, match="release"):

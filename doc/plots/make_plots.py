@@ -33,7 +33,7 @@ def main(directory, label):
     axis.vlines(frequencies, -90, levels, color="tab:blue")
     axis.axhline(-30, color="tab:red", linestyle="--", linewidth=1)
     axis.set_ylim(-90, 5)
-    finish(figure, axis, "frequency (MHz)", "level (dBc)", "Output spectrum, %s, schematic" % label, "spectrum.png")
+    finish(figure, axis, "frequency (MHz)", "level (dBc)", "Output spectrum, %s" % label, "spectrum.png")
 
     # WAKE-UP
     centres, amplitude = burst_post.wake_envelope(time, differential, params, time[-1])
@@ -43,7 +43,7 @@ def main(directory, label):
     axis.axvline(200, color="tab:red", linestyle="--", linewidth=1)
     axis.set_ylim(-30, 10)
     finish(figure, axis, "time after PD falls (ns)", "90 MHz output (dBm)",
-           "Wake-up and power-down, %s, schematic" % label, "wakeup.png")
+           "Wake-up and power-down, %s" % label, "wakeup.png")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,116 @@
+Crossings
+=========
+
+Before the corners were taken as closed, the shortest bench of each block
+was run once at the crossings that the operating ranges allow, outside CI.
+Every figure below is from ``python3 benches/crossings.py``, which swaps
+each deck's own model line, supply and temperature for the kit's
+continuous models at the crossing and runs it in ngspice. The bias, LO
+generator and sequencer are schematics, the core is its merged extraction.
+
+============================  =========  ===============  ======  =====
+Crossing                      Devices    R and C          Supply  Temp
+============================  =========  ===============  ======  =====
+slow_cold                     ss         high             1.62 V  -40 C
+fast_hot_low_supply           ff         low              1.62 V  85 C
+slow_devices_fast_passives    ss         low              1.62 V  -40 C
+fast_devices_slow_passives    ff         high             1.98 V  85 C
+============================  =========  ===============  ======  =====
+
+Results
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block and figure
+     - Limit or budget
+     - slow_cold
+     - fast_hot_low_supply
+     - slow_devices_fast_passives
+     - fast_devices_slow_passives
+   * - bias, start-up current (``benches/startup.sp``)
+     - at least 1 uA
+     - 8.19 uA
+     - 11.44 uA
+     - 10.10 uA
+     - 10.29 uA
+   * - bias, full diode current (``benches/blocks/bias_ramp.sp``)
+     -
+     - 159.9 uA
+     - 216.8 uA
+     - 196.9 uA
+     - 188.3 uA
+   * - bias, wake to 90 %
+     -
+     - 128.7 ns
+     - 98.8 ns
+     - 104.8 ns
+     - 97.0 ns
+   * - bias, RAMP_EN falling to 1 %
+     - before SLEEP (300 ns)
+     - 270.5 ns
+     - 215.1 ns
+     - 202.9 ns
+     - 221.5 ns
+   * - bias, ramp-down span 90 to 10 %
+     - at least 80 ns at ff
+     - 107.4 ns
+     - 84.9 ns
+     - 78.1 ns
+     - 99.6 ns
+   * - bias, residue at SLEEP
+     -
+     - 0.46 %
+     - 0.21 %
+     - 0.03 %
+     - 0.19 %
+   * - LO generator, largest phase skew (``benches/blocks/logen.sp``)
+     - 10 ps
+     - 6.5 ps
+     - 8.2 ps
+     - 9.1 ps
+     - 5.4 ps
+   * - LO generator, largest duty error
+     - 20 ps
+     - 13.1 ps
+     - 8.1 ps
+     - 24.2 ps
+     - 8.9 ps
+   * - sequencer, PD high to SLEEP (``benches/blocks/seq.sp``)
+     - about 300 ns
+     - 289.8 ns
+     - 289.7 ns
+     - 289.8 ns
+     -
+   * - core alone, worst product (``benches/core.sp``)
+     - -30 dBc
+     - -43.28 dBc
+     - -44.26 dBc
+     - -44.08 dBc
+     - -42.55 dBc
+   * - core alone, wanted sideband
+     -
+     - 6.06 dBm
+     - 4.69 dBm
+     - 6.32 dBm
+     - 4.77 dBm
+
+Every block works at every crossing, and neither block row (start-up
+current and the core's worst product) is missed there. Three figures
+need a note:
+
+- The LO duty error is 24.2 ps with slow devices and fast passives, over
+  the 20 ps budget. The logic rails are fed through poly resistors, which
+  are low at this crossing, so the drivers see a higher rail than their
+  tuning assumed. It stands in the pending list as a budget miss. The
+  whole-circuit rows were not run at this crossing.
+- The ramp-down span is 78.1 ns at the same crossing. The 80 ns floor is
+  set at ff, where the choke L di/dt is largest, and at ff the span is
+  87.6 ns (bias design note).
+- The core bench feeds VB from a fixed 208 uA, so the core's wanted
+  sideband at the crossings shows the core alone and not the tail spread
+  of the bias.
+
+The sequencer's run at fast devices with slow passives did not finish
+before this table was written and is not in it.

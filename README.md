@@ -54,28 +54,31 @@ Rows that are not met or not built stand in `signoff/pending` with their reasons
 | BB0 to BB5 | analog input | six-phase baseband, VCM 1.25 V, full scale 0.125 V peak on each pin |
 | OUTP, OUTN | analog output | open drains of the cascode pair |
 
-The benches drive CLK from 0 to VDD with 100 ps edges through 50 ohm and each BB pin through 100 ohm.
+The benches drive CLK from 0 to VDD with 100 ps edges through 50 ohm, each BB pin through 100 ohm and PD and every EN pin through 100 ohm. Each choke is 1 uH with 0.5 ohm in series and a parallel loss for Q 30 at 90 MHz. Inside the macro the LO drivers, the LO generator and the sequencer run from rails fed from VDD through kit resistors (VDDO, VDDL, VDDS), and PD reaches the sequencer through an RC filter of about 10 ns.
 
 ## Use
 
-Tools: ngspice, xschem, Yosys with read_slang, Icarus Verilog, Python 3 with NumPy and pytest, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off tool the project needs. The sign-off's last line is its verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+Tools: ngspice, xschem, Magic, Yosys with read_slang, Icarus Verilog, Python 3 with NumPy and pytest, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off tool the project needs. The sign-off's last line is its verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 ```
+make layout           # core GDS, its LVS schematic and the merged extraction the benches simulate
 make burst            # whole-circuit burst at tt (CORNER=ss or ff for the others)
-make test             # unit tests, the sequencer's Icarus bench, and signoff run on signoff/wethex.toml
-make trim             # production trim at tt: codes, and the worst product before and after
+make test             # unit tests, the sequencer's Icarus bench, signoff run on signoff/core.toml and signoff/wethex.toml
+make trim             # production trim at tt on two fixed mismatch samples: codes, worst product before and after
+python3 benches/crossings.py   # each block's shortest bench at the crossings of the operating ranges
 ```
 
-`.ci/run` installs what the run needs, builds everything from source, runs `make test` and prints `signoff/pending`.
+`.ci/run` installs what the run needs, builds everything from source (xschem netlists, the Yosys mapping, the layout and its extraction), runs `make test` and prints `signoff/pending`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf cells: path, dac, cascode, damper, bias, flop, nor3, inv, clkgate, lodrv |
+| xschem/ | leaf cells: path, dac, cascode, damper, bias, rail, flop, nor3, inv, clkgate, lodrv |
 | spice/ | levels above the leaves: logen, core, top (`wethex`) |
+| layout/ | Magic script of the core, the finger merge of its extraction, the layout plot |
 | rtl/ | sequencer and its Yosys mapping to sky130_fd_sc_hd |
-| benches/ | sign-off decks (burst, sleep, startup), the trim command, the measurement scripts, block and review decks |
-| signoff/ | configuration, the copy of the locked limits, the pending list |
-| tests/ | unit tests of the measurements, the sequencer's Icarus bench |
-| doc/ | design notes, design review, datasheet |
+| benches/ | sign-off decks (burst, sleep, startup, core), the trim command, the measurement scripts, the crossings runner, block and review decks |
+| signoff/ | configurations, the copies of the locked limits, the pending list |
+| tests/ | unit tests, their cases, the planted faults, the sequencer's Icarus bench |
+| doc/ | design notes, stress attempts, crossings, design review, datasheet |
