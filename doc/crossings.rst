@@ -82,7 +82,7 @@ Results
      - 289.8 ns
      - 289.7 ns
      - 289.8 ns
-     -
+     - 289.6 ns
    * - core alone, worst product (``benches/core.sp``)
      - -30 dBc
      - -43.28 dBc
@@ -111,6 +111,3 @@ need a note:
 - The core bench feeds VB from a fixed 208 uA, so the core's wanted
   sideband at the crossings shows the core alone and not the tail spread
   of the bias.
-
-The sequencer's run at fast devices with slow passives did not finish
-before this table was written and is not in it.
