@@ -10,9 +10,11 @@ chokes. The wanted sideband is at 90 MHz. A four-bit tail DAC in each path
 trims the path gains, and a sequencer ramps the tail currents on every
 power-down and wake-up.
 
-Every figure below is from the schematic netlists with estimated wire
-loads, simulated in ngspice. No layout exists yet, so there are no
-extracted figures.
+Every whole-circuit figure below simulates the drawn core's extraction
+(fingers merged, all of Magic's wiring capacitance) in ngspice, with the
+bias, LO generator, logic rails and sequencer as schematics and the
+sequencer's kit cells extracted from the kit's layouts. The figures come
+from the ``.ci/run`` pass of commit 209f66c in a fresh clone.
 
 Operating conditions
 --------------------
@@ -26,41 +28,53 @@ Clock CLK                   480 MHz, 0 to VDD    100 ps edges, 50 ohm source
 Baseband common mode        1.25 V               every BB pin
 Baseband amplitude          0.125 V peak         each pin, full scale
 Baseband source             100 ohm              each pin
+PD and EN sources           100 ohm              each pin
 Load                        100 ohm              differential, 1 uH chokes with
-                                                 Q 30 from each output to VDD
+                                                 0.5 ohm and Q 30 from each
+                                                 output to VDD
 ==========================  ===================  ==============================
 
 Performance
 -----------
 
 Mid-scale trim codes, every path enabled. Runs of the burst bench
-(``benches/burst.sp``) by ``signoff sim signoff/wethex.toml burst`` at the
-corner given, and of the sleep and startup benches, on the schematic.
+(``benches/burst.sp``), the sleep bench and the startup bench by
+``signoff run signoff/wethex.toml``, extracted core.
 
 ==============================  =========  =========  =========  =========  ===========
 Figure                          tt 27 C    ss -40 C   ss 85 C    ff 85 C    Limit
 ==============================  =========  =========  =========  =========  ===========
-Worst product, DC to 330 MHz    -44.6 dBc  -48.2 dBc  -40.2 dBc  -45.1 dBc  -30 dBc
-Wanted sideband, 90 MHz         5.33 dBm   4.15 dBm   3.50 dBm   5.09 dBm   3 dBm at ss
-Wake-up to within 1 dB          78.6 ns    114.3 ns   107.6 ns   62.0 ns    200 ns
-Supply power in a burst         43.3 mW    30.5 mW    34.7 mW    53.0 mW    55 mW at tt
-Largest 1.8 V device voltage    2.264 V    2.041 V    2.059 V    2.411 V    1.98 V
-Largest 5 V device voltage      1.176 V    1.280 V    1.149 V    1.092 V    5.5 V
-Power-down current                                               4.27 uA    5 uA at ff
-Bias loop current at start-up   10.3 uA    8.1 uA                12.5 uA    1 uA
+Worst product, DC to 330 MHz    -43.8 dBc  -39.7 dBc  -44.0 dBc  -45.4 dBc  -30 dBc
+Wanted sideband, 90 MHz         5.94 dBm   4.53 dBm   4.59 dBm   5.88 dBm   3 dBm at ss
+Wake-up to within 1 dB          107.1 ns   159.9 ns   143.3 ns   84.0 ns    200 ns
+Supply power in a burst         46.9 mW    31.1 mW    37.8 mW    57.8 mW    55 mW at tt
+Largest 1.8 V device voltage    1.940 V    see note   1.781 V    2.143 V    1.98 V
+Largest 5 V device voltage      1.303 V    1.335 V    1.263 V    1.288 V    5.5 V
+Power-down current                                               4.71 uA    5 uA at ff
+Bias loop current at start-up   10.3 uA    8.2 uA                12.5 uA    1 uA
 ==============================  =========  =========  =========  =========  ===========
 
-The worst product is the 3fLO sideband at 270 MHz (210 MHz at ss, 85 C),
-which the 1/3 duty removes only as far as the LO edges allow. The 1.8 V
-device row is missed: inner nodes of clocked standard cells in the
-sequencer reach those voltages, see the design review (R3).
+The worst product is the 3fLO sideband at 270 MHz, which the 1/3 duty
+removes only as far as the LO edges allow. The 1.8 V device row is missed
+at ff, where the supply equals the limit. The largest pair is the core's
+enable inverter at wake-up, then the bias and the clock gate, after three
+recorded attempts (logic rails below VDD among them). At ss, -40 C the
+bench reads 72.66 V, which is no circuit voltage: the operating point
+fails with PD high from time zero and two inner nodes of the sequencer's
+extracted flops spike within the first 6 ns.
+
+The drawn core alone (``benches/core.sp``, nominal devices, LO and
+baseband from the bench) gives -41.3, -42.8 and -40.8 dBc at tt, ss and
+ff and 5.98 dBm at tt. It measures 481.4 by 240.6 um.
 
 Modes
 -----
 
 - Power-down (PD high): RAMP_EN falls at once and the tail currents ramp
-  down over about 100 ns. SLEEP rises 24 SCLK cycles (300 ns) after PD,
-  which gates the clock, forces every LO low and shuts the bias loop.
+  down over about 90 to 110 ns, to 1 % of full within 200 to 270 ns at
+  every corner. SLEEP rises 24 SCLK cycles (about 290 ns) after PD, which
+  gates the clock, forces every LO low and shuts the bias loop; under
+  0.5 % of the tail is left then.
 - Wake-up (PD low): SLEEP and every delay stage clear at once, the LO is
   legal within 5 clock cycles, the bias loop starts and the tails ramp up.
 - Trim: EN selects one path, the other five dump their tails into their
@@ -70,17 +84,18 @@ Gain trim
 ---------
 
 The trim bench (``benches/trim.py``) measures each path alone at 27 C and
-1.8 V, picks the codes and holds them for a burst at the corner. On the
-schematic core with two mismatch samples the worst product after trim is
--43.9 and -44.9 dBc at tt, -43.9 and -46.4 dBc at ss and -44.8 and
--45.5 dBc at ff, from a path gain spread of 1.3 to 2.3 % before trim
-(``.ci/run``, trim bench).
+1.8 V with the other five dumping their tails, picks the codes and holds
+them for a burst at the corner. On the extracted core with two fixed
+mismatch samples the worst product after trim is -43.40 and -43.34 dBc at
+tt, -40.19 and -39.39 dBc at ss and -44.72 and FF2 dBc at ff, with every
+code 7 to 9. ``make trim`` runs it at tt and prints the worst product
+before and after.
 
-Each path has a tail of 117 base units and binary units of 1, 2, 4 and 8,
-so code 8 is mid-scale. At tt one code moves the path gain by about
-0.53 % (measured on path 0 between codes 8 and 12 by the trim bench), so
-the range is about +-4 %, short of the +-6 % budget, because the pair's
-gain grows more slowly than its tail current.
+Each path's tail at code 8 is 1984 um of 8/0.5 fingers. One code is a
+unit of 32 um (1.6 % of the tail), which moves the path gain by 0.97 % at
+tt (``benches/review/dac_step.sp``, schematic), so codes 15 and 0 reach
++6.8 % and -8.7 %. On one mismatch sample the trim did not improve the
+worst product, see the integration notes.
 
 Plots
 -----

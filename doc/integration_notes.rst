@@ -134,6 +134,30 @@ excursion at wake-up from 0.044 V to 0.117 V. The worst product moved from
 -44.6 to -46.4 dBc in the same pair of runs, which also differ in the
 asleep start.
 
+SLEEP check against the PD filter
+---------------------------------
+
+The first whole ``.ci/run`` with every block merged left the burst rows
+unjudged at tt and ss. The post script required SLEEP to be low 5 ns
+after PD release, but PD now reaches the sequencer through an RC filter of
+about 10 ns, and at tt SLEEP was still at 1.70 V 5 ns after release and 0
+by 20 ns. Fix: SLEEP must be low from 30 ns after release; a test runs a
+SLEEP that clears after 20 ns (passes) and after 40 ns (fails).
+
+Operating point of the sequencer at ss, -40 C
+---------------------------------------------
+
+In the same run the burst at ss, -40 C read stress_1v8 as 72.66 V. The
+operating point with PD high from time zero fails there, ngspice falls
+back to a transient operating point, and two inner nodes of the extracted
+dfrtp cells (``xdelay_4`` and ``xdelay_17``, node a_639_47) spike to 72 V
+at 2.2 ns before the delay line settles. A PD-low pulse at time zero gives
+the flops a defined state, but then the bias sits at full ramp in the
+operating point while the LO ring starts from an unknown state, and a
+40 ns trial at ss put 6.3 V on OUTP, so it was not adopted. Not fixed: the
+figure stands in the pending list with the stress row, and every other
+figure of that run is unaffected (stress_5v0 1.335 V).
+
 Production trim without mismatch
 --------------------------------
 

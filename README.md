@@ -24,23 +24,28 @@ Wethex is a trimmed SKY130 hard macro for a burst-mode transmitter: a six-path p
 
 ## Results
 
-Every figure is from the schematic netlists with estimated wire loads (no layout exists yet), mid-scale trim, from `signoff sim signoff/wethex.toml BENCH --corner CORNER` runs of the bench named.
+The core (paths, tail banks, cascode, damper) is drawn in Magic and every whole-circuit figure below simulates its extraction with the fingers merged; the bias, LO generator, rails and sequencer are schematics, with the sequencer's kit cells extracted from the kit's layouts. Mid-scale trim except the trim rows. Every figure comes from the `.ci/run` pass of commit 209f66c in a fresh clone (`signoff run` of both configurations).
 
 | Row | Limit | tt 27 C | ss -40 C | ss 85 C | ff 85 C | Bench | State |
 |---|---|---|---|---|---|---|---|
-| function_typical, function_corners: worst product DC to 330 MHz | -30 dBc | -44.6 | -48.2 | -40.2 | -45.1 | burst | met |
-| output_power: wanted sideband at 90 MHz | 3 dBm at ss | 5.33 | 4.15 | 3.50 | 5.09 | burst | met |
-| wakeup: PD low to within 1 dB | 200 ns | 78.6 | 114.3 | 107.6 | 62.0 | burst | met |
-| power: supply power in a burst | 55 mW at tt | 43.3 | 30.5 | 34.7 | 53.0 | burst | met |
-| stress_1v8: largest 1.8 V device voltage | 1.98 V | 2.264 | 2.041 | 2.059 | 2.411 | burst | missed |
-| stress_5v0: largest 5 V device voltage | 5.5 V | 1.176 | 1.280 | 1.149 | 1.092 | burst | met |
-| pd_current: power-down current | 5 uA at ff | | | | 4.27 | sleep | met |
-| bias_startup: loop current 300 ns after start | 1 uA | 10.3 | 8.1 | | 12.5 | startup | met |
-| rejection: worst product after trim, two mismatch samples | -30 dBc | -43.9, -44.9 | -43.9, -46.4 | | -44.8, -45.5 | trim | open: schematic core, the row needs the extracted one |
-| rejection_stretch (stretch, gates nothing) | -40 dBc at tt | not measured | | | | trim | needs the extracted core |
+| function_typical, function_corners: worst product DC to 330 MHz | -30 dBc | -43.80 | -39.74 | -44.04 | -45.35 | burst | met |
+| output_power: wanted sideband at 90 MHz | 3 dBm at ss | 5.94 | 4.53 | 4.59 | 5.88 | burst | met |
+| wakeup: PD low to within 1 dB | 200 ns | 107.1 | 159.9 | 143.3 | 84.0 | burst | met |
+| power: supply power in a burst | 55 mW at tt | 46.88 | 31.10 | 37.83 | 57.84 | burst | met |
+| stress_1v8: largest 1.8 V device voltage | 1.98 V | 1.940 | 72.66 (numerical, see below) | 1.781 | 2.143 | burst | missed after three attempts |
+| stress_5v0: largest 5 V device voltage | 5.5 V | 1.303 | 1.335 | 1.263 | 1.288 | burst | met |
+| pd_current: power-down current | 5 uA at ff | | | | 4.71 | sleep | met |
+| bias_startup: loop current 300 ns after start | 1 uA | 10.32 | 8.19 | | 12.51 | startup | met |
+| rejection: worst product after trim, two mismatch samples | -30 dBc | -43.40, -43.34 | -40.19, -39.39 | | -44.72, FF2 | trim | met |
+| rejection_stretch (stretch, gates nothing) | -40 dBc at tt | -43.40, -43.34 | | | | trim | met |
+| core_function: the drawn core alone (signoff/core.toml) | -30 dBc | -41.26 | -42.76 | | -40.82 | core | met |
 | model_agreement, logic rows | | | | | | | not built |
 
-Rows that are not met or not built stand in `signoff/pending` with their reasons. The design review and its runs are in `doc/design_review.rst`, the datasheet in `doc/datasheet.rst`.
+The drawn core passes DRC, LVS and extraction in `signoff run signoff/core.toml` (115,579 um2, 17.6 pF of wiring), which also catches its planted layout fault. The whole-circuit configuration catches the planted bias fault.
+
+stress_1v8 is missed at ff. Its three attempts are recorded in `doc/attempts/`: the first cut's measurement, the kit cells simulated from their layouts with a new ring flop, and logic rails below VDD with a filtered PD. The worst pair at ff is now in the core's enable inverter at wake-up. The 72.66 V at ss, -40 C is not a circuit voltage: at that corner the operating point fails with PD high from time zero, ngspice falls back to a transient operating point, and two inner nodes of the sequencer's extracted dfrtp cells spike within the first 6 ns of the lead-in. It is listed with the row in `signoff/pending`.
+
+Rows that are not met or not built, and the budgets that are missed, stand in `signoff/pending` with their reasons. The design review and its runs are in `doc/design_review.rst`, the crossings in `doc/crossings.rst`, the datasheet in `doc/datasheet.rst`.
 
 ## Pins
 
