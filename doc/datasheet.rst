@@ -87,7 +87,7 @@ The trim bench (``benches/trim.py``) measures each path alone at 27 C and
 1.8 V with the other five dumping their tails, picks the codes and holds
 them for a burst at the corner. On the extracted core with two fixed
 mismatch samples the worst product after trim is -43.40 and -43.34 dBc at
-tt, -40.19 and -39.39 dBc at ss and -44.72 and FF2 dBc at ff, with every
+tt, -40.19 and -39.39 dBc at ss and -44.72 and -44.73 dBc at ff, with every
 code 7 to 9. ``make trim`` runs it at tt and prints the worst product
 before and after.
 

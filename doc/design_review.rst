@@ -74,7 +74,8 @@ now covers it, and the state of that run in this cut.
        extracted flops, a 100 ns run takes 57 s on the merged extraction
        (63 s on the schematic core, D2), but a whole ``.ci/run`` in a fresh
        clone on 8 cores took 47.4 minutes and 222.7 CPU-minutes (commit
-       5dacadc, CI1 below) and CI2_TIME. Each burst takes about 15
+       5dacadc) and 49.1 minutes and 245.7 CPU-minutes (commit 209f66c,
+       the run behind the README's figures). Each burst takes about 15
        CPU-minutes and each trim sample about 20. Open and pending: over
        the 150 CPU-minutes that a 2-core machine allows. Not yet tried:
        the plain kit netlists for the sequencer in the trim decks (PD is
@@ -119,7 +120,7 @@ now covers it, and the state of that run in this cut.
      - ``benches/trim.py`` trims and bursts the extracted core under two
        fixed mismatch samples at every corner. CI run of commit 209f66c:
        -43.40 and -43.34 dBc at tt, -40.19 and -39.39 dBc at ss, -44.72
-       and FF2 dBc at ff; ``rejection`` is met and the stretch row
+       and -44.73 dBc at ff; ``rejection`` is met and the stretch row
        (-40 dBc at tt) too.
    * - C1
      - 1.8 V stress is coupling into stacked nodes (kit dfrtp master latch,
@@ -176,7 +177,8 @@ now covers it, and the state of that run in this cut.
      - serious
      - Wake-up fails unless the output at release is 1 dB below final; the
        DC bin is compared as power; new tests.
-     - ``python3 -m pytest tests``: 82 passed.
+     - ``python3 -m pytest tests``: 83 passed in the CI run of commit
+       209f66c.
    * - C9
      - numpy 2 was not pinned, and the kit's path was written into scripts.
      - minor

@@ -36,7 +36,7 @@ The core (paths, tail banks, cascode, damper) is drawn in Magic and every whole-
 | stress_5v0: largest 5 V device voltage | 5.5 V | 1.303 | 1.335 | 1.263 | 1.288 | burst | met |
 | pd_current: power-down current | 5 uA at ff | | | | 4.71 | sleep | met |
 | bias_startup: loop current 300 ns after start | 1 uA | 10.32 | 8.19 | | 12.51 | startup | met |
-| rejection: worst product after trim, two mismatch samples | -30 dBc | -43.40, -43.34 | -40.19, -39.39 | | -44.72, FF2 | trim | met |
+| rejection: worst product after trim, two mismatch samples | -30 dBc | -43.40, -43.34 | -40.19, -39.39 | | -44.72, -44.73 | trim | met |
 | rejection_stretch (stretch, gates nothing) | -40 dBc at tt | -43.40, -43.34 | | | | trim | met |
 | core_function: the drawn core alone (signoff/core.toml) | -30 dBc | -41.26 | -42.76 | | -40.82 | core | met |
 | model_agreement, logic rows | | | | | | | not built |
