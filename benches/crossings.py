@@ -4,8 +4,11 @@ import subprocess
 import sys
 import tempfile
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import kit  # noqa: E402
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CONTINUOUS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "combined", "continuous")
 
 # CROSSINGS
 # name: (devices, resistors and capacitors, supply, temperature)
@@ -32,15 +35,10 @@ PREFIX = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s+[A-Za-z_]")
 
 
 def header(devices, passives, supply, temperature):
-    """The kit's corner library with the crossing's own devices, resistors and capacitors, in the kit's order."""
-    combined = os.path.dirname(CONTINUOUS)
-    rescap = {"high": "res_high__cap_high", "low": "res_low__cap_low", "nom": "res_typical__cap_typical"}[passives]
-    files = ["continuous/parameters_fet_%s" % devices, "continuous/parameters_res_%s" % passives,
-             "continuous/parameters_cap_%s" % passives]
-    files += ["continuous/models_%s" % name for name in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
-    files += ["corners/%s" % devices, "corners/%s/specialized_cells" % devices, "rescap/" + rescap, "rescap/%s__lin" % rescap]
-    lines = [".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
-    lines += [".include %s" % os.path.join(combined, name + ".spice") for name in files]
+    """The kit's corner models with the crossing's own devices, resistors and capacitors."""
+    if not os.environ.get("PDK_ROOT"):
+        raise SystemExit("PDK_ROOT is not set")
+    lines = kit.model_lines("%s_%s" % (devices, passives), os.environ["PDK_ROOT"])
     lines.append(".param vdd=%g" % supply)
     lines.append(".temp %g" % temperature)
     return "\n".join(lines) + "\n"
