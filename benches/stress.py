@@ -144,19 +144,20 @@ def devices(subckts, top):
     return found
 
 
-def worst(vectors, found, kind, start=None):
-    """Largest voltage across any terminal pair of the devices of one class.
+def device_peaks(vectors, found, kind, start=None):
+    """Each device's own worst terminal pair, as (volts, device, pair, time), in netlist order.
 
-    Returns (volts, device, pair, time). Pairs shared by several devices are computed once.
+    Pairs of nodes shared by several devices are computed once.
     """
     time = vectors["time"]
     mask = slice(None) if start is None else time >= start
     cache = {}
-    best = (-1.0, None, None, None)
+    peaks = []
     for name, device_kind, _, terminals in found:
         if device_kind != kind:
             continue
         names = list(terminals)
+        best = None
         for first in range(len(names)):
             for second in range(first + 1, len(names)):
                 a = terminals[names[first]]
@@ -169,10 +170,21 @@ def worst(vectors, found, kind, start=None):
                     index = int(np.argmax(difference))
                     cache[key] = (float(difference[index]), float(time[mask][index]))
                 volts, at = cache[key]
-                if volts > best[0]:
+                if best is None or volts > best[0]:
                     best = (volts, name, names[first] + names[second], at)
-    if best[1] is None:
+        if best is not None:
+            peaks.append(best)
+    if not peaks:
         raise ValueError("no %s device in the netlist" % kind)
+    return peaks
+
+
+def worst(vectors, found, kind, start=None):
+    """Largest voltage across any terminal pair of the devices of one class, as (volts, device, pair, time)."""
+    best = None
+    for peak in device_peaks(vectors, found, kind, start):
+        if best is None or peak[0] > best[0]:
+            best = peak
     return best
 
 
@@ -181,29 +193,7 @@ def ranked(vectors, found, kind, count, start=None):
 
     Each entry is (volts, device, pair, time) for that device's own worst pair.
     """
-    time = vectors["time"]
-    mask = slice(None) if start is None else time >= start
-    entries = []
-    for name, device_kind, _, terminals in found:
-        if device_kind != kind:
-            continue
-        names = list(terminals)
-        best = None
-        for first in range(len(names)):
-            for second in range(first + 1, len(names)):
-                a, b = terminals[names[first]], terminals[names[second]]
-                if a == b:
-                    continue
-                difference = np.abs(rawfile.node(vectors, a)[mask] - rawfile.node(vectors, b)[mask])
-                index = int(np.argmax(difference))
-                if best is None or difference[index] > best[0]:
-                    best = (float(difference[index]), name, names[first] + names[second], float(time[mask][index]))
-        if best is not None:
-            entries.append(best)
-    if not entries:
-        raise ValueError("no %s device in the netlist" % kind)
-    entries.sort(key=lambda entry: -entry[0])
-    return entries[:count]
+    return sorted(device_peaks(vectors, found, kind, start), key=lambda entry: -entry[0])[:count]
 
 
 SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
