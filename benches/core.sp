@@ -40,13 +40,15 @@ rbb2 bb2_source bb2 100
 rbb3 bb3_source bb3 100
 rbb4 bb4_source bb4 100
 rbb5 bb5_source bb5 100
-* enables high, code 8 in every path
+* enables high, code 8 in every path, then code 4 for the DAC's gain
 ven en 0 {vdd}
+vbit2 bit2 0 0
+vbit3 bit3 0 {vdd}
 *----------------------------------------------------------------
 * DUT AND LOAD
 *----------------------------------------------------------------
 xcore vdd 0 outp outn vb bb0 bb1 bb2 bb3 bb4 bb5 lo0 lo1 lo2 lo3 lo4 lo5 en en en en en en
-+ 0 0 0 en 0 0 0 en 0 0 0 en 0 0 0 en 0 0 0 en 0 0 0 en core
++ 0 0 bit2 bit3 0 0 bit2 bit3 0 0 bit2 bit3 0 0 bit2 bit3 0 0 bit2 bit3 0 0 bit2 bit3 core
 * 1 uH chokes with Q 30 at 90 MHz, 100 ohm differential load
 lchoke_p vdd choke_p 1u
 rchoke_p choke_p outp 18.85
@@ -58,6 +60,7 @@ rload outp outn 100
 *----------------------------------------------------------------
 .option method=gear reltol=3e-3 vntol=1e-5 abstol=1e-10
 .save v(outp) v(outn)
+.csparam vdd={vdd}
 .tran 20p 300n 200n 50p
 .control
 set num_threads=1
@@ -82,5 +85,21 @@ let worst_dbc = vecmax(dbc)
 let wanted_dbm = 10*log10(amplitude[9]^2/(2*100)/1e-3)
 echo "worst_dbc = $&worst_dbc"
 echo "wanted_dbm = $&wanted_dbm"
+
+* CODE 4
+* Code 4 against code 8 crosses the major carry, so the MSB group's weight shows.
+let wanted_mid = amplitude[9]
+set wanted_mid = "$&wanted_mid"
+alter vbit3 dc=0
+alter vbit2 dc=$&vdd
+run
+linearize v(outp) v(outn)
+let count = length(time) - 1
+let tw = time[0,count-1] - time[0]
+let vd = v(outp)[0,count-1] - v(outn)[0,count-1]
+let phase = 2*pi*9*10e6*tw
+let wanted_low = sqrt(mean(vd*cos(phase))^2 + mean(vd*sin(phase))^2)*2
+let dac_step_pct = 100*(1 - wanted_low/$wanted_mid)/4
+echo "dac_step_pct = $&dac_step_pct"
 .endc
 .end

@@ -1,7 +1,9 @@
 * OPTIONS
 * Gear, because the default trapezoid aborts on the switched tails. Against 1e-3,
-* reltol 3e-3 moved the stress_1v8 peak by 23 mV at tt.
-.option method=gear reltol=1e-3 vntol=1e-5 abstol=1e-10 klu
+* reltol 3e-3 moved the stress_1v8 peak by 23 mV at tt. trtol 20 takes about a
+* fifth fewer time points, and at tt moved the worst product by 0.06 dB and the
+* stress_1v8 peak by 2.6 mV.
+.option method=gear reltol=1e-3 trtol=20 vntol=1e-5 abstol=1e-10 klu
 
 * SUPPLY
 Vsupply vdd 0 {vdd}

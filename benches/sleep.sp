@@ -5,7 +5,7 @@
 .param vcm=1.25 abb=0.125
 .param trim0=8 trim1=8 trim2=8 trim3=8 trim4=8 trim5=8
 * A short burst first, so the bias loop is running when power-down starts.
-.param t_release=20n t_pd=150n
+.param t_release=20n t_pd=100n
 *----------------------------------------------------------------
 * FORCE
 *----------------------------------------------------------------
@@ -24,13 +24,13 @@ Ven5 en5_source 0 {vdd}
 * RUN
 *----------------------------------------------------------------
 .save v(xdut.sleep) i(vsupply) v(outp) v(outn)
-.tran 50p 700n
+.tran 50p 550n
 .control
 set num_threads=1
 run
 * 48 clock periods, so the clock kick through gate capacitance averages out
-meas tran supply_avg avg i(vsupply) from=600n to=700n
-meas tran sleep_level min v(xdut.sleep) from=600n to=700n
+meas tran supply_avg avg i(vsupply) from=450n to=550n
+meas tran sleep_level min v(xdut.sleep) from=450n to=550n
 let idd_ua = -supply_avg*1e6
 let sleep_v = sleep_level
 print idd_ua sleep_v

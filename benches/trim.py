@@ -16,7 +16,9 @@ from stress import standard_cells  # noqa: E402
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PATHS = 6
 MID_CODE = 8
-GAIN_STEP = 4            # codes between the two DAC-gain measurements
+# Code 4 against code 8 crosses the DAC's major carry, so a short or long MSB
+# group shows in the gain per code.
+GAIN_STEP = -4
 BASEBAND_PERIOD = 1 / BASEBAND
 # Each EN change turns the path's 10 MHz feedthrough by 60 degrees, and the chokes
 # and the load settle from it with L/R of about 20 ns. After 20 ns the 90 MHz
@@ -28,6 +30,12 @@ TRIM_TEMP = 27
 TRIM_VDD = 1.8
 # With a 100 ps step limit one path's code moved at tt, so the trim keeps 50 ps.
 MAX_STEP = 50e-12
+# The trim decks carry no stress figure. Against reltol 1e-3 on the trim's corner
+# burst at tt, 3e-3 moved the worst product by 0.14 dB and the wanted by 0.05 %,
+# with 19 % fewer time points.
+TOLERANCE = ".option reltol=3e-3"
+CLOCK_PIN_FF = 1.788     # dfrtp_1 CLK pin, the kit's tt Liberty
+GAIN_SLOT = PATHS        # path 0 alone again, at MID_CODE + GAIN_STEP
 
 
 def choose_codes(amplitudes, gain_per_code, low=0, high=15):
@@ -45,8 +53,14 @@ def choose_codes(amplitudes, gain_per_code, low=0, high=15):
     return codes
 
 
-def gain_per_code(amplitude_mid, amplitude_up, steps=GAIN_STEP):
-    return (abs(amplitude_up) / abs(amplitude_mid) - 1) / steps
+def gain_per_code(amplitude_mid, amplitude_other, steps=GAIN_STEP):
+    """Relative gain change a code, from the amplitudes at mid-scale and steps codes away."""
+    return (abs(amplitude_other) / abs(amplitude_mid) - 1) / steps
+
+
+def code_margin(codes, low=0, high=15):
+    """Codes left between the chosen codes and the ends of the range."""
+    return min(min(codes) - low, high - max(codes))
 
 
 # LO0 and LO1 high, clock low: the ring starts legal, so the op point is not metastable
@@ -106,30 +120,89 @@ def sequencer_cells():
     return {line.split()[-1].lower() for line in subckts["seq"]["lines"] if line[0].lower() == "x"}
 
 
-def fixture():
-    """The shared bench fixture with its includes resolved against the project root."""
-    text = open(os.path.join(ROOT, "benches", "fixture.spice")).read()
-    return text.replace("$ROOT", ROOT)
+def idle_sequencer(path):
+    """The mapped sequencer as it stands while PD is held low, for the trim decks.
+
+    With PD low every flop is held in reset, so the line does nothing but load SCLK.
+    The cells that drive SLEEP and RAMP_EN stay, each other flop leaves its clock
+    pin as a capacitor, and a kept flop's D from a removed one is tied low, its
+    value in reset.
+    """
+    subckts, _ = stress.read_netlist(path)
+    if "seq" not in subckts:
+        raise ValueError("%s holds no seq subcircuit" % path)
+    kept, removed, outputs = [], 0, set()
+    for line in subckts["seq"]["lines"]:
+        words = line.split()
+        if words[0][0].lower() != "x":
+            raise ValueError("unexpected line in the mapped sequencer: %s" % line)
+        cell = words[-1].lower()
+        if words[-2] in ("SLEEP", "RAMP_EN"):
+            kept.append(words)
+            outputs.add(words[-2])
+        elif cell == "sky130_fd_sc_hd__dfrtp_1" and words[1] == "CLK":
+            removed += 1
+        else:
+            raise ValueError("cell %s is neither an output nor a delay flop" % words[0])
+    if outputs != {"SLEEP", "RAMP_EN"}:
+        raise ValueError("no cell drives %s" % ", ".join(sorted({"SLEEP", "RAMP_EN"} - outputs)))
+    ports = {"VDD", "VSS", "CLK", "PD", "SLEEP", "RAMP_EN"}
+    lines = [".subckt seq VDD VSS CLK PD SLEEP RAMP_EN"]
+    for words in kept:
+        nets = [net if net in ports else "VSS" for net in words[1:-1]]
+        lines.append(" ".join([words[0]] + nets + [words[-1]]))
+    lines.append("Cclock_pins CLK VSS %gf" % (removed * CLOCK_PIN_FF))
+    lines.append(".ends seq")
+    return "\n".join(lines) + "\n"
+
+
+def fixture(sequencer=None):
+    """The shared bench fixture with its includes resolved against the project root.
+
+    A sequencer text, when given, takes the place of the mapped netlist's include.
+    """
+    text = open(os.path.join(ROOT, "benches", "fixture.spice")).read().replace("$ROOT", ROOT)
+    if sequencer is None:
+        return text
+    include = ".include %s/build/seq/seq.spice\n" % ROOT
+    if include not in text:
+        raise ValueError("the fixture does not include the mapped sequencer")
+    return text.replace(include, sequencer)
+
+
+def code_sources(text, path, code, at):
+    """The fixture with path's trim bits stepping from their parameter to code at time at."""
+    for bit in range(4):
+        name = "Vtrim%d_%d trim%d_%d 0 " % (path, bit, path, bit)
+        lines = [line for line in text.splitlines() if line.startswith(name)]
+        if len(lines) != 1:
+            raise ValueError("the fixture has no single source %s" % name.strip())
+        level = lines[0][len(name):]
+        step = "pwl(0 %s %g %s %g {%g*vdd})" % (level, at, level, at + 100e-12, (code >> bit) & 1)
+        text = text.replace(lines[0], name + step)
+    return text
 
 
 def enable_sources(schedule):
-    """One PWL source a path: schedule is a list of (start, stop) times, or None for always on."""
+    """One PWL source a path: schedule holds a (start, stop) window or a list of them, or None for always on."""
     lines = []
     for path in range(PATHS):
-        window = schedule[path]
-        if window is None:
+        windows = schedule[path]
+        if windows is None:
             lines.append("Ven%d en%d_source 0 {vdd}" % (path, path))
             continue
-        start, stop = window
-        points = ["0", "0"] if start > 0 else ["0", "{vdd}"]
-        if start > 0:
-            points += ["%g" % start, "0", "%g" % (start + 100e-12), "{vdd}"]
-        points += ["%g" % stop, "{vdd}", "%g" % (stop + 100e-12), "0"]
+        if isinstance(windows, tuple):
+            windows = [windows]
+        points = ["0", "0"] if windows[0][0] > 0 else ["0", "{vdd}"]
+        for start, stop in windows:
+            if start > 0:
+                points += ["%g" % start, "0", "%g" % (start + 100e-12), "{vdd}"]
+            points += ["%g" % stop, "{vdd}", "%g" % (stop + 100e-12), "0"]
         lines.append("Ven%d en%d_source 0 pwl(%s)" % (path, path, " ".join(points)))
     return "\n".join(lines)
 
 
-def deck(header, netlist, kit, temp, vdd, codes, schedule, control):
+def deck(header, netlist, kit, temp, vdd, codes, schedule, control, bench=None):
     params = " ".join("trim%d=%d" % (path, code) for path, code in enumerate(codes))
     return "\n".join([
         "* wethex trim",
@@ -143,8 +216,9 @@ def deck(header, netlist, kit, temp, vdd, codes, schedule, control):
         "Vpd pd_source 0 0",
         LEGAL_LO,
         enable_sources(schedule),
-        fixture(),
-        ".save v(outp) v(outn)",
+        fixture() if bench is None else bench,
+        TOLERANCE,
+        ".save v(outp) v(outn) " + " ".join("v(xdut.lo%d)" % path for path in range(PATHS)),
         ".control",
         "set num_threads=1",
         control,
@@ -173,11 +247,11 @@ def wanted(vectors, start):
     return spectrum.bins(vectors["time"], differential, start, BASEBAND_PERIOD, BINS)
 
 
-def corner_burst(directory, header, netlist, kit, temp, vdd, codes, name):
+def corner_burst(directory, header, netlist, kit, bench, temp, vdd, codes, name):
     """Worst product of a burst at the corner with the given codes, and its bin."""
     raw = "trim_%s.raw" % name
     control = "\n".join([transient(FIRST + SETTLE + BASEBAND_PERIOD), "write %s" % raw])
-    simulate(directory, name, deck(header, netlist, kit, temp, vdd, codes, [None] * PATHS, control))
+    simulate(directory, name, deck(header, netlist, kit, temp, vdd, codes, [None] * PATHS, control, bench))
     return spectrum.worst_product(wanted(rawfile.read(os.path.join(directory, raw)), FIRST + SETTLE), WANTED_BIN)
 
 
@@ -190,34 +264,35 @@ def main():
     corner_temp = float(os.environ["SIGNOFF_TEMP"])
     corner_vdd = float(os.environ["SIGNOFF_VDD"])
 
+    bench = fixture(idle_sequencer(os.path.join(ROOT, "build", "seq", "seq.spice")))
+
     # TRIM AT 27 C AND 1.8 V
-    schedule = [(FIRST + path * SLOT if path else 0, FIRST + (path + 1) * SLOT) for path in range(PATHS)]
-    control = "\n".join([
-        transient(FIRST + PATHS * SLOT),
-        "write trim_paths.raw",
-        "alterparam trim0=%d" % (MID_CODE + GAIN_STEP),
-        "reset",
-        transient(FIRST + SLOT),
-        "write trim_gain.raw",
-    ])
-    simulate(directory, "trim", deck(header, netlist, kit, TRIM_TEMP, TRIM_VDD, [MID_CODE] * PATHS, schedule, control))
+    # One path at a time, then path 0 again at a higher code for the DAC's gain.
+    schedule = [[(FIRST + path * SLOT if path else 0, FIRST + (path + 1) * SLOT)] for path in range(PATHS)]
+    schedule[0].append((FIRST + GAIN_SLOT * SLOT, FIRST + (GAIN_SLOT + 1) * SLOT))
+    stepped_bench = code_sources(bench, 0, MID_CODE + GAIN_STEP, FIRST + GAIN_SLOT * SLOT)
+    control = "\n".join([transient(FIRST + (GAIN_SLOT + 1) * SLOT), "write trim_paths.raw"])
+    simulate(directory, "trim", deck(header, netlist, kit, TRIM_TEMP, TRIM_VDD, [MID_CODE] * PATHS, schedule,
+                                     control, stepped_bench))
     paths = rawfile.read(os.path.join(directory, "trim_paths.raw"))
     amplitudes = [wanted(paths, FIRST + path * SLOT + SETTLE)[WANTED_BIN] for path in range(PATHS)]
-    raised = wanted(rawfile.read(os.path.join(directory, "trim_gain.raw")), FIRST + SETTLE)[WANTED_BIN]
-    step = gain_per_code(amplitudes[0], raised)
+    stepped = wanted(paths, FIRST + GAIN_SLOT * SLOT + SETTLE)[WANTED_BIN]
+    step = gain_per_code(amplitudes[0], stepped)
+    print("dac_step_pct = %.6g" % (100 * step))
     codes = choose_codes(amplitudes, step)
 
     # BURST AT THE CORNER, CODES HELD
-    worst, index = corner_burst(directory, header, netlist, kit, corner_temp, corner_vdd, codes, "burst")
+    worst, index = corner_burst(directory, header, netlist, kit, bench, corner_temp, corner_vdd, codes, "burst")
     if os.environ.get("TRIM_BEFORE"):
-        before, _ = corner_burst(directory, header, netlist, kit, corner_temp, corner_vdd, [MID_CODE] * PATHS, "before")
+        before, _ = corner_burst(directory, header, netlist, kit, bench, corner_temp, corner_vdd, [MID_CODE] * PATHS,
+                                 "before")
         print("worst_before_dbc = %.6g" % before)
 
     magnitudes = np.abs(amplitudes)
-    print("path gain spread before trim %.3f %% (max/min), dac step %.3f %% a code"
-          % (100 * (magnitudes.max() / magnitudes.min() - 1), 100 * step))
+    print("path gain spread before trim %.3f %% (max/min)" % (100 * (magnitudes.max() / magnitudes.min() - 1)))
     for path, code in enumerate(codes):
         print("code%d = %d" % (path, code))
+    print("code_margin = %d" % code_margin(codes))
     print("worst_product_mhz = %g" % (index * 10))
     print("worst_dbc = %.6g" % worst)
     return 0

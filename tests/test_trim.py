@@ -48,8 +48,19 @@ def test_phase_does_not_change_codes():
 
 
 def test_gain_per_code():
-    assert trim.gain_per_code(1.0, 1.032) == pytest.approx(0.008)
-    assert trim.gain_per_code(-1.0, 1.032j) == pytest.approx(0.008)
+    assert trim.gain_per_code(1.0, 1.032, 4) == pytest.approx(0.008)
+    assert trim.gain_per_code(-1.0, 1.032j, 4) == pytest.approx(0.008)
+    # four codes down from mid-scale, as the trim measures it
+    assert trim.gain_per_code(1.0, 0.968) == pytest.approx(0.008)
+    # a DAC whose MSB carries no more than the next bit has no gain across the carry
+    assert trim.gain_per_code(1.0, 1.0) == 0
+
+
+def test_code_margin():
+    assert trim.code_margin([8] * 6) == 7
+    assert trim.code_margin([5, 8, 8, 8, 8, 11]) == 4
+    assert trim.code_margin([11, 8, 8, 8, 8, 2]) == 2
+    assert trim.code_margin([2, 8, 8, 8, 8, 14]) == 1
 
 
 def test_bad_inputs_fail():
@@ -125,3 +136,63 @@ def test_kit_cells_leave_out_extracted_ones(monkeypatch, tmp_path):
     monkeypatch.delenv("PDK_ROOT")
     with pytest.raises(RuntimeError):
         trim.kit_cells(os.path.join(CASES, "stage.spice"), used)
+
+
+# TRIM-MODE SEQUENCER
+SEQ = os.path.join(ROOT, "tests", "cases", "seq", "seq_three.spice")
+
+
+def test_idle_sequencer_keeps_the_output_cells(tmp_path):
+    text = trim.idle_sequencer(SEQ)
+    lines = text.splitlines()
+    assert lines[0] == ".subckt seq VDD VSS CLK PD SLEEP RAMP_EN"
+    assert "X0 PD VSS VSS VDD VDD RAMP_EN sky130_fd_sc_hd__clkinv_1" in lines
+    # the last flop's D came from a removed flop and sits at its reset value
+    assert "XSLEEP CLK VSS PD VSS VSS VDD VDD SLEEP sky130_fd_sc_hd__dfrtp_1" in lines
+    # two removed flops leave two clock pins
+    assert "Cclock_pins CLK VSS 3.576f" in lines
+    assert lines[-1] == ".ends seq"
+
+
+def test_idle_sequencer_refuses_other_netlists(tmp_path):
+    source = open(SEQ).read()
+    cases = {
+        "no_sleep.spice": source.replace("XSLEEP CLK delay_1 PD VSS VSS VDD VDD SLEEP", "XSLEEP CLK delay_1 PD VSS VSS VDD VDD q2"),
+        "other_cell.spice": source.replace("delay_1 sky130_fd_sc_hd__dfrtp_1", "delay_1 sky130_fd_sc_hd__dfxtp_1"),
+        "no_seq.spice": source.replace("seq", "sequencer"),
+        "device.spice": source.replace("X0 PD", "M0 PD"),
+    }
+    for name, text in cases.items():
+        path = tmp_path / name
+        path.write_text(text)
+        with pytest.raises(ValueError):
+            trim.idle_sequencer(str(path))
+    with pytest.raises(FileNotFoundError):
+        trim.idle_sequencer(str(tmp_path / "missing.spice"))
+
+
+def test_fixture_takes_the_idle_sequencer():
+    text = trim.fixture(".subckt seq VDD VSS CLK PD SLEEP RAMP_EN\n.ends seq\n")
+    assert "build/seq/seq.spice" not in text
+    assert text.count(".subckt seq ") == 1
+    assert "build/seq/seq.spice" in trim.fixture()
+
+
+def test_code_step_on_one_path():
+    text = trim.code_sources(trim.fixture(), 0, 12, 1e-6)
+    steps = {line.split()[0]: line for line in text.splitlines() if line.startswith("Vtrim")}
+    # code 12 is bits 2 and 3 high, bits 0 and 1 low
+    for bit, level in enumerate([0, 0, 1, 1]):
+        assert steps["Vtrim0_%d" % bit].endswith("1e-06 {vdd*(floor(trim0/%d)-2*floor(trim0/%d))} 1.0001e-06 {%d*vdd})"
+                                                 % (2 ** bit, 2 ** (bit + 1), level))
+    # the other paths keep their parameters
+    assert steps["Vtrim1_2"] == "Vtrim1_2 trim1_2 0 {vdd*(floor(trim1/4)-2*floor(trim1/8))}"
+    with pytest.raises(ValueError):
+        trim.code_sources("", 0, 12, 1e-6)
+
+
+def test_enable_schedule_with_two_windows():
+    text = trim.enable_sources([[(0, 1e-7), (5e-7, 6e-7)], [(1e-7, 2e-7)], None, None, None, None])
+    lines = text.splitlines()
+    assert lines[0] == "Ven0 en0_source 0 pwl(0 {vdd} 1e-07 {vdd} 1.001e-07 0 5e-07 0 5.001e-07 {vdd} 6e-07 {vdd} 6.001e-07 0)"
+    assert lines[1] == "Ven1 en1_source 0 pwl(0 0 1e-07 0 1.001e-07 {vdd} 2e-07 {vdd} 2.001e-07 0)"
