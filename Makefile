@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/wethex.toml
 CORNER ?= tt
 
-.PHONY: all netlists seq layout layout-plot test unit logic-unit signoff burst trim clean FORCE
+.PHONY: all netlists seq layout layout-plot flow test unit logic-unit signoff burst trim clean FORCE
 
 all: netlists seq layout build/saves.spice
 
@@ -26,6 +26,11 @@ build/seq/seq.spice: rtl/seq.sv rtl/seq.tcl rtl/seq_spice.py
 	@mkdir -p build/seq
 	TMPDIR=/tmp yosys -q -c rtl/seq.tcl
 	python3 rtl/seq_spice.py build/seq/seq.json $@
+
+# ROUTED SEQUENCER
+# The stock OpenROAD flow under $(FLOW_HOME); every product stays in build/flow.
+flow:
+	bash flow/run.sh
 
 # SAVED VECTORS
 # The burst bench keeps every device terminal of the netlists it simulates, extracted
