@@ -1,14 +1,11 @@
 #!/usr/bin/env python3
-"""Figures of the routed sequencer from the flow's reports.
-
-Usage: figures.py REPORTS_DIR LOG_DIR
-"""
 import math
 import re
 import sys
 from pathlib import Path
 
 CORNERS = ("slow", "fast")
+USAGE = "usage: figures.py REPORTS_DIR LOG_DIR"
 
 
 class ReportError(Exception):
@@ -84,7 +81,7 @@ def figures(reports, logs):
 
 def main(argv):
     if len(argv) != 3:
-        print(__doc__.strip(), file=sys.stderr)
+        print(USAGE, file=sys.stderr)
         return 2
     try:
         values = figures(argv[1], argv[2])
