@@ -101,7 +101,7 @@ slack, both corners and both path groups in either order, a route log whose
 last count disagrees with the report, and every report missing or garbled.
 
 Results from ``signoff sim signoff/wethex.toml flow --corner tt -j 2 --out
-build/signoff/flowsim`` at commit 21c4a9f:
+build/signoff/flowsim`` at commit 9eed61c:
 
 .. list-table::
    :header-rows: 1
@@ -119,13 +119,14 @@ build/signoff/flowsim`` at commit 21c4a9f:
      - 0
      -
    * - CPU time (user + sys)
-     - 83.5 s
-     - 73 s wall
+     - 88.7 s
+     - 81 s wall
 
 The worst setup path includes 4.74 ns of a clkdlybuf4s50_1 that the flow
 inserted as the SLEEP port buffer. The recovery group is at 6.334 ns. The same
 reads as ``final_sta.tcl`` followed by ``set_timing_derate -early 1.0`` and
-``-late 1.0`` gave 1.826 ns and 0.116 ns on that result, so the derate is
+``-late 1.0`` gave 1.826 ns and 0.116 ns on the same layout (an earlier run of these
+settings at commit 21c4a9f, with the same figures), so the derate is
 applied. The flow inserted two hold buffers at
 clock tree synthesis.
 
@@ -133,8 +134,9 @@ Not run by the bench
 --------------------
 
 - KLayout DRC of the routed GDS is not part of the figure. We ran the
-  flow's ``drc`` target once on the result above and it found 0 violations
-  (9 s of CPU). The tie cell that the flow places for the constant one is
+  flow's ``drc`` target (``make -f $FLOW_HOME/Makefile drc`` with the
+  settings of ``run.sh``, in ``build/flow``) on the result above and it found
+  0 violations in 9 s of CPU. The tie cell that the flow places for the constant one is
   the kind that can break npc.2 next to some cells, so a change of placement
   should be checked this way again.
 - LVS of the routed block was not run, because the flow's ``make lvs`` fails
