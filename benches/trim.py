@@ -17,8 +17,9 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PATHS = 6
 MID_CODE = 8
 # Code 4 against code 8 crosses the DAC's major carry, so a short or long MSB
-# group shows in the gain per code.
+# group shows in the gain per code. Code 12 gives the gain a code above mid-scale.
 GAIN_STEP = -4
+GAIN_STEP_UP = 4
 BASEBAND_PERIOD = 1 / BASEBAND
 # Each EN change turns the path's 10 MHz feedthrough by 60 degrees, and the chokes
 # and the load settle from it with L/R of about 20 ns. After 20 ns the 90 MHz
@@ -35,21 +36,29 @@ MAX_STEP = 50e-12
 # with 19 % fewer time points.
 TOLERANCE = ".option reltol=3e-3"
 CLOCK_PIN_FF = 1.788     # dfrtp_1 CLK pin, the kit's tt Liberty
-GAIN_SLOT = PATHS        # path 0 alone again, at MID_CODE + GAIN_STEP
+GAIN_SLOT = PATHS        # path 0 alone again, at MID_CODE + GAIN_STEP, then at MID_CODE + GAIN_STEP_UP
 
 
-def choose_codes(amplitudes, gain_per_code, low=0, high=15):
-    """Code for each path that brings its gain nearest the mean of all paths at mid-scale."""
+def choose_codes(amplitudes, gain_per_code, low=0, high=15, gain_per_code_up=None):
+    """Code for each path that brings its gain nearest the mean of all paths at mid-scale.
+
+    The gain a code below and above mid-scale may differ, since the pair runs
+    nearer current limiting at the lower codes.
+    """
     magnitudes = np.abs(np.asarray(amplitudes, dtype=complex))
     if magnitudes.size != PATHS or np.any(magnitudes <= 0):
         raise ValueError("need %d non-zero path amplitudes" % PATHS)
-    if not gain_per_code > 0:
-        raise ValueError("the DAC gain per code must be positive, got %r" % gain_per_code)
+    if gain_per_code_up is None:
+        gain_per_code_up = gain_per_code
+    for step in (gain_per_code, gain_per_code_up):
+        if not step > 0:
+            raise ValueError("the DAC gain per code must be positive, got %r" % step)
     target = magnitudes.mean()
     codes = []
     for magnitude in magnitudes:
-        step = (target / magnitude - 1) / gain_per_code
-        codes.append(int(min(high, max(low, MID_CODE + int(round(step))))))
+        error = target / magnitude - 1
+        move = error / (gain_per_code_up if error > 0 else gain_per_code)
+        codes.append(int(min(high, max(low, MID_CODE + int(round(move))))))
     return codes
 
 
@@ -170,16 +179,19 @@ def fixture(sequencer=None):
     return text.replace(include, sequencer)
 
 
-def code_sources(text, path, code, at):
-    """The fixture with path's trim bits stepping from their parameter to code at time at."""
+def code_sources(text, path, steps):
+    """The fixture with path's trim bits stepping through steps, a list of (time, code)."""
     for bit in range(4):
         name = "Vtrim%d_%d trim%d_%d 0 " % (path, bit, path, bit)
         lines = [line for line in text.splitlines() if line.startswith(name)]
         if len(lines) != 1:
             raise ValueError("the fixture has no single source %s" % name.strip())
         level = lines[0][len(name):]
-        step = "pwl(0 %s %g %s %g {%g*vdd})" % (level, at, level, at + 100e-12, (code >> bit) & 1)
-        text = text.replace(lines[0], name + step)
+        points = ["0", level]
+        for at, code in steps:
+            points += ["%g" % at, level, "%g" % (at + 100e-12), "{%g*vdd}" % ((code >> bit) & 1)]
+            level = "{%g*vdd}" % ((code >> bit) & 1)
+        text = text.replace(lines[0], name + "pwl(%s)" % " ".join(points))
     return text
 
 
@@ -267,19 +279,23 @@ def main():
     bench = fixture(idle_sequencer(os.path.join(ROOT, "build", "seq", "seq.spice")))
 
     # TRIM AT 27 C AND 1.8 V
-    # One path at a time, then path 0 again at a higher code for the DAC's gain.
+    # One path at a time, then path 0 again at two other codes for the DAC's gain.
     schedule = [[(FIRST + path * SLOT if path else 0, FIRST + (path + 1) * SLOT)] for path in range(PATHS)]
-    schedule[0].append((FIRST + GAIN_SLOT * SLOT, FIRST + (GAIN_SLOT + 1) * SLOT))
-    stepped_bench = code_sources(bench, 0, MID_CODE + GAIN_STEP, FIRST + GAIN_SLOT * SLOT)
-    control = "\n".join([transient(FIRST + (GAIN_SLOT + 1) * SLOT), "write trim_paths.raw"])
+    schedule[0].append((FIRST + GAIN_SLOT * SLOT, FIRST + (GAIN_SLOT + 2) * SLOT))
+    stepped_bench = code_sources(bench, 0, [(FIRST + GAIN_SLOT * SLOT, MID_CODE + GAIN_STEP),
+                                            (FIRST + (GAIN_SLOT + 1) * SLOT, MID_CODE + GAIN_STEP_UP)])
+    control = "\n".join([transient(FIRST + (GAIN_SLOT + 2) * SLOT), "write trim_paths.raw"])
     simulate(directory, "trim", deck(header, netlist, kit, TRIM_TEMP, TRIM_VDD, [MID_CODE] * PATHS, schedule,
                                      control, stepped_bench))
     paths = rawfile.read(os.path.join(directory, "trim_paths.raw"))
     amplitudes = [wanted(paths, FIRST + path * SLOT + SETTLE)[WANTED_BIN] for path in range(PATHS)]
-    stepped = wanted(paths, FIRST + GAIN_SLOT * SLOT + SETTLE)[WANTED_BIN]
-    step = gain_per_code(amplitudes[0], stepped)
+    lower = wanted(paths, FIRST + GAIN_SLOT * SLOT + SETTLE)[WANTED_BIN]
+    higher = wanted(paths, FIRST + (GAIN_SLOT + 1) * SLOT + SETTLE)[WANTED_BIN]
+    step = gain_per_code(amplitudes[0], lower)
+    step_up = gain_per_code(amplitudes[0], higher, GAIN_STEP_UP)
     print("dac_step_pct = %.6g" % (100 * step))
-    codes = choose_codes(amplitudes, step)
+    print("dac_step_up_pct = %.6g" % (100 * step_up))
+    codes = choose_codes(amplitudes, step, gain_per_code_up=step_up)
 
     # BURST AT THE CORNER, CODES HELD
     worst, index = corner_burst(directory, header, netlist, kit, bench, corner_temp, corner_vdd, codes, "burst")

@@ -37,6 +37,19 @@ def test_known_codes():
     assert codes[5] == 10 and codes[4] == 5
 
 
+def test_steps_below_and_above_mid_scale():
+    # 2 % a code below mid-scale and 1 % above: a path 2 % low moves two codes up,
+    # a path 2 % high one code down
+    amplitudes = np.array([1 / 1.02, 1 / 0.98, 1.0, 1.0, 1.0, 1.0])
+    amplitudes = amplitudes / np.mean(amplitudes)
+    codes = trim.choose_codes(amplitudes, 0.02, gain_per_code_up=0.01)
+    assert codes[0] == 10 and codes[1] == 7
+    codes = trim.choose_codes(amplitudes[::-1], 0.02, gain_per_code_up=0.01)
+    assert codes[5] == 10 and codes[4] == 7
+    with pytest.raises(ValueError):
+        trim.choose_codes(amplitudes, 0.02, gain_per_code_up=0.0)
+
+
 def test_codes_clamp_at_the_ends():
     codes = trim.choose_codes([1.0, 1.5, 1.0, 1.0, 0.7, 1.0], 0.008)
     assert codes[1] == 0 and codes[4] == 15
@@ -179,16 +192,18 @@ def test_fixture_takes_the_idle_sequencer():
 
 
 def test_code_step_on_one_path():
-    text = trim.code_sources(trim.fixture(), 0, 12, 1e-6)
+    text = trim.code_sources(trim.fixture(), 0, [(1e-6, 4), (2e-6, 12)])
     steps = {line.split()[0]: line for line in text.splitlines() if line.startswith("Vtrim")}
-    # code 12 is bits 2 and 3 high, bits 0 and 1 low
-    for bit, level in enumerate([0, 0, 1, 1]):
-        assert steps["Vtrim0_%d" % bit].endswith("1e-06 {vdd*(floor(trim0/%d)-2*floor(trim0/%d))} 1.0001e-06 {%d*vdd})"
-                                                 % (2 ** bit, 2 ** (bit + 1), level))
+    # code 4 is bit 2 alone, code 12 bits 2 and 3
+    for bit, (first, second) in enumerate([(0, 0), (0, 0), (1, 1), (0, 1)]):
+        start = "{vdd*(floor(trim0/%d)-2*floor(trim0/%d))}" % (2 ** bit, 2 ** (bit + 1))
+        assert steps["Vtrim0_%d" % bit] == (
+            "Vtrim0_%d trim0_%d 0 pwl(0 %s 1e-06 %s 1.0001e-06 {%d*vdd} 2e-06 {%d*vdd} 2.0001e-06 {%d*vdd})"
+            % (bit, bit, start, start, first, first, second))
     # the other paths keep their parameters
     assert steps["Vtrim1_2"] == "Vtrim1_2 trim1_2 0 {vdd*(floor(trim1/4)-2*floor(trim1/8))}"
     with pytest.raises(ValueError):
-        trim.code_sources("", 0, 12, 1e-6)
+        trim.code_sources("", 0, [(1e-6, 4)])
 
 
 def test_enable_schedule_with_two_windows():
