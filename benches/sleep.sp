@@ -24,13 +24,13 @@ Ven5 en5_source 0 {vdd}
 * RUN
 *----------------------------------------------------------------
 .save v(xdut.sleep) i(vsupply) v(outp) v(outn)
-.tran 50p 550n
+.tran 50p 650n
 .control
 set num_threads=1
 run
 * 48 clock periods, so the clock kick through gate capacitance averages out
-meas tran supply_avg avg i(vsupply) from=450n to=550n
-meas tran sleep_level min v(xdut.sleep) from=450n to=550n
+meas tran supply_avg avg i(vsupply) from=550n to=650n
+meas tran sleep_level min v(xdut.sleep) from=550n to=650n
 let idd_ua = -supply_avg*1e6
 let sleep_v = sleep_level
 print idd_ua sleep_v

@@ -322,6 +322,53 @@ What we tried:
 - We did not time the saved vectors. The burst keeps 409, the terminals
   that the stress figures need, and the trim decks save only the outputs.
 
-Not tried: measuring the DAC gain in a seventh slot of the trim run
-instead of a second run from the operating point, which would save about
-a tenth of each trim.
+The seventh slot was later built, see below.
+
+CPU time with the extracted core
+--------------------------------
+
+With the drawn core and the sequencer's 24 extracted flops, a fresh-clone
+``.ci/run`` on 8 cores took 245.7 CPU-minutes (commit 209f66c): about 16
+for each burst and about 24 for each trim sample, whose paths run alone
+took 17. We profiled a 220 ns trim-mode run at tt, one ngspice a core,
+each variant beside the reference so that both saw the same load on the
+machine (the same deck took 97 s in one hour and 155 s in the next):
+
+- The step limit is not what sets the step. With 50, 100, 200 and 400 ps
+  the run kept 7017 to 6144 time points, about 32 ps apart, set by the
+  error control on the 480 MHz edges.
+- The sequencer's 24 flops are 675 of the circuit's 1170 devices. Held in
+  reset, they still cost 37 % of the run (61 s against 97 s without them),
+  and the kit's plain cell netlists cost the same as the extracted ones.
+- reltol 3e-3, or trtol 20 at reltol 1e-3, takes 19 % fewer time points.
+  In the trim's corner burst the worst product moved by 0.06 to 0.14 dB
+  and the wanted amplitude by 0.05 %.
+- Device bypass (``bypass=1``) saved 29 % but moved the wanted amplitude
+  by 2.2 % and small products by up to 17 dB, so it was not used.
+- Gear orders 3 and 4 changed nothing.
+
+What we changed:
+
+- The trim decks hold PD low for the whole run, so the sequencer does
+  nothing there but load SCLK. ``benches/trim.py`` puts in its place the
+  mapped netlist's two output cells (the RAMP_EN inverter and the SLEEP
+  flop, in reset) and the clock pins of the other 23 flops as 41 fF. The
+  burst, sleep and start-up benches keep the whole sequencer.
+- The DAC's gain is measured in two more slots of the paths run (path 0
+  at codes 4 and 12) instead of a second run from the operating point.
+- The trim decks run reltol 3e-3, since they carry no stress figure, and
+  every deck runs trtol 20. On the burst at tt, trtol 20 moved the worst
+  product by 0.06 dB and stress_1v8 by 2.6 mV (1.937 V against 1.940 V).
+- The sleep bench releases PD for 80 ns instead of 130 ns before the
+  power-down, and its window still starts 140 ns after SLEEP (4.715 uA
+  at ff against 4.714 uA). A window 40 ns after SLEEP read 10.47 uA,
+  since the supply current is still settling there.
+
+``signoff run signoff/wethex.toml`` on the extracted core then took 90.3
+CPU-minutes on 8 cores (19.0 minutes, commit d237f0a): 12 to 13 minutes a
+burst and about 6.5 minutes a trim sample with its corner burst.
+``signoff run signoff/core.toml`` took 14.3 CPU-minutes, its DAC fault
+included. Five bursts of 990 ns now cost most. Signoff runs the ss burst
+twice at -40 C, once for the corner's rows and once for output_power's
+temperature list, and the lead-in of 340 ns must cover a delay line that
+starts empty, so neither can be cut from our side.

@@ -22,9 +22,8 @@ def finish(figure, axis, xlabel, ylabel, title, name):
     figure.savefig(os.path.join(os.path.dirname(os.path.abspath(__file__)), name))
 
 
-def main(directory, label):
-    params, vectors, differential, amplitudes = burst_post.load(directory)
-    time = vectors["time"]
+def main(spectrum_directory, spectrum_label, wakeup_directory, wakeup_label):
+    _, _, _, amplitudes = burst_post.load(spectrum_directory)
     levels = 20 * np.log10(np.maximum(np.abs(amplitudes), 1e-12) / abs(amplitudes[burst_post.WANTED_BIN]))
 
     # SPECTRUM
@@ -33,9 +32,11 @@ def main(directory, label):
     axis.vlines(frequencies, -90, levels, color="tab:blue")
     axis.axhline(-30, color="tab:red", linestyle="--", linewidth=1)
     axis.set_ylim(-90, 5)
-    finish(figure, axis, "frequency (MHz)", "level (dBc)", "Output spectrum, %s" % label, "spectrum.png")
+    finish(figure, axis, "frequency (MHz)", "level (dBc)", "Output spectrum, %s" % spectrum_label, "spectrum.png")
 
     # WAKE-UP
+    params, vectors, differential, _ = burst_post.load(wakeup_directory)
+    time = vectors["time"]
     centres, amplitude = burst_post.wake_envelope(time, differential, params, time[-1])
     figure, axis = plt.subplots(figsize=(6, 3), dpi=100)
     power = 10 * np.log10(np.maximum(amplitude, 1e-6) ** 2 / (2 * burst_post.LOAD_OHMS) / 1e-3)
@@ -43,8 +44,10 @@ def main(directory, label):
     axis.axvline(200, color="tab:red", linestyle="--", linewidth=1)
     axis.set_ylim(-30, 10)
     finish(figure, axis, "time after PD falls (ns)", "90 MHz output (dBm)",
-           "Wake-up and power-down, %s" % label, "wakeup.png")
+           "Wake-up and power-down, %s" % wakeup_label, "wakeup.png")
 
 
 if __name__ == "__main__":
-    main(sys.argv[1], sys.argv[2])
+    if len(sys.argv) != 5:
+        sys.exit("usage: make_plots.py SPECTRUM_RUN LABEL WAKEUP_RUN LABEL")
+    main(*sys.argv[1:])
