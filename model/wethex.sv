@@ -1,7 +1,10 @@
 // Real-number model of the Wethex upconverter around the sequencer's own RTL.
 `timescale 1ns / 1fs
 
-module wethex_model (
+module wethex_model #(
+    parameter int unsigned RING_SEED = 1,
+    parameter bit ANALOG = 1        // 0 leaves out the output loop, for logic-only benches
+) (
     input  logic       clk,        // 480 MHz pin clock
     input  logic       pd,
     input  logic [5:0] en,
@@ -51,8 +54,8 @@ module wethex_model (
     lo_delay = 150e-12;
     ramp_up_delay = 20e-9;
     ramp_up_time = 81e-9;
-    ramp_down_delay = 16.7e-9;
-    ramp_down_time = 115.4e-9;
+    ramp_down_delay = 8.8e-9;
+    ramp_down_time = 194.4e-9;
     load_resistance = 100.0;
     choke_inductance = 1e-6;
     load_capacitance = 0.0;
@@ -159,7 +162,8 @@ module wethex_model (
     if ($test$plusargs("ring_x")) ring = 'x;
     else if ($value$plusargs("ring_state=%d", start)) ring = start[5:0];
     else begin
-      if (!$value$plusargs("ring_seed=%d", seed)) seed = 1;
+      if (!$value$plusargs("ring_seed=%d", seed)) seed = 0;
+      seed = seed + RING_SEED;
       ring = $urandom(seed);
     end
   end
@@ -319,7 +323,7 @@ module wethex_model (
     out = 0.0;
     if ($test$plusargs("awake")) tail = 1.0;  // start with the bias at full, as the trim bench does
     stop = 0.0;
-    forever begin
+    if (ANALOG) forever begin
       #(time_step * 1e9);
       start = stop;
       stop = $realtime * 1e-9;
