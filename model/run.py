@@ -68,3 +68,15 @@ def simulate(parameters=None, codes=(8,) * PATHS, enables=0x3F, stop=400e-9, sta
     if data.shape[0] < 2 or data.shape[1] != 2:
         raise ModelError("the model wrote no output")
     return data[:, 0], data[:, 1]
+
+
+def simulate_schedule(schedule, parameters=None, stop=1.2e-6, extra=(), directory=None):
+    """Run the model through a list of (time, enables, codes) steps, from a legal ring with LO0 and LO1 high."""
+    with tempfile.TemporaryDirectory(dir=directory) as work:
+        path = os.path.join(work, "schedule.txt")
+        with open(path, "w") as handle:
+            for time, enables, codes in schedule:
+                handle.write("%.6f %02x %06x\n" % (time * 1e9, enables, trim_word(codes)))
+        first = schedule[0]
+        return simulate(parameters, codes=first[2], enables=first[1], stop=stop,
+                        extra=["+schedule=%s" % path, "+ring_state=3"] + list(extra), directory=directory)

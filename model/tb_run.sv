@@ -39,6 +39,25 @@ module tb_run;
     end
   end
 
+  // SCHEDULE
+  // Lines of "time_ns en trim" in hexadecimal set the enables and codes from that time on.
+  task automatic play(input string file);
+    int handle, count;
+    real at;
+    int unsigned enables, codes;
+    handle = $fopen(file, "r");
+    if (handle == 0) $fatal(1, "tb_run: cannot open schedule %s", file);
+    forever begin
+      count = $fscanf(handle, " %f %h %h", at, enables, codes);
+      if (count <= 0) break;
+      if (count != 3) $fatal(1, "tb_run: garbled line in schedule %s", file);
+      if (at > $realtime) #(at - $realtime);
+      en = enables[5:0];
+      trim = codes[23:0];
+    end
+    $fclose(handle);
+  endtask
+
   // RUN
   initial begin
     string file;
@@ -54,6 +73,9 @@ module tb_run;
     handle = $fopen(file, "w");
     if (handle == 0) $fatal(1, "tb_run: cannot write %s", file);
     wait (dut.loaded);
+    if ($value$plusargs("schedule=%s", file)) fork
+      play(file);
+    join_none
     fork
       forever begin
         #(dut.time_step * 1e9);

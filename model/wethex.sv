@@ -39,6 +39,7 @@ module wethex_model #(
   real choke_inductance;        // each side (H)
   real load_capacitance;        // each side (F)
   real damper_resistance;       // each side, 0 for none (ohm)
+  real output_cubic;            // drain charge nonlinearity, out += k d(v^3)/dt (s/V^2)
   real time_step;               // (s)
   bit  loaded = 0;
 
@@ -60,6 +61,7 @@ module wethex_model #(
     choke_inductance = 1e-6;
     load_capacitance = 0.0;
     damper_resistance = 0.0;
+    output_cubic = 0.0;
     time_step = 2.0833333333e-9 / 48;
   endtask
 
@@ -92,6 +94,7 @@ module wethex_model #(
     else if (key == "choke_inductance") choke_inductance = value;
     else if (key == "load_capacitance") load_capacitance = value;
     else if (key == "damper_resistance") damper_resistance = value;
+    else if (key == "output_cubic") output_cubic = value;
     else if (key == "time_step") time_step = value;
     else return 0;
     return 1;
@@ -297,6 +300,7 @@ module wethex_model #(
   // Path k: i_k = gain_k (1 + dac_step (code_k - 8)) (v_k - compression_k v_k^3) LO_k(t) tail,
   // with v_k = BB[k] - BB[k+3], the gates of its pair. The inputs are read once a step.
   real voltage, choke_current;
+  real previous[2];             // the two last linear output voltages
 
   function automatic real path_input(input int k);
     real bb[PATHS];
@@ -319,6 +323,8 @@ module wethex_model #(
     loaded = 1;
     voltage = 0.0;
     choke_current = 0.0;
+    previous[0] = 0.0;
+    previous[1] = 0.0;
     tail = 0.0;
     out = 0.0;
     if ($test$plusargs("awake")) tail = 1.0;  // start with the bias at full, as the trim bench does
@@ -344,7 +350,11 @@ module wethex_model #(
         choke_current = phi[1][1] * choke_current + gamma[1] * current;
         voltage = -(current / 2 + choke_current) / conductance;
       end
-      out = voltage;
+      // The drains' charge nonlinearity is a small correction on the linear output,
+      // taken with a central difference, so the output lags the loop by one step.
+      out = previous[0] + output_cubic * (voltage ** 3 - previous[1] ** 3) / (2 * (stop - start));
+      previous[1] = previous[0];
+      previous[0] = voltage;
     end
   end
 endmodule

@@ -1,0 +1,165 @@
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model"))
+
+import params  # noqa: E402
+import predict  # noqa: E402
+import run  # noqa: E402
+
+CLOCK = params.CLOCK_PERIOD
+LO_DELAY = 150e-12
+TRUE = dict(params.LOAD)
+TRUE.update({
+    "gain": [0.0416, 0.0420, 0.0412, 0.0418, 0.0414, 0.0419],
+    "compression": [1.0, 0.8, 1.2, 1.0, 0.9, 1.1],
+    "rise": [0.0, 20e-12, -10e-12, 5e-12, 0.0, -15e-12],
+    "fall": [-8e-12, 6e-12, 0.0, -12e-12, 10e-12, 3e-12],
+    "delay": [0.0, 4e-12, -6e-12, 0.0, 8e-12, -3e-12],
+    "dac_step": 0.01,
+    "lo_delay": LO_DELAY,
+})
+
+
+def lo_line(time, phase, rise, fall, high=1.75, edge=150e-12):
+    """An LO line of the ring started at LO0 and LO1 high, with its edges offset."""
+    points_t, points_v = [time[0]], [high if phase in (0, 1) else 0.0]
+    first = CLOCK / 2 + LO_DELAY
+    events = []
+    for cycle in range(int(time[-1] / (6 * CLOCK)) + 2):
+        events.append((first + (phase - 2 + 6 * cycle) * CLOCK + rise, high))
+        events.append((first + (phase + 6 * cycle) * CLOCK + fall, 0.0))
+    for at, level in sorted(events):
+        if at - edge / 2 <= time[0]:
+            continue
+        points_t += [at - edge / 2, at + edge / 2]
+        points_v += [points_v[-1], level]
+    return np.interp(time, points_t, points_v)
+
+
+def trim_vectors(parameters, gain_code=12):
+    slot, first = 160e-9, 60e-9
+    schedule = [(0.0, 0x01, [8] * 6)]
+    schedule += [(first + path * slot, 1 << path, [8] * 6) for path in range(1, 6)]
+    schedule.append((first + 6 * slot, 0x01, [gain_code] + [8] * 5))
+    time, out = run.simulate_schedule(schedule, parameters, stop=first + 7 * slot + 1e-9)
+    vectors = {"time": time, "v(outp)": out / 2, "v(outn)": -out / 2}
+    for phase in range(6):
+        vectors["v(xdut.lo%d)" % phase] = lo_line(time, phase, parameters["rise"][phase], parameters["fall"][phase])
+    return vectors
+
+
+@pytest.fixture(scope="module")
+def synthetic():
+    return trim_vectors(TRUE)
+
+
+# ROUND TRIP
+def test_extract_recovers_the_parameters(synthetic):
+    found = params.extract(synthetic, params.trim_schedule(12))
+    assert found["dac_step"] == pytest.approx(TRUE["dac_step"], rel=0.01)
+    for path in range(6):
+        assert found["rise"][path] == pytest.approx(TRUE["rise"][path], abs=0.2e-12)
+        assert found["fall"][path] == pytest.approx(TRUE["fall"][path], abs=0.2e-12)
+        assert found["delay"][path] == pytest.approx(TRUE["delay"][path], abs=0.8e-12)
+        assert found["gain"][path] == pytest.approx(TRUE["gain"][path], rel=0.002)
+        assert found["compression"][path] == pytest.approx(TRUE["compression"][path], rel=0.05)
+
+
+def test_swapped_edges_are_told_apart():
+    time = np.arange(0, 200e-9, 10e-12)
+    lines = [lo_line(time, phase, 30e-12 if phase == 2 else 0.0, 0.0) for phase in range(6)]
+    rises, falls = params.lo_offsets(time, lines, 50e-9, 150e-9)
+    assert rises[2] == pytest.approx(30e-12, abs=0.1e-12)
+    assert falls[2] == pytest.approx(0.0, abs=0.1e-12)
+    lines[2] = lo_line(time, 2, 0.0, 30e-12)
+    rises, falls = params.lo_offsets(time, lines, 50e-9, 150e-9)
+    assert rises[2] == pytest.approx(0.0, abs=0.1e-12)
+    assert falls[2] == pytest.approx(30e-12, abs=0.1e-12)
+
+
+def test_crossings_in_time_order():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    value = np.array([0.0, 2.0, 0.0, 2.0, 0.0])
+    rising, falling = params.crossings(time, value, 1.0, 0.0, 5.0)
+    assert list(rising) == [0.5, 2.5]
+    assert list(falling) == [1.5, 3.5]
+
+
+# DRAIN NONLINEARITY
+def test_output_cubic_known_answer():
+    time = np.arange(0, 200e-9, 5e-12)
+    omega = 2 * math.pi * 90e6
+    linear = 0.8 * np.cos(omega * time) + 0.1 * np.cos(2 * math.pi * 390e6 * time + 1.0)
+    k = -2.5e-11
+    out = linear + k * np.gradient(linear ** 3, time)
+    vectors = {"time": time, "v(outp)": out / 2, "v(outn)": -out / 2}
+    assert params.output_cubic(vectors, 50e-9) == pytest.approx(k, rel=0.02)
+
+
+def test_full_swing_scales_to_the_run(synthetic):
+    found = params.extract(synthetic, params.trim_schedule(12))
+    time, out = run.simulate(TRUE, stop=305e-9, start=195e-9)
+    burst = {"time": time, "v(outp)": out, "v(outn)": -out}   # twice the model's output
+    scaled = params.full_swing(found, burst, 200e-9)
+    for path in range(6):
+        assert scaled["gain"][path] == pytest.approx(2 * TRUE["gain"][path], rel=0.005)
+    assert scaled["output_cubic"] == pytest.approx(0.0, abs=1e-13)
+
+
+# PREDICTION
+def test_prediction_picks_the_larger_product_either_way():
+    base = dict(params.LOAD)
+    base["gain"] = [0.0416 * 1.1] + [0.0416] * 5
+    image, index = predict.predict(base, [8] * 6)
+    assert index == 7
+    assert image == pytest.approx(20 * math.log10(0.1 / 6.1), abs=0.3)
+    base["output_cubic"] = -2.5e-10
+    third, index = predict.predict(base, [8] * 6)
+    assert index == 27
+    assert third > image + 3
+    base["gain"] = [0.0416] * 6
+    base["output_cubic"] = -2.5e-12
+    alone, index = predict.predict(base, [8] * 6)
+    assert index == 27
+    assert alone == pytest.approx(third - 40, abs=0.5)
+
+
+def test_trim_codes_reach_the_prediction():
+    base = dict(params.LOAD)
+    base["gain"] = [0.0416 * 1.04] + [0.0416] * 5
+    base["dac_step"] = 0.01
+    untrimmed, _ = predict.predict(base, [8] * 6)
+    trimmed, _ = predict.predict(base, [4] + [8] * 5)
+    assert trimmed < untrimmed - 20
+
+
+# GARBLED INPUT
+def test_missing_vector_fails(synthetic):
+    vectors = dict(synthetic)
+    del vectors["v(xdut.lo3)"]
+    with pytest.raises(ValueError):
+        params.extract(vectors, params.trim_schedule(12))
+
+
+@pytest.mark.parametrize("windows", [
+    params.trim_schedule(12)[1:],
+    params.trim_schedule(12)[:6],
+    params.trim_schedule(12) + [params.Window(100e-9, 2, 8)],
+    params.trim_schedule(12)[:6] + [params.Window(1080e-9, 2, 12)],
+    params.trim_schedule(4),
+])
+def test_bad_schedule_fails(synthetic, windows):
+    with pytest.raises(ValueError):
+        params.extract(synthetic, windows)
+
+
+def test_flat_lo_fails(synthetic):
+    vectors = dict(synthetic)
+    vectors["v(xdut.lo0)"] = np.zeros_like(vectors["time"])
+    with pytest.raises(ValueError):
+        params.extract(vectors, params.trim_schedule(12))
