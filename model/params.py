@@ -210,6 +210,8 @@ def describe(parameters):
     for name in ("gain", "compression", "rise", "fall", "delay"):
         lines.append("%-12s %s" % (name, " ".join("%.5g" % value for value in parameters[name])))
     lines.append("%-12s %.5g" % ("dac_step", parameters["dac_step"]))
+    if "output_cubic" in parameters:
+        lines.append("%-12s %.5g" % ("output_cubic", parameters["output_cubic"]))
     return "\n".join(lines)
 
 

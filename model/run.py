@@ -43,11 +43,22 @@ def trim_word(codes):
     return sum(int(code) << (4 * path) for path, code in enumerate(codes))
 
 
+_compiled = {}
+
+
+def program_for(directory):
+    """The bench compiled once a process, in its own folder."""
+    if "program" not in _compiled:
+        _compiled["folder"] = tempfile.TemporaryDirectory(dir=directory)
+        _compiled["program"] = compile_bench(_compiled["folder"].name)
+    return _compiled["program"]
+
+
 def simulate(parameters=None, codes=(8,) * PATHS, enables=0x3F, stop=400e-9, start=0.0,
              awake=True, extra=(), directory=None):
     """Run the model from the free-running bench and return (time, out) in seconds and volts."""
+    program = program_for(directory)
     with tempfile.TemporaryDirectory(dir=directory) as work:
-        program = compile_bench(work)
         arguments = ["vvp", "-n", program, "+trim=%06x" % trim_word(codes), "+en=%02x" % enables,
                      "+stop=%.6f" % (stop * 1e9), "+start=%.6f" % (start * 1e9),
                      "+dump=%s" % os.path.join(work, "out.txt")]
