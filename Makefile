@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/wethex.toml
 CORNER ?= tt
 
-.PHONY: all netlists seq layout layout-plot test unit logic-unit signoff burst trim clean FORCE
+.PHONY: all netlists seq layout layout-plot test unit logic-unit logic model-spectra model-yield model-corners signoff burst trim clean FORCE
 
 all: netlists seq layout build/saves.spice
 
@@ -82,7 +82,22 @@ build/seq/tb_seq: tests/seq/tb_seq.sv rtl/seq.sv
 	@mkdir -p build/seq
 	iverilog -g2012 -o $@ tests/seq/tb_seq.sv rtl/seq.sv
 
+# The logic bench around the real-number model, as signoff runs it
+logic:
+	python3 model/logic.py
+
 test: all unit logic-unit signoff
+
+# MODEL RUNS
+# Long runs of the real-number model; each writes its table into doc/model.rst.
+model-spectra:
+	python3 model/sweeps.py spectra --periods 10
+
+model-yield:
+	python3 model/sweeps.py yield --draws 300 --seed 7 --scales 1 3 10
+
+model-corners:
+	python3 model/sweeps.py corners
 
 # Both configurations run, and either failing fails the target.
 signoff: all

@@ -87,6 +87,8 @@ def lo_offsets(time, lines, start, stop):
         if inside.size == 0:
             raise ValueError("LO%d has no samples in the window" % phase)
         middle = (inside.max() + inside.min()) / 2
+        if not inside.max() - inside.min() > 0.5:
+            raise ValueError("LO%d does not swing in the window" % phase)
         high = np.median(inside[inside > middle])
         if not high > 0.5:
             raise ValueError("LO%d never goes high in the window" % phase)

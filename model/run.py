@@ -91,3 +91,30 @@ def simulate_schedule(schedule, parameters=None, stop=1.2e-6, extra=(), director
         first = schedule[0]
         return simulate(parameters, codes=first[2], enables=first[1], stop=stop,
                         extra=["+schedule=%s" % path, "+ring_state=3"] + list(extra), directory=directory)
+
+
+PER_PATH = ("gain", "compression", "rise", "fall", "delay")
+
+
+def read_parameters(path):
+    """A parameter file back into the form that write_parameters takes."""
+    parameters = {}
+    lists = {name: [None] * PATHS for name in PER_PATH}
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            words = line.split("#", 1)[0].split()
+            if not words:
+                continue
+            if len(words) != 2:
+                raise ValueError("%s:%d: expected a name and a value" % (path, number))
+            name, value = words[0], float(words[1])
+            if name[:-1] in lists and name[-1].isdigit() and int(name[-1]) < PATHS:
+                lists[name[:-1]][int(name[-1])] = value
+            else:
+                parameters[name] = value
+    for name, values in lists.items():
+        if any(value is not None for value in values):
+            if any(value is None for value in values):
+                raise ValueError("%s: %s is not given for every path" % (path, name))
+            parameters[name] = values
+    return parameters

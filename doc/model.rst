@@ -1,0 +1,271 @@
+Real-number model
+=================
+
+The model (model/wethex.sv, module ``wethex_model``) is a SystemVerilog
+description of the macro that runs in Icarus (``iverilog -g2012``). The
+sequencer inside it is the RTL itself (rtl/seq.sv). The LO ring, the six
+mixer paths, the bias ramp and the load are written as their equations. It
+runs the long spectra, the sideband levels and the trim-yield sweeps, and the
+logic bench is built around it (doc/logic.rst).
+
+Equations
+---------
+
+The ring is six flops on the gated clock (CLK AND NOT SLEEP) with
+D1 = NOR(Q2, Q3, Q4), as in the LO generator. LO[k] is Q(k+1) AND NOT SLEEP,
+and SCLK, the sequencer's clock, is LO0. The ring starts from a random
+two-state value drawn with ``$urandom`` from a fixed seed, because a
+four-state ring started at X stays X (see below).
+
+Each LO edge reaches its path after ``lo_delay`` plus the phase's own rising
+or falling offset (``rise``, ``fall``) plus the path's own delay (``delay``).
+The output loop runs at a fixed step of 1/48 of the clock period (43.4 ps) and
+takes, for every path, the share of the step in which its LO was high, so
+offsets of a fraction of a picosecond still count.
+
+Path k carries the differential current
+
+    i_k = gain_k (1 + dac_step (code_k - 8)) (v_k - compression_k v_k^3) LO_k(t) tail(t)
+
+with v_k = BB[k] - BB[k+3], the voltage between the gates of its pair, and
+i_k = 0 while EN[k] is low. The six currents sum into the differential load:
+the 100 ohm resistor, both chokes in series, the damper (both sides in series)
+and half of one side's capacitance. The load is stepped exactly for a current
+held over each step. A small term for the drains' charge nonlinearity is added
+to the output:
+
+    out = v + output_cubic d(v^3)/dt
+
+The tail follows RAMP_EN at a constant rate after a dead time in each
+direction, and SLEEP holds it at zero.
+
+We left the baseband out of the path delay. At 10 MHz a delay of 10 ps turns
+the baseband by 0.04 degrees.
+
+Ports
+-----
+
+======================  =========  ==================================================
+Port                    Direction  Function
+======================  =========  ==================================================
+clk                     input      480 MHz pin clock
+pd                      input      power-down, high is off
+en[5:0]                 input      path enables
+trim[23:0]              input      path k code at [4k+3:4k], mid-scale 8
+bb0 to bb5              real in    baseband pins in volts
+out                     real out   V(OUTP) - V(OUTN) in volts
+tail                    real out   tail current as a share of full
+sleep, ramp_en          output     the sequencer's outputs
+lo[5:0]                 output     LO phases, without the edge offsets
+======================  =========  ==================================================
+
+Icarus takes real ports as they are. The inputs are read once a step, so a
+bench drives them at the middle of each step (model/tb_run.sv does).
+
+Parameters
+----------
+
+A parameter file is named with ``+params=FILE``. It holds one ``name value``
+pair a line in SI units, with ``#`` starting a comment, and per-path names end
+in the path number (``gain0`` to ``gain5``). An unknown name, a missing value,
+an empty file or a missing file stops the run with a fatal error. Without a
+file the defaults below apply.
+
+======================  ================  ==============================================
+Name                    Default           Source
+======================  ================  ==============================================
+gain0..5 (S)            41.6e-3           core DC sweep at tt (doc/core.rst)
+compression0..5         0                 trim run, 110 MHz against 90 MHz
+rise0..5, fall0..5      0                 trim run, LO crossings at half the line's high
+delay0..5               0                 trim run, the wanted phase beyond the LO edges
+dac_step                0.0097            review deck dac_step.sp at tt (doc/core.rst)
+lo_delay                150e-12           any value above the largest negative offset
+ramp_up_delay, _time    20e-9, 81e-9      bias ramp bench at tt (doc/bias.rst)
+ramp_down_delay, _time  8.8e-9, 194.4e-9  bias ramp bench at tt (doc/bias.rst)
+load_resistance         100               bench fixture
+choke_inductance        1e-6              bench fixture
+damper_resistance       0 (none)          1000 in extracted sets (the core's damper)
+load_capacitance        0                 not extracted
+output_cubic            0                 a run with every path on, 270 MHz bin
+time_step               2.0833e-9 / 48
+======================  ================  ==============================================
+
+The ramp-down is fitted through the 90 % and 1 % points of the bias ramp bench
+rather than its 90 % and 10 % points, so it ends no earlier than the
+transistors' ramp. The files in model/ramps/ hold the ramps of tt, ss at
+-40 C and 85 C, and ff at 85 C.
+
+Other plusargs: ``+awake`` starts with the tail at full, ``+ring_seed=N``
+changes the ring's seed, ``+ring_state=N`` starts the ring in state N and
+``+ring_x`` starts it at X.
+
+Extraction
+----------
+
+model/params.py takes the parameters from one trim run of the whole circuit
+(benches/trim.py). The run enables one path at a time at code 8, then path 0
+alone at another code, and saves v(outp), v(outn) and the six LO lines at the
+core's gates.
+
+- Each window's bins come from benches/spectrum.py, less the decay that the
+  chokes leave after the enable change (L/R of about 21 ns, 60 ns before the
+  window). The decay's size is taken from the window's mean, since the chokes
+  hold the differential output at 0 V in steady state. Without this step the
+  path delays came out up to 3.5 ps wrong on model-made data.
+- Phases are referred to time zero, because the windows start 160 ns apart,
+  which is not a whole number of LO periods.
+- The DAC step is the change of path 0's wanted amplitude between its two
+  windows, over the code difference.
+- Rising and falling crossings of each LO line at half its own high level
+  give ``rise`` and ``fall`` against LO0's rising edge, averaged over every
+  window.
+- ``compression`` comes from the fLO + 3fBB product (110 MHz) over the wanted
+  one, x / (1 - 3x) with x = compression A^2 / 4 and A = 0.25 V, after the
+  load's response and the path's baseband phase are taken out.
+- ``gain`` is the wanted amplitude over the model's own gain for that path's
+  duty and compression. ``delay`` is the phase of the wanted sideband that the
+  LO edges do not account for.
+- ``full_swing`` scales every gain to a run with every path on and takes
+  ``output_cubic`` from its 270 MHz bin, fitted against the third power of
+  that run's own output.
+
+model/predict.py runs the model with every path on at the given codes and
+returns the worst product over bins 0 to 33 of one 100 ns window, as
+benches/spectrum.worst_product defines it::
+
+   python3 model/predict.py TRIM.raw --gain-code 12 [--full-swing BURST.raw:120] [--transistors DBC]
+
+The tests are tests/test_model.py (ideal sidebands, one gain error, edge
+direction, DAC step, compression, garbled parameter files) and
+tests/test_params.py (a round trip through model-made trim data, swapped
+edges, the drain term, the scaling, the worst product picked either way,
+garbled schedules and vectors).
+
+Agreement with the transistors
+------------------------------
+
+These runs use the trim runs at tt of the two fixed mismatch samples that
+signoff draws (extracted core, schematic LO generator and bias, all codes 8),
+and the corner burst of sample 1. The transistors' figures are the trim
+bench's ``worst_dbc``.
+
+=================================  ==============  ==============
+Figure                             Sample 1        Sample 2
+=================================  ==============  ==============
+Transistors, worst product         -43.46 (270)    -44.27 (270)
+Model, trim run only               -51.90 (150)    -57.20 (70)
+Error, trim run only               8.44 dB         12.93 dB
+Model, scaled to sample 1's burst  -44.49 (270)    -44.48 (270)
+Error, scaled                      1.03 dB         0.21 dB
+=================================  ==============  ==============
+
+The figures in parentheses are the product's frequency in MHz. The model rows
+are from ``python3 model/predict.py trim_paths_ttN.raw --gain-code 12
+--transistors DBC``, with ``--full-swing burst_tt1.raw:120`` for the scaled
+rows. For sample 1 the scaled row takes its drain term from the very run it is
+compared with, so only sample 2 is an independent check.
+
+With the trim run alone the model misses the specification's 3 dB, for two
+reasons that the data show.
+
+- The transistors' worst product is the third harmonic of the wanted sideband
+  at the output (3 x 90 = 270 MHz). In the burst of sample 1 the 210 MHz
+  product (2 x 90 - 390) is 4.1 dB below it, where a cubic on the output
+  predicts 4.8 dB, and the two phases agree with one cubic coefficient within
+  3.3 degrees. Its phase is near -90 degrees against the wanted cubed, which
+  is what a voltage-dependent capacitance on the drains gives. A path alone
+  swings the output about 18 times less than a burst, so its window cannot
+  show this term.
+- A path alone in trim mode gives a third of its share of the burst's wanted
+  sideband (48.5 mV against 873 mV for six paths, sample 1). In every trim
+  window both drains swing together by 0.45 V peak at 80 MHz and 0.20 V at
+  160 MHz (0.026 V and 0.025 V in the burst), down to 1.19 V. The 110 MHz
+  product of a lone path (-24.8 dBc) comes with that swing, so the extracted
+  ``compression`` (about 3.1 per V^2) probably describes trim mode and not a
+  burst. With or without it the scaled model's worst product moves by less
+  than 0.1 dB (sample 1: -44.49 dBc with it, -44.41 dBc without).
+
+The trim still sets the path ratios, the DAC step and the LO timing, and the
+drain term and the gain scale need one run with every path on at full swing.
+A run of the same sample would make the 270 MHz figure agree by construction,
+so the run should not be the one that is compared. Because the 270 MHz product
+barely depends on mismatch, a burst at nominal devices or of another sample
+serves.
+
+Long runs
+---------
+
+These are make targets, not part of CI. Each writes its table and command
+here.
+
+Long spectra (the 5th and 7th sidebands lie outside the judged window):
+
+.. begin spectra
+
+``make model-spectra  # python3 model/sweeps.py spectra --periods 10``
+
+10 baseband periods after 200 ns of settling, 1 MHz bins from DC to 640 MHz.
+
+===========  ==============  ==============  ==========================  =====================================
+Parameters   5fLO-fBB (dBc)  7fLO+fBB (dBc)  Worst, DC to 330 MHz (dBc)  Highest bin off the 10 MHz grid (dBc)
+===========  ==============  ==============  ==========================  =====================================
+ideal paths  -13.96          -16.90          -94.9 (70 MHz)              -91.1                                
+tt sample 1  -13.82          -17.05          -44.5 (270 MHz)             -91.1                                
+tt sample 2  -13.85          -17.01          -44.5 (270 MHz)             -88.7                                
+reference    -13.98          -16.90                                                                           
+===========  ==============  ==============  ==========================  =====================================
+
+.. end spectra
+
+Trim yield over mismatch draws of the model (worst product DC to 330 MHz,
+before trim at code 8 and after the model's own trim):
+
+.. begin yield
+.. end yield
+
+Supply and temperature:
+
+.. begin corners
+
+``make model-corners  # python3 model/sweeps.py corners``
+
+Not run: there are no model parameters at ss_cold, ss_hot, ff_hot yet. They need a trim run of the whole circuit at each of those corners.
+
+.. end corners
+
+The ring at X
+-------------
+
+With ``+ring_x`` the ring starts at X, the NOR feedback of X is X, and the LO
+never resolves. The reset test then fails all 32 of its power-up instances
+(``python3 model/logic.py +ring_x``, 32 failures in the reset test). This is
+why the model draws a two-state start.
+
+Limits
+------
+
+- The LO is a rectangular pulse between its half-rail crossings. The
+  transistors' switch conducts for a different time than the half-rail
+  crossings show, so their lone path gives its 3rd LO harmonic at about
+  -33 dBc (230 and 250 MHz), which the model does not have. In a burst those
+  products cancel.
+- Even-order products (pair offset, 2fLO + 2fBB and the like) are not
+  modelled. In the transistors' burst they lie at -50 dBc and below.
+- The output capacitance is not extracted and is zero in every set.
+- Parameters exist at tt only.
+
+Failures met
+------------
+
+- The first long-spectrum run resampled 1 us of output onto 10240 points,
+  coarser than the model's step. The LO edges' harmonics folded down and
+  showed as a 250 MHz product at -56 dBc for ideal paths. The sweep now takes
+  8192 points a baseband period, and the ideal paths' worst product is
+  below -90 dBc.
+- Without the decay correction the extraction gave path delays up to 3.5 ps
+  and gains up to 0.35 % wrong on model-made trim data. The round-trip test
+  now holds delays within 0.8 ps and gains within 0.2 %.
+- With the trim run alone the model misses the transistors by 8.4 and 12.9 dB
+  (see Agreement with the transistors).
+- ``make model-corners`` fails, because there are no parameters at other
+  corners.
