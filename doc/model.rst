@@ -237,9 +237,11 @@ The ring at X
 -------------
 
 With ``+ring_x`` the ring starts at X, the NOR feedback of X is X, and the LO
-never resolves. The reset test then fails all 32 of its power-up instances
-(``python3 model/logic.py +ring_x``, 32 failures in the reset test). This is
-why the model draws a two-state start.
+never resolves. The reset test then fails every one of its 32 power-up
+instances twice, once for an unknown output at the reset time and once for
+the wrong state (``python3 model/logic.py +ring_x`` gives 64 failures in the
+reset test, tests/test_logic.py). This is why the model draws a two-state
+start.
 
 Limits
 ------

@@ -49,6 +49,9 @@ module tb_reset;
 
       initial begin
         #(RESET_TIME);
+        check((^{sleep, ramp_en, lo}) !== 1'bx,
+              $sformatf("mode %0d seed %0d: SLEEP %b RAMP_EN %b LO %b unknown at the reset time", mode, seed, sleep,
+                        ramp_en, lo));
         if (mode[0]) check(sleep === 1'b1 && ramp_en === 1'b0 && lo === 6'b0,
                            $sformatf("PD high, mode %0d seed %0d: SLEEP %b RAMP_EN %b LO %b", mode, seed, sleep, ramp_en, lo));
         else check(sleep === 1'b0 && ramp_en === 1'b1 && legal(lo),
