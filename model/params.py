@@ -129,20 +129,24 @@ def absolute(amplitudes, start):
                      for index, amplitude in enumerate(amplitudes)])
 
 
-def extract(vectors, windows, load=None, amplitude=DIFFERENTIAL_AMPLITUDE):
+def signals(vectors):
+    try:
+        return (vectors["time"], vectors["v(outp)"] - vectors["v(outn)"],
+                [vectors["v(xdut.lo%d)" % phase] for phase in range(PATHS)])
+    except KeyError as error:
+        raise ValueError("the run lacks vector %s" % error) from error
+
+
+def extract(vectors, windows, load=None, amplitude=DIFFERENTIAL_AMPLITUDE, gain_vectors=None):
     """Model parameters from one trim run.
 
     vectors holds time, v(outp), v(outn) and v(xdut.lo0) to v(xdut.lo5);
     windows lists one mid-scale window for every path and one window of path 0
-    at another code.
+    at another code, which is read from gain_vectors when that run is separate.
     """
     parameters = dict(LOAD if load is None else load)
-    time = vectors["time"]
-    try:
-        output = vectors["v(outp)"] - vectors["v(outn)"]
-        lines = [vectors["v(xdut.lo%d)" % phase] for phase in range(PATHS)]
-    except KeyError as error:
-        raise ValueError("the run lacks vector %s" % error) from error
+    time, output, lines = signals(vectors)
+    gain_time, gain_output, gain_lines = signals(vectors if gain_vectors is None else gain_vectors)
 
     # WINDOWS
     mid = {}
@@ -163,7 +167,7 @@ def extract(vectors, windows, load=None, amplitude=DIFFERENTIAL_AMPLITUDE):
 
     phasors = {path: absolute(settled_bins(time, output, window.start, parameters), window.start)
                for path, window in mid.items()}
-    raised = absolute(settled_bins(time, output, other[0].start, parameters), other[0].start)
+    raised = absolute(settled_bins(gain_time, gain_output, other[0].start, parameters), other[0].start)
 
     # DAC STEP
     step = (abs(raised[WANTED_BIN]) / abs(phasors[0][WANTED_BIN]) - 1) / (other[0].code - MID_CODE)
@@ -172,7 +176,8 @@ def extract(vectors, windows, load=None, amplitude=DIFFERENTIAL_AMPLITUDE):
     parameters["dac_step"] = step
 
     # LO EDGES
-    offsets = [lo_offsets(time, lines, window.start, window.start + WINDOW) for window in windows]
+    offsets = [lo_offsets(time, lines, window.start, window.start + WINDOW) for window in mid.values()]
+    offsets.append(lo_offsets(gain_time, gain_lines, other[0].start, other[0].start + WINDOW))
     rise = np.mean([rises for rises, _ in offsets], axis=0)
     fall = np.mean([falls for _, falls in offsets], axis=0)
     parameters["rise"] = list(rise)

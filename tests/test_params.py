@@ -163,3 +163,16 @@ def test_flat_lo_fails(synthetic):
     vectors["v(xdut.lo0)"] = np.zeros_like(vectors["time"])
     with pytest.raises(ValueError):
         params.extract(vectors, params.trim_schedule(12))
+
+
+def test_gain_window_from_a_separate_run(synthetic):
+    windows = params.trim_schedule(12)
+    separate = {name: values for name, values in synthetic.items()}
+    moved = params.Window(windows[-1].start, 0, 12)
+    together = params.extract(synthetic, windows)
+    apart = params.extract(synthetic, windows[:6] + [moved], gain_vectors=separate)
+    assert apart["dac_step"] == pytest.approx(together["dac_step"], rel=1e-9)
+    blank = dict(synthetic)
+    blank["v(outp)"] = blank["v(outn)"] = synthetic["v(outp)"] * 0
+    with pytest.raises(ValueError):
+        params.extract(synthetic, windows, gain_vectors=blank)
