@@ -23,7 +23,6 @@ module wethex_model #(
 );
   localparam int PATHS = 6;
   localparam int MID_CODE = 8;
-  localparam real PI = 3.14159265358979;
 
   // PARAMETERS
   // SI units, as in the parameter file. Defaults are ideal paths and the tt bias ramps.
