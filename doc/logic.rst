@@ -23,7 +23,8 @@ PD reaches the RTL directly, without the rail cell's filter of about 10 ns,
 and SCLK is LO0 with no buffer delay. The ramp files carry the bias ramp
 bench's times at each corner (doc/bias.rst), so the sequence is checked
 against the slowest ramp-down (ss, -40 C) and the slowest ramp-up (ss, 85 C).
-The earlier Icarus bench of the sequencer alone (tests/seq/tb_seq.sv, ``make logic-unit``) is unchanged.
+The earlier Icarus bench of the sequencer alone (tests/seq/tb_seq.sv,
+``make logic-unit``) is unchanged.
 
 Sequence
 --------
