@@ -96,6 +96,11 @@ def draw(base, sigma, generator, scale):
     parameters["gain"] = list(np.mean(base["gain"]) * (1 + scale * sigma["gain"] * generator.standard_normal(6)))
     for name in ("rise", "fall", "delay"):
         parameters[name] = list(scale * sigma[name] * generator.standard_normal(6))
+
+    # Wide draws can put an edge ahead of its clock edge, which the model refuses.
+    earliest = min(min(rise, fall) + delay for rise, fall, delay
+                   in zip(parameters["rise"], parameters["fall"], parameters["delay"]))
+    parameters["lo_delay"] = max(base.get("lo_delay", 150e-12), 20e-12 - earliest)
     return parameters
 
 
