@@ -111,7 +111,10 @@ core's gates.
   chokes leave after the enable change (L/R of about 21 ns, 60 ns before the
   window). The decay's size is taken from the window's mean, since the chokes
   hold the differential output at 0 V in steady state. Without this step the
-  path delays came out up to 3.5 ps wrong on model-made data.
+  path delays came out up to 3.5 ps wrong on model-made data. On the
+  transistor runs it moves a path's wanted amplitude by at most 0.17 % and
+  the DAC step from 1.024 to 0.986 % a code (sample 1), so the trim codes
+  that benches/trim.py picks without it are not affected.
 - Phases are referred to time zero, because the windows start 160 ns apart,
   which is not a whole number of LO periods.
 - The DAC step is the change of path 0's wanted amplitude between its two
