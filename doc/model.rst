@@ -113,8 +113,10 @@ core's gates.
   hold the differential output at 0 V in steady state. Without this step the
   path delays came out up to 3.5 ps wrong on model-made data. On the
   transistor runs it moves a path's wanted amplitude by at most 0.17 % and
-  the DAC step from 1.024 to 0.986 % a code (sample 1), so the trim codes
-  that benches/trim.py picks without it are not affected.
+  the DAC step from 1.024 to 0.986 % a code (sample 1). With the corrected
+  amplitudes the trim's own rule would give path 2 of sample 1 code 9 instead
+  of 8, and sample 2 keeps code 8 on every path. Path 2 of sample 1 lies near
+  the middle between two codes.
 - Phases are referred to time zero, because the windows start 160 ns apart,
   which is not a whole number of LO periods.
 - The DAC step is the change of path 0's wanted amplitude between its two
