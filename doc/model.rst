@@ -226,7 +226,25 @@ Trim yield over mismatch draws of the model (worst product DC to 330 MHz,
 before trim at code 8 and after the model's own trim):
 
 .. begin yield
+
+``make model-yield  # python3 model/sweeps.py yield --draws 300 --seed 7 --scales 1 3 10``
+
+300 draws a row, seed 7. Spread 1 draws path gain (sigma 0.278 %), LO rising and falling offsets (sigma 8.19 and 6.03 ps) and path delay (sigma 3.09 ps) independently a path, from the spread across paths in the two tt samples; the other rows scale every sigma. The base is tt sample 1 with its drain nonlinearity.
+
+======  ==================  ==================  =================  =================  ===================  ==================
+Spread  Before, <= -30 (%)  Before, <= -40 (%)  After, <= -30 (%)  After, <= -40 (%)  After, median (dBc)  After, worst (dBc)
+======  ==================  ==================  =================  =================  ===================  ==================
+1       100.0               100.0               100.0              100.0              -44.4                -44.2             
+3       100.0               94.7                100.0              97.0               -44.2                -36.7             
+10      90.0                0.3                 96.3               4.3                -34.4                -24.4             
+======  ==================  ==================  =================  =================  ===================  ==================
+
 .. end yield
+
+At the measured spread the drain term's 270 MHz product holds every draw near
+-44.4 dBc, before and after trim. The trim corrects only gain, so at ten times
+the spread, where the LO offsets reach tens of picoseconds, most draws stay
+above -40 dBc after trim.
 
 Supply and temperature:
 
