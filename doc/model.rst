@@ -30,8 +30,9 @@ Path k carries the differential current
 with v_k = BB[k] - BB[k+3], the voltage between the gates of its pair, and
 i_k = 0 while EN[k] is low. The six currents sum into the differential load:
 the 100 ohm resistor, both chokes in series, the damper (both sides in series)
-and half of one side's capacitance. The load is stepped exactly for a current
-held over each step. A small term for the drains' charge nonlinearity is added
+and half of one side's capacitance. Half the summed current flows through that
+load, with the sign of a current drawn from OUTP, so v = -(Z/2) sum(i_k). The
+load is stepped exactly for a current held over each step. A small term for the drains' charge nonlinearity is added
 to the output:
 
     out = v + output_cubic d(v^3)/dt
@@ -269,11 +270,11 @@ start.
 Limits
 ------
 
-- The LO is a rectangular pulse between its half-rail crossings. The
-  transistors' switch conducts for a different time than the half-rail
-  crossings show, so their lone path gives its 3rd LO harmonic at about
-  -33 dBc (230 and 250 MHz), which the model does not have. In a burst those
-  products cancel.
+- The LO is a rectangular pulse between its half-rail crossings. A lone path
+  of the transistors gives the 3rd LO harmonic's sidebands (230 and 250 MHz)
+  at about -33 dBc, which such a pulse does not have. We have not traced
+  whether the switch's conduction time or the trim-mode drain swing causes
+  them. In a burst those products cancel.
 - Even-order products (pair offset, 2fLO + 2fBB and the like) are not
   modelled. In the transistors' burst they lie at -50 dBc and below.
 - The output capacitance is not extracted and is zero in every set.
