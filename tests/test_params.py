@@ -176,3 +176,17 @@ def test_gain_window_from_a_separate_run(synthetic):
     blank["v(outp)"] = blank["v(outn)"] = synthetic["v(outp)"] * 0
     with pytest.raises(ValueError):
         params.extract(synthetic, windows, gain_vectors=blank)
+
+
+@pytest.mark.parametrize("initial", [5e-3, -5e-3])
+def test_settled_bins_remove_the_choke_decay(initial):
+    time = np.arange(0, 300e-9, 10e-12)
+    conductance = 1 / 100 + 1 / 2000
+    tau = 2 * 1e-6 * conductance
+    wave = 0.1 * np.cos(2 * math.pi * 90e6 * time + 0.3)
+    decayed = wave + initial * np.exp(-(time - 100e-9) / tau)
+    plain = params.settled_bins(time, wave, 150e-9, params.LOAD)
+    settled = params.settled_bins(time, decayed, 150e-9, params.LOAD)
+    assert abs(settled[9] - plain[9]) < 1e-6
+    assert abs(settled[1] - plain[1]) < 1e-6
+    assert abs(settled[9]) == pytest.approx(0.1, rel=1e-4)
