@@ -6,10 +6,13 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model"))
 
 import rawfile  # noqa: E402
 import spectrum  # noqa: E402
 import stress  # noqa: E402
+import params as model_params  # noqa: E402
+import predict as model_predict  # noqa: E402
 from burst_post import BASEBAND, BINS, WANTED_BIN  # noqa: E402
 from stress import standard_cells  # noqa: E402
 
@@ -37,6 +40,11 @@ MAX_STEP = 50e-12
 TOLERANCE = ".option reltol=3e-3"
 CLOCK_PIN_FF = 1.788     # dfrtp_1 CLK pin, the kit's tt Liberty
 GAIN_SLOT = PATHS        # path 0 alone again, at MID_CODE + GAIN_STEP, then at MID_CODE + GAIN_STEP_UP
+# Every path on at half the baseband amplitude, for the model's gain scale and
+# output nonlinearity. At full amplitude this would be the burst that the model
+# is compared with.
+SWING_SLOT = PATHS + 2
+SWING_SCALE = 0.5
 
 
 def choose_codes(amplitudes, gain_per_code, low=0, high=15, gain_per_code_up=None):
@@ -195,6 +203,16 @@ def code_sources(text, path, steps):
     return text
 
 
+def baseband_step(text, at, scale):
+    """The fixture with every baseband amplitude scaled by scale from time at."""
+    pattern = re.compile(r"^Vbb(\d) bb\1_source 0 sin\(\{vcm\} \{abb\} 10meg 0 0 (\d+)\)$", re.M)
+    found = pattern.findall(text)
+    if sorted(path for path, _ in found) != [str(path) for path in range(PATHS)]:
+        raise ValueError("the fixture's baseband sources are not the six expected sines")
+    return pattern.sub(lambda match: "Bbb%s bb%s_source 0 V = {vcm} + {abb}*sin(2*pi*10e6*time + %s*pi/180)"
+                       "*(time < %g ? 1 : %g)" % (match.group(1), match.group(1), match.group(2), at, scale), text)
+
+
 def enable_sources(schedule):
     """One PWL source a path: schedule holds a (start, stop) window or a list of them, or None for always on."""
     lines = []
@@ -267,6 +285,17 @@ def corner_burst(directory, header, netlist, kit, bench, temp, vdd, codes, name)
     return spectrum.worst_product(wanted(rawfile.read(os.path.join(directory, raw)), FIRST + SETTLE), WANTED_BIN)
 
 
+def model_worst(paths, swing_window, codes):
+    """The model's worst product with the given codes, its parameters taken from the trim run."""
+    windows = [model_params.Window(FIRST + path * SLOT + SETTLE, path, MID_CODE) for path in range(PATHS)]
+    windows.append(model_params.Window(FIRST + (GAIN_SLOT + 1) * SLOT + SETTLE, 0, MID_CODE + GAIN_STEP_UP))
+    parameters = model_params.extract(paths, windows)
+    parameters = model_params.full_swing(parameters, paths, swing_window,
+                                         amplitude=SWING_SCALE * model_params.DIFFERENTIAL_AMPLITUDE)
+    print(model_params.describe(parameters))
+    return model_predict.predict(parameters, codes)
+
+
 def main():
     directory = os.environ["SIGNOFF_DIR"]
     with open(os.environ["SIGNOFF_HEADER"]) as handle:
@@ -279,12 +308,17 @@ def main():
     bench = fixture(idle_sequencer(os.path.join(ROOT, "build", "seq", "seq.spice")))
 
     # TRIM AT 27 C AND 1.8 V
-    # One path at a time, then path 0 again at two other codes for the DAC's gain.
-    schedule = [[(FIRST + path * SLOT if path else 0, FIRST + (path + 1) * SLOT)] for path in range(PATHS)]
-    schedule[0].append((FIRST + GAIN_SLOT * SLOT, FIRST + (GAIN_SLOT + 2) * SLOT))
+    # One path at a time, then path 0 again at two other codes for the DAC's gain,
+    # then every path at half amplitude for the model.
+    swing_start = FIRST + SWING_SLOT * SLOT
+    schedule = [[(FIRST + path * SLOT if path else 0, FIRST + (path + 1) * SLOT), (swing_start, swing_start + SLOT)]
+                for path in range(PATHS)]
+    schedule[0] = [(0, FIRST + SLOT), (FIRST + GAIN_SLOT * SLOT, swing_start + SLOT)]
     stepped_bench = code_sources(bench, 0, [(FIRST + GAIN_SLOT * SLOT, MID_CODE + GAIN_STEP),
-                                            (FIRST + (GAIN_SLOT + 1) * SLOT, MID_CODE + GAIN_STEP_UP)])
-    control = "\n".join([transient(FIRST + (GAIN_SLOT + 2) * SLOT), "write trim_paths.raw"])
+                                            (FIRST + (GAIN_SLOT + 1) * SLOT, MID_CODE + GAIN_STEP_UP),
+                                            (swing_start, MID_CODE)])
+    stepped_bench = baseband_step(stepped_bench, swing_start, SWING_SCALE)
+    control = "\n".join([transient(swing_start + SLOT), "write trim_paths.raw"])
     simulate(directory, "trim", deck(header, netlist, kit, TRIM_TEMP, TRIM_VDD, [MID_CODE] * PATHS, schedule,
                                      control, stepped_bench))
     paths = rawfile.read(os.path.join(directory, "trim_paths.raw"))
@@ -303,6 +337,14 @@ def main():
         before, _ = corner_burst(directory, header, netlist, kit, bench, corner_temp, corner_vdd, [MID_CODE] * PATHS,
                                  "before")
         print("worst_before_dbc = %.6g" % before)
+
+    # MODEL AGAINST TRANSISTORS
+    # The model's parameters come from the trim run, so they hold at 27 C and 1.8 V.
+    if corner_temp == TRIM_TEMP and corner_vdd == TRIM_VDD:
+        predicted, predicted_index = model_worst(paths, swing_start + SETTLE, codes)
+        print("model_worst_dbc = %.6g" % predicted)
+        print("model_worst_product_mhz = %g" % (predicted_index * 10))
+        print("model_error_db = %.6g" % abs(predicted - worst))
 
     magnitudes = np.abs(amplitudes)
     print("path gain spread before trim %.3f %% (max/min)" % (100 * (magnitudes.max() / magnitudes.min() - 1)))

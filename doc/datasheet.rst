@@ -1,20 +1,52 @@
 Wethex datasheet
 ================
 
-Wethex is a six-path polyphase upconverter for a burst-mode transmitter in
-SKY130. A 480 MHz clock drives a six-phase LO generator at 80 MHz with 1/3
-duty. Each of six switched-transconductor paths multiplies its phase of a
-10 MHz baseband by its LO phase, and the path currents sum in one shared
-g5v0d10v5 cascode pair into a 100 ohm differential load fed through 1 uH
-chokes. The wanted sideband is at 90 MHz. A four-bit tail DAC in each path
-trims the path gains, and a sequencer ramps the tail currents on every
-power-down and wake-up.
+Wethex is a six-path polyphase upconverter for a burst-mode transmitter, a
+hard macro in SKY130. A 480 MHz clock drives a six-phase LO generator at
+80 MHz with 1/3 duty. Each of six switched-transconductor paths multiplies
+its phase of a 10 MHz baseband by its LO phase, and the path currents sum
+in one shared g5v0d10v5 cascode pair into a 100 ohm differential load fed
+through 1 uH chokes. The wanted sideband is at fLO + fBB = 90 MHz, and the
+polyphase sum cancels the image, the LO leakage, the 2nd to 4th LO-harmonic
+sidebands and the third-order counter-intermodulation. A four-bit tail DAC
+in each path trims the path gains, and a sequencer ramps the tail currents
+on every power-down and wake-up, so the macro gives full power within
+200 ns of PD falling.
 
-Every whole-circuit figure below simulates the drawn core's extraction
-(fingers merged, all of Magic's wiring capacitance) in ngspice, with the
-bias, LO generator, logic rails and sequencer as schematics and the
-sequencer's kit cells extracted from the kit's layouts. The figures come
-from the ``.ci/run`` pass of commit 209f66c in a fresh clone.
+::
+
+      CLK 480 MHz              PD          EN[5:0]   TRIMk[3:0]
+          |                     |             |           |
+   +------v-----------+ SLEEP +-v---+         |           |
+   | logen            |<------| seq |         |           |
+   | clock gate       |  SCLK +--+--+         |           |
+   | 6 flip-flops     |--------^ | RAMP_EN    |           |
+   | NOR3 feedback    |      +---v-------+    |           |
+   | LO drivers       |      | bias      | VB |           |
+   +--------+---------+      | beta mult |--+ |           |
+         LO[5:0]             | ramps     |  | |           |
+            |                +-----------+  | |           |
+   +--------v-------------------------------v-v-----------v--+
+   | core: shared g5v0d10v5 cascode pair, gates at VDD        |
+   |       6 x path (degenerated pair, dump pair, LO switch)  |
+   |       6 x dac tail bank, common-mode damper              |
+   +--------------+--------------+-------------------------+--+
+                OUTP           OUTN  -> 1 uH chokes to VDD, 100 ohm load
+
+Pins
+----
+
+==================  =============  ===========================================================
+Pin                 Direction      Function
+==================  =============  ===========================================================
+VDD, VSS            supply         1.62 to 1.98 V
+CLK                 input          480 MHz clock, 6 fLO
+PD                  input          power-down, high is off, asynchronous
+EN0 to EN5          input          path enables, static; a disabled path dumps its tail
+TRIM0_0 to TRIM5_3  input          4-bit gain trim of each path, bit 0 the LSB, mid-scale 8
+BB0 to BB5          analog input   six-phase baseband, path k at +60k degrees
+OUTP, OUTN          analog output  open drains of the cascode pair
+==================  =============  ===========================================================
 
 Operating conditions
 --------------------
@@ -34,85 +66,135 @@ Load                        100 ohm              differential, 1 uH chokes with
                                                  output to VDD
 ==========================  ===================  ==============================
 
-Performance
------------
+Electrical characteristics
+--------------------------
 
-Mid-scale trim codes, every path enabled. Runs of the burst bench
-(``benches/burst.sp``), the sleep bench and the startup bench by
-``signoff run signoff/wethex.toml``, extracted core.
+The table is generated from signoff's values tables (``spec/values.csv``)
+of ``signoff/wethex.toml`` and ``signoff/core.toml`` in the run named at
+its head. Minimum and maximum are taken over the specification's corners
+(tt at 1.8 V and 27 C, ss at 1.62 V and -40 C with 85 C added for output
+power, ff at 1.98 V and 85 C) and over the two fixed mismatch samples of
+the trim rows. Every whole-circuit figure simulates the drawn core's
+extraction (fingers merged, all of Magic's wiring capacitance) with the
+bias, LO generator, logic rails and sequencer as schematics, and the
+sequencer's kit cells extracted from the kit's layouts. Mid-scale trim
+codes unless the row says otherwise.
 
-==============================  =========  =========  =========  =========  ===========
-Figure                          tt 27 C    ss -40 C   ss 85 C    ff 85 C    Limit
-==============================  =========  =========  =========  =========  ===========
-Worst product, DC to 330 MHz    -43.8 dBc  -39.7 dBc  -44.0 dBc  -45.4 dBc  -30 dBc
-Wanted sideband, 90 MHz         5.94 dBm   4.53 dBm   4.59 dBm   5.88 dBm   3 dBm at ss
-Wake-up to within 1 dB          107.1 ns   159.9 ns   143.3 ns   84.0 ns    200 ns
-Supply power in a burst         46.9 mW    31.1 mW    37.8 mW    57.8 mW    55 mW at tt
-Largest 1.8 V device voltage    1.940 V    see note   1.781 V    2.143 V    1.98 V
-Largest 5 V device voltage      1.303 V    1.335 V    1.263 V    1.288 V    5.5 V
-Power-down current                                               4.71 uA    5 uA at ff
-Bias loop current at start-up   10.3 uA    8.2 uA                12.5 uA    1 uA
-==============================  =========  =========  =========  =========  ===========
+.. include:: datasheet_table.inc
 
-The worst product is the 3fLO sideband at 270 MHz, which the 1/3 duty
-removes only as far as the LO edges allow. The 1.8 V device row is missed
-at ff, where the supply equals the limit. The largest pair is the core's
-enable inverter at wake-up, then the bias and the clock gate, after three
-recorded attempts (logic rails below VDD among them). At ss, -40 C the
-bench reads 72.66 V, which is no circuit voltage: the operating point
-fails with PD high from time zero and two inner nodes of the sequencer's
-extracted flops spike within the first 6 ns.
+Notes on the table:
 
-The drawn core alone (``benches/core.sp``, nominal devices, LO and
-baseband from the bench) gives -41.3, -42.8 and -40.8 dBc at tt, ss and
-ff and 5.98 dBm at tt. It measures 481.4 by 240.6 um.
+- The worst product is the wanted sideband's third harmonic at 270 MHz,
+  which the drain capacitance of the output makes, at -43 to -45 dBc. At
+  ss, -40 C it is a product near DC.
+- The largest 1.8 V device voltage is missed at ff, where the supply equals
+  the limit, see Limitations. The ss figure of about 72 V is no circuit
+  voltage but a numerical start of the bench.
+- The DAC step is the core's gain change a code from code 4 to code 8 with
+  every path on (``signoff/core.toml``).
+- The sequencer's slack comes from the routed block at its slow corner
+  (ss, -40 C, 1.28 V Liberty, because the sequencer's rail sags to 1.29 V)
+  and its fast corner, with a 5 % derate.
 
-Modes
------
+Power-down and wake-up
+----------------------
 
-- Power-down (PD high): RAMP_EN falls at once and the tail currents ramp
-  down over about 90 to 110 ns, to 1 % of full within 200 to 270 ns at
-  every corner. SLEEP rises 24 SCLK cycles (about 290 ns) after PD, which
-  gates the clock, forces every LO low and shuts the bias loop; under
-  0.5 % of the tail is left then.
-- Wake-up (PD low): SLEEP and every delay stage clear at once, the LO is
-  legal within 5 clock cycles, the bias loop starts and the tails ramp up.
-- Trim: EN selects one path, the other five dump their tails into their
-  dump pairs, so the common-mode current in the chokes stays the same.
+===============================================  ================================
+Event                                            Timing
+===============================================  ================================
+PD rises                                         RAMP_EN falls at once
+Tail currents ramp down                          1 % of full within 200 to 270 ns
+SLEEP rises                                      24 SCLK cycles after PD, about
+                                                 300 ns, with under 0.5 % of the
+                                                 tail left
+Asleep                                           clock gated, every LO low, bias
+                                                 loop off
+PD falls                                         SLEEP and the delay line clear
+LO legal                                         within 5 clock cycles (10 ns)
+Bias loop starts, tails ramp up                  output within 1 dB of final
+                                                 after 84 to 160 ns
+===============================================  ================================
 
-Gain trim
----------
+PD reaches the sequencer through an RC filter of about 10 ns, so a pulse on
+PD shorter than that is not seen. A PD pulse that ends before SLEEP leaves
+the LO running and ramps the tails back up. The wake-up plot below shows
+the envelope at ss, 1.62 V, -40 C, the slowest corner.
 
-The trim bench (``benches/trim.py``) measures each path alone at 27 C and
-1.8 V with the other five dumping their tails, picks the codes and holds
-them for a burst at the corner. On the extracted core with two fixed
-mismatch samples the worst product after trim is -43.40 and -43.34 dBc at
-tt, -40.19 and -39.39 dBc at ss and -44.72 and -44.73 dBc at ff, with every
-code 7 to 9. ``make trim`` runs it at tt and prints the worst product
-before and after.
+Production trim
+---------------
 
-Each path's tail at code 8 is 1984 um of 8/0.5 fingers. One code is a
-unit of 32 um (1.6 % of the tail), which moves the path gain by 0.97 % at
-tt (``benches/review/dac_step.sp``, schematic), so codes 15 and 0 reach
-+6.8 % and -8.7 %. On one mismatch sample the trim did not improve the
-worst product, see the integration notes.
+The trim equalises the six path gains. It is done once, at 27 C and 1.8 V,
+and the codes are held over supply and temperature.
+
+1. Set every code to 8 and apply full-scale baseband.
+2. Enable one path at a time with EN. After 60 ns, measure the 90 MHz
+   amplitude over one baseband period (100 ns).
+3. With path 0 alone, measure again at codes 4 and 12. This gives the gain
+   a code below and above mid-scale.
+4. For each path, pick the code that brings its gain nearest the mean of
+   the six, using the step below mid-scale for a path that is high and the
+   step above for a path that is low.
+5. Hold the codes.
+
+The gain a code is about 2.3 % below mid-scale and 1.0 % above it at tt
+(single path, trim bench), because the pair runs nearer current limiting at
+the lower codes. On the two fixed mismatch samples of the sign-off the path
+gains lie within 0.6 to 0.9 % of each other, so every code stays at 8 and
+the trim changes nothing. The model's trim yield (below) shows where the
+trim starts to matter.
 
 Plots
 -----
 
-The plots are generated by ``doc/plots/make_plots.py`` from the burst
-bench's run at ss, 1.62 V, -40 C on the extracted core in the ``.ci/run``
-pass named above.
+Output spectrum at tt from the burst bench, extracted core. The dashed line
+is the specification's -30 dBc.
 
 .. image:: plots/spectrum.png
 
+Wake-up and power-down at ss, 1.62 V, -40 C, extracted core: the 90 MHz
+output in a 33 ns window centred on each instant. PD falls at 0 ns and rises
+at 310 ns.
+
 .. image:: plots/wakeup.png
 
-The wake-up plot shows the 90 MHz output in a 33 ns window centred on
-each instant. PD falls at 0 ns and rises again at 310 ns. The output
-reaches 1 dB of its final level 160 ns after PD falls, and after PD rises
-it follows the tail ramp down to below -30 dBm before SLEEP stops the LO.
+The model's spectrum to 630 MHz on the parameters of tt sample 1. The 5th
+and 7th LO sidebands sit at 390 and 570 MHz, near -14 and -17 dBc, beyond the
+judged window (dotted line at 335 MHz).
+
+.. image:: plots/sidebands.png
+
+Trim yield of the model over 300 mismatch draws (seed 7), before and after
+its own trim, at the measured spread and at three and ten times it.
+
+.. image:: plots/trim_yield.png
+
+The layout of the core, 481.4 by 240.6 um.
 
 .. image:: plots/core_layout.png
 
-The layout of the core, from ``make layout-plot``.
+The plots come from ``doc/plots/make_plots.py``: the spectrum and wake-up
+from the burst bench's runs at tt and at ss, -40 C in
+``signoff run signoff/wethex.toml`` of commit d237f0a (same circuit as the
+table's run), the model plots from ``make_plots.py --model``, and the layout
+from ``make layout-plot``.
+
+Limitations
+-----------
+
+- The 5th and 7th LO sidebands (5fLO - fBB at 390 MHz and 7fLO + fBB at
+  570 MHz, near -14 and -17 dBc) are inherent to six paths. An external
+  low-pass must remove them and every harmonic of the LO above 330 MHz.
+- The largest voltage across a 1.8 V device is 2.14 V at ff, 1.98 V
+  supply and 85 C, against the specification's 1.98 V. It is missed after
+  three recorded attempts (doc/attempts/). The largest pairs are the core's
+  enable inverter at wake-up, the bias and the clock gate, switching from
+  VDD. At ss, -40 C the bench reads about 72 V in the first 6 ns of its
+  lead-in, where its operating point fails, which is numerical and not
+  yet removed.
+- The LO generator meets its skew budget of 10 ps on its own bench, but in
+  the whole circuit at ss, -40 C the LO1 rising edge is 13.6 to 14.0 ps off.
+  Its duty error is 24.2 ps against a 20 ps budget with ss devices and low
+  resistors and capacitors.
+- The model's parameters exist at tt only.
+- Figures are from simulation: ngspice on the kit's models, the core
+  extracted with capacitance only. Noise is not included.

@@ -259,18 +259,19 @@ def wanted_phasor(parameters, codes, amplitude=DIFFERENTIAL_AMPLITUDE):
     return total
 
 
-def full_swing(parameters, vectors, start, codes=(MID_CODE,) * PATHS):
+def full_swing(parameters, vectors, start, codes=(MID_CODE,) * PATHS, amplitude=DIFFERENTIAL_AMPLITUDE):
     """Parameters with the path gains scaled to a run with every path on, and its drain nonlinearity.
 
     A path alone in trim mode does not give the gain that it has in a burst, so
-    the trim run sets only the ratios between the paths.
+    the trim run sets only the ratios between the paths. amplitude is the
+    differential baseband peak of that run.
     """
     try:
         output = vectors["v(outp)"] - vectors["v(outn)"]
     except KeyError as error:
         raise ValueError("the run lacks vector %s" % error) from error
     measured = abs(spectrum.bins(vectors["time"], output, start, WINDOW, WANTED_BIN + 1)[WANTED_BIN])
-    scale = measured / abs(wanted_phasor(parameters, codes))
+    scale = measured / abs(wanted_phasor(parameters, codes, amplitude))
     scaled = dict(parameters)
     scaled["gain"] = [gain * scale for gain in parameters["gain"]]
     scaled["output_cubic"] = output_cubic(vectors, start)

@@ -211,3 +211,15 @@ def test_enable_schedule_with_two_windows():
     lines = text.splitlines()
     assert lines[0] == "Ven0 en0_source 0 pwl(0 {vdd} 1e-07 {vdd} 1.001e-07 0 5e-07 0 5.001e-07 {vdd} 6e-07 {vdd} 6.001e-07 0)"
     assert lines[1] == "Ven1 en1_source 0 pwl(0 0 1e-07 0 1.001e-07 {vdd} 2e-07 {vdd} 2.001e-07 0)"
+
+
+def test_baseband_step_halves_every_path():
+    text = trim.baseband_step(trim.fixture(), 1.34e-6, 0.5)
+    sources = [line for line in text.splitlines() if line.startswith(("Vbb", "Bbb"))]
+    assert len(sources) == 6 and all(line.startswith("Bbb") for line in sources)
+    assert sources[0] == "Bbb0 bb0_source 0 V = {vcm} + {abb}*sin(2*pi*10e6*time + 90*pi/180)*(time < 1.34e-06 ? 1 : 0.5)"
+    assert sources[5].startswith("Bbb5 bb5_source 0 V = {vcm} + {abb}*sin(2*pi*10e6*time + 390*pi/180)")
+    # the 100 ohm source resistors stay
+    assert "Rbb3 bb3_source bb3 100" in text
+    with pytest.raises(ValueError):
+        trim.baseband_step(trim.fixture().replace("Vbb4 bb4_source", "Vbb4 bb4_src"), 1e-6, 0.5)

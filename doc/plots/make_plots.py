@@ -1,4 +1,5 @@
 import os
+import re
 import sys
 
 import matplotlib
@@ -11,6 +12,11 @@ ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import burst_post  # noqa: E402
+
+sys.path.insert(0, os.path.join(ROOT, "model"))
+
+import run as model_run  # noqa: E402
+import spectrum  # noqa: E402
 
 
 def finish(figure, axis, xlabel, ylabel, title, name):
@@ -47,7 +53,43 @@ def main(spectrum_directory, spectrum_label, wakeup_directory, wakeup_label):
            "Wake-up and power-down, %s" % wakeup_label, "wakeup.png")
 
 
+def model_plots():
+    # SIDEBANDS
+    # One baseband period of the model on tt sample 1's parameters, bins to 630 MHz
+    parameters = model_run.read_parameters(os.path.join(ROOT, "model", "params", "tt_sample1.par"))
+    settle = 200e-9
+    time, out = model_run.simulate(parameters, stop=settle + 105e-9, start=settle - 5e-9)
+    amplitudes = spectrum.bins(time, out, settle, 100e-9, 64)
+    levels = 20 * np.log10(np.maximum(np.abs(amplitudes), 1e-12) / abs(amplitudes[burst_post.WANTED_BIN]))
+    figure, axis = plt.subplots(figsize=(6, 3), dpi=100)
+    axis.vlines(10 * np.arange(64), -100, levels, color="tab:blue")
+    axis.axvline(335, color="tab:gray", linestyle=":", linewidth=1)
+    axis.set_ylim(-100, 5)
+    finish(figure, axis, "frequency (MHz)", "level (dBc)", "Model spectrum to 630 MHz, tt sample 1", "sidebands.png")
+
+    # TRIM YIELD
+    text = open(os.path.join(ROOT, "doc", "model.rst")).read()
+    block = text[text.index(".. begin yield"):text.index(".. end yield")]
+    rows = [line.split() for line in block.splitlines() if re.match(r"^\d+\s+\d", line)]
+    if not rows:
+        raise ValueError("no yield rows in doc/model.rst")
+    spreads = [row[0] for row in rows]
+    before = [float(row[2]) for row in rows]
+    after = [float(row[4]) for row in rows]
+    figure, axis = plt.subplots(figsize=(6, 3), dpi=100)
+    positions = np.arange(len(rows))
+    axis.bar(positions - 0.2, before, 0.4, label="before trim")
+    axis.bar(positions + 0.2, after, 0.4, label="after trim")
+    axis.set_xticks(positions, ["%sx" % spread for spread in spreads])
+    axis.legend()
+    finish(figure, axis, "mismatch spread against the measured one", "parts at or below -40 dBc (%)",
+           "Trim yield, model, 300 draws", "trim_yield.png")
+
+
 if __name__ == "__main__":
+    if sys.argv[1:] == ["--model"]:
+        model_plots()
+        sys.exit(0)
     if len(sys.argv) != 5:
         sys.exit("usage: make_plots.py SPECTRUM_RUN LABEL WAKEUP_RUN LABEL")
     main(*sys.argv[1:])
