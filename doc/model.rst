@@ -105,8 +105,9 @@ Extraction
 
 model/params.py takes the parameters from one trim run of the whole circuit
 (benches/trim.py). The run enables one path at a time at code 8, then path 0
-alone at another code, and saves v(outp), v(outn) and the six LO lines at the
-core's gates.
+alone at codes 4 and 12, then every path at half the baseband amplitude, and
+saves v(outp), v(outn) and the six LO lines at the core's gates. The model
+takes the window at code 12 for its DAC step.
 
 - Each window's bins come from benches/spectrum.py, less the decay that the
   chokes leave after the enable change (L/R of about 21 ns, 60 ns before the
@@ -150,10 +151,36 @@ garbled schedules and vectors).
 Agreement with the transistors
 ------------------------------
 
-These runs use the trim runs at tt of the two fixed mismatch samples that
-signoff draws (extracted core, schematic LO generator and bias, all codes 8),
-and the corner burst of sample 1. The transistors' figures are the trim
-bench's ``worst_dbc``.
+The trim bench (``benches/trim.py``) makes the comparison at tt on each of
+the two fixed mismatch samples. Its paths run at 27 C and 1.8 V holds, after
+the six single-path windows and the two DAC windows, one more slot with every
+path on at half the baseband amplitude. ``params.extract`` takes the path
+ratios, the DAC step, the compression and the LO edges from the single-path
+windows, and ``params.full_swing`` takes the gain scale and the drain term
+from the half-amplitude slot. The model then predicts the corner burst at full
+amplitude with the codes that the trim chose, and the bench prints
+``model_error_db``, the absolute difference from the transistors' worst
+product. The prediction is not fitted to the run it is compared with: the
+burst has twice the amplitude, where the drain term's product is 12 dB
+stronger relative to the wanted sideband, and its own codes.
+
+=================================  ==============  ==============
+Figure                             Sample 1        Sample 2
+=================================  ==============  ==============
+Codes chosen                       8 8 9 8 8 8     8 8 8 8 8 8
+Transistors, worst product         -43.55 (270)    -44.32 (270)
+Model, worst product               -45.71 (270)    -46.12 (270)
+Error                              2.16 dB         1.80 dB
+=================================  ==============  ==============
+
+The figures in parentheses are the product's frequency in MHz, from
+``signoff sim signoff/wethex.toml trim --corner tt --samples 2`` on commit
+cbe8fe3 (extracted core). The model reads the 270 MHz product about 2 dB low
+on both samples, which is inside the specification's 3 dB.
+
+Before the half-amplitude slot existed, the parameters came from the trim run
+alone, and the model missed by far. On the trim runs of an earlier schedule
+(every code 8, path 0 at code 12 in the last window):
 
 =================================  ==============  ==============
 Figure                             Sample 1        Sample 2
@@ -165,14 +192,13 @@ Model, scaled to sample 1's burst  -44.49 (270)    -44.48 (270)
 Error, scaled                      1.03 dB         0.21 dB
 =================================  ==============  ==============
 
-The figures in parentheses are the product's frequency in MHz. The model rows
-are from ``python3 model/predict.py trim_paths_ttN.raw --gain-code 12
---transistors DBC``, with ``--full-swing burst_tt1.raw:120`` for the scaled
+These rows are from ``python3 model/predict.py trim_paths_ttN.raw --gain-code
+12 --transistors DBC``, with ``--full-swing burst_tt1.raw:120`` for the scaled
 rows. For sample 1 the scaled row takes its drain term from the very run it is
-compared with, so only sample 2 is an independent check.
+compared with, so it agrees by construction, which is why the bench uses a
+half-amplitude slot of its own.
 
-With the trim run alone the model misses the specification's 3 dB, for two
-reasons that the data show.
+With the trim run alone the model misses, for two reasons that the data show.
 
 - The transistors' worst product is the third harmonic of the wanted sideband
   at the output (3 x 90 = 270 MHz). In the burst of sample 1 the 210 MHz
@@ -192,11 +218,7 @@ reasons that the data show.
   than 0.1 dB (sample 1: -44.49 dBc with it, -44.41 dBc without).
 
 The trim still sets the path ratios, the DAC step and the LO timing, and the
-drain term and the gain scale need one run with every path on at full swing.
-A run of the same sample would make the 270 MHz figure agree by construction,
-so the run should not be the one that is compared. Because the 270 MHz product
-barely depends on mismatch, a burst at nominal devices or of another sample
-serves.
+drain term and the gain scale need a run with every path on.
 
 Long runs
 ---------
@@ -291,7 +313,8 @@ Failures met
 - Without the decay correction the extraction gave path delays up to 3.5 ps
   and gains up to 0.35 % wrong on model-made trim data. The round-trip test
   now holds delays within 0.8 ps and gains within 0.2 %.
-- With the trim run alone the model misses the transistors by 8.4 and 12.9 dB
-  (see Agreement with the transistors).
+- With the trim run alone the model missed the transistors by 8.4 and 12.9 dB.
+  The trim bench's half-amplitude slot with every path on fixed it (see
+  Agreement with the transistors).
 - ``make model-corners`` fails, because there are no parameters at other
   corners.
