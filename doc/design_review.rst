@@ -5,7 +5,8 @@ The plan was reviewed twice before design work, by reading the
 requirements, the plan and the kit's model files and by hand calculation.
 The first review gave R1 to R7, the second S1 to S3. The first cut was then
 reviewed against its own runs (C1 to C11), and the plan change for the
-drawn core was reviewed once more (D1 to D5). The plan carries the fixes of
+drawn core was reviewed once more (D1 to D5). E1 to E8 are what the runs of
+the model, the flow and the CPU work found. The plan carries the fixes of
 the first review. This table keeps each finding with the run or test that
 now covers it, and the state of that run in this cut.
 
@@ -271,3 +272,78 @@ now covers it, and the state of that run in this cut.
        code at tt.
      - ``benches/review/dac_step.sp`` at tt, schematic: code 15 is
        +6.8 %, code 0 is -8.7 %.
+   * - E1
+     - A whole ``.ci/run`` on the extracted core took 245.7 CPU-minutes,
+       over the 150 that a 2-core machine allows.
+     - serious
+     - Profiled a 220 ns trim-mode run: the step is set by the error
+       control, not the step limit, and the sequencer's 675 devices cost
+       37 % even in reset. The trim decks take the sequencer as it stands
+       in reset (its two output cells and the other flops' clock pins),
+       run reltol 3e-3 and measure the DAC in slots of the paths run;
+       every deck runs trtol 20; the sleep run is 50 ns shorter.
+     - ``signoff run signoff/wethex.toml`` on commit d237f0a: 90.3
+       CPU-minutes (19.0 minutes on 8 cores), about 6.5 a trim sample and
+       12 to 13 a burst. Whole ``.ci/run``: see R5.
+   * - E2
+     - One path's gain a code is 2.3 % from code 4 to 8 but 1.0 % from 8 to
+       12 at tt, so one step over- or under-corrects by half on one side.
+     - minor
+     - The pair runs nearer current limiting at the lower codes, while the
+       DAC's current steps evenly (180 uA a code, extracted and schematic
+       alike). The trim measures both steps and uses each for its own
+       direction.
+     - ``tests/test_trim.py`` (steps below and above mid-scale, both
+       orders); trim at tt: 2.31 and 0.98 % (sample 1), 2.33 and 0.93 %
+       (sample 2).
+   * - E3
+     - An MSB group drawn and wired at the wrong weight changed no figure:
+       the trim's gain step from 8 to 12 does not cross the major carry.
+     - serious
+     - The core bench also runs code 4 and prints the gain a code across
+       the carry, held at 0.8 % or more by an own row of
+       ``signoff/core.toml``; the trim's lower step crosses it too.
+     - ``tests/faults/dac_msb_half.patch`` (bit 3 at 128 um in the
+       schematic and the layout), caught by ``dac_step`` in
+       ``signoff run signoff/core.toml`` (faults 2 of 2). Clean: 1.63 % a
+       code at tt.
+   * - E4
+     - The model with parameters from the single-path windows alone
+       misses the transistors' worst product by 8.4 and 12.9 dB.
+     - blocking for model_agreement
+     - The 270 MHz product is the output's drain nonlinearity, which a
+       lone path, swinging the output 18 times less, cannot show. The
+       paths run adds a slot with every path on at half amplitude, which
+       gives the gain scale and the drain term, and the model predicts the
+       full-amplitude burst.
+     - Trim at tt: 2.16 and 1.80 dB (model -45.71 and -46.12 dBc against
+       -43.55 and -44.32 dBc).
+   * - E5
+     - In trim mode, with one path enabled, both drains swing together by
+       0.45 V peak at 80 MHz, and a lone path gives a third of its share
+       of the burst's wanted sideband.
+     - minor
+     - No fix. The trim uses only the ratios between paths, measured in
+       the same mode for every path.
+     - doc/model.rst (trim runs of both samples at tt).
+   * - E6
+     - The sequencer runs from VDDS, which sags to 1.29 V at ss, -40 C, so
+       the Liberty views at 1.60 V read its slack about 4 ns high.
+     - serious
+     - The flow's slow corner is ss_n40C_1v28.
+     - ``make flow``: setup 1.422 ns, hold 0.097 ns, no violations
+       (doc/flow.rst).
+   * - E7
+     - The sleep window 40 ns after SLEEP read 10.47 uA at ff, with the
+       supply current still settling.
+     - minor
+     - The window starts 140 ns after SLEEP again.
+     - ``signoff sim signoff/wethex.toml sleep --corner ff``: 4.715 uA.
+   * - E8
+     - The burst at ss, -40 C reads about 72 V on two extracted flop
+       nodes in its first 6 ns, where its operating point fails.
+     - minor (numerical)
+     - A 20 ns supply ramp at the start was tried: the operating point
+       is then trivial, but SLEEP was not high at PD release, so the
+       lead-in would have to grow. Not adopted.
+     - Open, with stress_1v8 in ``signoff/pending``.

@@ -249,6 +249,18 @@ the 10 MHz product from -55.5 to -47.3 dBc. That takes a gain change of
 several percent, far more than one step of 1.1 %, so the step across the
 carry needs a look. The trim only measures the step from 8 to 12.
 
+Later runs explained it. The DAC's current steps evenly, 180 uA a code on
+both sides of the carry, in the extracted core and the schematic alike (an
+operating point of path 0 at codes 0, 4, 7, 8, 12 and 15). A lone path's
+gain does not follow its current evenly, though: from code 4 to 8 it rises
+2.3 % a code, from 8 to 12 only 1.0 % (trim runs at tt, both samples),
+because at the lower codes the pair runs nearer current limiting at full
+baseband swing. With every path on the core bench reads 1.63 % a code from
+4 to 8. A step taken from 8 to 12 made the trim move a path below mid-scale
+twice as far as it should, which is what sample 1 showed. The trim now
+measures path 0 at codes 4 and 12 and uses the lower step for a path that
+is high and the upper one for a path that is low.
+
 Simulator tolerances
 --------------------
 
