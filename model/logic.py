@@ -19,7 +19,8 @@ class BenchError(RuntimeError):
 def build(name, directory):
     program = os.path.join(directory, name + ".vvp")
     try:
-        result = subprocess.run(["iverilog", "-g2012", "-o", program, os.path.join(ROOT, "model", name + ".sv")] + SOURCES,
+        result = subprocess.run(["iverilog", "-g2012", "-I", os.path.join(ROOT, "model"), "-o", program,
+                                 os.path.join(ROOT, "model", name + ".sv")] + SOURCES,
                                 capture_output=True, text=True, timeout=COMPILE_TIMEOUT)
     except subprocess.TimeoutExpired as error:
         raise BenchError("%s: iverilog ran past %d s" % (name, COMPILE_TIMEOUT)) from error

@@ -14,17 +14,7 @@ module tb_logic;
   localparam real SETTLED_BURST = 500.0;        // ns of PD low before a wake-up is timed
   localparam real END_TIME = 5800.0;
 
-  initial $timeformat(-9, 3, " ns", 12);
-  int failures = 0;
-  int checks = 0;
-
-  task automatic check(input bit condition, input string what);
-    checks++;
-    if (!condition) begin
-      failures++;
-      $display("FAIL at %t: %s", $realtime, what);
-    end
-  endtask
+  `include "checks.svh"
 
   // DUT
   logic clk = 1'b0;

@@ -8,17 +8,7 @@ module tb_reset;
   localparam int SEEDS = 8;
   localparam int MODES = 4;                     // PD low, high, X then low, X then high
 
-  initial $timeformat(-9, 3, " ns", 12);
-  int failures = 0;
-  int checks = 0;
-
-  task automatic check(input bit condition, input string what);
-    checks++;
-    if (!condition) begin
-      failures++;
-      $display("FAIL at %t: %s", $realtime, what);
-    end
-  endtask
+  `include "checks.svh"
 
   logic clk = 1'b0;
   always #(CLOCK_PERIOD / 2) clk = ~clk;

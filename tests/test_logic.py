@@ -25,19 +25,21 @@ def test_compile_error_gives_no_figure(tmp_path, monkeypatch, capsys):
     assert "failures =" not in capsys.readouterr().out
 
 
-def test_missing_count_line_fails(tmp_path):
-    bench = tmp_path / "silent.sv"
-    bench.write_text("module silent; initial $display(\"nothing\"); endmodule\n")
-    program = str(tmp_path / "silent.vvp")
+def compiled(tmp_path, name, body):
+    bench = tmp_path / (name + ".sv")
+    bench.write_text("module %s; initial %s endmodule\n" % (name, body))
+    program = str(tmp_path / (name + ".vvp"))
     assert os.system("iverilog -g2012 -o %s %s" % (program, bench)) == 0
+    return program
+
+
+def test_missing_count_line_fails(tmp_path):
+    program = compiled(tmp_path, "silent", "$display(\"nothing\");")
     with pytest.raises(logic.BenchError):
         logic.run(program, str(tmp_path), [])
 
 
 def test_fatal_run_fails(tmp_path):
-    bench = tmp_path / "fatal.sv"
-    bench.write_text("module fatal; initial begin $display(\"failures = 0\"); $fatal(1, \"stop\"); end endmodule\n")
-    program = str(tmp_path / "fatal.vvp")
-    assert os.system("iverilog -g2012 -o %s %s" % (program, bench)) == 0
+    program = compiled(tmp_path, "fatal", "begin $display(\"failures = 0\"); $fatal(1, \"stop\"); end")
     with pytest.raises(logic.BenchError):
         logic.run(program, str(tmp_path), [])
