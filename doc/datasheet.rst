@@ -84,14 +84,17 @@ codes unless the row says otherwise.
 
 Notes on the table:
 
-- The worst product is the wanted sideband's third harmonic at 270 MHz,
-  which the drain capacitance of the output makes, at -43 to -45 dBc. At
-  ss, -40 C it is a product near DC.
+- With nominal devices the worst product at every corner is the wanted
+  sideband's third harmonic at 270 MHz, which the voltage-dependent drain
+  capacitance of the output makes. Under mismatch at ss the worst after trim
+  is the 10 MHz product, the paths' baseband feedthrough, at -38.4 dBc.
 - The largest 1.8 V device voltage is missed at ff, where the supply equals
   the limit, see Limitations. The ss figure of about 72 V is no circuit
   voltage but a numerical start of the bench.
 - The DAC step is the core's gain change a code from code 4 to code 8 with
-  every path on (``signoff/core.toml``).
+  every path on (``signoff/core.toml``). The trim margin is the number of
+  codes left between the chosen codes and the ends of the range. Both are
+  rows of the project's own.
 - The sequencer's slack comes from the routed block at its slow corner
   (ss, -40 C, 1.28 V Liberty, because the sequencer's rail sags to 1.29 V)
   and its fast corner, with a 5 % derate.

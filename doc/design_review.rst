@@ -76,14 +76,13 @@ now covers it, and the state of that run in this cut.
        (63 s on the schematic core, D2), but a whole ``.ci/run`` in a fresh
        clone on 8 cores took 47.4 minutes and 222.7 CPU-minutes (commit
        5dacadc) and 49.1 minutes and 245.7 CPU-minutes (commit 209f66c,
-       the run behind the README's figures). Each burst takes about 15
-       CPU-minutes and each trim sample about 20. Open and pending: over
-       the 150 CPU-minutes that a 2-core machine allows. Not yet tried:
-       the plain kit netlists for the sequencer in the trim decks (PD is
-       low there and the flops only see the clock), the DAC-gain run as
-       a seventh trim slot, and the ss burst that runs twice at -40 C
-       (once for the corner's rows, once for output_power's temperature
-       list).
+       the run behind the README's figures then). Each burst took about
+       15 CPU-minutes and each trim sample about 20. After the cuts of E1,
+       a fresh-clone ``.ci/run`` of commit cbe8fe3 took 29.0 minutes and
+       126.0 CPU-minutes on 8 cores, with the model, the logic bench and
+       the flow added: within the 150 CPU-minutes of a 2-core machine, but
+       not at the 60 aimed at. Five bursts of 990 ns now cost most, one of
+       them the ss burst that signoff runs twice at -40 C.
    * - R6
      - A NAND of CLK and SLEEP passes the clock while asleep.
      - minor

@@ -384,3 +384,7 @@ included. Five bursts of 990 ns now cost most. Signoff runs the ss burst
 twice at -40 C, once for the corner's rows and once for output_power's
 temperature list, and the lead-in of 340 ns must cover a delay line that
 starts empty, so neither can be cut from our side.
+
+A whole ``.ci/run`` in a fresh clone of commit cbe8fe3, with the model in
+the trim bench, the logic bench and the flow added, took 29.0 minutes on 8
+cores and 126.0 CPU-minutes (125.1 user, 0.9 system).
