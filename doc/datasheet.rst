@@ -142,8 +142,9 @@ and the codes are held over supply and temperature.
 The gain a code is about 2.3 % below mid-scale and 1.0 % above it at tt
 (single path, trim bench), because the pair runs nearer current limiting at
 the lower codes. On the two fixed mismatch samples of the sign-off the path
-gains lie within 0.6 to 0.9 % of each other, so every code stays at 8 and
-the trim changes nothing. The model's trim yield (below) shows where the
+gains lie within 0.6 to 0.9 % of each other, so the trim moves at most one
+path by one code, and the worst product, set by the 270 MHz product of the
+output, hardly changes. The model's trim yield (below) shows where the
 trim starts to matter.
 
 Plots
