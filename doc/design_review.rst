@@ -5,7 +5,7 @@ The plan was reviewed twice before design work, by reading the
 requirements, the plan and the kit's model files and by hand calculation.
 The first review gave R1 to R7, the second S1 to S3. The first cut was then
 reviewed against its own runs (C1 to C11), and the plan change for the
-drawn core was reviewed once more (D1 to D5). E1 to E8 are what the runs of
+drawn core was reviewed once more (D1 to D5). E1 to E9 are what the runs of
 the model, the flow and the CPU work found. The plan carries the fixes of
 the first review. This table keeps each finding with the run or test that
 now covers it, and the state of that run in this cut.
@@ -346,3 +346,14 @@ now covers it, and the state of that run in this cut.
        is then trivial, but SLEEP was not high at PD release, so the
        lead-in would have to grow. Not adopted.
      - Open, with stress_1v8 in ``signoff/pending``.
+   * - E9
+     - The LO budgets do not hold everywhere: the duty error is 24.2 ps at
+       ss devices with low resistors and capacitors (LO5 the largest,
+       its rising edge early), and under mismatch the model's edge
+       extraction at tt reads LO1's rising edge 31 ps off in sample 1.
+     - serious for the budgets, minor for the rows
+     - Two attempts on the duty error, neither adopted
+       (doc/attempts/lo_duty_1.rst and _2.rst). The rejection rows, which
+       the budgets serve, are met on every sample.
+     - Block bench at the crossings and at tt, schematic; trim bench at
+       tt in the ``.ci/run`` of commit cbe8fe3. Pending.
