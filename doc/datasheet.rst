@@ -197,8 +197,10 @@ Limitations
   yet removed.
 - The LO generator meets its skew budget of 10 ps on its own bench, but in
   the whole circuit at ss, -40 C the LO1 rising edge is 13.6 to 14.0 ps off.
-  Its duty error is 24.2 ps against a 20 ps budget with ss devices and low
-  resistors and capacitors.
+  Its duty error reaches +24.2 ps with ss devices and low resistors and
+  capacitors at -40 C and -21.1 ps at ss, 85 C against a 20 ps budget, after
+  three attempts (doc/attempts/lo_duty_1.rst to _3.rst). The rejection rows
+  are met on every sample.
 - The model's parameters exist at tt only.
 - Figures are from simulation: ngspice on the kit's models, the core
   extracted with capacitance only. Noise is not included.

@@ -347,13 +347,16 @@ now covers it, and the state of that run in this cut.
        lead-in would have to grow. Not adopted.
      - Open, with stress_1v8 in ``signoff/pending``.
    * - E9
-     - The LO budgets do not hold everywhere: the duty error is 24.2 ps at
-       ss devices with low resistors and capacitors (LO5 the largest,
-       its rising edge early), and under mismatch the model's edge
+     - The LO budgets do not hold everywhere: the duty error is +24.2 ps at
+       ss devices with low resistors and capacitors, -40 C, and -21.1 ps at
+       ss, 85 C with high ones, and under mismatch the model's edge
        extraction at tt reads LO1's rising edge 31 ps off in sample 1.
      - serious for the budgets, minor for the rows
-     - Two attempts on the duty error, neither adopted
-       (doc/attempts/lo_duty_1.rst and _2.rst). The rejection rows, which
-       the budgets serve, are met on every sample.
-     - Block bench at the crossings and at tt, schematic; trim bench at
-       tt in the ``.ci/run`` of commit cbe8fe3. Pending.
+     - Three attempts on the duty error, none adopted
+       (doc/attempts/lo_duty_1.rst to _3.rst). The duty error of the present
+       drivers spans 45 ps over the operating range, wider than the budget,
+       so a load or a ratio cannot hold it. The rejection rows, which the
+       budgets serve, are met on every sample.
+     - Block bench at tt, at the crossings and at the ss and ff corners,
+       schematic; trim bench at tt in the ``.ci/run`` of commit cbe8fe3.
+       Pending.
