@@ -285,12 +285,16 @@ def corner_burst(directory, header, netlist, kit, bench, temp, vdd, codes, name)
     return spectrum.worst_product(wanted(rawfile.read(os.path.join(directory, raw)), FIRST + SETTLE), WANTED_BIN)
 
 
-def model_worst(paths, swing_window, codes):
+def window(slot):
+    """Start of the 100 ns window in a slot of the paths run."""
+    return FIRST + slot * SLOT + SETTLE
+
+
+def model_worst(paths, codes):
     """The model's worst product with the given codes, its parameters taken from the trim run."""
-    windows = [model_params.Window(FIRST + path * SLOT + SETTLE, path, MID_CODE) for path in range(PATHS)]
-    windows.append(model_params.Window(FIRST + (GAIN_SLOT + 1) * SLOT + SETTLE, 0, MID_CODE + GAIN_STEP_UP))
+    windows = model_params.trim_schedule(MID_CODE + GAIN_STEP_UP, FIRST, SLOT, SETTLE, gain_slot=GAIN_SLOT + 1)
     parameters = model_params.extract(paths, windows)
-    parameters = model_params.full_swing(parameters, paths, swing_window,
+    parameters = model_params.full_swing(parameters, paths, window(SWING_SLOT),
                                          amplitude=SWING_SCALE * model_params.DIFFERENTIAL_AMPLITUDE)
     print(model_params.describe(parameters))
     return model_predict.predict(parameters, codes)
@@ -322,9 +326,9 @@ def main():
     simulate(directory, "trim", deck(header, netlist, kit, TRIM_TEMP, TRIM_VDD, [MID_CODE] * PATHS, schedule,
                                      control, stepped_bench))
     paths = rawfile.read(os.path.join(directory, "trim_paths.raw"))
-    amplitudes = [wanted(paths, FIRST + path * SLOT + SETTLE)[WANTED_BIN] for path in range(PATHS)]
-    lower = wanted(paths, FIRST + GAIN_SLOT * SLOT + SETTLE)[WANTED_BIN]
-    higher = wanted(paths, FIRST + (GAIN_SLOT + 1) * SLOT + SETTLE)[WANTED_BIN]
+    amplitudes = [wanted(paths, window(path))[WANTED_BIN] for path in range(PATHS)]
+    lower = wanted(paths, window(GAIN_SLOT))[WANTED_BIN]
+    higher = wanted(paths, window(GAIN_SLOT + 1))[WANTED_BIN]
     step = gain_per_code(amplitudes[0], lower)
     step_up = gain_per_code(amplitudes[0], higher, GAIN_STEP_UP)
     print("dac_step_pct = %.6g" % (100 * step))
@@ -341,7 +345,7 @@ def main():
     # MODEL AGAINST TRANSISTORS
     # The model's parameters come from the trim run, so they hold at 27 C and 1.8 V.
     if corner_temp == TRIM_TEMP and corner_vdd == TRIM_VDD:
-        predicted, predicted_index = model_worst(paths, swing_start + SETTLE, codes)
+        predicted, predicted_index = model_worst(paths, codes)
         print("model_worst_dbc = %.6g" % predicted)
         print("model_worst_product_mhz = %g" % (predicted_index * 10))
         print("model_error_db = %.6g" % abs(predicted - worst))

@@ -28,10 +28,10 @@ LOAD = {"load_resistance": 100.0, "choke_inductance": 1e-6, "damper_resistance":
 Window = namedtuple("Window", "start path code")
 
 
-def trim_schedule(gain_code, first=60e-9, slot=160e-9, settle=60e-9):
-    """Windows of a trim run: paths 0 to 5 alone at mid-scale, then path 0 alone at gain_code."""
+def trim_schedule(gain_code, first=60e-9, slot=160e-9, settle=60e-9, gain_slot=PATHS):
+    """Windows of a trim run: paths 0 to 5 alone at mid-scale, and path 0 alone at gain_code in gain_slot."""
     windows = [Window(first + path * slot + settle, path, MID_CODE) for path in range(PATHS)]
-    windows.append(Window(first + PATHS * slot + settle, 0, gain_code))
+    windows.append(Window(first + gain_slot * slot + settle, 0, gain_code))
     return windows
 
 

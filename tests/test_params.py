@@ -190,3 +190,10 @@ def test_settled_bins_remove_the_choke_decay(initial):
     assert abs(settled[9] - plain[9]) < 1e-6
     assert abs(settled[1] - plain[1]) < 1e-6
     assert abs(settled[9]) == pytest.approx(0.1, rel=1e-4)
+
+
+def test_schedule_gain_slot():
+    # the trim bench puts path 0 at code 12 in the eighth slot
+    windows = params.trim_schedule(12, gain_slot=7)
+    assert windows[-1] == params.Window(60e-9 + 7 * 160e-9 + 60e-9, 0, 12)
+    assert windows[:6] == params.trim_schedule(12)[:6]
