@@ -158,6 +158,13 @@ operating point while the LO ring starts from an unknown state, and a
 figure stands in the pending list with the stress row, and every other
 figure of that run is unaffected (stress_5v0 1.335 V).
 
+A supply ramped from 0 to VDD over the first 20 ns makes the operating
+point trivial. In the burst at ss (``signoff sim signoff/wethex.toml burst
+--corner ss`` on a copy whose fixture ramps the supply) SLEEP was then not
+yet high at PD release at 340 ns, at -40 C and at 85 C, because the ring
+and the sequencer only start once their rails are up. The lead-in would
+have to grow, and every burst with it, so this was not adopted either.
+
 Production trim without mismatch
 --------------------------------
 
