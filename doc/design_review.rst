@@ -82,7 +82,9 @@ now covers it, and the state of that run in this cut.
        126.0 CPU-minutes on 8 cores, with the model, the logic bench and
        the flow added: within the 150 CPU-minutes of a 2-core machine, but
        not at the 60 aimed at. Five bursts of 990 ns now cost most, one of
-       them the ss burst that signoff runs twice at -40 C.
+       them the ss burst that signoff runs twice at -40 C. The last pass,
+       on commit 763a6a0, took 30.7 minutes and 128.3 CPU-minutes with the
+       same figures.
    * - R6
      - A NAND of CLK and SLEEP passes the clock while asleep.
      - minor
