@@ -4,7 +4,9 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model"))
 
+import params as model_params  # noqa: E402
 import rawfile  # noqa: E402
 import spectrum  # noqa: E402
 import stress  # noqa: E402
@@ -101,6 +103,14 @@ def measure(directory):
     supply = -rawfile.node(vectors, "vdd") * vectors["i(vsupply)"]
     figures["power_mw"] = 1e3 * np.trapezoid(supply[window], time[window]) / (time[window][-1] - time[window][0])
 
+    # LO EDGES
+    # Each line at half its own high level, averaged over the window's eight LO periods.
+    lines = [rawfile.node(vectors, "xdut.lo%d" % phase) for phase in range(model_params.PATHS)]
+    rises, falls = model_params.lo_offsets(time, lines, params["t_window"], params["t_window"] + period)
+    skew, duty = model_params.lo_budget(rises, falls)
+    figures["lo_skew_ps"] = 1e12 * skew
+    figures["lo_duty_ps"] = 1e12 * abs(duty)
+
     # MODE CHANGES
     drains = np.concatenate((outp[window], outn[window]))
     envelope = (float(drains.min()), float(drains.max()))
@@ -117,6 +127,9 @@ def measure(directory):
         volts, device, pair, at = stress.worst(vectors, found, kind)
         figures["stress_%s_v" % kind] = volts
         notes.append("worst %s device %s, terminals %s, %.4f V at %.3f ns" % (kind, device, pair, volts, at * 1e9))
+    notes.append("LO duty errors %s ps, rising-edge offsets %s ps" % (
+        " ".join("%+.1f" % (1e12 * (fall - rise)) for rise, fall in zip(rises, falls)),
+        " ".join("%+.1f" % (1e12 * rise) for rise in rises)))
     return figures, notes
 
 

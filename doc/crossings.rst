@@ -67,16 +67,16 @@ Results
      - 0.19 %
    * - LO generator, largest phase skew (``benches/blocks/logen.sp``)
      - 10 ps
-     - 6.5 ps
-     - 8.2 ps
-     - 9.1 ps
-     - 5.4 ps
+     - 1.9 ps
+     - 1.6 ps
+     - 2.7 ps
+     - 1.1 ps
    * - LO generator, largest duty error
      - 20 ps
-     - 13.1 ps
-     - 8.1 ps
-     - 24.2 ps
-     - 8.9 ps
+     - -9.2 ps
+     - +6.7 ps
+     - +5.4 ps
+     - +7.5 ps
    * - sequencer, PD high to SLEEP (``benches/blocks/seq.sp``)
      - about 300 ns
      - 289.8 ns
@@ -100,11 +100,12 @@ Every block works at every crossing, and neither block row (start-up
 current and the core's worst product) is missed there. Three figures
 need a note:
 
-- The LO duty error is 24.2 ps with slow devices and fast passives, over
-  the 20 ps budget. The logic rails are fed through poly resistors, which
-  are low at this crossing, so the drivers see a higher rail than their
-  tuning assumed. It stands in the pending list as a budget miss. The
-  whole-circuit rows were not run at this crossing.
+- The LO rows are from the reworked LO generator (doc/attempts/lo_duty_4.rst),
+  at 10 ps steps. Before it the duty error was 24.2 ps with slow devices and
+  fast passives, over the 20 ps budget: the logic rails are fed through poly
+  resistors, which are low at this crossing, and the drivers' rise and fall
+  followed the rail differently. The whole-circuit rows were not run at the
+  crossings.
 - The ramp-down span is 78.1 ns at the same crossing. The 80 ns floor is
   set at ff, where the choke L di/dt is largest, and at ff the span is
   87.6 ns (bias design note).

@@ -102,6 +102,20 @@ def lo_offsets(time, lines, start, stop):
             [wrap(fall - reference, LO_PERIOD) for fall in falls])
 
 
+def lo_budget(rises, falls):
+    """Largest edge skew and the duty error of largest magnitude, from the offsets of lo_offsets.
+
+    A line's skew is its rising edge against LO0's rising edge and its falling
+    edge against LO0's falling edge, beyond the clock periods between them. Its
+    duty error is how much longer than two clock periods it stays high.
+    """
+    if len(rises) != PATHS or len(falls) != PATHS:
+        raise ValueError("need the edges of %d LO lines" % PATHS)
+    skews = [abs(rise - rises[0]) for rise in rises] + [abs(fall - falls[0]) for fall in falls]
+    duties = [fall - rise for rise, fall in zip(rises, falls)]
+    return max(skews), max(duties, key=abs)
+
+
 def settled_bins(time, output, start, parameters, count=BINS):
     """Bins of one window less the decay that the chokes leave after an enable change.
 

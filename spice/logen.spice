@@ -9,7 +9,8 @@ xclkgate VDD VSS CLK sleepb gclk clkgate
 cgclk gclk VSS 50f
 
 * RING
-xff1 VDD VSS gclk d1 q1 flop
+* ff1 takes the NOR's output through the same two inverters as every dummy NOR
+xff1 VDD VSS gclk d1s q1 flop
 xff2 VDD VSS gclk q1 q2 flop
 xff3 VDD VSS gclk q2 q3 flop
 xff4 VDD VSS gclk q3 q4 flop
@@ -20,8 +21,27 @@ xffdummy VDD VSS gclk q6 qdummy flop
 
 * FEEDBACK
 xnor VDD VSS q2 q3 q4 d1 nor3
-* q5, q6 and q1 take the same NOR input positions as q2, q3 and q4
-xnordummy VDD VSS q5 q6 q1 ddummy nor3
+xdbuf1 VDD VSS d1 d1b inv
+xdbuf2 VDD VSS d1b d1s inv
+* Five dummy NORs in rotation: every Q drives inputs A, B and C once each, with
+* the same neighbours as on the real NOR, so no Q carries a state-dependent load
+* that another does not. Their outputs carry the real NOR's two inverters, the
+* last one open.
+xnord1 VDD VSS q1 q2 q3 dd1 nor3
+xdd1a VDD VSS dd1 dd1b inv
+xdd1b VDD VSS dd1b dd1c inv
+xnord3 VDD VSS q3 q4 q5 dd3 nor3
+xdd3a VDD VSS dd3 dd3b inv
+xdd3b VDD VSS dd3b dd3c inv
+xnord4 VDD VSS q4 q5 q6 dd4 nor3
+xdd4a VDD VSS dd4 dd4b inv
+xdd4b VDD VSS dd4b dd4c inv
+xnord5 VDD VSS q5 q6 q1 dd5 nor3
+xdd5a VDD VSS dd5 dd5b inv
+xdd5b VDD VSS dd5b dd5c inv
+xnord6 VDD VSS q6 q1 q2 dd6 nor3
+xdd6a VDD VSS dd6 dd6b inv
+xdd6b VDD VSS dd6b dd6c inv
 
 * LO DRIVERS
 * The drivers run from their own rail VDDO.
@@ -33,20 +53,23 @@ xdrv4 VDDO VSS q5 sleepb LO4 lodrv
 xdrv5 VDDO VSS q6 sleepb LO5 lodrv
 
 * SEQUENCER CLOCK
-xsclk0a VDD VSS LO0 sclkb inv
-xsclk0b VDD VSS sclkb SCLK inv
+* The buffer and its dummies run from VDDO. The sequencer's clock pins take
+* charge once an LO period; from VDDL that charge left a sawtooth on the ring's
+* rail, which moved the six edges by different amounts (up to 8 ps at ss, -40 C).
+xsclk0a VDDO VSS LO0 sclkb inv
+xsclk0b VDDO VSS sclkb SCLK inv
 
 * DUMMY LOADS
 * LO1 to LO5 carry the same two-inverter buffer as LO0, outputs unloaded
-xsclk1a VDD VSS LO1 lo1b inv
-xsclk1b VDD VSS lo1b lo1c inv
-xsclk2a VDD VSS LO2 lo2b inv
-xsclk2b VDD VSS lo2b lo2c inv
-xsclk3a VDD VSS LO3 lo3b inv
-xsclk3b VDD VSS lo3b lo3c inv
-xsclk4a VDD VSS LO4 lo4b inv
-xsclk4b VDD VSS lo4b lo4c inv
-xsclk5a VDD VSS LO5 lo5b inv
-xsclk5b VDD VSS lo5b lo5c inv
+xsclk1a VDDO VSS LO1 lo1b inv
+xsclk1b VDDO VSS lo1b lo1c inv
+xsclk2a VDDO VSS LO2 lo2b inv
+xsclk2b VDDO VSS lo2b lo2c inv
+xsclk3a VDDO VSS LO3 lo3b inv
+xsclk3b VDDO VSS lo3b lo3c inv
+xsclk4a VDDO VSS LO4 lo4b inv
+xsclk4b VDDO VSS lo4b lo4c inv
+xsclk5a VDDO VSS LO5 lo5b inv
+xsclk5b VDDO VSS lo5b lo5c inv
 
 .ends

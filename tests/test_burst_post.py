@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 import burst_post
-from conftest import write_raw
+from conftest import lo_line, write_raw
 
 DECK = """* burst test deck
 .param t_release=20n t_window=250n t_pd=350n
@@ -24,7 +24,8 @@ def asleep(time):
 
 
 def make_run(tmp_path, wanted=0.5, product=0.005, ramp_stop=120e-9, time=None, supply=None, current=None,
-             sleep=asleep, start_gain=0.0, kick_p=None, kick_n=None):
+             sleep=asleep, start_gain=0.0, kick_p=None, kick_n=None, lo_rise=(0,) * 6, lo_fall=(0,) * 6,
+             lo_lines=6):
     tmp_path.mkdir(parents=True, exist_ok=True)
     (tmp_path / "run.sp").write_text(DECK)
     time = np.linspace(0, 500e-9, 250001) if time is None else time
@@ -47,6 +48,7 @@ def make_run(tmp_path, wanted=0.5, product=0.005, ramp_stop=120e-9, time=None, s
         "i(vchoken)": choke,
         "v(bb)": np.full_like(time, 0.7),
         "v(vss)": np.zeros_like(time),
+        **{"v(xdut.lo%d)" % phase: lo_line(time, phase, lo_rise[phase], lo_fall[phase]) for phase in range(lo_lines)},
     })
     return tmp_path
 
@@ -160,3 +162,35 @@ def test_excursion_beyond_the_envelope(tmp_path):
     figures, _ = burst_post.measure(str(make_run(tmp_path / "b", kick_n=pulse(40e-9, -0.55))))
     assert figures["wake_excursion_v"] == pytest.approx(0.2975, abs=0.002)
     assert figures["pd_excursion_v"] == pytest.approx(0.0, abs=1e-6)
+
+
+# LO EDGES
+def test_lo_skew_and_duty_known_answer(tmp_path):
+    # LO2 9 ps early on both edges (skew, no duty error), LO4 falling 4 ps late (duty error)
+    run = make_run(tmp_path, lo_rise=(0, 0, -9e-12, 0, 0, 0), lo_fall=(0, 0, -9e-12, 0, 4e-12, 0))
+    figures, notes = burst_post.measure(str(run))
+    assert figures["lo_skew_ps"] == pytest.approx(9.0, abs=0.2)
+    assert figures["lo_duty_ps"] == pytest.approx(4.0, abs=0.2)
+    assert any("+4.0" in note and "-9.0" in note for note in notes)
+
+
+def test_ideal_lo_reads_zero(tmp_path):
+    figures, _ = burst_post.measure(str(make_run(tmp_path)))
+    assert figures["lo_skew_ps"] == pytest.approx(0.0, abs=0.2)
+    assert figures["lo_duty_ps"] == pytest.approx(0.0, abs=0.2)
+
+
+@pytest.mark.parametrize("first, second", [(1, 4), (4, 1)])
+def test_lo_worst_line_either_order(tmp_path, first, second):
+    # a short high time of 12 ps on one line and a long one of 5 ps on another
+    fall = [0.0] * 6
+    fall[first], fall[second] = -12e-12, 5e-12
+    figures, notes = burst_post.measure(str(make_run(tmp_path, lo_fall=fall)))
+    assert figures["lo_duty_ps"] == pytest.approx(12.0, abs=0.2)
+    assert figures["lo_skew_ps"] == pytest.approx(12.0, abs=0.2)
+    assert any("-12.0" in note for note in notes)
+
+
+def test_missing_lo_line_fails(tmp_path):
+    with pytest.raises(KeyError, match="lo5"):
+        burst_post.measure(str(make_run(tmp_path, lo_lines=5)))

@@ -10,9 +10,9 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(
 import params  # noqa: E402
 import predict  # noqa: E402
 import run  # noqa: E402
+from conftest import lo_line  # noqa: E402
 
-CLOCK = params.CLOCK_PERIOD
-LO_DELAY = 150e-12
+LO_DELAY = 150e-12   # the delay that conftest.lo_line puts between a clock edge and the LO edge
 TRUE = dict(params.LOAD)
 TRUE.update({
     "gain": [0.0416, 0.0420, 0.0412, 0.0418, 0.0414, 0.0419],
@@ -23,22 +23,6 @@ TRUE.update({
     "dac_step": 0.01,
     "lo_delay": LO_DELAY,
 })
-
-
-def lo_line(time, phase, rise, fall, high=1.75, edge=150e-12):
-    """An LO line of the ring started at LO0 and LO1 high, with its edges offset."""
-    points_t, points_v = [time[0]], [high if phase in (0, 1) else 0.0]
-    first = CLOCK / 2 + LO_DELAY
-    events = []
-    for cycle in range(int(time[-1] / (6 * CLOCK)) + 2):
-        events.append((first + (phase - 2 + 6 * cycle) * CLOCK + rise, high))
-        events.append((first + (phase + 6 * cycle) * CLOCK + fall, 0.0))
-    for at, level in sorted(events):
-        if at - edge / 2 <= time[0]:
-            continue
-        points_t += [at - edge / 2, at + edge / 2]
-        points_v += [points_v[-1], level]
-    return np.interp(time, points_t, points_v)
 
 
 def trim_vectors(parameters, gain_code=12):
@@ -80,6 +64,29 @@ def test_swapped_edges_are_told_apart():
     rises, falls = params.lo_offsets(time, lines, 50e-9, 150e-9)
     assert rises[2] == pytest.approx(0.0, abs=0.1e-12)
     assert falls[2] == pytest.approx(30e-12, abs=0.1e-12)
+
+
+@pytest.mark.parametrize("late", [2, 5])
+def test_lo_budget_known_answer_either_line(late):
+    rises = [0.0] * 6
+    falls = [0.0] * 6
+    rises[late] = 7e-12          # rises late: skew 7 ps, high 7 ps short
+    falls[7 - late] = 3e-12      # falls late: skew 3 ps, high 3 ps long
+    skew, duty = params.lo_budget(rises, falls)
+    assert skew == pytest.approx(7e-12)
+    assert duty == pytest.approx(-7e-12)
+
+
+def test_lo_budget_against_lo0():
+    # LO0 itself falls 5 ps early: every other falling edge is 5 ps late against it
+    skew, duty = params.lo_budget([0.0] * 6, [-5e-12] + [0.0] * 5)
+    assert skew == pytest.approx(5e-12)
+    assert duty == pytest.approx(-5e-12)
+
+
+def test_lo_budget_needs_six_lines():
+    with pytest.raises(ValueError):
+        params.lo_budget([0.0] * 5, [0.0] * 5)
 
 
 def test_crossings_in_time_order():

@@ -48,7 +48,7 @@ C {devices/lab_pin.sym} 400 -300 0 0 {name=l7 sig_type=std_logic lab=SLEEPB}
 C {devices/lab_pin.sym} 440 -300 0 1 {name=l8 sig_type=std_logic lab=VDD}
 T {6.5 um: holds x high, so LO low, while asleep} 480 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 740 -300 0 0 {name=M3
-W=4.4
+W=3.6
 L=0.15
 nf=1
 mult=1
@@ -65,9 +65,9 @@ C {devices/lab_pin.sym} 760 -330 0 1 {name=l9 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 760 -270 0 1 {name=l10 sig_type=std_logic lab=m}
 C {devices/lab_pin.sym} 720 -300 0 0 {name=l11 sig_type=std_logic lab=Q}
 C {devices/lab_pin.sym} 760 -300 0 1 {name=l12 sig_type=std_logic lab=VSS}
-T {4.4 um: two in series, matched to the pmos} 800 -260 0 0 0.2 0.2 {}
+T {3.6 um: two in series; with M5 sets the LO duty, centred over the corners} 800 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1060 -300 0 0 {name=M4
-W=4.4
+W=3.6
 L=0.15
 nf=1
 mult=1
@@ -84,9 +84,9 @@ C {devices/lab_pin.sym} 1080 -330 0 1 {name=l13 sig_type=std_logic lab=m}
 C {devices/lab_pin.sym} 1080 -270 0 1 {name=l14 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1040 -300 0 0 {name=l15 sig_type=std_logic lab=SLEEPB}
 C {devices/lab_pin.sym} 1080 -300 0 1 {name=l16 sig_type=std_logic lab=VSS}
-T {4.4 um: enable at the bottom of the stack} 1120 -260 0 0 0.2 0.2 {}
+T {3.6 um: enable at the bottom of the stack, same as M3} 1120 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 -80 0 0 {name=M5
-W=14.5
+W=9
 L=0.15
 nf=1
 mult=1
@@ -103,7 +103,7 @@ C {devices/lab_pin.sym} 120 -110 0 1 {name=l17 sig_type=std_logic lab=LO}
 C {devices/lab_pin.sym} 120 -50 0 1 {name=l18 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 80 -80 0 0 {name=l19 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 120 -80 0 1 {name=l20 sig_type=std_logic lab=VSS}
-T {14.5 um: switch gate and 150 fF of wire (about 0.45 pF), fall about 120 ps} 160 -40 0 0 0.2 0.2 {}
+T {9 um: LO fall into about 0.45 pF slowed toward the rise, so both edges follow the corners alike} 160 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 420 -80 0 0 {name=M6
 W=37
 L=0.15
@@ -122,7 +122,7 @@ C {devices/lab_pin.sym} 440 -110 0 1 {name=l21 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 440 -50 0 1 {name=l22 sig_type=std_logic lab=LO}
 C {devices/lab_pin.sym} 400 -80 0 0 {name=l23 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 440 -80 0 1 {name=l24 sig_type=std_logic lab=VDD}
-T {37 um: LO rise delay matched to the fall path} 480 -40 0 0 0.2 0.2 {}
+T {37 um: LO rise into the switch gate and 150 fF of wire (about 0.45 pF)} 480 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 740 -80 0 0 {name=M7
 W=1
 L=0.15

@@ -61,7 +61,8 @@ csclk sclk 0 20f
 * PROBE
 *----------------------------------------------------------------
 .save v(lo0) v(lo1) v(lo2) v(lo3) v(lo4) v(lo5) v(sclk) i(vdd) v(vddl) v(vddo)
-.tran 50p 90n
+* 10 ps steps: at 50 ps the edge crossings moved by up to 6 ps
+.tran 10p 90n 0 10p
 
 .control
 set num_threads=1
