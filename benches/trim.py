@@ -13,6 +13,7 @@ import spectrum  # noqa: E402
 import stress  # noqa: E402
 import params as model_params  # noqa: E402
 import predict as model_predict  # noqa: E402
+import run as model_run  # noqa: E402
 from burst_post import BASEBAND, BINS, WANTED_BIN  # noqa: E402
 from stress import standard_cells  # noqa: E402
 
@@ -290,13 +291,19 @@ def window(slot):
     return FIRST + slot * SLOT + SETTLE
 
 
-def model_worst(paths, codes):
-    """The model's worst product with the given codes, its parameters taken from the trim run."""
+def model_parameters(paths):
+    """The model's parameters from the trim run: the paths alone, the gain windows and the half-amplitude slot."""
     windows = model_params.trim_schedule(MID_CODE + GAIN_STEP_UP, FIRST, SLOT, SETTLE, gain_slot=GAIN_SLOT + 1)
     parameters = model_params.extract(paths, windows)
-    parameters = model_params.full_swing(parameters, paths, window(SWING_SLOT),
-                                         amplitude=SWING_SCALE * model_params.DIFFERENTIAL_AMPLITUDE)
+    return model_params.full_swing(parameters, paths, window(SWING_SLOT),
+                                   amplitude=SWING_SCALE * model_params.DIFFERENTIAL_AMPLITUDE)
+
+
+def model_worst(paths, codes, directory):
+    """The model's worst product with the given codes; its parameters are also written to model.par."""
+    parameters = model_parameters(paths)
     print(model_params.describe(parameters))
+    model_run.write_parameters(os.path.join(directory, "model.par"), parameters)
     return model_predict.predict(parameters, codes)
 
 
@@ -313,16 +320,20 @@ def main():
 
     # TRIM AT 27 C AND 1.8 V
     # One path at a time, then path 0 again at two other codes for the DAC's gain,
-    # then every path at half amplitude for the model.
+    # then, where the model runs, every path at half amplitude for the model.
+    # The model's parameters hold at 27 C and 1.8 V only, so the corners that
+    # are not there end the run before that slot.
+    model_corner = corner_temp == TRIM_TEMP and corner_vdd == TRIM_VDD
     swing_start = FIRST + SWING_SLOT * SLOT
-    schedule = [[(FIRST + path * SLOT if path else 0, FIRST + (path + 1) * SLOT), (swing_start, swing_start + SLOT)]
-                for path in range(PATHS)]
-    schedule[0] = [(0, FIRST + SLOT), (FIRST + GAIN_SLOT * SLOT, swing_start + SLOT)]
-    stepped_bench = code_sources(bench, 0, [(FIRST + GAIN_SLOT * SLOT, MID_CODE + GAIN_STEP),
-                                            (FIRST + (GAIN_SLOT + 1) * SLOT, MID_CODE + GAIN_STEP_UP),
-                                            (swing_start, MID_CODE)])
-    stepped_bench = baseband_step(stepped_bench, swing_start, SWING_SCALE)
-    control = "\n".join([transient(swing_start + SLOT), "write trim_paths.raw"])
+    stop = swing_start + SLOT if model_corner else swing_start
+    swing = [(swing_start, stop)] if model_corner else []
+    schedule = [[(FIRST + path * SLOT if path else 0, FIRST + (path + 1) * SLOT)] + swing for path in range(PATHS)]
+    schedule[0] = [(0, FIRST + SLOT), (FIRST + GAIN_SLOT * SLOT, stop)]
+    steps = [(FIRST + GAIN_SLOT * SLOT, MID_CODE + GAIN_STEP), (FIRST + (GAIN_SLOT + 1) * SLOT, MID_CODE + GAIN_STEP_UP)]
+    stepped_bench = code_sources(bench, 0, steps + ([(swing_start, MID_CODE)] if model_corner else []))
+    if model_corner:
+        stepped_bench = baseband_step(stepped_bench, swing_start, SWING_SCALE)
+    control = "\n".join([transient(stop), "write trim_paths.raw"])
     simulate(directory, "trim", deck(header, netlist, kit, TRIM_TEMP, TRIM_VDD, [MID_CODE] * PATHS, schedule,
                                      control, stepped_bench))
     paths = rawfile.read(os.path.join(directory, "trim_paths.raw"))
@@ -344,8 +355,8 @@ def main():
 
     # MODEL AGAINST TRANSISTORS
     # The model's parameters come from the trim run, so they hold at 27 C and 1.8 V.
-    if corner_temp == TRIM_TEMP and corner_vdd == TRIM_VDD:
-        predicted, predicted_index = model_worst(paths, codes)
+    if model_corner:
+        predicted, predicted_index = model_worst(paths, codes, directory)
         print("model_worst_dbc = %.6g" % predicted)
         print("model_worst_product_mhz = %g" % (predicted_index * 10))
         print("model_error_db = %.6g" % abs(predicted - worst))

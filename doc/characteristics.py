@@ -12,6 +12,10 @@ SOURCES = {
     "logic_hold_slack": "routed sequencer",
     "logic_routed": "routed sequencer",
     "model_agreement": "model against extracted core",
+    "lo_skew": "LO generator schematic, in the whole circuit",
+    "lo_duty": "LO generator schematic, in the whole circuit",
+    "lo_skew_ss_temps": "LO generator schematic, in the whole circuit",
+    "lo_duty_ss_temps": "LO generator schematic, in the whole circuit",
 }
 DEFAULT_SOURCE = "extracted core"
 

@@ -5,8 +5,8 @@ The plan was reviewed twice before design work, by reading the
 requirements, the plan and the kit's model files and by hand calculation.
 The first review gave R1 to R7, the second S1 to S3. The first cut was then
 reviewed against its own runs (C1 to C11), and the plan change for the
-drawn core was reviewed once more (D1 to D5). E1 to E9 are what the runs of
-the model, the flow and the CPU work found. The plan carries the fixes of
+drawn core was reviewed once more (D1 to D5). E1 to E11 are what the runs of
+the model, the flow, the CPU work and the LO generator's rework found. The plan carries the fixes of
 the first review. This table keeps each finding with the run or test that
 now covers it, and the state of that run in this cut.
 
@@ -346,8 +346,11 @@ now covers it, and the state of that run in this cut.
      - minor (numerical)
      - A 20 ns supply ramp at the start was tried: the operating point
        is then trivial, but SLEEP was not high at PD release, so the
-       lead-in would have to grow. Not adopted.
-     - Open, with stress_1v8 in ``signoff/pending``.
+       lead-in would have to grow. Not adopted. After the LO generator's
+       rework (E9) the operating point converges at ss, -40 C with the
+       bench unchanged; the failure may return with another netlist.
+     - Burst at ss, -40 C in the ``.ci/run`` of commit CIRUN: 1.886 V.
+       The bench still has no guard of its own against a failed start.
    * - E9
      - The LO budgets do not hold everywhere: the duty error is +24.2 ps at
        ss devices with low resistors and capacitors, -40 C, and -21.1 ps at
@@ -355,10 +358,37 @@ now covers it, and the state of that run in this cut.
        extraction at tt reads LO1's rising edge 31 ps off in sample 1.
      - serious for the budgets, minor for the rows
      - Three attempts on the duty error, none adopted
-       (doc/attempts/lo_duty_1.rst to _3.rst). The duty error of the present
-       drivers spans 45 ps over the operating range, wider than the budget,
-       so a load or a ratio cannot hold it. The rejection rows, which the
-       budgets serve, are met on every sample.
-     - Block bench at tt, at the crossings and at the ss and ff corners,
-       schematic; trim bench at tt in the ``.ci/run`` of commit cbe8fe3.
-       Pending.
+       (doc/attempts/lo_duty_1.rst to _3.rst). Attempt 4 adopted
+       (doc/attempts/lo_duty_4.rst): five dummy NORs in rotation, every NOR
+       output through two inverters, the SCLK buffer from VDDO, then a
+       9 um output nmos and 3.6 um NAND nmos. The budgets are own rows of
+       the whole-circuit burst: ``lo_skew``, ``lo_duty`` and both at ss at
+       -40 C and 85 C.
+     - Block bench at 10 ps steps, tt, the crossings and fifteen more
+       corners: skew at most 2.7 ps, duty error -15.0 to +16.9 ps. Whole
+       circuit in the ``.ci/run`` of commit CIRUN: skew 1.72, 3.54, 2.79 and
+       1.80 ps, duty error 4.90, 9.43, 14.30 and 12.75 ps at tt, ss -40 C,
+       ss 85 C and ff. Met. Under
+       mismatch the trim runs at tt read edge offsets of up to 15.6 ps;
+       the budget is nominal, and the rejection rows, which take that share,
+       are met on every sample.
+   * - E10
+     - Two loads reached single phases: stage 1 took its D from the NOR's
+       three series pmos, and the SCLK buffer drew its charge from the
+       ring's rail once an LO period, a sawtooth that each phase's edge
+       followed by a different amount (LO0 6 to 9 ps late, or LO5 7 to
+       9 ps early, at ss, -40 C).
+     - serious for the skew budget
+     - Two inverters after every NOR, the real one's feeding stage 1; the
+       SCLK buffer and its dummies on VDDO.
+     - Block bench at ss, -40 C, 10 ps steps: skew 1.9 ps with high
+       resistors, 2.7 ps with low ones. Met.
+   * - E11
+     - At the block bench's 50 ps step limit the LO edge crossings moved by
+       up to 6 ps (LO2 at ff, 1.98 V, -40 C, high resistors: 5.8 ps of
+       skew, 1.1 ps at 5 ps steps), as much as half the skew budget.
+     - minor
+     - The block bench runs at 10 ps steps. The whole-circuit burst keeps
+       its 50 ps limit and reads each edge as the mean of eight LO periods.
+     - ``benches/blocks/logen.sp``. The burst's LO figures are not yet
+       compared with a finer-step run.

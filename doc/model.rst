@@ -167,16 +167,18 @@ stronger relative to the wanted sideband, and its own codes.
 =================================  ==============  ==============
 Figure                             Sample 1        Sample 2
 =================================  ==============  ==============
-Codes chosen                       8 8 9 8 8 8     8 8 8 8 8 8
-Transistors, worst product         -43.55 (270)    -44.32 (270)
-Model, worst product               -45.71 (270)    -46.12 (270)
-Error                              2.16 dB         1.80 dB
+Codes chosen                       8 8 8 8 8 8     8 8 8 8 8 9
+Transistors, worst product         -43.89 (270)    -42.89 (270)
+Model, worst product               -45.87 (270)    -45.26 (270)
+Error                              1.98 dB         2.38 dB
 =================================  ==============  ==============
 
-The figures in parentheses are the product's frequency in MHz, from
-``signoff sim signoff/wethex.toml trim --corner tt --samples 2`` on commit
-cbe8fe3 (extracted core). The model reads the 270 MHz product about 2 dB low
-on both samples, which is inside the specification's 3 dB.
+The figures in parentheses are the product's frequency in MHz, from the trim
+bench at tt in the ``.ci/run`` pass of commit CIRUN (extracted core, LO
+generator after its rework). The model reads the 270 MHz product about 2 dB
+low on both samples, which is inside the specification's 3 dB. Before the LO
+generator's rework (``.ci/run`` pass of commit cbe8fe3) the errors were 2.16
+and 1.80 dB.
 
 Before the half-amplitude slot existed, the parameters came from the trim run
 alone, and the model missed by far. On the trim runs of an earlier schedule
@@ -224,7 +226,10 @@ Long runs
 ---------
 
 These are make targets, not part of CI. Each writes its table and command
-here.
+here. They read model/params/tt_sample1.par and tt_sample2.par, which
+``benches/trim.py`` extracted from its tt runs in the ``.ci/run`` pass of
+commit a6dd7eb, after the LO generator's rework; the tables below were made
+on those files.
 
 Long spectra (the 5th and 7th sidebands lie outside the judged window):
 
@@ -238,8 +243,8 @@ Long spectra (the 5th and 7th sidebands lie outside the judged window):
 Parameters   5fLO-fBB (dBc)  7fLO+fBB (dBc)  Worst, DC to 330 MHz (dBc)  Highest bin off the 10 MHz grid (dBc)
 ===========  ==============  ==============  ==========================  =====================================
 ideal paths  -13.96          -16.90          -94.9 (70 MHz)              -91.1                                
-tt sample 1  -13.82          -17.05          -44.5 (270 MHz)             -91.1                                
-tt sample 2  -13.85          -17.01          -44.5 (270 MHz)             -88.7                                
+tt sample 1  -13.86          -17.01          -45.9 (270 MHz)             -89.5                                
+tt sample 2  -13.88          -16.97          -45.3 (270 MHz)             -88.1                                
 reference    -13.98          -16.90                                                                           
 ===========  ==============  ==============  ==========================  =====================================
 
@@ -252,20 +257,20 @@ before trim at code 8 and after the model's own trim):
 
 ``make model-yield  # python3 model/sweeps.py yield --draws 300 --seed 7 --scales 1 3 10``
 
-300 draws a row, seed 7. Spread 1 draws path gain (sigma 0.278 %), LO rising and falling offsets (sigma 8.19 and 6.03 ps) and path delay (sigma 3.09 ps) independently a path, from the spread across paths in the two tt samples; the other rows scale every sigma. The base is tt sample 1 with its drain nonlinearity.
+300 draws a row, seed 7. Spread 1 draws path gain (sigma 0.294 %), LO rising and falling offsets (sigma 6.48 and 6.41 ps) and path delay (sigma 3.26 ps) independently a path, from the spread across paths in the two tt samples; the other rows scale every sigma. The base is tt sample 1 with its drain nonlinearity.
 
 ======  ==================  ==================  =================  =================  ===================  ==================
 Spread  Before, <= -30 (%)  Before, <= -40 (%)  After, <= -30 (%)  After, <= -40 (%)  After, median (dBc)  After, worst (dBc)
 ======  ==================  ==================  =================  =================  ===================  ==================
-1       100.0               100.0               100.0              100.0              -44.4                -44.2             
-3       100.0               94.7                100.0              97.0               -44.2                -36.7             
-10      90.0                0.3                 96.3               4.3                -34.4                -24.4             
+1       100.0               100.0               100.0              100.0              -45.8                -45.6             
+3       100.0               96.7                100.0              97.7               -45.4                -37.4             
+10      94.0                0.7                 98.7               5.3                -35.0                -25.4             
 ======  ==================  ==================  =================  =================  ===================  ==================
 
 .. end yield
 
 At the measured spread the drain term's 270 MHz product holds every draw near
--44.4 dBc, before and after trim. The trim corrects only gain, so at ten times
+-45.8 dBc, before and after trim. The trim corrects only gain, so at ten times
 the spread, where the LO offsets reach tens of picoseconds, most draws stay
 above -40 dBc after trim.
 

@@ -60,6 +60,26 @@ skew and duty errors of -14.9 to +11.9 ps and -15.1 to +13.4 ps.
 Whole circuit
 -------------
 
-WHOLE
+The burst bench reads each LO line in its spectrum window at half the line's
+own high level, averaged over eight LO periods (``lo_skew`` and ``lo_duty``,
+own rows of ``signoff/wethex.toml``), extracted core, in the ``.ci/run`` pass
+of commit CIRUN. Before: LO1 rose 13.6 to 14.0 ps late at ss, -40 C.
+
+============================  ==================  ==================
+Corner                        Skew                Duty error
+============================  ==================  ==================
+tt, 1.8 V, 27 C               1.72 ps             4.90 ps
+ss, 1.62 V, -40 C             3.54 ps             9.43 ps
+ss, 1.62 V, 85 C              2.79 ps             14.30 ps
+ff, 1.98 V, 85 C              1.80 ps             12.75 ps
+============================  ==================  ==================
+
+The duty errors at ss, -40 C are -9.4 to -3.1 ps and at ss, 85 C -14.3 to
+-10.7 ps, so the block bench's sign and size carry over. Against the
+``.ci/run`` pass of commit cbe8fe3, before the rework: output power moved by
+at most 0.01 dB, wake-up by at most 4.9 ns (shorter), the worst product at
+mid-scale by at most 0.41 dB, the worst product after trim at ss in sample 2
+from -38.66 to -37.38 dBc, the power-down current from 4.715 to 4.769 uA,
+and stress_1v8 at ff from 2.140 V to 2.152 V.
 
 Adopted.
