@@ -87,7 +87,8 @@ Notes on the table:
 - With nominal devices the worst product at every corner is the wanted
   sideband's third harmonic at 270 MHz, which the voltage-dependent drain
   capacitance of the output makes. Under mismatch at ss the worst after trim
-  is the 10 MHz product, the paths' baseband feedthrough, at -38.4 dBc.
+  is the 10 MHz product, the paths' baseband feedthrough, at -37.4 dBc in
+  sample 2, and the 70 MHz product at -39.7 dBc in sample 1.
 - The largest 1.8 V device voltage is missed at ff, where the supply equals
   the limit, see Limitations.
 - The LO skew and duty error are the project's own rows, from the LO
@@ -144,8 +145,8 @@ and the codes are held over supply and temperature.
 The gain a code is about 2.3 % below mid-scale and 1.0 % above it at tt
 (single path, trim bench), because the pair runs nearer current limiting at
 the lower codes. On the two fixed mismatch samples of the sign-off the path
-gains lie within 0.6 to 0.9 % of each other, so the trim moves at most one
-path by one code, and the worst product, set by the 270 MHz product of the
+gains lie within 0.5 to 1.2 % of each other (largest over smallest, every
+corner), so the trim moves at most one path by one code, and the worst product, set by the 270 MHz product of the
 output, hardly changes. The model's trim yield (below) shows where the
 trim starts to matter.
 

@@ -84,7 +84,11 @@ now covers it, and the state of that run in this cut.
        not at the 60 aimed at. Five bursts of 990 ns now cost most, one of
        them the ss burst that signoff runs twice at -40 C. The last pass,
        on commit 763a6a0, took 30.7 minutes and 128.3 CPU-minutes with the
-       same figures.
+       same figures. After the LO generator's rework the pass of commit
+       a6dd7eb took 37.2 minutes and 172.5 CPU-minutes on a slower host
+       (integration notes), and the pass of commit 4f09b42, with the trim's
+       half-amplitude slot kept to tt, 30.3 minutes and 134.0 CPU-minutes
+       with the same figures.
    * - R6
      - A NAND of CLK and SLEEP passes the clock while asleep.
      - minor
@@ -349,7 +353,7 @@ now covers it, and the state of that run in this cut.
        lead-in would have to grow. Not adopted. After the LO generator's
        rework (E9) the operating point converges at ss, -40 C with the
        bench unchanged; the failure may return with another netlist.
-     - Burst at ss, -40 C in the ``.ci/run`` of commit CIRUN: 1.886 V.
+     - Burst at ss, -40 C in the ``.ci/run`` of commit 4f09b42: 1.886 V.
        The bench still has no guard of its own against a failed start.
    * - E9
      - The LO budgets do not hold everywhere: the duty error is +24.2 ps at
@@ -366,7 +370,7 @@ now covers it, and the state of that run in this cut.
        -40 C and 85 C.
      - Block bench at 10 ps steps, tt, the crossings and fifteen more
        corners: skew at most 2.7 ps, duty error -15.0 to +16.9 ps. Whole
-       circuit in the ``.ci/run`` of commit CIRUN: skew 1.72, 3.54, 2.79 and
+       circuit in the ``.ci/run`` of commit 4f09b42: skew 1.72, 3.54, 2.79 and
        1.80 ps, duty error 4.90, 9.43, 14.30 and 12.75 ps at tt, ss -40 C,
        ss 85 C and ff. Met. Under
        mismatch the trim runs at tt read edge offsets of up to 15.6 ps;

@@ -395,3 +395,19 @@ starts empty, so neither can be cut from our side.
 A whole ``.ci/run`` in a fresh clone of commit cbe8fe3, with the model in
 the trim bench, the logic bench and the flow added, took 29.0 minutes on 8
 cores and 126.0 CPU-minutes (125.1 user, 0.9 system).
+
+After the LO generator's rework, the ``.ci/run`` pass of commit a6dd7eb in a
+fresh clone took 37.2 minutes on 8 cores and 172.5 CPU-minutes (171.4 user,
+1.1 system), over the 150. The rework did not cause it: two bursts at tt run
+at the same time on the same host, one with the generator before the rework
+and one after it, took 15.6 and 15.2 minutes (25,729 and 25,361 time
+points). In that pass the unchanged core checks took 1.1 to 1.35 times as
+long as in the earlier passes (DRC 156 s against 116 to 140 s, extraction
+83 s against 60 to 76 s), so the host ran slower. A trim sample took about
+11 minutes, against about 6.5 at commit d237f0a, before the half-amplitude
+slot was added; this note has no figure of its own between the two. The trim bench now ends its
+paths run before the half-amplitude slot where the model does not run (the
+ss and ff samples), 10.7 % fewer time points there with the same figures
+(ss samples: -39.71 and -37.38 dBc in both runs). The pass of commit 4f09b42
+then took 30.3 minutes and 134.0 CPU-minutes (133.1 user, 1.0 system), with
+the same figures in both values tables.

@@ -170,7 +170,16 @@ at 1.62 V, 85 C and at 1.98 V, -40 C; fs at 1.62 V, -40 C and at 1.98 V,
 crossings, all at 10 ps steps, the largest
 skew is 2.7 ps (ss, 1.62 V, -40 C, low resistors) and the duty error lies
 between -15.0 ps (ss, 1.62 V, 85 C, high resistors) and +16.9 ps (fs, 1.98 V,
-85 C).
+85 C). With 95 fF or 200 fF of wire in place of 150 fF the nine runs of the
+sizing notes give at most 2.8 ps of skew and duty errors within -15.1 and
++13.4 ps.
+
+In the whole circuit the burst bench holds the budgets as own rows
+(``lo_skew``, ``lo_duty``), each line read at half its own high level over
+the eight LO periods of the spectrum window. The ``.ci/run`` pass of commit
+4f09b42 (extracted core, no mismatch) gives a skew of 1.72, 3.54, 2.79 and
+1.80 ps and a largest duty error of 4.90, 9.43, 14.30 and 12.75 ps at tt,
+ss -40 C, ss 85 C and ff.
 
 Other figures:
 

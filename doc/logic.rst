@@ -70,15 +70,15 @@ legal for 6 more. The run ends when all 64 states are done, and no later than
 Results
 -------
 
-``python3 model/logic.py`` on this tree, model only:
+``python3 model/logic.py`` on commit 4f09b42, model only:
 
 ========  ========  ==========================  ===========================
 Run       Failures  Wake-up to 1 dB (ns)        Ramp-down end before SLEEP
 ========  ========  ==========================  ===========================
-tt        0         93.6, 93.6, 50.0, 70.8      93.7 ns
-ss_cold   0         115.7, 115.7, 39.7, 75.7    59.7 ns
-ss_hot    0         117.8, 118.8, 60.3, 108.5   87.1 ns
-ff_hot    0         87.3, 87.3, 49.5, 69.1      94.5 ns
+tt        0         93.7, 93.7, 50.1, 70.9      93.7 ns
+ss_cold   0         115.8, 115.8, 39.8, 75.7    59.7 ns
+ss_hot    0         117.9, 118.9, 60.4, 108.5   87.1 ns
+ff_hot    0         87.3, 87.3, 49.6, 69.1      94.5 ns
 reset     0         every ring state legal      within 5 clocks
 ========  ========  ==========================  ===========================
 

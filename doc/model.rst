@@ -174,7 +174,7 @@ Error                              1.98 dB         2.38 dB
 =================================  ==============  ==============
 
 The figures in parentheses are the product's frequency in MHz, from the trim
-bench at tt in the ``.ci/run`` pass of commit CIRUN (extracted core, LO
+bench at tt in the ``.ci/run`` pass of commit 4f09b42 (extracted core, LO
 generator after its rework). The model reads the 270 MHz product about 2 dB
 low on both samples, which is inside the specification's 3 dB. Before the LO
 generator's rework (``.ci/run`` pass of commit cbe8fe3) the errors were 2.16

@@ -63,7 +63,7 @@ Whole circuit
 The burst bench reads each LO line in its spectrum window at half the line's
 own high level, averaged over eight LO periods (``lo_skew`` and ``lo_duty``,
 own rows of ``signoff/wethex.toml``), extracted core, in the ``.ci/run`` pass
-of commit CIRUN. Before: LO1 rose 13.6 to 14.0 ps late at ss, -40 C.
+of commit 4f09b42. Before: LO1 rose 13.6 to 14.0 ps late at ss, -40 C.
 
 ============================  ==================  ==================
 Corner                        Skew                Duty error

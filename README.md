@@ -24,13 +24,13 @@ Wethex is a trimmed SKY130 hard macro for a burst-mode transmitter: a six-path p
 
 ## Results
 
-The core (paths, tail banks, cascode, damper) is drawn in Magic and every whole-circuit figure below simulates its extraction with the fingers merged; the bias, LO generator, rails and sequencer are schematics, with the sequencer's kit cells extracted from the kit's layouts. Mid-scale trim except the trim rows. Every transistor and logic figure comes from the `.ci/run` pass of commit CIRUN in a fresh clone (`signoff run` of both configurations). The model column comes from the real-number model (`model/wethex.sv`): the trim bench runs it in the same pass, the other model figures are named below the table.
+The core (paths, tail banks, cascode, damper) is drawn in Magic and every whole-circuit figure below simulates its extraction with the fingers merged; the bias, LO generator, rails and sequencer are schematics, with the sequencer's kit cells extracted from the kit's layouts. Mid-scale trim except the trim rows. Every transistor and logic figure comes from the `.ci/run` pass of commit 4f09b42 in a fresh clone (`signoff run` of both configurations). The model column comes from the real-number model (`model/wethex.sv`): the trim bench runs it in the same pass, the other model figures are named below the table.
 
 | Row | Limit | tt 27 C | ss -40 C | ss 85 C | ff 85 C | Model | Bench | State |
 |---|---|---|---|---|---|---|---|---|
 | function_typical, function_corners: worst product DC to 330 MHz | -30 dBc | -43.70 | -40.25 | -44.11 | -45.04 | | burst | met |
 | output_power: wanted sideband at 90 MHz | 3 dBm at ss | 5.94 | 4.53 | 4.58 | 5.90 | | burst | met |
-| wakeup: PD low to within 1 dB | 200 ns | 106.9 | 155.0 | 143.3 | 82.6 | 93.7, 115.8, 117.8, 87.3 | burst, logic | met |
+| wakeup: PD low to within 1 dB | 200 ns | 106.9 | 155.0 | 143.3 | 82.6 | 93.7, 115.8, 117.9, 87.3 | burst, logic | met |
 | power: supply power in a burst | 55 mW at tt | 46.92 | 31.02 | 37.80 | 58.02 | | burst | met |
 | stress_1v8: largest 1.8 V device voltage | 1.98 V | 1.939 | 1.886 | 1.781 | 2.152 | | burst | missed after three attempts |
 | stress_5v0: largest 5 V device voltage | 5.5 V | 1.306 | 1.336 | 1.251 | 1.299 | | burst | met |
@@ -47,7 +47,7 @@ The core (paths, tail banks, cascode, damper) is drawn in Magic and every whole-
 | core_function: the drawn core alone (signoff/core.toml) | -30 dBc | -41.26 | -42.76 | | -40.82 | | core | met |
 | 5th and 7th sidebands (390 and 570 MHz), outside the judged window | | | | | | -13.9, -17.0 (tt) | model | for the external filter |
 
-The model's wake-up figures are its first wake-up from sleep at tt, ss -40 C, ss 85 C and ff in the logic bench (`python3 model/logic.py` on commit cbe8fe3), with the bias ramps of those corners and no other corner parameters. Its sidebands come from `make model-spectra` on the parameters of tt sample 1, which the trim bench extracted in the `.ci/run` pass of commit a6dd7eb (doc/model.rst). Own rows of the project, also met in the same run: the trim codes keep at least 6 codes to either end of the range (`trim_margin`, at least 3), and the core's gain a code across the DAC's major carry is 1.63, 1.39 and 1.40 % at tt, ss and ff (`dac_step`, at least 0.8 %).
+The model's wake-up figures are its first wake-up from sleep at tt, ss -40 C, ss 85 C and ff in the logic bench (`python3 model/logic.py`, in the same pass), with the bias ramps of those corners and no other corner parameters. Its sidebands come from `make model-spectra` on the parameters of tt sample 1, which the trim bench extracted in the `.ci/run` pass of commit a6dd7eb (doc/model.rst). Own rows of the project, also met in the same run: the trim codes keep at least 6 codes to either end of the range (`trim_margin`, at least 3), and the core's gain a code across the DAC's major carry is 1.63, 1.39 and 1.40 % at tt, ss and ff (`dac_step`, at least 0.8 %).
 
 The drawn core passes DRC, LVS and extraction in `signoff run signoff/core.toml` (115,579 um2, 17.6 pF of wiring). The four planted faults are caught: a missing via in the layout script (LVS) and the DAC's largest group at half weight (`dac_step`) in the core's configuration, the bias start-up device's gate on the wrong node (`bias_startup`) and SLEEP one stage early in the sequencer (`logic_bench`) in the whole circuit's.
 
@@ -55,7 +55,7 @@ stress_1v8 is missed at ff. Its three attempts are recorded in `doc/attempts/`: 
 
 The LO rows are the project's own, from the LO generator's budgets: each LO line's edges in the burst's spectrum window, at half the line's own high level and averaged over eight LO periods, against LO0 (`benches/burst_post.py`). They hold at nominal devices. Under mismatch the trim runs at tt read rising-edge offsets of up to 15.6 ps (sample 1) and 13.3 ps (sample 2), which the rejection row absorbs. The reworked generator and its block-bench runs are in `doc/logen.rst` and `doc/attempts/lo_duty_4.rst`.
 
-CPUTEXT Rows that are not met and the budgets that are missed stand in `signoff/pending` with their reasons. The design review and its runs are in `doc/design_review.rst`, the crossings in `doc/crossings.rst`, the model in `doc/model.rst`, the flow in `doc/flow.rst`, the datasheet in `doc/datasheet.rst`.
+The `.ci/run` pass above took 30.3 minutes on 8 cores and 134.0 CPU-minutes (133.1 user, 1.0 system), within the 150 CPU-minutes that a 2-core machine allows. The pass before it, of commit a6dd7eb with the same circuit and the same figures, took 37.2 minutes and 172.5 CPU-minutes on a slower host; `doc/integration_notes.rst` gives the comparison. Rows that are not met and the budgets that are missed stand in `signoff/pending` with their reasons. The design review and its runs are in `doc/design_review.rst`, the crossings in `doc/crossings.rst`, the model in `doc/model.rst`, the flow in `doc/flow.rst`, the datasheet in `doc/datasheet.rst`.
 
 ## Pins
 
