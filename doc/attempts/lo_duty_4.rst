@@ -17,8 +17,9 @@ was not: each corner's duty errors also spread over the six phases by up to
 What was changed
 ----------------
 
-In the LO generator (spice/logen.spice) and its driver (xschem/lodrv.sch), in
-this order, each step run on the block bench before the next:
+In the LO generator (spice/logen.spice) and its driver (xschem/lodrv.sch),
+four changes, each run on the block bench as it was made. The driver sizes
+were swept after the first change and set after the third:
 
 1. Five dummy NOR3s in rotation in place of one, so that every Q drives each
    input position once, with the same neighbours as on the real NOR.
