@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/wethex.toml
 CORNER ?= tt
 
-.PHONY: all netlists seq layout layout-plot flow test unit logic-unit logic model-spectra model-yield model-corners signoff burst trim clean FORCE
+.PHONY: all netlists seq layout layout-plot flow test unit logic-unit logic model-spectra model-yield model-params model-corners signoff burst trim clean FORCE
 
 all: netlists seq layout build/saves.spice
 
@@ -101,8 +101,17 @@ model-spectra:
 model-yield:
 	python3 model/sweeps.py yield --draws 300 --seed 7 --scales 1 3 10
 
+# The model's parameters at ss -40 C, ss 85 C and ff 85 C: the trim bench's paths
+# run at each corner's own temperature and supply, nominal devices.
+MODEL_RUNS := build/model_params
+model-params: all
+	TRIM_AT_CORNER=1 signoff sim $(CONFIG) trim --corner ss --samples 0 --at temp=-40,85 --out $(MODEL_RUNS)/ss
+	TRIM_AT_CORNER=1 signoff sim $(CONFIG) trim --corner ff --samples 0 --at temp=85 --out $(MODEL_RUNS)/ff
+	python3 model/sweeps.py params ss_cold=$(MODEL_RUNS)/ss/spec/trim/ss_temp_-40.0 \
+		ss_hot=$(MODEL_RUNS)/ss/spec/trim/ss_temp_85.0 ff_hot=$(MODEL_RUNS)/ff/spec/trim/ff_temp_85.0
+
 model-corners:
-	python3 model/sweeps.py corners
+	python3 model/sweeps.py corners --periods 10
 
 # Both configurations run, and either failing fails the target.
 signoff: all

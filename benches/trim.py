@@ -30,7 +30,12 @@ BASEBAND_PERIOD = 1 / BASEBAND
 # reading still moved by 1 to 2 % with the window's start, so 60 ns it is.
 SETTLE = 60e-9
 SLOT = SETTLE + 100e-9   # one path enabled; the last 100 ns are the window
-FIRST = 60e-9            # extra settling from the op point before the first slot
+# Extra settling from the op point before the first slot. With TRIM_AT_CORNER=1
+# (make model-params) the run may sit at ss, -40 C, where the burst's wake-up
+# takes 155 ns, so the first slot waits 100 ns more there. Paths 0 and 1 still
+# read low at that corner (codes 10 and 10 with nominal devices; 11 and 9 at
+# 60 ns), for a reason not yet traced.
+FIRST = 160e-9 if os.environ.get("TRIM_AT_CORNER") == "1" else 60e-9
 TRIM_TEMP = 27
 TRIM_VDD = 1.8
 # With a 100 ps step limit one path's code moved at tt, so the trim keeps 50 ps.
@@ -321,9 +326,13 @@ def main():
     # TRIM AT 27 C AND 1.8 V
     # One path at a time, then path 0 again at two other codes for the DAC's gain,
     # then, where the model runs, every path at half amplitude for the model.
-    # The model's parameters hold at 27 C and 1.8 V only, so the corners that
-    # are not there end the run before that slot.
-    model_corner = corner_temp == TRIM_TEMP and corner_vdd == TRIM_VDD
+    # The model's parameters hold only at the paths run's own temperature and
+    # supply, so a corner elsewhere ends the run before that slot.
+    # TRIM_AT_CORNER=1 (make model-params, not CI) runs the paths at the corner's
+    # temperature and supply instead, for the model's parameters there.
+    at_corner = os.environ.get("TRIM_AT_CORNER") == "1"
+    trim_temp, trim_vdd = (corner_temp, corner_vdd) if at_corner else (TRIM_TEMP, TRIM_VDD)
+    model_corner = corner_temp == trim_temp and corner_vdd == trim_vdd
     swing_start = FIRST + SWING_SLOT * SLOT
     stop = swing_start + SLOT if model_corner else swing_start
     swing = [(swing_start, stop)] if model_corner else []
@@ -334,7 +343,7 @@ def main():
     if model_corner:
         stepped_bench = baseband_step(stepped_bench, swing_start, SWING_SCALE)
     control = "\n".join([transient(stop), "write trim_paths.raw"])
-    simulate(directory, "trim", deck(header, netlist, kit, TRIM_TEMP, TRIM_VDD, [MID_CODE] * PATHS, schedule,
+    simulate(directory, "trim", deck(header, netlist, kit, trim_temp, trim_vdd, [MID_CODE] * PATHS, schedule,
                                      control, stepped_bench))
     paths = rawfile.read(os.path.join(directory, "trim_paths.raw"))
     amplitudes = [wanted(paths, window(path))[WANTED_BIN] for path in range(PATHS)]
@@ -354,7 +363,7 @@ def main():
         print("worst_before_dbc = %.6g" % before)
 
     # MODEL AGAINST TRANSISTORS
-    # The model's parameters come from the trim run, so they hold at 27 C and 1.8 V.
+    # The model's parameters come from the paths run, so they hold at its temperature and supply.
     if model_corner:
         predicted, predicted_index = model_worst(paths, codes, directory)
         print("model_worst_dbc = %.6g" % predicted)

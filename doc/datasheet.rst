@@ -201,6 +201,8 @@ Limitations
   nominal devices over the corners. Under mismatch the trim runs at tt read
   LO rising-edge offsets of up to 15.6 ps, which the trim does not correct;
   the rejection rows, which take that share, are met on every sample.
-- The model's parameters exist at tt only.
+- The model agrees with the transistors within 2.4 dB at tt (the
+  specification's comparison), but reads the worst product 3.3 to 4.5 dB low
+  at ss (``make model-params``, doc/model.rst).
 - Figures are from simulation: ngspice on the kit's models, the core
   extracted with capacitance only. Noise is not included.

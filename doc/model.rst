@@ -278,11 +278,38 @@ Supply and temperature:
 
 .. begin corners
 
-``make model-corners  # python3 model/sweeps.py corners``
+``make model-corners  # python3 model/sweeps.py corners --periods 10``
 
-Not run: there are no model parameters at ss_cold, ss_hot, ff_hot yet. They need a trim run of the whole circuit at each of those corners.
+=======  ==============  ==============  ==========================  ==============================
+Corner   5fLO-fBB (dBc)  7fLO+fBB (dBc)  Worst, DC to 330 MHz (dBc)  Highest bin off the grid (dBc)
+=======  ==============  ==============  ==========================  ==============================
+ss_cold  -13.81          -17.06          -44.9 (270 MHz)             -90.7                         
+ss_hot   -13.78          -17.10          -48.5 (270 MHz)             -88.9                         
+ff_hot   -13.96          -16.91          -47.0 (270 MHz)             -90.2                         
+=======  ==============  ==============  ==========================  ==============================
 
 .. end corners
+
+The parameters of these rows come from ``make model-params``: the trim
+bench's paths run at each corner's own temperature and supply, nominal
+devices, extracted core (``TRIM_AT_CORNER=1``). The same runs compare the
+model's prediction of the corner burst, with the codes chosen there, against
+the transistors:
+
+=======  ======================  ======================  ==========  ===========
+Corner   Transistors (dBc)       Model (dBc)             Error (dB)  Codes
+=======  ======================  ======================  ==========  ===========
+ss_cold  -41.51 (270 MHz)        -44.80 (270 MHz)        3.29        10 10 8 8 8 8
+ss_hot   -44.04 (270 MHz)        -48.56 (270 MHz)        4.51        8 8 8 8 8 8
+ff_hot   -45.13 (270 MHz)        -46.96 (270 MHz)        1.83        8 8 8 8 8 8
+=======  ======================  ======================  ==========  ===========
+
+The specification compares the model with the transistors at tt only, where
+the error is 2.0 to 2.4 dB. At ss it reads the 270 MHz product 3.3 and
+4.5 dB low, so its ss rows above are optimistic by about that much. At
+ss, -40 C the bench chose codes 10 for paths 0 and 1 with nominal devices,
+where all six should match; with the first slot at 60 ns instead of 160 ns it
+chose 11 and 9. The cause is not traced, and the ss_cold parameters carry it.
 
 The ring at X
 -------------
@@ -305,7 +332,9 @@ Limits
 - Even-order products (pair offset, 2fLO + 2fBB and the like) are not
   modelled. In the transistors' burst they lie at -50 dBc and below.
 - The output capacitance is not extracted and is zero in every set.
-- Parameters exist at tt only.
+- The parameters at tt come from CI's trim runs under mismatch; those at
+  ss and ff from ``make model-params``, nominal devices, and at ss they read
+  the worst product 3.3 to 4.5 dB low.
 
 Failures met
 ------------
@@ -321,5 +350,8 @@ Failures met
 - With the trim run alone the model missed the transistors by 8.4 and 12.9 dB.
   The trim bench's half-amplitude slot with every path on fixed it (see
   Agreement with the transistors).
-- ``make model-corners`` fails, because there are no parameters at other
-  corners.
+- ``make model-corners`` failed while there were no parameters at other
+  corners; ``make model-params`` now makes them. Its first run then stopped
+  on an empty list, because it took one baseband period, which has no bins
+  off the 10 MHz grid. It now takes ten, as the long spectra do, and a
+  single period is refused.

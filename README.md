@@ -82,7 +82,7 @@ make test             # unit tests, the sequencer's Icarus bench, signoff run on
 make trim             # production trim at tt on two fixed mismatch samples: codes, worst product before and after, the model's error
 make flow             # the sequencer through the stock OpenROAD flow: slack at the slow and fast corners, violations
 make logic            # the logic bench around the real-number model and the reset test, in Icarus
-make model-spectra    # the model's long spectra to the 7th sideband (model-yield: trim yield, model-corners: corners)
+make model-spectra    # the model's long spectra to the 7th sideband (model-yield: trim yield, model-params then model-corners: corners)
 python3 benches/crossings.py   # each block's shortest bench at the crossings of the operating ranges
 ```
 
