@@ -5,7 +5,7 @@ The plan was reviewed twice before design work, by reading the
 requirements, the plan and the kit's model files and by hand calculation.
 The first review gave R1 to R7, the second S1 to S3. The first cut was then
 reviewed against its own runs (C1 to C11), and the plan change for the
-drawn core was reviewed once more (D1 to D5). E1 to E11 are what the runs of
+drawn core was reviewed once more (D1 to D5). E1 to E12 are what the runs of
 the model, the flow, the CPU work and the LO generator's rework found. The plan carries the fixes of
 the first review. This table keeps each finding with the run or test that
 now covers it, and the state of that run in this cut.
@@ -88,7 +88,8 @@ now covers it, and the state of that run in this cut.
        a6dd7eb took 37.2 minutes and 172.5 CPU-minutes on a slower host
        (integration notes), and the pass of commit 4f09b42, with the trim's
        half-amplitude slot kept to tt, 30.3 minutes and 134.0 CPU-minutes
-       with the same figures.
+       with the same figures; the last pass, of commit 28cc0f6, 27.8
+       minutes and 123.5 CPU-minutes, same figures again.
    * - R6
      - A NAND of CLK and SLEEP passes the clock while asleep.
      - minor
@@ -396,3 +397,15 @@ now covers it, and the state of that run in this cut.
        its 50 ps limit and reads each edge as the mean of eight LO periods.
      - ``benches/blocks/logen.sp``. The burst's LO figures are not yet
        compared with a finer-step run.
+   * - E12
+     - With parameters from paths runs at the corners' own temperature and
+       supply, the model reads the worst product 3.3 dB (ss, -40 C) and
+       4.5 dB (ss, 85 C) lower than the transistors, 1.8 dB at ff; and at
+       ss, -40 C the paths run reads paths 0 and 1 low with nominal
+       devices (codes 10 and 10).
+     - minor: the specification compares the model at tt, where it is
+       within 2.4 dB
+     - None yet; neither cause is traced. The datasheet and the model notes
+       state the error.
+     - ``make model-params`` and ``make model-corners`` on commit 28cc0f6,
+       doc/model.rst. Open.

@@ -410,4 +410,6 @@ paths run before the half-amplitude slot where the model does not run (the
 ss and ff samples), 10.7 % fewer time points there with the same figures
 (ss samples: -39.71 and -37.38 dBc in both runs). The pass of commit 4f09b42
 then took 30.3 minutes and 134.0 CPU-minutes (133.1 user, 1.0 system), with
-the same figures in both values tables.
+the same figures in both values tables, and the pass of commit 28cc0f6,
+which adds only the make-only model targets, 27.8 minutes and 123.5
+CPU-minutes, with the same figures again.
