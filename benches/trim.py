@@ -30,12 +30,14 @@ BASEBAND_PERIOD = 1 / BASEBAND
 # reading still moved by 1 to 2 % with the window's start, so 60 ns it is.
 SETTLE = 60e-9
 SLOT = SETTLE + 100e-9   # one path enabled; the last 100 ns are the window
-# Extra settling from the op point before the first slot. With TRIM_AT_CORNER=1
-# (make model-params) the run may sit at ss, -40 C, where the burst's wake-up
-# takes 155 ns, so the first slot waits 100 ns more there. Paths 0 and 1 still
-# read low at that corner (codes 10 and 10 with nominal devices; 11 and 9 at
-# 60 ns), for a reason not yet traced.
-FIRST = 160e-9 if os.environ.get("TRIM_AT_CORNER") == "1" else 60e-9
+# TRIM_AT_CORNER=1 (make model-params, not CI) runs the paths at the corner's own
+# temperature and supply instead of 27 C and 1.8 V, for the model's parameters there.
+AT_CORNER = os.environ.get("TRIM_AT_CORNER") == "1"
+# Extra settling from the op point before the first slot. At a corner the run may
+# sit at ss, -40 C, where the burst's wake-up takes 155 ns, so the first slot
+# waits 100 ns more there. Paths 0 and 1 still read low at that corner (codes 10
+# and 10 with nominal devices; 11 and 9 at 60 ns), for a reason not yet traced.
+FIRST = 160e-9 if AT_CORNER else 60e-9
 TRIM_TEMP = 27
 TRIM_VDD = 1.8
 # With a 100 ps step limit one path's code moved at tt, so the trim keeps 50 ps.
@@ -328,10 +330,7 @@ def main():
     # then, where the model runs, every path at half amplitude for the model.
     # The model's parameters hold only at the paths run's own temperature and
     # supply, so a corner elsewhere ends the run before that slot.
-    # TRIM_AT_CORNER=1 (make model-params, not CI) runs the paths at the corner's
-    # temperature and supply instead, for the model's parameters there.
-    at_corner = os.environ.get("TRIM_AT_CORNER") == "1"
-    trim_temp, trim_vdd = (corner_temp, corner_vdd) if at_corner else (TRIM_TEMP, TRIM_VDD)
+    trim_temp, trim_vdd = (corner_temp, corner_vdd) if AT_CORNER else (TRIM_TEMP, TRIM_VDD)
     model_corner = corner_temp == trim_temp and corner_vdd == trim_vdd
     swing_start = FIRST + SWING_SLOT * SLOT
     stop = swing_start + SLOT if model_corner else swing_start
