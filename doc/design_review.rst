@@ -88,8 +88,10 @@ now covers it, and the state of that run in this cut.
        a6dd7eb took 37.2 minutes and 172.5 CPU-minutes on a slower host
        (integration notes), and the pass of commit 4f09b42, with the trim's
        half-amplitude slot kept to tt, 30.3 minutes and 134.0 CPU-minutes
-       with the same figures; the last pass, of commit 28cc0f6, 27.8
-       minutes and 123.5 CPU-minutes, same figures again.
+       with the same figures; the pass of commit 28cc0f6 27.8 minutes and
+       123.5 CPU-minutes, and the last pass, of commit 30da7ae, 27.4
+       minutes and 122.8 CPU-minutes (121.9 user, 0.9 system), same
+       figures again.
    * - R6
      - A NAND of CLK and SLEEP passes the clock while asleep.
      - minor

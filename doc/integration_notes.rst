@@ -412,4 +412,5 @@ ss and ff samples), 10.7 % fewer time points there with the same figures
 then took 30.3 minutes and 134.0 CPU-minutes (133.1 user, 1.0 system), with
 the same figures in both values tables, and the pass of commit 28cc0f6,
 which adds only the make-only model targets, 27.8 minutes and 123.5
-CPU-minutes, with the same figures again.
+CPU-minutes, with the same figures again; the last pass, of commit 30da7ae,
+27.4 minutes and 122.8 CPU-minutes (121.9 user, 0.9 system), same figures.

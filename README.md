@@ -55,7 +55,7 @@ stress_1v8 is missed at ff. Its three attempts are recorded in `doc/attempts/`: 
 
 The LO rows are the project's own, from the LO generator's budgets: each LO line's edges in the burst's spectrum window, at half the line's own high level and averaged over eight LO periods, against LO0 (`benches/burst_post.py`). They hold at nominal devices. Under mismatch the trim runs at tt read rising-edge offsets of up to 15.6 ps (sample 1) and 13.3 ps (sample 2), which the rejection row absorbs. The reworked generator and its block-bench runs are in `doc/logen.rst` and `doc/attempts/lo_duty_4.rst`.
 
-The `.ci/run` pass above took 30.3 minutes on 8 cores and 134.0 CPU-minutes (133.1 user, 1.0 system), within the 150 CPU-minutes that a 2-core machine allows. The pass before it, of commit a6dd7eb with the same circuit and the same figures, took 37.2 minutes and 172.5 CPU-minutes on a slower host; `doc/integration_notes.rst` gives the comparison. The last pass, of commit 28cc0f6, which adds the make-only model targets, gave the same values in both values tables in 27.8 minutes and 123.5 CPU-minutes. Rows that are not met and the budgets that are missed stand in `signoff/pending` with their reasons. The design review and its runs are in `doc/design_review.rst`, the crossings in `doc/crossings.rst`, the model in `doc/model.rst`, the flow in `doc/flow.rst`, the datasheet in `doc/datasheet.rst`.
+The `.ci/run` pass above took 30.3 minutes on 8 cores and 134.0 CPU-minutes (133.1 user, 1.0 system), within the 150 CPU-minutes that a 2-core machine allows. The pass before it, of commit a6dd7eb with the same circuit and the same figures, took 37.2 minutes and 172.5 CPU-minutes on a slower host; `doc/integration_notes.rst` gives the comparison. The passes of commit 28cc0f6, which adds the make-only model targets, and of commit 30da7ae, the last, gave the same values in both values tables in 27.8 minutes and 123.5 CPU-minutes and in 27.4 minutes and 122.8 CPU-minutes. Rows that are not met and the budgets that are missed stand in `signoff/pending` with their reasons. The design review and its runs are in `doc/design_review.rst`, the crossings in `doc/crossings.rst`, the model in `doc/model.rst`, the flow in `doc/flow.rst`, the datasheet in `doc/datasheet.rst`.
 
 ## Pins
 
