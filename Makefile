@@ -120,10 +120,15 @@ signoff: all
 # DESIGN RUNS
 # The output-power row adds both temperature ends to every corner's burst;
 # tt and ff keep their own temperature here, ss runs at -40 C and 85 C.
+# Each corner keeps its own folder, so a run at another corner leaves this one.
 AT_tt := --at temp=27
 AT_ff := --at temp=85
+BURST_OUT = build/burst/$(CORNER)
 burst: all
-	signoff sim $(CONFIG) burst --corner $(CORNER) $(AT_$(CORNER))
+	signoff sim $(CONFIG) burst --corner $(CORNER) $(AT_$(CORNER)) --out $(BURST_OUT)
+	@for run in $$(find $(BURST_OUT) -name burst.raw -printf '%h\n' | sort); do \
+		echo "$$run: figures in run.log, waveforms in burst.raw"; done
+	@echo "spectrum and wake-up plots: python3 doc/plots/make_plots.py RUN LABEL RUN LABEL (into build/plots)"
 
 # PRODUCTION TRIM
 # Each fixed-seed mismatch sample is one chip, trimmed at 27 C and 1.8 V as a tester

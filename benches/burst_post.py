@@ -15,6 +15,7 @@ import wakeup  # noqa: E402
 BASEBAND = 10e6
 WANTED_BIN = 9           # fLO + fBB
 BINS = 34                # DC to 4 fLO + fBB
+SIDEBANDS = {5: 39, 7: 57}  # 5 fLO - fBB and 7 fLO + fBB, left to the external filter
 LOAD_OHMS = 100.0
 CHOKE_HENRY = 1e-6
 LO_PERIOD = 12.5e-9
@@ -52,7 +53,8 @@ def load(directory):
             raise KeyError("the deck sets no .param %s" % name)
     vectors = rawfile.read(os.path.join(directory, "burst.raw"))
     differential = rawfile.node(vectors, "outp") - rawfile.node(vectors, "outn")
-    amplitudes = spectrum.bins(vectors["time"], differential, params["t_window"], 1 / BASEBAND, BINS)
+    amplitudes = spectrum.bins(vectors["time"], differential, params["t_window"], 1 / BASEBAND,
+                               max(SIDEBANDS.values()) + 1)
     return params, vectors, differential, amplitudes
 
 
@@ -88,10 +90,15 @@ def measure(directory):
     check_sleep(vectors, params)
 
     # SPECTRUM
-    worst, index = spectrum.worst_product(amplitudes, WANTED_BIN)
+    worst, index = spectrum.worst_product(amplitudes[:BINS], WANTED_BIN)
     figures["worst_dbc"] = worst
     figures["worst_product_mhz"] = index * BASEBAND / 1e6
     figures["wanted_dbm"] = spectrum.dbm(abs(amplitudes[WANTED_BIN]), LOAD_OHMS)
+
+    # OUTSIDE THE JUDGED WINDOW
+    # The 5th and 7th LO sidebands, printed for the external filter and judged by no row
+    for order, index in SIDEBANDS.items():
+        figures["sideband%d_dbc" % order] = spectrum.level_dbc(amplitudes, index, WANTED_BIN)
 
     # WAKE-UP
     centres, amplitude = wake_envelope(time, differential, params, params["t_pd"])

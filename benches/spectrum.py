@@ -51,6 +51,16 @@ def worst_product(amplitudes, wanted):
     return worst, worst_index
 
 
+def level_dbc(amplitudes, index, wanted):
+    """Level of one bin in dB below the wanted bin."""
+    reference = abs(amplitudes[wanted])
+    if not reference > 0:
+        raise ValueError("the wanted bin is empty")
+    if index >= len(amplitudes):
+        raise ValueError("bin %d lies beyond the %d bins taken" % (index, len(amplitudes)))
+    return 20 * math.log10(max(abs(amplitudes[index]), 1e-30) / reference)
+
+
 def dbm(peak_volts, load_ohms):
     """Power of a sine of the given peak voltage across a resistive load, in dBm."""
     power = peak_volts ** 2 / (2 * load_ohms)

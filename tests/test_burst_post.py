@@ -25,14 +25,15 @@ def asleep(time):
 
 def make_run(tmp_path, wanted=0.5, product=0.005, ramp_stop=120e-9, time=None, supply=None, current=None,
              sleep=asleep, start_gain=0.0, kick_p=None, kick_n=None, lo_rise=(0,) * 6, lo_fall=(0,) * 6,
-             lo_lines=6):
+             lo_lines=6, tones=()):
     tmp_path.mkdir(parents=True, exist_ok=True)
     (tmp_path / "run.sp").write_text(DECK)
     time = np.linspace(0, 500e-9, 250001) if time is None else time
     gain = np.clip((time - 60e-9) / (ramp_stop - 60e-9), start_gain, 1)
     gain = np.where(time > 350e-9, np.clip(1 - (time - 350e-9) / 100e-9, 0, 1), gain)
     differential = gain * (wanted * np.cos(2 * math.pi * 90e6 * time)
-                           + product * np.cos(2 * math.pi * 30e6 * time))
+                           + product * np.cos(2 * math.pi * 30e6 * time)
+                           + sum(level * np.cos(2 * math.pi * mhz * 1e6 * time) for mhz, level in tones))
     common = 1.8 + 0.0 * time
     outp = common + differential / 2 + (0 if kick_p is None else kick_p(time))
     outn = common - differential / 2 + (0 if kick_n is None else kick_n(time))
@@ -67,6 +68,21 @@ def test_known_burst(tmp_path):
     assert figures["stress_5v0_v"] == pytest.approx(1.8 + 0.25 + 0.0025, abs=0.01)
     assert figures["stress_1v8_v"] == pytest.approx(0.7, abs=1e-6)
     assert any("xm1" in note for note in notes)
+
+
+def test_sidebands_outside_the_window(tmp_path):
+    # -14 dBc at 390 MHz and -20 dBc at 570 MHz, neither judged as the worst product
+    figures, _ = burst_post.measure(str(make_run(tmp_path, tones=((390, 0.5 * 10 ** (-14 / 20)),
+                                                                  (570, 0.05)))))
+    assert figures["sideband5_dbc"] == pytest.approx(-14.0, abs=0.05)
+    assert figures["sideband7_dbc"] == pytest.approx(-20.0, abs=0.05)
+    assert figures["worst_dbc"] == pytest.approx(-40.0, abs=0.05)
+
+
+def test_sidebands_not_swapped(tmp_path):
+    figures, _ = burst_post.measure(str(make_run(tmp_path, tones=((390, 0.05), (570, 0.25)))))
+    assert figures["sideband5_dbc"] == pytest.approx(-20.0, abs=0.05)
+    assert figures["sideband7_dbc"] == pytest.approx(-6.0, abs=0.05)
 
 
 def test_slower_wake_reads_longer(tmp_path):

@@ -90,3 +90,18 @@ def test_garbled_waveform_fails():
         spectrum.bins(time, value, 0, PERIOD, 34)
     with pytest.raises(ValueError):
         spectrum.worst_product(np.zeros(34, dtype=complex) + 1, 0)
+
+
+def test_level_of_one_bin():
+    time = np.linspace(0, 100e-9, 40001)
+    value = signal(time, [(9, 0.5, 0), (39, 0.1, 0.3), (57, 0.05, 1.1)])
+    amplitudes = spectrum.bins(time, value, 0, PERIOD, 58)
+    assert spectrum.level_dbc(amplitudes, 39, 9) == pytest.approx(-13.98, abs=0.02)
+    assert spectrum.level_dbc(amplitudes, 57, 9) == pytest.approx(-20.0, abs=0.02)
+
+
+def test_level_beyond_the_bins_fails():
+    with pytest.raises(ValueError):
+        spectrum.level_dbc(np.ones(34, dtype=complex), 39, 9)
+    with pytest.raises(ValueError):
+        spectrum.level_dbc(np.zeros(58, dtype=complex), 39, 9)

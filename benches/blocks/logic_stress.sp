@@ -7,7 +7,7 @@
 .csparam tclk={tclk}
 .temp 85
 .option method=gear reltol=3e-3 vntol=1e-5 abstol=1e-10 klu
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ff
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ff
 .include build/xschem/inv.spice
 .include build/xschem/clkgate.spice
 .include build/xschem/flop.spice

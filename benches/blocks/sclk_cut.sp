@@ -6,7 +6,7 @@
 .csparam vdd={vdd}
 .temp -40
 .option method=gear reltol=1e-3 klu
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ss
 .include build/xschem/inv.spice
 .include build/xschem/clkgate.spice
 .include build/xschem/flop.spice

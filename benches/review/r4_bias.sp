@@ -2,7 +2,7 @@
 *----------------------------------------------------------------
 * MODELS
 *----------------------------------------------------------------
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../build/xschem/bias.spice
 .param vdd=1.8
 .temp 27

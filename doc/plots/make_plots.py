@@ -1,3 +1,4 @@
+import argparse
 import os
 import re
 import sys
@@ -19,26 +20,35 @@ import run as model_run  # noqa: E402
 import spectrum  # noqa: E402
 
 
-def finish(figure, axis, xlabel, ylabel, title, name):
+COMMITTED = os.path.dirname(os.path.abspath(__file__))
+BUILT = os.path.join(ROOT, "build", "plots")
+
+
+def finish(figure, axis, xlabel, ylabel, title, name, folder):
     axis.set_xlabel(xlabel)
     axis.set_ylabel(ylabel)
     axis.set_title(title)
     axis.grid(alpha=0.3)
     figure.tight_layout()
-    figure.savefig(os.path.join(os.path.dirname(os.path.abspath(__file__)), name))
+    os.makedirs(folder, exist_ok=True)
+    figure.savefig(os.path.join(folder, name))
+    print("wrote %s" % os.path.join(folder, name))
 
 
-def main(spectrum_directory, spectrum_label, wakeup_directory, wakeup_label):
+def burst_plots(spectrum_directory, spectrum_label, wakeup_directory, wakeup_label, folder):
     _, _, _, amplitudes = burst_post.load(spectrum_directory)
     levels = 20 * np.log10(np.maximum(np.abs(amplitudes), 1e-12) / abs(amplitudes[burst_post.WANTED_BIN]))
 
     # SPECTRUM
+    # The judged window ends at 4 fLO + fBB; the 5th and 7th sidebands lie beyond it.
     figure, axis = plt.subplots(figsize=(6, 3), dpi=100)
-    frequencies = 10 * np.arange(burst_post.BINS)
+    frequencies = 10 * np.arange(len(amplitudes))
     axis.vlines(frequencies, -90, levels, color="tab:blue")
     axis.axhline(-30, color="tab:red", linestyle="--", linewidth=1)
+    axis.axvline(10 * (burst_post.BINS - 1) + 5, color="tab:gray", linestyle=":", linewidth=1)
     axis.set_ylim(-90, 5)
-    finish(figure, axis, "frequency (MHz)", "level (dBc)", "Output spectrum, %s" % spectrum_label, "spectrum.png")
+    finish(figure, axis, "frequency (MHz)", "level (dBc)", "Output spectrum, %s" % spectrum_label,
+           "spectrum.png", folder)
 
     # WAKE-UP
     params, vectors, differential, _ = burst_post.load(wakeup_directory)
@@ -50,10 +60,10 @@ def main(spectrum_directory, spectrum_label, wakeup_directory, wakeup_label):
     axis.axvline(200, color="tab:red", linestyle="--", linewidth=1)
     axis.set_ylim(-30, 10)
     finish(figure, axis, "time after PD falls (ns)", "90 MHz output (dBm)",
-           "Wake-up and power-down, %s" % wakeup_label, "wakeup.png")
+           "Wake-up and power-down, %s" % wakeup_label, "wakeup.png", folder)
 
 
-def model_plots():
+def model_plots(folder):
     # SIDEBANDS
     # One baseband period of the model on tt sample 1's parameters, bins to 630 MHz
     parameters = model_run.read_parameters(os.path.join(ROOT, "model", "params", "tt_sample1.par"))
@@ -65,7 +75,8 @@ def model_plots():
     axis.vlines(10 * np.arange(64), -100, levels, color="tab:blue")
     axis.axvline(335, color="tab:gray", linestyle=":", linewidth=1)
     axis.set_ylim(-100, 5)
-    finish(figure, axis, "frequency (MHz)", "level (dBc)", "Model spectrum to 630 MHz, tt sample 1", "sidebands.png")
+    finish(figure, axis, "frequency (MHz)", "level (dBc)", "Model spectrum to 630 MHz, tt sample 1", "sidebands.png",
+           folder)
 
     # TRIM YIELD
     text = open(os.path.join(ROOT, "doc", "model.rst")).read()
@@ -83,13 +94,26 @@ def model_plots():
     axis.set_xticks(positions, ["%sx" % spread for spread in spreads])
     axis.legend()
     finish(figure, axis, "mismatch spread against the measured one", "parts at or below -40 dBc (%)",
-           "Trim yield, model, 300 draws", "trim_yield.png")
+           "Trim yield, model, 300 draws", "trim_yield.png", folder)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--model", action="store_true", help="the model's sideband and trim-yield plots")
+    parser.add_argument("--update", action="store_true", help="write into doc/plots instead of build/plots")
+    parser.add_argument("runs", nargs="*", metavar="RUN LABEL",
+                        help="burst run folder and label for the spectrum, then for the wake-up")
+    arguments = parser.parse_args()
+    folder = COMMITTED if arguments.update else BUILT
+    if arguments.model:
+        if arguments.runs:
+            parser.error("--model takes no run folders")
+        model_plots(folder)
+        return
+    if len(arguments.runs) != 4:
+        parser.error("give SPECTRUM_RUN LABEL WAKEUP_RUN LABEL")
+    burst_plots(*arguments.runs, folder)
 
 
 if __name__ == "__main__":
-    if sys.argv[1:] == ["--model"]:
-        model_plots()
-        sys.exit(0)
-    if len(sys.argv) != 5:
-        sys.exit("usage: make_plots.py SPECTRUM_RUN LABEL WAKEUP_RUN LABEL")
-    main(*sys.argv[1:])
+    main()
