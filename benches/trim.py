@@ -285,12 +285,21 @@ def wanted(vectors, start):
     return spectrum.bins(vectors["time"], differential, start, BASEBAND_PERIOD, BINS)
 
 
+def burst_figures(vectors, start):
+    """Worst product of one baseband period from start, its bin, and the LO skew and duty error there."""
+    worst, index = spectrum.worst_product(wanted(vectors, start), WANTED_BIN)
+    lines = [rawfile.node(vectors, "xdut.lo%d" % path) for path in range(PATHS)]
+    rises, falls = model_params.lo_offsets(vectors["time"], lines, start, start + BASEBAND_PERIOD)
+    skew, duty = model_params.lo_budget(rises, falls)
+    return worst, index, skew, duty
+
+
 def corner_burst(directory, header, netlist, kit, bench, temp, vdd, codes, name):
-    """Worst product of a burst at the corner with the given codes, and its bin."""
+    """Figures of a burst at the corner with the given codes, as burst_figures gives them."""
     raw = "trim_%s.raw" % name
     control = "\n".join([transient(FIRST + SETTLE + BASEBAND_PERIOD), "write %s" % raw])
     simulate(directory, name, deck(header, netlist, kit, temp, vdd, codes, [None] * PATHS, control, bench))
-    return spectrum.worst_product(wanted(rawfile.read(os.path.join(directory, raw)), FIRST + SETTLE), WANTED_BIN)
+    return burst_figures(rawfile.read(os.path.join(directory, raw)), FIRST + SETTLE)
 
 
 def window(slot):
@@ -355,10 +364,11 @@ def main():
     codes = choose_codes(amplitudes, step, gain_per_code_up=step_up)
 
     # BURST AT THE CORNER, CODES HELD
-    worst, index = corner_burst(directory, header, netlist, kit, bench, corner_temp, corner_vdd, codes, "burst")
+    worst, index, skew, duty = corner_burst(directory, header, netlist, kit, bench, corner_temp, corner_vdd, codes,
+                                            "burst")
     if os.environ.get("TRIM_BEFORE"):
-        before, _ = corner_burst(directory, header, netlist, kit, bench, corner_temp, corner_vdd, [MID_CODE] * PATHS,
-                                 "before")
+        before = corner_burst(directory, header, netlist, kit, bench, corner_temp, corner_vdd, [MID_CODE] * PATHS,
+                                 "before")[0]
         print("worst_before_dbc = %.6g" % before)
 
     # MODEL AGAINST TRANSISTORS
@@ -376,6 +386,9 @@ def main():
     print("code_margin = %d" % code_margin(codes))
     print("worst_product_mhz = %g" % (index * 10))
     print("worst_dbc = %.6g" % worst)
+    # The corner burst's LO under this sample's mismatch, judged by no row
+    print("lo_skew_ps = %.6g" % (1e12 * skew))
+    print("lo_duty_ps = %.6g" % (1e12 * abs(duty)))
     return 0
 
 

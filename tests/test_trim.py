@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 import trim
+from conftest import lo_line
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases", "extracted")
@@ -223,3 +224,33 @@ def test_baseband_step_halves_every_path():
     assert "Rbb3 bb3_source bb3 100" in text
     with pytest.raises(ValueError):
         trim.baseband_step(trim.fixture().replace("Vbb4 bb4_source", "Vbb4 bb4_src"), 1e-6, 0.5)
+
+
+def burst_vectors(rise=(0,) * 6, fall=(0,) * 6, product=0.005):
+    time = np.linspace(0, 300e-9, 150001)
+    differential = 0.5 * np.cos(2 * np.pi * 90e6 * time) + product * np.cos(2 * np.pi * 50e6 * time)
+    vectors = {"time": time, "v(outp)": 1.8 + differential / 2, "v(outn)": 1.8 - differential / 2}
+    for path in range(6):
+        vectors["v(xdut.lo%d)" % path] = lo_line(time, path, rise[path], fall[path])
+    return vectors
+
+
+def test_burst_figures_known_answer():
+    worst, index, skew, duty = trim.burst_figures(burst_vectors(rise=(0, 0, 12e-12, 0, 0, 0)), 150e-9)
+    assert index == 5
+    assert worst == pytest.approx(-40.0, abs=0.05)
+    assert skew == pytest.approx(12e-12, abs=1e-12)
+    assert duty == pytest.approx(-12e-12, abs=1e-12)
+
+
+@pytest.mark.parametrize("first, second", [(3e-12, 9e-12), (9e-12, 3e-12)])
+def test_burst_figures_take_the_worst_line(first, second):
+    _, _, skew, _ = trim.burst_figures(burst_vectors(fall=(0, first, 0, 0, second, 0)), 150e-9)
+    assert skew == pytest.approx(9e-12, abs=1e-12)
+
+
+def test_burst_figures_need_every_lo_line():
+    vectors = burst_vectors()
+    del vectors["v(xdut.lo3)"]
+    with pytest.raises(KeyError):
+        trim.burst_figures(vectors, 150e-9)
