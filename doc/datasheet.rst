@@ -39,8 +39,9 @@ Pins
 ==================  =============  ===========================================================
 Pin                 Direction      Function
 ==================  =============  ===========================================================
-VDD, VSS            supply         1.62 to 1.98 V
-CLK                 input          480 MHz clock, 6 fLO
+VDD, VSS            supply         1.62 to 1.98 V, see Limitations for 1.98 V
+CLK                 input          480 MHz clock, 6 fLO; keeps running for
+                                   about 300 ns after PD rises
 PD                  input          power-down, high is off, asynchronous
 EN0 to EN5          input          path enables, static; a disabled path dumps its tail
 TRIM0_0 to TRIM5_3  input          4-bit gain trim of each path, bit 0 the LSB, mid-scale 8
@@ -120,6 +121,11 @@ LO legal                                         within 5 clock cycles (10 ns)
 Bias loop starts, tails ramp up                  output within 1 dB of final
                                                  after 84 to 160 ns
 ===============================================  ================================
+
+The sequencer counts SLEEP's delay on the LO, so CLK must keep running for
+about 300 ns after PD rises. If the clock stops earlier, SLEEP never rises:
+the tails still ramp down, but the bias loop stays on and the power-down
+current is not reached until the clock runs again.
 
 PD reaches the sequencer through an RC filter of about 10 ns, so a pulse on
 PD shorter than that is not seen. A PD pulse that ends before SLEEP leaves

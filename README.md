@@ -61,8 +61,8 @@ The `.ci/run` pass above took 30.3 minutes on 8 cores and 134.0 CPU-minutes (133
 
 | Pin | Direction | Function |
 |---|---|---|
-| VDD, VSS | supply | 1.62 to 1.98 V |
-| CLK | input | 480 MHz clock, 6 fLO |
+| VDD, VSS | supply | 1.62 to 1.98 V. At 1.98 V the supply equals the 1.98 V limit of the 1.8 V devices, so any node that passes a rail, even for a moment, exceeds it (stress_1v8, below) |
+| CLK | input | 480 MHz clock, 6 fLO. It must keep running for about 300 ns after PD rises: the sequencer counts SLEEP's delay on this clock, and without it SLEEP never rises and the bias loop stays on |
 | PD | input | power-down, high is off, asynchronous |
 | EN0 to EN5 | input | path enables, static; a disabled path steers its tail into its dump pair |
 | TRIM0_0 to TRIM5_3 | input | 4-bit gain trim of each path (bit 0 is the LSB), static, mid-scale 8 |
