@@ -10,7 +10,8 @@ set switch_nf 12
 set degen_w 20                  ;# RP RN, n-diffusion
 set degen_l 1
 set enable_pw 2                 ;# MEP
-set enable_nw 1                 ;# MEN
+set enable_nw 24                ;# MEN
+set enable_nf 12
 set logic_l 0.15
 set pass_nw 1                   ;# MTN
 set pass_pw 1                   ;# MTP
@@ -313,7 +314,7 @@ proc small {type x y w drain gate source body ylines order} {
 # Returns the rows for the edge dummies and the top of the column.
 proc column {k x0 y0} {
     global pair_w pair_l pair_nf pair_segments switch_w switch_l switch_nf degen_w degen_l
-    global enable_pw enable_nw pass_nw pass_pw pull_w invert_pw invert_nw
+    global enable_pw enable_nw enable_nf logic_l pass_nw pass_pw pull_w invert_pw invert_nw
     global unit_w unit_l base_units bit_units dac_rows channel_pitch column_width instance_count
     set p "p$k"
     set bbp "BB$k"
@@ -349,10 +350,31 @@ proc column {k x0 y0} {
     set en "EN$k"
     set enb "$p.en_b"
     set lineorder [list VDD VSS VB $en $enb]
-    small n $xt $y $enable_nw $enb $en VSS VSS $ylines $lineorder
-    small p [expr {$xt + $pitch}] $y $enable_pw $enb $en VDD VDD $ylines $lineorder
-    line $en m3 [expr {$xt - 0.3}] [expr {$xt + 2 * $pitch}] [expr {$ylines + 3 * $channel_pitch}] 0.5
-    line $enb m3 [expr {$xt - 0.3}] [expr {$xt + 2 * $pitch}] [expr {$ylines + 4 * $channel_pitch}] 0.5
+
+    # The nmos has fingers and its drain and source reach the lines through risers.
+    set wf [expr {double($enable_nw) / $enable_nf}]
+    set g [device n $xt $y $wf $logic_l $enable_nf]
+    set ysource [expr {[diff_bottom $g] + $wf * 0.25}]
+    set ydrain [expr {[diff_bottom $g] + $wf * 0.75}]
+    bar $g [even_strips $enable_nf] $ysource 0.5
+    bar $g [odd_strips $enable_nf] $ydrain 0.5
+    line VSS m3 [expr {$xt + 0.3}] [expr {[right $g] - 0.3}] $ysource 0.5
+    line $enb m3 [expr {$xt + 0.3}] [expr {[right $g] - 0.3}] $ydrain 0.5
+    mcon [right $g] $ysource
+    via1 [right $g] $ysource 0.5
+    rect m2 [strip_x $g $enable_nf] [expr {$ysource - 0.25}] [right $g] [expr {$ysource + 0.25}]
+    gate_bars $g
+    set xg [gate_x $g 1]
+    set yen [expr {$ylines + 3 * $channel_pitch}]
+    setbox [expr {$xg - 0.13}] [top_pad $g] [expr {$xg + 0.13}] [expr {[top_pad $g] + 0.26}]
+    sky130::via1_draw
+    rect m2 [expr {$xg - 0.13}] [expr {[top_pad $g] + 0.13}] [expr {$xg + 0.13}] [expr {$yen + 0.2}]
+    via2 $xg $yen
+    riser VSS [expr {$xt + 3.0}] [expr {$ysource - 0.25}] [expr {$ylines + $channel_pitch + 0.25}] 0.6
+    set xp [expr {[right $g] + 1.0}]
+    small p $xp $y $enable_pw $enb $en VDD VDD $ylines $lineorder
+    line $en m3 [expr {$xt - 0.3}] [expr {$xp + $pitch}] $yen 0.5
+    line $enb m3 [expr {$xt - 0.3}] [expr {$xp + $pitch}] [expr {$ylines + 4 * $channel_pitch}] 0.5
     riser $en [expr {$xt + 1.5}] 0.5 [expr {$ylines + 3 * $channel_pitch + 0.25}] 0.6
     foreach net {VDD VSS VB} i {0 1 2} {
         line $net m3 [expr {$x0 - 0.3}] [expr {$xend - 0.4}] [expr {$ylines + $i * $channel_pitch}] 0.5
@@ -530,7 +552,7 @@ proc column {k x0 y0} {
     # COLUMN RISERS
     riser "$p.sourcep" [expr {$x0 + 8.0}] [expr {$ytop - 0.3}] $ypair_top 1.2
     riser "$p.sourcen" [expr {$x0 + $rwidth + 8.0}] [expr {$ytop - 0.3}] $ypair_top 1.2
-    riser $enb [expr {$x0 + 64.5}] [expr {$ylines + 4 * $channel_pitch - 0.25}] $ypair_top 0.6
+    riser $enb [expr {$x0 + 64.5}] [expr {$ydrain - 0.25}] $ypair_top 0.6
     riser $bbp [expr {$x0 + 67.0}] [bb_line $k] $ypair_top 0.6
     riser $bbn [expr {$x0 + 69.5}] [bb_line [expr {($k + 3) % 6}]] $ypair_top 0.6
     riser VB [expr {$x0 + 58.0}] [vb_track $k] $ydac_top 0.6
