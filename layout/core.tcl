@@ -13,7 +13,8 @@ set enable_pw 2                 ;# MEP
 set enable_nw 24                ;# MEN
 set enable_nf 12
 set logic_l 0.15
-set pass_nw 1                   ;# MTN
+set pass_nw 2                   ;# MTN, lvt
+set pass_l 0.35
 set pass_pw 1                   ;# MTP
 set pull_w 1                    ;# MTD
 set invert_pw 1                 ;# MIP
@@ -79,6 +80,10 @@ proc geometry {type l nf} {
             set pitch [expr {($l < 0.26 && $nf > 1) ? 0.48 : $l + 0.29}]
             return [dict create x0 0.57 pitch $pitch y0 0.785 margin 0.785 edge 0.425 pad0 0.16 pad1 0.39 \
                 width [expr {1.14 + $nf * $pitch}] model sky130_fd_pr__nfet_01v8]
+        }
+        nl {
+            return [dict create x0 0.57 pitch [expr {$l + 0.29}] y0 0.785 margin 0.785 edge 0.425 pad0 0.16 pad1 0.39 \
+                width [expr {1.14 + $nf * ($l + 0.29)}] model sky130_fd_pr__nfet_01v8_lvt]
         }
         p {
             set pitch [expr {($l < 0.26 && $nf > 1) ? 0.48 : $l + 0.29}]
@@ -283,9 +288,10 @@ proc dummy {type x y w l nf} {
 # SMALL DEVICE
 # Source and drain contacts sit outside the strips and every terminal rises in metal 2
 # to its line above the row, the ring included.
-proc small {type x y w drain gate source body ylines order} {
+proc small {type x y w drain gate source body ylines order {l ""}} {
     global logic_l channel_pitch
-    set g [device $type $x $y $w $logic_l 1]
+    if {$l eq ""} {set l $logic_l}
+    set g [device $type $x $y $w $l 1]
     set ys [expr {[diff_bottom $g] + $w / 2.0}]
     set xs [expr {[strip_x $g 0] - 0.24}]
     set xd [expr {[strip_x $g 1] + 0.24}]
@@ -314,7 +320,7 @@ proc small {type x y w drain gate source body ylines order} {
 # Returns the rows for the edge dummies and the top of the column.
 proc column {k x0 y0} {
     global pair_w pair_l pair_nf pair_segments switch_w switch_l switch_nf degen_w degen_l
-    global enable_pw enable_nw enable_nf logic_l pass_nw pass_pw pull_w invert_pw invert_nw
+    global enable_pw enable_nw enable_nf logic_l pass_nw pass_l pass_pw pull_w invert_pw invert_nw
     global unit_w unit_l base_units bit_units dac_rows channel_pitch column_width instance_count
     set p "p$k"
     set bbp "BB$k"
@@ -337,7 +343,7 @@ proc column {k x0 y0} {
         set lineorder [list VDD VSS VB $t $tb $gate]
         small n $xt $y $invert_nw $tb $t VSS VSS $ylines $lineorder
         small p [expr {$xt + $pitch}] $y $invert_pw $tb $t VDD VDD $ylines $lineorder
-        small n [expr {$xt + 2 * $pitch}] $y $pass_nw $gate $t VB VSS $ylines $lineorder
+        small nl [expr {$xt + 2 * $pitch}] $y $pass_nw $gate $t VB VSS $ylines $lineorder $pass_l
         small p [expr {$xt + 3 * $pitch}] $y $pass_pw $gate $tb VB VDD $ylines $lineorder
         small n [expr {$xt + 4 * $pitch}] $y $pull_w $gate $tb VSS VSS $ylines $lineorder
         foreach net [list $t $tb $gate] i {3 4 5} {

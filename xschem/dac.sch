@@ -184,9 +184,9 @@ C {devices/lab_pin.sym} 580 -700 0 0 {name=l38 sig_type=std_logic lab=GATE0}
 C {devices/lab_pin.sym} 620 -670 0 1 {name=l39 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 620 -700 0 1 {name=l40 sig_type=std_logic lab=VSS}
 T {bit 0, 1 unit of 32/0.5: 1.6 % of the tail} 660 -660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -700 0 0 {name=MTN0
-W=1
-L=0.15
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 -700 0 0 {name=MTN0
+W=2
+L=0.35
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -195,13 +195,13 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -730 0 1 {name=l41 sig_type=std_logic lab=GATE0}
 C {devices/lab_pin.sym} 980 -700 0 0 {name=l42 sig_type=std_logic lab=T0}
 C {devices/lab_pin.sym} 1020 -670 0 1 {name=l43 sig_type=std_logic lab=VB}
 C {devices/lab_pin.sym} 1020 -700 0 1 {name=l44 sig_type=std_logic lab=VSS}
-T {pass gate, carries no dc current} 1060 -660 0 0 0.2 0.2 {}
+T {lvt 2/0.35: 7 kohm at VB at ss, -40 C, where a 1 um standard nfet is 200 kohm} 1060 -660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1400 -700 0 0 {name=MTP0
 W=1
 L=0.15
@@ -292,9 +292,9 @@ C {devices/lab_pin.sym} 1380 -950 0 0 {name=l62 sig_type=std_logic lab=GATE1}
 C {devices/lab_pin.sym} 1420 -920 0 1 {name=l63 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1420 -950 0 1 {name=l64 sig_type=std_logic lab=VSS}
 T {bit 1, 2 units of 32/0.5} 1460 -910 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -1200 0 0 {name=MTN1
-W=1
-L=0.15
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -1200 0 0 {name=MTN1
+W=2
+L=0.35
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -303,13 +303,13 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -1230 0 1 {name=l65 sig_type=std_logic lab=GATE1}
 C {devices/lab_pin.sym} 180 -1200 0 0 {name=l66 sig_type=std_logic lab=T1}
 C {devices/lab_pin.sym} 220 -1170 0 1 {name=l67 sig_type=std_logic lab=VB}
 C {devices/lab_pin.sym} 220 -1200 0 1 {name=l68 sig_type=std_logic lab=VSS}
-T {pass gate, carries no dc current} 260 -1160 0 0 0.2 0.2 {}
+T {lvt 2/0.35: 7 kohm at VB at ss, -40 C, where a 1 um standard nfet is 200 kohm} 260 -1160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 600 -1200 0 0 {name=MTP1
 W=1
 L=0.15
@@ -400,9 +400,9 @@ C {devices/lab_pin.sym} 580 -1450 0 0 {name=l86 sig_type=std_logic lab=GATE2}
 C {devices/lab_pin.sym} 620 -1420 0 1 {name=l87 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 620 -1450 0 1 {name=l88 sig_type=std_logic lab=VSS}
 T {bit 2, 4 units of 32/0.5} 660 -1410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -1450 0 0 {name=MTN2
-W=1
-L=0.15
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 -1450 0 0 {name=MTN2
+W=2
+L=0.35
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -411,13 +411,13 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -1480 0 1 {name=l89 sig_type=std_logic lab=GATE2}
 C {devices/lab_pin.sym} 980 -1450 0 0 {name=l90 sig_type=std_logic lab=T2}
 C {devices/lab_pin.sym} 1020 -1420 0 1 {name=l91 sig_type=std_logic lab=VB}
 C {devices/lab_pin.sym} 1020 -1450 0 1 {name=l92 sig_type=std_logic lab=VSS}
-T {pass gate, carries no dc current} 1060 -1410 0 0 0.2 0.2 {}
+T {lvt 2/0.35: 7 kohm at VB at ss, -40 C, where a 1 um standard nfet is 200 kohm} 1060 -1410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1400 -1450 0 0 {name=MTP2
 W=1
 L=0.15
@@ -508,9 +508,9 @@ C {devices/lab_pin.sym} 1380 -1700 0 0 {name=l110 sig_type=std_logic lab=GATE3}
 C {devices/lab_pin.sym} 1420 -1670 0 1 {name=l111 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1420 -1700 0 1 {name=l112 sig_type=std_logic lab=VSS}
 T {bit 3, 8 units of 32/0.5} 1460 -1660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -1950 0 0 {name=MTN3
-W=1
-L=0.15
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -1950 0 0 {name=MTN3
+W=2
+L=0.35
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -519,13 +519,13 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -1980 0 1 {name=l113 sig_type=std_logic lab=GATE3}
 C {devices/lab_pin.sym} 180 -1950 0 0 {name=l114 sig_type=std_logic lab=T3}
 C {devices/lab_pin.sym} 220 -1920 0 1 {name=l115 sig_type=std_logic lab=VB}
 C {devices/lab_pin.sym} 220 -1950 0 1 {name=l116 sig_type=std_logic lab=VSS}
-T {pass gate, carries no dc current} 260 -1910 0 0 0.2 0.2 {}
+T {lvt 2/0.35: 7 kohm at VB at ss, -40 C, where a 1 um standard nfet is 200 kohm} 260 -1910 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 600 -1950 0 0 {name=MTP3
 W=1
 L=0.15
