@@ -10,8 +10,8 @@ set switch_nf 12
 set degen_w 20                  ;# RP RN, n-diffusion
 set degen_l 1
 set enable_pw 2                 ;# MEP
-set enable_nw 24                ;# MEN
-set enable_nf 12
+set enable_nw 48                ;# MEN
+set enable_nf 20
 set logic_l 0.15
 set pass_nw 2                   ;# MTN, lvt
 set pass_l 0.35

@@ -133,9 +133,9 @@ C {devices/lab_pin.sym} 1420 -480 0 1 {name=l29 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1420 -450 0 1 {name=l30 sig_type=std_logic lab=VDD}
 T {2 um hvt: leaks little in power-down with EN high, raises 1.3 pF of dump gates within the trim's 60 ns} 1460 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -700 0 0 {name=MEN
-W=24
+W=48
 L=0.15
-nf=12
+nf=20
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -149,7 +149,7 @@ C {devices/lab_pin.sym} 220 -730 0 1 {name=l31 sig_type=std_logic lab=EN_B}
 C {devices/lab_pin.sym} 180 -700 0 0 {name=l32 sig_type=std_logic lab=EN}
 C {devices/lab_pin.sym} 220 -670 0 1 {name=l33 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 220 -700 0 1 {name=l34 sig_type=std_logic lab=VSS}
-T {24 um: sinks the dump gates' 0.4 mA wake-up kick at ff with EN_B within 20 mV of VSS} 260 -660 0 0 0.2 0.2 {}
+T {48 um: holds EN_B near VSS when the first LO edge of a wake-up drops the dump sources 0.5 V in 0.2 ns} 260 -660 0 0 0.2 0.2 {}
 C {devices/iopin.sym} 40 -200 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} 40 -230 0 0 {name=p2 lab=VSS}
 C {devices/iopin.sym} 40 -260 0 0 {name=p3 lab=SP}
