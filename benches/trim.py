@@ -35,8 +35,7 @@ SLOT = SETTLE + 100e-9   # one path enabled; the last 100 ns are the window
 AT_CORNER = os.environ.get("TRIM_AT_CORNER") == "1"
 # Extra settling from the op point before the first slot. At a corner the run may
 # sit at ss, -40 C, where the burst's wake-up takes 155 ns, so the first slot
-# waits 100 ns more there. Paths 0 and 1 still read low at that corner (codes 10
-# and 10 with nominal devices; 11 and 9 at 60 ns), for a reason not yet traced.
+# waits 100 ns more there.
 FIRST = 160e-9 if AT_CORNER else 60e-9
 TRIM_TEMP = 27
 TRIM_VDD = 1.8
