@@ -54,6 +54,16 @@ Sizing
   0.8 % of the tail and gave 0.42 to 0.65 % of gain a code.
 - In this cut each binary group is one instance, so the groups do not
   mismatch unit by unit.
+- A bit's gate line is joined to VB by a pass gate and held at VSS by a
+  1 um pull-down when the bit is off. The pass nmos is an nfet_01v8_lvt of
+  2/0.35, 7 kohm at ss, -40 C and 1.62 V with VB near 0.79 V. The pmos
+  beside it (1 um hvt) conducts there hardly at all.
+- The enable inverter drives EN_B, the gates of both dump devices (about
+  1.3 pF). Its nmos is 48 um in 20 fingers, because the first LO edge of a
+  wake-up drops the dump sources by about 0.5 V in 0.2 ns and the nmos must
+  hold EN_B near VSS against that kick (stress_1v8, attempt 4). Its pmos is
+  a 2 um hvt device, since it is the one that leaks in power-down with EN
+  high.
 
 Baseband drive
 --------------
@@ -284,6 +294,23 @@ passes.
 The first merged netlist failed in ngspice with no valid model, because
 the 216 base fingers of a tail bank merged into one 1728 um device and
 the kit's bins end at 1000 um. The merge now splits such a device evenly.
+
+At ss, -40 C the trim bench chose codes 10 and 10 for paths 0 and 1 with
+nominal devices, where all six should sit at 8. A deck of the trim's paths
+run with path 0 alone for 900 ns showed its 90 MHz amplitude still rising
+by 1.4 % after the first window's start, while the bit 3 gate line of each
+path crept from 26 mV below VB to 7 mV above it with a time constant near
+250 ns. The pass gates were a 1 um standard nfet and a 1 um hvt pfet, and
+with VB near 0.79 V at 1.62 V and -40 C both sat near or below threshold
+(about 200 kohm for the nfet). The line then followed VB slowly after the
+operating point, and the tail's LO swing pumped it above VB. The nfet is
+now an lvt device of 2/0.35 (7 kohm there). The same deck then settles
+within 0.3 % by 60 ns and stays flat, and the trim at ss, -40 C chooses
+code 8 for every path. The bursts moved with it (stress_1v8, attempt 4).
+
+The enable inverter first had a 1 um nmos, and EN_B went 0.17 V below VSS
+at wake-up at ff, the largest pair of the whole circuit. Its nmos is 48 um
+now (stress_1v8, attempt 4).
 
 Known problems
 --------------

@@ -283,33 +283,54 @@ Supply and temperature:
 =======  ==============  ==============  ==========================  ==============================
 Corner   5fLO-fBB (dBc)  7fLO+fBB (dBc)  Worst, DC to 330 MHz (dBc)  Highest bin off the grid (dBc)
 =======  ==============  ==============  ==========================  ==============================
-ss_cold  -13.81          -17.06          -44.9 (270 MHz)             -90.7                         
-ss_hot   -13.78          -17.10          -48.5 (270 MHz)             -88.9                         
-ff_hot   -13.96          -16.91          -47.0 (270 MHz)             -90.2                         
+ss_cold  -13.80          -17.06          -45.1 (270 MHz)             -88.7                         
+ss_hot   -13.77          -17.10          -48.5 (270 MHz)             -88.9                         
+ff_hot   -13.96          -16.91          -46.8 (270 MHz)             -90.2                         
 =======  ==============  ==============  ==========================  ==============================
 
 .. end corners
 
 The parameters of these rows come from ``make model-params``: the trim
 bench's paths run at each corner's own temperature and supply, nominal
-devices, extracted core (``TRIM_AT_CORNER=1``). The same runs compare the
-model's prediction of the corner burst, with the codes chosen there, against
-the transistors:
+devices, extracted core (``TRIM_AT_CORNER=1``), commit 26c38e3. The same
+runs compare the model's prediction of the corner burst, with the codes
+chosen there, against the transistors:
 
 =======  ======================  ======================  ==========  ===========
 Corner   Transistors (dBc)       Model (dBc)             Error (dB)  Codes
 =======  ======================  ======================  ==========  ===========
-ss_cold  -41.51 (270 MHz)        -44.80 (270 MHz)        3.29        10 10 8 8 8 8
-ss_hot   -44.04 (270 MHz)        -48.56 (270 MHz)        4.51        8 8 8 8 8 8
-ff_hot   -45.13 (270 MHz)        -46.96 (270 MHz)        1.83        8 8 8 8 8 8
+ss_cold  -41.37 (270 MHz)        -45.07 (270 MHz)        3.70        8 8 8 8 8 8
+ss_hot   -44.07 (270 MHz)        -48.53 (270 MHz)        4.45        8 8 8 8 8 8
+ff_hot   -45.02 (270 MHz)        -46.81 (270 MHz)        1.79        8 8 8 8 8 8
 =======  ======================  ======================  ==========  ===========
 
 The specification compares the model with the transistors at tt only, where
-the error is 2.0 to 2.4 dB. At ss it reads the 270 MHz product 3.3 and
-4.5 dB low, so its ss rows above are optimistic by about that much. At
-ss, -40 C the bench chose codes 10 for paths 0 and 1 with nominal devices,
-where all six should match; with the first slot at 60 ns instead of 160 ns it
-chose 11 and 9. The cause is not traced, and the ss_cold parameters carry it.
+the error is 2.0 to 2.4 dB. At ss it reads the 270 MHz product 3.7 and
+4.5 dB low, so its ss rows above are optimistic by about that much.
+
+Most of the extra error at ss comes from the output, which is not cubic
+there. The model's drain term is fitted in the half-amplitude slot and
+scales as the cube of the output. From that slot to the corner burst at
+full amplitude, the transistors' 270 MHz product rises against the wanted
+sideband by the amounts below (same runs), where a cubic term gives twice
+the rise of the wanted sideband in dB:
+
+=======  ==================  ==================  ==========
+Corner   Wanted, half/full   270 MHz, measured   Cubic
+=======  ==================  ==================  ==========
+ss_cold  0.469 / 0.789 V     11.3 dB             9.0 dB
+ss_hot   0.417 / 0.756 V     13.4 dB             10.3 dB
+ff_hot   0.475 / 0.879 V     10.8 dB             10.7 dB
+=======  ==================  ==================  ==========
+
+At ss the output also compresses at full amplitude (0.789 V against 0.937 V
+for twice the half-amplitude reading at -40 C). The model has no term of
+higher order, so it keeps this error.
+
+Before the DAC's pass gates became lvt, the paths run at ss, -40 C read
+paths 0 and 1 1.2 and 0.9 % below the mean of the six with nominal devices and chose codes 10 and 10
+for them (3.29 dB of error then). The cause was in the DAC (see the core
+notes, Design failures), not in the bench.
 
 The ring at X
 -------------
