@@ -90,11 +90,20 @@ power_mw                 46.92         46.02         31.02         32.79        
 =======================  ============  ============  ============  ============  ============  ============
 
 The wanted sideband and the power moved with the pass gates, not with the
-enable inverter: at tt and ff the old gates let the tail's LO swing pump
-the bit 3 gate line a few millivolts above VB, and at ss, -40 C they left
-it short of VB for the whole burst. The sleep bench at ff
-(``signoff sim signoff/wethex.toml sleep --corner ff``) gave 4.759 uA
-against 4.769 uA in the ``.ci/run`` pass of commit 4f09b42.
+enable inverter. With the old gates the bit 3 gate line of each path sat at
+a high impedance and moved with the tail's LO swing. At tt it stood 2.8 mV
+above VB on average over the window (0.9 mV now), and the choke current
+fell from 25.28 to 24.78 mA with the new gates.
+At ss, -40 C the line lagged VB through the whole burst after wake-up (26 mV
+below VB at the window's start, 17 mV at 600 ns, against 3.6 mV above now).
+The same ss, -40 C deck with the old gates and the 24 um nmos (the core
+netlist of the 24 um tt run) gave 4.294 dBm, 158.8 ns, -41.81 dBc and
+31.08 mW. It differs from the ``.ci/run`` pass (4.53 dBm, 155.0 ns) by more
+than the enable inverter should explain, and we have not traced why.
+
+The sleep bench at ff (``signoff sim signoff/wethex.toml sleep --corner
+ff``) gave 4.759 uA against 4.769 uA in the ``.ci/run`` pass of commit
+4f09b42.
 
 Settling in the trim
 --------------------
