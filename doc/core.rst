@@ -326,6 +326,7 @@ Known problems
 - The binary DAC groups are single instances, so unit mismatch is not
   modelled independently yet.
 - The gate line of a bit that is off is held by a 1 um pull-down, and the
-  tail's LO swing kicks it about 43 mV below VSS in a burst at ff, 85 C. The
+  tail's LO swing kicks it about 43 mV below VSS in a burst and in the
+  ramp-down at ff, 85 C. The
   hvt pmos of that bit's pass gate then sees 2.023 V from source to body,
   the core's largest pair after attempt 4 of stress_1v8.

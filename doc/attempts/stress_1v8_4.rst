@@ -45,10 +45,13 @@ tt, 1.8 V, 27 C     ``xdut.xseq.xdelay_0.x1`` (dfrtp_1 of the         7.060 ns  
                     sequencer), drain to source
 ss, 1.62 V, -40 C   ``xdut.xseq.xdelay_4.x23`` (dfrtp_1 reset         353.574 ns  1.886 V
                     stack), drain to source
+ff, 1.98 V, -40 C   ``xdut.xbias.xmp10`` (bias), drain to source      299.508 ns  2.094 V
 ==================  ================================================  ==========  ==========
 
-The row is still missed at ff, by 0.063 V, and the enable inverters no
-longer set it. The enable inverter against the ``.ci/run`` pass of commit
+The row is still missed at ff, by 0.063 V at 85 C, and the enable inverters
+no longer set it. The ff, -40 C run is not one of the row's runs. There the
+largest pair comes in the asleep lead-in, as SLEEP rises, and the enable
+inverter's largest is 2.011 V. The enable inverter against the ``.ci/run`` pass of commit
 4f09b42 (1 um) and the 24 um run:
 
 =========================================  ==================  ==================  ==================
@@ -70,7 +73,7 @@ Device                                          Voltage     When
 ==============================================  ==========  ================================
 LO ring flop (``xlogen.xff1.xm11``)             2.043 V     first clock edges after wake-up
 bias (``xbias.xmp10``)                          2.038 V     SLEEP rises
-DAC bit 2 pass pmos of path 3 (``xcore.x196``)  2.023 V     during the burst, source to body
+DAC bit 2 pass pmos of path 3 (``xcore.x196``)  2.023 V     ramp-down after PD rises
 core enable inverter (``xcore.x15``)            2.021 V     wake-up, 5.4 ns after PD falls
 sequencer (``xseq.xdelay_0.x20``)               2.002 V     PD high, before SLEEP
 ==============================================  ==========  ================================
@@ -120,9 +123,8 @@ the slowest corner for the hvt pmos (build/enb_settle, the trim deck cut at
 Peaks in the asleep lead-in
 ---------------------------
 
-The tt burst's largest pair before this attempt came at 2.99 ns, and the
-ff, -40 C one at 0.644 ns, both in path 0's enable inverter, while PD was
-still high. In the tt runs of this attempt the operating point leaves the
+In the ``.ci/run`` pass of commit 4f09b42 the tt burst's largest pair came
+at 2.99 ns, in path 0's enable inverter, while PD was still high. In the tt runs of this attempt the operating point leaves the
 sequencer awake (SLEEP low) with RAMP_EN low, VB at 7 mV, every LO line low
 and the pair's sources floated to 1.24 V. The clock starts at 0 s, the ring
 raises LO0 at 2.91 ns and then LO1 to LO5 about 2.1 ns apart, and each first
@@ -138,8 +140,12 @@ first LO edges come exactly as in the run. So the figure comes from the
 circuit and not from the bench, and the bench is not changed. The stronger
 enable nmos holds it like the wake-up kick.
 
-The operating point does not always pick this state. At ff, 85 C and at ss,
--40 C it starts asleep, and no LO edge comes before PD falls. The lead-in
+The ff, -40 C run starts the same way, faster. The first LO0 edge comes at
+0.60 ns and dips EN_B of path 0 to -0.030 V, and the LO generator's gates,
+switching from a rail still at VDD, reach 2.050 to 2.067 V between 0.39
+and 0.50 ns. The operating point does not always pick this state. At ff,
+85 C and at ss, -40 C it starts asleep, and no LO edge comes before PD
+falls. The lead-in
 therefore covers a clock start with the sequencer awake only at the corners
 where the operating point happens to choose it.
 
@@ -152,6 +158,7 @@ What it did not fix
   0.04 V of each other.
 - The next core device is the pmos of a DAC pass gate whose bit is off. Its
   source, the bit's gate line, is held low by a 1 um pull-down and dips
-  43 mV below VSS while the tail swings in the burst, against a body at VDD.
+  43 mV below VSS while the tail swings, against a body at VDD (2.023 V in
+  the ramp-down, 2.023 V in path 0 during the burst).
 - EN_B still moves by -34 to +9 mV in every LO period of the burst, because
   the dump sources swing with the LO. It turns no dump device on.
