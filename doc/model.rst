@@ -328,9 +328,9 @@ for twice the half-amplitude reading at -40 C). The model has no term of
 higher order, so it keeps this error.
 
 Before the DAC's pass gates became lvt, the paths run at ss, -40 C read
-paths 0 and 1 1.2 and 0.9 % below the mean of the six with nominal devices and chose codes 10 and 10
-for them (3.29 dB of error then). The cause was in the DAC (see the core
-notes, Design failures), not in the bench.
+paths 0 and 1 1.2 and 0.9 % below the mean of the six with nominal devices
+and chose codes 10 and 10 for them (3.29 dB of error then). The cause was
+in the DAC (Mixer core, Design failures), not in the bench.
 
 The ring at X
 -------------

@@ -27,7 +27,7 @@ below VSS at ff, the largest pair of attempt 3.
   middle column below.
 - In the same series of commits the DAC's bit pass gates became lvt
   (``nfet_01v8_lvt`` 2/0.35). That change is for the trim at ss, -40 C (see
-  the core notes, Design failures), and it moves the wanted sideband, so
+  Mixer core, Design failures), and it moves the wanted sideband, so
   both changes are in the runs below.
 
 Result
@@ -51,8 +51,8 @@ ff, 1.98 V, -40 C   ``xdut.xbias.xmp10`` (bias), drain to source      299.508 ns
 The row is still missed at ff, by 0.063 V at 85 C, and the enable inverters
 no longer set it. The ff, -40 C run is not one of the row's runs. There the
 largest pair comes in the asleep lead-in, as SLEEP rises, and the enable
-inverter's largest is 2.011 V. The enable inverter against the ``.ci/run`` pass of commit
-4f09b42 (1 um) and the 24 um run:
+inverter's largest is 2.011 V. The enable inverter against the ``.ci/run``
+pass of commit 4f09b42 (1 um) and the 24 um run:
 
 =========================================  ==================  ==================  ==================
 Figure                                     1 um (4f09b42)      24 um               48 um
@@ -95,14 +95,14 @@ power_mw                 46.92         46.02         31.02         32.79        
 The wanted sideband and the power moved with the pass gates, not with the
 enable inverter. With the old gates the bit 3 gate line of each path sat at
 a high impedance and moved with the tail's LO swing. At tt it stood 2.8 mV
-above VB on average over the window (0.9 mV now), and the choke current
-fell from 25.28 to 24.78 mA with the new gates.
-At ss, -40 C the line lagged VB through the whole burst after wake-up (26 mV
-below VB at the window's start, 17 mV at 600 ns, against 3.6 mV above now).
-The same ss, -40 C deck with the old gates and the 24 um nmos (the core
-netlist of the 24 um tt run) gave 4.294 dBm, 158.8 ns, -41.81 dBc and
-31.08 mW. It differs from the ``.ci/run`` pass (4.53 dBm, 155.0 ns) by more
-than the enable inverter should explain, and we have not traced why.
+above VB on average over the window (0.9 mV now), and the choke current fell
+from 25.28 to 24.78 mA with the new gates. At ss, -40 C the line lagged VB
+through the whole burst after wake-up (26 mV below VB at the window's start,
+17 mV at 600 ns, against 3.6 mV above now). The same ss, -40 C deck with the
+old gates and the 24 um nmos (the core netlist of the 24 um tt run) gave
+4.294 dBm, 158.8 ns, -41.81 dBc and 31.08 mW. It differs from the
+``.ci/run`` pass (4.53 dBm, 155.0 ns) by more than the enable inverter
+should explain, and we have not traced why.
 
 The sleep bench at ff (``signoff sim signoff/wethex.toml sleep --corner
 ff``) gave 4.759 uA against 4.769 uA in the ``.ci/run`` pass of commit
@@ -124,13 +124,14 @@ Peaks in the asleep lead-in
 ---------------------------
 
 In the ``.ci/run`` pass of commit 4f09b42 the tt burst's largest pair came
-at 2.99 ns, in path 0's enable inverter, while PD was still high. In the tt runs of this attempt the operating point leaves the
-sequencer awake (SLEEP low) with RAMP_EN low, VB at 7 mV, every LO line low
-and the pair's sources floated to 1.24 V. The clock starts at 0 s, the ring
-raises LO0 at 2.91 ns and then LO1 to LO5 about 2.1 ns apart, and each first
-edge drops its path's sources from 1.24 to 0.73 V in about 0.2 ns. EN_B of
-path 0 then dips to -0.047 V (24 um) and -0.029 V (48 um), and each later
-path by about as much. SLEEP rises at about 300 ns.
+at 2.99 ns, in path 0's enable inverter, while PD was still high. In the tt
+runs of this attempt the operating point leaves the sequencer awake (SLEEP
+low) with RAMP_EN low, VB at 7 mV, every LO line low and the pair's sources
+floated to 1.24 V. The clock starts at 0 s, the ring raises LO0 at 2.91 ns
+and then LO1 to LO5 about 2.1 ns apart, and each first edge drops its path's
+sources from 1.24 to 0.73 V in about 0.2 ns. EN_B of path 0 then dips to
+-0.047 V (24 um) and -0.029 V (48 um), and each later path by about as much.
+SLEEP rises at about 300 ns.
 
 This is the wake-up kick, with the same cause, and it is a state the
 circuit can really reach. A chip powered with PD high and no clock at the
@@ -142,12 +143,11 @@ enable nmos holds it like the wake-up kick.
 
 The ff, -40 C run starts the same way, faster. The first LO0 edge comes at
 0.60 ns and dips EN_B of path 0 to -0.030 V, and the LO generator's gates,
-switching from a rail still at VDD, reach 2.050 to 2.067 V between 0.39
-and 0.50 ns. The operating point does not always pick this state. At ff,
-85 C and at ss, -40 C it starts asleep, and no LO edge comes before PD
-falls. The lead-in
-therefore covers a clock start with the sequencer awake only at the corners
-where the operating point happens to choose it.
+switching from a rail still at VDD, reach 2.050 to 2.067 V between 0.39 and
+0.50 ns. The operating point does not always pick this state. At ff, 85 C
+and at ss, -40 C it starts asleep, and no LO edge comes before PD falls. The
+lead-in therefore covers a clock start with the sequencer awake only at the
+corners where the operating point happens to choose it.
 
 What it did not fix
 -------------------
@@ -155,7 +155,7 @@ What it did not fix
 - The row is missed at ff by 0.063 V. What remains is the causes that
   attempt 3 listed (the LO ring flop at the first clock edges after
   wake-up, the bias at SLEEP edges, the sequencer's kit cells), all within
-  0.04 V of each other.
+  about 0.04 V of each other.
 - The next core device is the pmos of a DAC pass gate whose bit is off. Its
   source, the bit's gate line, is held low by a 1 um pull-down and dips
   43 mV below VSS while the tail swings, against a body at VDD (2.023 V in
