@@ -236,6 +236,23 @@ Row             Limit       tt 27 C     ss -40 C    ff 85 C
 core_function   -30 dBc     -41.26      -42.76      -40.82
 ==============  ==========  ==========  ==========  ==========
 
+After the enable nmos and the DAC's pass gates changed (commit 26c38e3),
+``signoff run signoff/core.toml --only drc,lvs,pex`` passes with the same
+area and 17,739 fF of wiring. The core bench alone (``signoff sim
+signoff/core.toml core --corner CORNER``) then gave:
+
+==============  ==========  ==========  ==========
+Figure          tt 27 C     ss -40 C    ff 85 C
+==============  ==========  ==========  ==========
+core_function   -41.30      -45.32      -40.67
+dac_step (%)    1.507       1.479       1.345
+==============  ==========  ==========  ==========
+
+At ss the worst product moved by 2.6 dB from the table above. Only the pass
+gates change the circuit there, and we have not traced how they move it.
+The full core configuration, with its planted faults, was not run on this
+commit.
+
 The wanted sideband of the core alone at tt is 5.98 dBm. The bench
 (``benches/core.sp``) drives VB from 208 uA into two 16/0.5 diodes, the
 LO through 10 ohm with 100 ps edges and the baseband through 100 ohm,

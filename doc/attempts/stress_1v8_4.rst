@@ -45,6 +45,8 @@ tt, 1.8 V, 27 C     ``xdut.xseq.xdelay_0.x1`` (dfrtp_1 of the         7.060 ns  
                     sequencer), drain to source
 ss, 1.62 V, -40 C   ``xdut.xseq.xdelay_4.x23`` (dfrtp_1 reset         353.574 ns  1.886 V
                     stack), drain to source
+ss, 1.62 V, 85 C    ``xdut.xseq.xdelay_1.x23`` (dfrtp_1 reset         349.974 ns  1.781 V
+                    stack), drain to source
 ff, 1.98 V, -40 C   ``xdut.xbias.xmp10`` (bias), drain to source      299.508 ns  2.094 V
 ==================  ================================================  ==========  ==========
 
