@@ -248,8 +248,9 @@ core_function   -41.30      -45.32      -40.67
 dac_step (%)    1.507       1.479       1.345
 ==============  ==========  ==========  ==========
 
-At ss the worst product moved by 2.6 dB from the table above. Only the pass
-gates change the circuit there, and we have not traced how they move it.
+At ss the worst product moved by 2.6 dB from the table above. The enable nmos
+and the pass gates are the only changes, and we have not traced how they
+move it.
 The full core configuration, with its planted faults, was not run on this
 commit.
 
