@@ -320,7 +320,7 @@ by 1.4 % after the first window's start, while the bit 3 gate line of each
 path crept from 26 mV below VB to 7 mV above it with a time constant near
 250 ns. The pass gates were a 1 um standard nfet and a 1 um hvt pfet, and
 with VB near 0.79 V at 1.62 V and -40 C both sat near or below threshold
-(about 200 kohm for the nfet). The line then followed VB slowly after the
+(about 220 kohm for the nfet). The line then followed VB slowly after the
 operating point, and the tail's LO swing pumped it above VB. The nfet is
 now an lvt device of 2/0.35 (7 kohm there). The same deck then settles
 within 0.3 % by 60 ns and stays flat, and the trim at ss, -40 C chooses

@@ -201,7 +201,7 @@ C {devices/lab_pin.sym} 1020 -730 0 1 {name=l41 sig_type=std_logic lab=GATE0}
 C {devices/lab_pin.sym} 980 -700 0 0 {name=l42 sig_type=std_logic lab=T0}
 C {devices/lab_pin.sym} 1020 -670 0 1 {name=l43 sig_type=std_logic lab=VB}
 C {devices/lab_pin.sym} 1020 -700 0 1 {name=l44 sig_type=std_logic lab=VSS}
-T {lvt 2/0.35: 7 kohm at VB at ss, -40 C, where a 1 um standard nfet is 200 kohm} 1060 -660 0 0 0.2 0.2 {}
+T {lvt 2/0.35: 7 kohm at VB at ss, -40 C, where a 1 um standard nfet is 220 kohm} 1060 -660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1400 -700 0 0 {name=MTP0
 W=1
 L=0.15
@@ -309,7 +309,7 @@ C {devices/lab_pin.sym} 220 -1230 0 1 {name=l65 sig_type=std_logic lab=GATE1}
 C {devices/lab_pin.sym} 180 -1200 0 0 {name=l66 sig_type=std_logic lab=T1}
 C {devices/lab_pin.sym} 220 -1170 0 1 {name=l67 sig_type=std_logic lab=VB}
 C {devices/lab_pin.sym} 220 -1200 0 1 {name=l68 sig_type=std_logic lab=VSS}
-T {lvt 2/0.35: 7 kohm at VB at ss, -40 C, where a 1 um standard nfet is 200 kohm} 260 -1160 0 0 0.2 0.2 {}
+T {lvt 2/0.35: 7 kohm at VB at ss, -40 C, where a 1 um standard nfet is 220 kohm} 260 -1160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 600 -1200 0 0 {name=MTP1
 W=1
 L=0.15
@@ -417,7 +417,7 @@ C {devices/lab_pin.sym} 1020 -1480 0 1 {name=l89 sig_type=std_logic lab=GATE2}
 C {devices/lab_pin.sym} 980 -1450 0 0 {name=l90 sig_type=std_logic lab=T2}
 C {devices/lab_pin.sym} 1020 -1420 0 1 {name=l91 sig_type=std_logic lab=VB}
 C {devices/lab_pin.sym} 1020 -1450 0 1 {name=l92 sig_type=std_logic lab=VSS}
-T {lvt 2/0.35: 7 kohm at VB at ss, -40 C, where a 1 um standard nfet is 200 kohm} 1060 -1410 0 0 0.2 0.2 {}
+T {lvt 2/0.35: 7 kohm at VB at ss, -40 C, where a 1 um standard nfet is 220 kohm} 1060 -1410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1400 -1450 0 0 {name=MTP2
 W=1
 L=0.15
@@ -525,7 +525,7 @@ C {devices/lab_pin.sym} 220 -1980 0 1 {name=l113 sig_type=std_logic lab=GATE3}
 C {devices/lab_pin.sym} 180 -1950 0 0 {name=l114 sig_type=std_logic lab=T3}
 C {devices/lab_pin.sym} 220 -1920 0 1 {name=l115 sig_type=std_logic lab=VB}
 C {devices/lab_pin.sym} 220 -1950 0 1 {name=l116 sig_type=std_logic lab=VSS}
-T {lvt 2/0.35: 7 kohm at VB at ss, -40 C, where a 1 um standard nfet is 200 kohm} 260 -1910 0 0 0.2 0.2 {}
+T {lvt 2/0.35: 7 kohm at VB at ss, -40 C, where a 1 um standard nfet is 220 kohm} 260 -1910 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 600 -1950 0 0 {name=MTP3
 W=1
 L=0.15
