@@ -314,17 +314,18 @@ the 216 base fingers of a tail bank merged into one 1728 um device and
 the kit's bins end at 1000 um. The merge now splits such a device evenly.
 
 At ss, -40 C the trim bench chose codes 10 and 10 for paths 0 and 1 with
-nominal devices, where all six should sit at 8. A deck of the trim's paths
-run with path 0 alone for 900 ns showed its 90 MHz amplitude still rising
-by 1.4 % after the first window's start, while the bit 3 gate line of each
-path crept from 26 mV below VB to 7 mV above it with a time constant near
-250 ns. The pass gates were a 1 um standard nfet and a 1 um hvt pfet, and
-with VB near 0.79 V at 1.62 V and -40 C both sat near or below threshold
-(about 220 kohm for the nfet). The line then followed VB slowly after the
-operating point, and the tail's LO swing pumped it above VB. The nfet is
-now an lvt device of 2/0.35 (7 kohm there). The same deck then settles
-within 0.3 % by 60 ns and stays flat, and the trim at ss, -40 C chooses
-code 8 for every path. The bursts moved with it (stress_1v8, attempt 4).
+nominal devices, where all six should sit at 8. We ran the trim's paths run
+with path 0 alone for 700 ns (ngspice with signoff's start-up file). Its
+90 MHz amplitude in the window that the trim reads, from 220 ns, was still
+1.5 % below its level at 590 ns, while the bit 3 gate line crept from 27 mV
+below VB to 7 mV above it with a time constant near 250 ns. The pass gates
+were a 1 um standard nfet and a 1 um hvt pfet, and with VB near 0.79 V at
+1.62 V and -40 C both sat near or below threshold (about 220 kohm for the
+nfet). The line then followed VB slowly after the operating point, and the
+tail's LO swing pumped it above VB. The nfet is now an lvt device of 2/0.35
+(7 kohm there). The same deck then settles within 0.3 % by 60 ns and stays
+flat, and the trim at ss, -40 C chooses code 8 for every path. The bursts
+moved with it (stress_1v8, attempt 4).
 
 The enable inverter first had a 1 um nmos, and EN_B went 0.17 V below VSS
 at wake-up at ff, the largest pair of the whole circuit. Its nmos is 48 um

@@ -115,12 +115,13 @@ Settling in the trim
 
 The trim bench switches EN between slots and reads each path 60 ns after
 the change. A short deck of the trim's paths run at ss, -40 C and 1.62 V,
-the slowest corner for the hvt pmos (build/enb_settle, the trim deck cut at
-640 ns with the EN_B lines saved), gave:
+the slowest corner for the hvt pmos (the trim deck of ``make model-params``
+cut at 640 ns with the EN_B lines saved, run by ngspice with signoff's
+start-up file), gave:
 
 - an enabled path's EN_B falls in 0.2 ns;
 - a disabled path's EN_B, averaged over one LO period, is within 2 mV of its
-  final level 42 ns after EN falls, with 36 mV of LO ripple on it.
+  final level 42 ns after EN falls, with 37 mV of LO ripple on it.
 
 Peaks in the asleep lead-in
 ---------------------------
