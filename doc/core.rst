@@ -248,9 +248,10 @@ core_function   -41.30      -45.32      -40.67
 dac_step (%)    1.507       1.479       1.345
 ==============  ==========  ==========  ==========
 
-At ss the worst product moved by 2.6 dB from the table above. The enable nmos
-and the pass gates are the only changes, and we have not traced how they
-move it.
+At ss the worst product moved by 2.6 dB from the table above. The same
+deck with the core netlist before the pass gates changed (24 um enable
+nmos) gives -42.71 dBc, so the move comes with the pass gates. We have not
+traced how.
 The full core configuration, with its planted faults, was not run on this
 commit.
 
