@@ -101,10 +101,9 @@ above VB on average over the window (0.9 mV now), and the choke current fell
 from 25.28 to 24.78 mA with the new gates. At ss, -40 C the line lagged VB
 through the whole burst after wake-up (26 mV below VB at the window's start,
 17 mV at 600 ns, against 3.6 mV above now). The same ss, -40 C deck with the
-old gates and the 24 um nmos (the core netlist of the 24 um tt run) gave
-4.294 dBm, 158.8 ns, -41.81 dBc and 31.08 mW. It differs from the
-``.ci/run`` pass (4.53 dBm, 155.0 ns) by more than the enable inverter
-should explain, and we have not traced why.
+old core netlist (old gates, 24 um nmos), run by ngspice with signoff's
+start-up file, gave -40.23 dBc, 4.529 dBm, 155.0 ns and 31.02 mW, as in the
+``.ci/run`` pass, so the change at ss, -40 C comes with the pass gates.
 
 The sleep bench at ff (``signoff sim signoff/wethex.toml sleep --corner
 ff``) gave 4.759 uA against 4.769 uA in the ``.ci/run`` pass of commit
