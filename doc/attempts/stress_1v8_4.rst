@@ -99,8 +99,8 @@ enable inverter. With the old gates the bit 3 gate line of each path sat at
 a high impedance and moved with the tail's LO swing. At tt it stood 2.8 mV
 above VB on average over the window (0.9 mV now), and the choke current fell
 from 25.28 to 24.78 mA with the new gates. At ss, -40 C the line lagged VB
-through the whole burst after wake-up (26 mV below VB at the window's start,
-17 mV at 600 ns, against 3.6 mV above now). The same ss, -40 C deck with the
+through the whole burst after wake-up (26 mV below VB over the window's first
+half and 18 mV over its second, against 3.6 mV above now). The same ss, -40 C deck with the
 old core netlist (old gates, 24 um nmos), run by ngspice with signoff's
 start-up file, gave -40.23 dBc, 4.529 dBm, 155.0 ns and 31.02 mW, as in the
 ``.ci/run`` pass, so the change at ss, -40 C comes with the pass gates.
