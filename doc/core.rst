@@ -332,6 +332,14 @@ The enable inverter first had a 1 um nmos, and EN_B went 0.17 V below VSS
 at wake-up at ff, the largest pair of the whole circuit. Its nmos is 48 um
 now (stress_1v8, attempt 4).
 
+With the 48 um nmos the logic row needs 75.1 um, and the column width was
+set by the widest tail-bank row alone (75.4 um). The planted DAC fault
+halves bit 3, which narrows the column to 72.2 um, so its layout broke the
+metal 3 spacing to the next column and the fault no longer built. The
+column is now as wide as the wider of the two rows. The drawn core is
+unchanged, and ``signoff run signoff/core.toml --only drc,lvs,pex,faults``
+passes with both faults caught.
+
 Known problems
 --------------
 

@@ -36,6 +36,7 @@ set mim_count 6
 # FLOORPLAN
 set dummy_nf 2                  ;# edge dummies of the pair and DAC rows
 set column_gap 1.0
+set logic_pitch 3.0             ;# trim and enable devices
 set channel_pitch 1.0
 
 # GRID AND PAINT
@@ -321,7 +322,7 @@ proc small {type x y w drain gate source body ylines order {l ""}} {
 proc column {k x0 y0} {
     global pair_w pair_l pair_nf pair_segments switch_w switch_l switch_nf degen_w degen_l
     global enable_pw enable_nw enable_nf logic_l pass_nw pass_l pass_pw pull_w invert_pw invert_nw
-    global unit_w unit_l base_units bit_units dac_rows channel_pitch column_width instance_count
+    global unit_w unit_l base_units bit_units dac_rows channel_pitch column_width instance_count logic_pitch
     set p "p$k"
     set bbp "BB$k"
     set bbn "BB[expr {($k + 3) % 6}]"
@@ -331,7 +332,7 @@ proc column {k x0 y0} {
 
     # TRIM SWITCHES AND ENABLE INVERTER
     # Each bit: inverter MIN MIP, pass gates MTN MTP from VB, pull-down MTD.
-    set pitch 3.0
+    set pitch $logic_pitch
     set tile [expr {5 * $pitch}]
     set order {VDD VSS VB T T_B GATE}
     set ylines [expr {$y + 4.4}]
@@ -585,7 +586,9 @@ box values 0 0 0 0
 
 set units [expr {$base_units + [tcl::mathop::+ {*}$bit_units]}]
 set widest [expr {2 * (($units + 2 * $dac_rows - 1) / (2 * $dac_rows)) + 2}]
-set column_width [expr {1.14 + $widest * ($unit_l + 0.29)}]
+# A column must also hold its logic row: four trim tiles, the enable nmos and its pmos.
+set logic_width [expr {21 * $logic_pitch + 1.14 + $enable_nf * 0.48 + 1.4}]
+set column_width [expr {max(1.14 + $widest * ($unit_l + 0.29), $logic_width)}]
 set x_first 12.0
 set y_column 29.0
 set column_pitch [expr {$column_width + $column_gap}]
