@@ -54,6 +54,16 @@ Sizing
   0.8 % of the tail and gave 0.42 to 0.65 % of gain a code.
 - In this cut each binary group is one instance, so the groups do not
   mismatch unit by unit.
+- A bit's gate line is joined to VB by a pass gate and held at VSS by a
+  1 um pull-down when the bit is off. The pass nmos is an nfet_01v8_lvt of
+  2/0.35, 7 kohm at ss, -40 C and 1.62 V with VB near 0.79 V. The pmos
+  beside it (1 um hvt) conducts there hardly at all.
+- The enable inverter drives EN_B, the gates of both dump devices (about
+  1.3 pF). Its nmos is 48 um in 20 fingers, because the first LO edge of a
+  wake-up drops the dump sources by about 0.5 V in 0.2 ns and the nmos must
+  hold EN_B near VSS against that kick (stress_1v8, attempt 4). Its pmos is
+  a 2 um hvt device, since it is the one that leaks in power-down with EN
+  high.
 
 Baseband drive
 --------------
@@ -226,6 +236,25 @@ Row             Limit       tt 27 C     ss -40 C    ff 85 C
 core_function   -30 dBc     -41.26      -42.76      -40.82
 ==============  ==========  ==========  ==========  ==========
 
+After the enable nmos and the DAC's pass gates changed (commit 26c38e3),
+``signoff run signoff/core.toml --only drc,lvs,pex`` passes with the same
+area and 17,739 fF of wiring. The core bench alone (``signoff sim
+signoff/core.toml core --corner CORNER``) then gave:
+
+==============  ==========  ==========  ==========
+Figure          tt 27 C     ss -40 C    ff 85 C
+==============  ==========  ==========  ==========
+core_function   -41.30      -45.32      -40.67
+dac_step (%)    1.507       1.479       1.345
+==============  ==========  ==========  ==========
+
+At ss the worst product moved by 2.6 dB from the table above. The same
+deck with the core netlist before the pass gates changed (24 um enable
+nmos) gives -42.71 dBc, so the move comes with the pass gates. We have not
+traced how.
+The full core configuration, with its planted faults, was not run on this
+commit.
+
 The wanted sideband of the core alone at tt is 5.98 dBm. The bench
 (``benches/core.sp``) drives VB from 208 uA into two 16/0.5 diodes, the
 LO through 10 ohm with 100 ps edges and the baseband through 100 ohm,
@@ -285,6 +314,32 @@ The first merged netlist failed in ngspice with no valid model, because
 the 216 base fingers of a tail bank merged into one 1728 um device and
 the kit's bins end at 1000 um. The merge now splits such a device evenly.
 
+At ss, -40 C the trim bench chose codes 10 and 10 for paths 0 and 1 with
+nominal devices, where all six should sit at 8. We ran the trim's paths run
+with path 0 alone for 700 ns (ngspice with signoff's start-up file). Its
+90 MHz amplitude in the window that the trim reads, from 220 ns, was still
+1.5 % below its level at 590 ns, while the bit 3 gate line crept from 27 mV
+below VB to 7 mV above it with a time constant near 250 ns. The pass gates
+were a 1 um standard nfet and a 1 um hvt pfet, and with VB near 0.79 V at
+1.62 V and -40 C both sat near or below threshold (about 220 kohm for the
+nfet). The line then followed VB slowly after the operating point, and the
+tail's LO swing pumped it above VB. The nfet is now an lvt device of 2/0.35
+(7 kohm there). The same deck then settles within 0.3 % by 60 ns and stays
+flat, and the trim at ss, -40 C chooses code 8 for every path. The bursts
+moved with it (stress_1v8, attempt 4).
+
+The enable inverter first had a 1 um nmos, and EN_B went 0.17 V below VSS
+at wake-up at ff, the largest pair of the whole circuit. Its nmos is 48 um
+now (stress_1v8, attempt 4).
+
+With the 48 um nmos the logic row needs 75.1 um, and the column width was
+set by the widest tail-bank row alone (75.4 um). The planted DAC fault
+halves bit 3, which narrows the column to 72.2 um, so its layout broke the
+metal 3 spacing to the next column and the fault no longer built. The
+column is now as wide as the wider of the two rows. The drawn core is
+unchanged, and ``signoff run signoff/core.toml --only drc,lvs,pex,faults``
+passes with both faults caught.
+
 Known problems
 --------------
 
@@ -298,3 +353,8 @@ Known problems
   (first cut 4.15 and 3.50 dBm).
 - The binary DAC groups are single instances, so unit mismatch is not
   modelled independently yet.
+- The gate line of a bit that is off is held by a 1 um pull-down, and the
+  tail's LO swing kicks it about 43 mV below VSS in a burst and in the
+  ramp-down at ff, 85 C. The
+  hvt pmos of that bit's pass gate then sees 2.023 V from source to body,
+  the core's largest pair after attempt 4 of stress_1v8.

@@ -10,9 +10,11 @@ set switch_nf 12
 set degen_w 20                  ;# RP RN, n-diffusion
 set degen_l 1
 set enable_pw 2                 ;# MEP
-set enable_nw 1                 ;# MEN
+set enable_nw 48                ;# MEN
+set enable_nf 20
 set logic_l 0.15
-set pass_nw 1                   ;# MTN
+set pass_nw 2                   ;# MTN, lvt
+set pass_l 0.35
 set pass_pw 1                   ;# MTP
 set pull_w 1                    ;# MTD
 set invert_pw 1                 ;# MIP
@@ -34,6 +36,7 @@ set mim_count 6
 # FLOORPLAN
 set dummy_nf 2                  ;# edge dummies of the pair and DAC rows
 set column_gap 1.0
+set logic_pitch 3.0             ;# trim and enable devices
 set channel_pitch 1.0
 
 # GRID AND PAINT
@@ -78,6 +81,10 @@ proc geometry {type l nf} {
             set pitch [expr {($l < 0.26 && $nf > 1) ? 0.48 : $l + 0.29}]
             return [dict create x0 0.57 pitch $pitch y0 0.785 margin 0.785 edge 0.425 pad0 0.16 pad1 0.39 \
                 width [expr {1.14 + $nf * $pitch}] model sky130_fd_pr__nfet_01v8]
+        }
+        nl {
+            return [dict create x0 0.57 pitch [expr {$l + 0.29}] y0 0.785 margin 0.785 edge 0.425 pad0 0.16 pad1 0.39 \
+                width [expr {1.14 + $nf * ($l + 0.29)}] model sky130_fd_pr__nfet_01v8_lvt]
         }
         p {
             set pitch [expr {($l < 0.26 && $nf > 1) ? 0.48 : $l + 0.29}]
@@ -282,9 +289,10 @@ proc dummy {type x y w l nf} {
 # SMALL DEVICE
 # Source and drain contacts sit outside the strips and every terminal rises in metal 2
 # to its line above the row, the ring included.
-proc small {type x y w drain gate source body ylines order} {
+proc small {type x y w drain gate source body ylines order {l ""}} {
     global logic_l channel_pitch
-    set g [device $type $x $y $w $logic_l 1]
+    if {$l eq ""} {set l $logic_l}
+    set g [device $type $x $y $w $l 1]
     set ys [expr {[diff_bottom $g] + $w / 2.0}]
     set xs [expr {[strip_x $g 0] - 0.24}]
     set xd [expr {[strip_x $g 1] + 0.24}]
@@ -313,8 +321,8 @@ proc small {type x y w drain gate source body ylines order} {
 # Returns the rows for the edge dummies and the top of the column.
 proc column {k x0 y0} {
     global pair_w pair_l pair_nf pair_segments switch_w switch_l switch_nf degen_w degen_l
-    global enable_pw enable_nw pass_nw pass_pw pull_w invert_pw invert_nw
-    global unit_w unit_l base_units bit_units dac_rows channel_pitch column_width instance_count
+    global enable_pw enable_nw enable_nf logic_l pass_nw pass_l pass_pw pull_w invert_pw invert_nw
+    global unit_w unit_l base_units bit_units dac_rows channel_pitch column_width instance_count logic_pitch
     set p "p$k"
     set bbp "BB$k"
     set bbn "BB[expr {($k + 3) % 6}]"
@@ -324,7 +332,7 @@ proc column {k x0 y0} {
 
     # TRIM SWITCHES AND ENABLE INVERTER
     # Each bit: inverter MIN MIP, pass gates MTN MTP from VB, pull-down MTD.
-    set pitch 3.0
+    set pitch $logic_pitch
     set tile [expr {5 * $pitch}]
     set order {VDD VSS VB T T_B GATE}
     set ylines [expr {$y + 4.4}]
@@ -336,7 +344,7 @@ proc column {k x0 y0} {
         set lineorder [list VDD VSS VB $t $tb $gate]
         small n $xt $y $invert_nw $tb $t VSS VSS $ylines $lineorder
         small p [expr {$xt + $pitch}] $y $invert_pw $tb $t VDD VDD $ylines $lineorder
-        small n [expr {$xt + 2 * $pitch}] $y $pass_nw $gate $t VB VSS $ylines $lineorder
+        small nl [expr {$xt + 2 * $pitch}] $y $pass_nw $gate $t VB VSS $ylines $lineorder $pass_l
         small p [expr {$xt + 3 * $pitch}] $y $pass_pw $gate $tb VB VDD $ylines $lineorder
         small n [expr {$xt + 4 * $pitch}] $y $pull_w $gate $tb VSS VSS $ylines $lineorder
         foreach net [list $t $tb $gate] i {3 4 5} {
@@ -349,10 +357,31 @@ proc column {k x0 y0} {
     set en "EN$k"
     set enb "$p.en_b"
     set lineorder [list VDD VSS VB $en $enb]
-    small n $xt $y $enable_nw $enb $en VSS VSS $ylines $lineorder
-    small p [expr {$xt + $pitch}] $y $enable_pw $enb $en VDD VDD $ylines $lineorder
-    line $en m3 [expr {$xt - 0.3}] [expr {$xt + 2 * $pitch}] [expr {$ylines + 3 * $channel_pitch}] 0.5
-    line $enb m3 [expr {$xt - 0.3}] [expr {$xt + 2 * $pitch}] [expr {$ylines + 4 * $channel_pitch}] 0.5
+
+    # The nmos has fingers and its drain and source reach the lines through risers.
+    set wf [expr {double($enable_nw) / $enable_nf}]
+    set g [device n $xt $y $wf $logic_l $enable_nf]
+    set ysource [expr {[diff_bottom $g] + $wf * 0.25}]
+    set ydrain [expr {[diff_bottom $g] + $wf * 0.75}]
+    bar $g [even_strips $enable_nf] $ysource 0.5
+    bar $g [odd_strips $enable_nf] $ydrain 0.5
+    line VSS m3 [expr {$xt + 0.3}] [expr {[right $g] - 0.3}] $ysource 0.5
+    line $enb m3 [expr {$xt + 0.3}] [expr {[right $g] - 0.3}] $ydrain 0.5
+    mcon [right $g] $ysource
+    via1 [right $g] $ysource 0.5
+    rect m2 [strip_x $g $enable_nf] [expr {$ysource - 0.25}] [right $g] [expr {$ysource + 0.25}]
+    gate_bars $g
+    set xg [gate_x $g 1]
+    set yen [expr {$ylines + 3 * $channel_pitch}]
+    setbox [expr {$xg - 0.13}] [top_pad $g] [expr {$xg + 0.13}] [expr {[top_pad $g] + 0.26}]
+    sky130::via1_draw
+    rect m2 [expr {$xg - 0.13}] [expr {[top_pad $g] + 0.13}] [expr {$xg + 0.13}] [expr {$yen + 0.2}]
+    via2 $xg $yen
+    riser VSS [expr {$xt + 3.0}] [expr {$ysource - 0.25}] [expr {$ylines + $channel_pitch + 0.25}] 0.6
+    set xp [expr {[right $g] + 1.0}]
+    small p $xp $y $enable_pw $enb $en VDD VDD $ylines $lineorder
+    line $en m3 [expr {$xt - 0.3}] [expr {$xp + $pitch}] $yen 0.5
+    line $enb m3 [expr {$xt - 0.3}] [expr {$xp + $pitch}] [expr {$ylines + 4 * $channel_pitch}] 0.5
     riser $en [expr {$xt + 1.5}] 0.5 [expr {$ylines + 3 * $channel_pitch + 0.25}] 0.6
     foreach net {VDD VSS VB} i {0 1 2} {
         line $net m3 [expr {$x0 - 0.3}] [expr {$xend - 0.4}] [expr {$ylines + $i * $channel_pitch}] 0.5
@@ -530,7 +559,7 @@ proc column {k x0 y0} {
     # COLUMN RISERS
     riser "$p.sourcep" [expr {$x0 + 8.0}] [expr {$ytop - 0.3}] $ypair_top 1.2
     riser "$p.sourcen" [expr {$x0 + $rwidth + 8.0}] [expr {$ytop - 0.3}] $ypair_top 1.2
-    riser $enb [expr {$x0 + 64.5}] [expr {$ylines + 4 * $channel_pitch - 0.25}] $ypair_top 0.6
+    riser $enb [expr {$x0 + 64.5}] [expr {$ydrain - 0.25}] $ypair_top 0.6
     riser $bbp [expr {$x0 + 67.0}] [bb_line $k] $ypair_top 0.6
     riser $bbn [expr {$x0 + 69.5}] [bb_line [expr {($k + 3) % 6}]] $ypair_top 0.6
     riser VB [expr {$x0 + 58.0}] [vb_track $k] $ydac_top 0.6
@@ -557,7 +586,9 @@ box values 0 0 0 0
 
 set units [expr {$base_units + [tcl::mathop::+ {*}$bit_units]}]
 set widest [expr {2 * (($units + 2 * $dac_rows - 1) / (2 * $dac_rows)) + 2}]
-set column_width [expr {1.14 + $widest * ($unit_l + 0.29)}]
+# A column must also hold its logic row: four trim tiles, the enable nmos and its pmos.
+set logic_width [expr {21 * $logic_pitch + 1.14 + $enable_nf * 0.48 + 1.4}]
+set column_width [expr {max(1.14 + $widest * ($unit_l + 0.29), $logic_width)}]
 set x_first 12.0
 set y_column 29.0
 set column_pitch [expr {$column_width + $column_gap}]
