@@ -3,12 +3,13 @@ export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := flop nor3 inv clkgate lodrv rail path dac cascode damper bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+LOGEN_CELLS := inv clkgate flop nor3 lodrv
 CONFIG := signoff/wethex.toml
 CORNER ?= tt
 
 .PHONY: all netlists seq layout layout-plot flow test unit logic-unit logic model-spectra model-yield model-params model-corners signoff burst trim clean FORCE
 
-all: netlists seq layout build/saves.spice
+all: netlists seq layout build/saves.spice build/logen/logen.spice
 
 # SCHEMATICS
 netlists: $(NETLISTS)
@@ -18,6 +19,12 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 		-o build/xschem -N $*.spice $<
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+
+# LO GENERATOR
+# logen with its leaves, as its own configuration simulates it until it is drawn
+build/logen/logen.spice: spice/logen.spice $(LOGEN_CELLS:%=build/xschem/%.spice)
+	@mkdir -p build/logen
+	cat $^ > $@
 
 # SEQUENCER
 seq: build/seq/seq.spice

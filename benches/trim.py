@@ -88,11 +88,14 @@ def code_margin(codes, low=0, high=15):
     return min(min(codes) - low, high - max(codes))
 
 
-# LO0 and LO1 high, clock low: the ring starts legal, so the op point is not metastable
+# LO0 and LO1 high, clock low: the ring and the drivers' retiming nodes start legal,
+# so the op point is not metastable
 LEGAL_LO = (".ic v(xdut.xlogen.q1)={vdd} v(xdut.xlogen.q2)={vdd} v(xdut.xlogen.q3)=0"
             " v(xdut.xlogen.q4)=0 v(xdut.xlogen.q5)=0 v(xdut.xlogen.q6)=0\n"
             ".ic v(xdut.xlogen.xff1.a)=0 v(xdut.xlogen.xff2.a)={vdd} v(xdut.xlogen.xff3.a)={vdd}"
-            " v(xdut.xlogen.xff4.a)=0 v(xdut.xlogen.xff5.a)=0 v(xdut.xlogen.xff6.a)=0")
+            " v(xdut.xlogen.xff4.a)=0 v(xdut.xlogen.xff5.a)=0 v(xdut.xlogen.xff6.a)=0\n"
+            ".ic v(xdut.xlogen.xdrv0.x)=0 v(xdut.xlogen.xdrv1.x)=0 v(xdut.xlogen.xdrv2.x)={vdd}"
+            " v(xdut.xlogen.xdrv3.x)={vdd} v(xdut.xlogen.xdrv4.x)={vdd} v(xdut.xlogen.xdrv5.x)={vdd}")
 
 
 SUPPLY = re.compile(r"(?<![\w.])vdd\s*=\s*(\{[^}]*\}|'[^']*'|[^\s{}']+)", re.I)

@@ -3,10 +3,13 @@
 .subckt logen VDD VSS CLK SLEEP LO0 LO1 LO2 LO3 LO4 LO5 SCLK VDDO
 
 * CLOCK GATE
-xsleepinv VDD VSS SLEEP sleepb inv
-xclkgate VDD VSS CLK sleepb gclk clkgate
-* wire estimate: gated clock to seven flops
-cgclk gclk VSS 50f
+* The clock gate and the SLEEP inverter run from VDDO with the drivers. On VDDL
+* their charge each edge pulled the ring's rail 0.3 V down at ss, -40 C.
+xsleepinv VDDO VSS SLEEP sleepb inv
+xclkgate VDDO VSS CLK sleepb gclk gclkb clkgate
+* wire estimates: gated clock to seven flops and six drivers, inverted clock to six drivers
+cgclk gclk VSS 80f
+cgclkb gclkb VSS 50f
 
 * RING
 * ff1 takes the NOR's output through the same two inverters as every dummy NOR
@@ -44,13 +47,15 @@ xdd6a VDD VSS dd6 dd6b inv
 xdd6b VDD VSS dd6b dd6c inv
 
 * LO DRIVERS
-* The drivers run from their own rail VDDO.
-xdrv0 VDDO VSS q1 sleepb LO0 lodrv
-xdrv1 VDDO VSS q2 sleepb LO1 lodrv
-xdrv2 VDDO VSS q3 sleepb LO2 lodrv
-xdrv3 VDDO VSS q4 sleepb LO3 lodrv
-xdrv4 VDDO VSS q5 sleepb LO4 lodrv
-xdrv5 VDDO VSS q6 sleepb LO5 lodrv
+* Each driver retimes its phase on the common clock edge. Driver k takes the Q
+* of stage k, which holds the phase's next value a whole clock before the edge
+* (stage 6 for LO0), so LO[k] keeps the timing of Q[k+1].
+xdrv0 VDDO VSS gclk gclkb q6 sleepb LO0 lodrv
+xdrv1 VDDO VSS gclk gclkb q1 sleepb LO1 lodrv
+xdrv2 VDDO VSS gclk gclkb q2 sleepb LO2 lodrv
+xdrv3 VDDO VSS gclk gclkb q3 sleepb LO3 lodrv
+xdrv4 VDDO VSS gclk gclkb q4 sleepb LO4 lodrv
+xdrv5 VDDO VSS gclk gclkb q5 sleepb LO5 lodrv
 
 * SEQUENCER CLOCK
 * The buffer and its dummies run from VDDO. The sequencer's clock pins take

@@ -23,5 +23,8 @@ T {SLEEPB} -55 54 0 0 0.2 0.2 {}
 B 5 77.5 -2.5 82.5 2.5 {name=GCLK dir=out}
 L 4 60 0 80 0 {}
 T {GCLK} 55 -6 0 1 0.2 0.2 {}
+B 5 77.5 17.5 82.5 22.5 {name=GCLKB dir=out}
+L 4 60 20 80 20 {}
+T {GCLKB} 55 14 0 1 0.2 0.2 {}
 T {@symname} 0 -35 0 0 0.25 0.25 {hcenter=true}
 T {@name} 0 85 0 0 0.2 0.2 {hcenter=true}

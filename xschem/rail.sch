@@ -16,11 +16,11 @@ W=5.73
 L=3.3
 model=res_high_po
 spiceprefix=X
-mult=2}
+mult=4}
 C {devices/lab_pin.sym} 200 -230 0 1 {name=l1 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 200 -170 0 1 {name=l2 sig_type=std_logic lab=VDDO}
 C {devices/lab_pin.sym} 180 -200 0 0 {name=l3 sig_type=std_logic lab=VSS}
-T {2 x 260 ohm: about 55 mV below VDD for the LO drivers at ff, which covers the LO overshoot} 220 -160 0 0 0.2 0.2 {}
+T {4 x 260 ohm: about 55 mV below VDD for the LO drivers and their clock gate at ff, which covers the LO overshoot} 220 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 600 -200 0 0 {name=RL
 W=1.41
 L=2.9

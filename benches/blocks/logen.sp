@@ -57,6 +57,9 @@ csclk sclk 0 20f
 .ic v(xlogen.q4)=0 v(xlogen.xff4.a)=0
 .ic v(xlogen.q5)=0 v(xlogen.xff5.a)=0
 .ic v(xlogen.q6)=0 v(xlogen.xff6.a)=0
+* each driver's retiming node agrees, so the op point finds no latch half-way
+.ic v(xlogen.xdrv0.x)=0 v(xlogen.xdrv1.x)=0 v(xlogen.xdrv2.x)={vdd}
+.ic v(xlogen.xdrv3.x)={vdd} v(xlogen.xdrv4.x)={vdd} v(xlogen.xdrv5.x)={vdd}
 *----------------------------------------------------------------
 * PROBE
 *----------------------------------------------------------------
