@@ -28,9 +28,9 @@ C {devices/lab_pin.sym} 120 -330 0 1 {name=l1 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 120 -270 0 1 {name=l2 sig_type=std_logic lab=GCLKB}
 C {devices/lab_pin.sym} 80 -300 0 0 {name=l3 sig_type=std_logic lab=CLK}
 C {devices/lab_pin.sym} 120 -300 0 1 {name=l4 sig_type=std_logic lab=VDD}
-T {32 um: GCLKB rise, which only has to end within half a clock} 160 -260 0 0 0.2 0.2 {}
+T {32 um: GCLKB rise into about 0.3 pF within half a clock at ss, -40 C} 160 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 420 -300 0 0 {name=M2
-W=6
+W=1
 L=0.15
 nf=1
 mult=1
@@ -47,7 +47,7 @@ C {devices/lab_pin.sym} 440 -330 0 1 {name=l5 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 440 -270 0 1 {name=l6 sig_type=std_logic lab=GCLKB}
 C {devices/lab_pin.sym} 400 -300 0 0 {name=l7 sig_type=std_logic lab=SLEEPB}
 C {devices/lab_pin.sym} 440 -300 0 1 {name=l8 sig_type=std_logic lab=VDD}
-T {6 um: holds GCLKB high while asleep, against the running CLK coupled through M1 and M3} 480 -260 0 0 0.2 0.2 {}
+T {1 um: holds GCLKB high while asleep} 480 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 740 -300 0 0 {name=M3
 W=24
 L=0.15
@@ -125,7 +125,7 @@ C {devices/lab_pin.sym} 400 -80 0 0 {name=l23 sig_type=std_logic lab=GCLKB}
 C {devices/lab_pin.sym} 440 -80 0 1 {name=l24 sig_type=std_logic lab=VDD}
 T {40 um: twice the nmos for equal edges} 480 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 740 -80 0 0 {name=M7
-W=6
+W=3
 L=0.15
 nf=1
 mult=1
@@ -142,5 +142,5 @@ C {devices/lab_pin.sym} 760 -110 0 1 {name=l25 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 760 -50 0 1 {name=l26 sig_type=std_logic lab=mid}
 C {devices/lab_pin.sym} 720 -80 0 0 {name=l27 sig_type=std_logic lab=SLEEPB}
 C {devices/lab_pin.sym} 760 -80 0 1 {name=l28 sig_type=std_logic lab=VDD}
-T {6 um: holds mid at VDD while asleep, against the SLEEPB edge coupled through M4} 800 -40 0 0 0.2 0.2 {}
+T {3 um: holds mid at VDD while asleep, against the SLEEPB edge coupled through M4} 800 -40 0 0 0.2 0.2 {}
 T {GCLKB is the NAND itself, shared by the six drivers, so its edge comes once for every LO phase.} -300 -560 0 0 0.2 0.2 {}

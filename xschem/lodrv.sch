@@ -315,45 +315,7 @@ C {devices/lab_pin.sym} 1080 390 0 1 {name=l62 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 1040 360 0 0 {name=l63 sig_type=std_logic lab=LO}
 C {devices/lab_pin.sym} 1080 360 0 1 {name=l64 sig_type=std_logic lab=VDD}
 T {weak keeper, as M15} 1120 400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 580 0 0 {name=M20
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 120 550 0 1 {name=l65 sig_type=std_logic lab=xn}
-C {devices/lab_pin.sym} 120 610 0 1 {name=l66 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 80 580 0 0 {name=l67 sig_type=std_logic lab=CLKB}
-C {devices/lab_pin.sym} 120 580 0 1 {name=l68 sig_type=std_logic lab=VSS}
-T {minimum: holds xn at VSS while CLK is low, so no clock edge kicks it below VSS while the data device is off} 160 620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 580 0 0 {name=M21
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 440 550 0 1 {name=l69 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 440 610 0 1 {name=l70 sig_type=std_logic lab=xp}
-C {devices/lab_pin.sym} 400 580 0 0 {name=l71 sig_type=std_logic lab=CLKB}
-C {devices/lab_pin.sym} 440 580 0 1 {name=l72 sig_type=std_logic lab=VSS}
-T {minimum: clamps xp near VDD while CLKB is high, and lets go at the CLKB edge that starts the LO fall} 480 620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 740 580 0 0 {name=M17
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 100 580 0 0 {name=M17
 W=1
 L=0.15
 nf=1
@@ -367,12 +329,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 760 550 0 1 {name=l73 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 760 610 0 1 {name=l74 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 720 580 0 0 {name=l75 sig_type=std_logic lab=SLEEPB}
-C {devices/lab_pin.sym} 760 580 0 1 {name=l76 sig_type=std_logic lab=VDD}
-T {1 um: holds x high, so LO low, while asleep, when the clocked stage is off} 800 620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1060 580 0 0 {name=M18
+C {devices/lab_pin.sym} 120 550 0 1 {name=l65 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 120 610 0 1 {name=l66 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 80 580 0 0 {name=l67 sig_type=std_logic lab=SLEEPB}
+C {devices/lab_pin.sym} 120 580 0 1 {name=l68 sig_type=std_logic lab=VDD}
+T {1 um: holds x high, so LO low, while asleep, when the clocked stage is off} 160 620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 580 0 0 {name=M18
 W=9
 L=0.15
 nf=1
@@ -386,12 +348,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1080 550 0 1 {name=l77 sig_type=std_logic lab=LO}
-C {devices/lab_pin.sym} 1080 610 0 1 {name=l78 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1040 580 0 0 {name=l79 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 1080 580 0 1 {name=l80 sig_type=std_logic lab=VSS}
-T {9 um: LO fall into about 0.45 pF, slowed toward the rise so both edges follow the corners alike} 1120 620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 100 800 0 0 {name=M19
+C {devices/lab_pin.sym} 440 550 0 1 {name=l69 sig_type=std_logic lab=LO}
+C {devices/lab_pin.sym} 440 610 0 1 {name=l70 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 400 580 0 0 {name=l71 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 440 580 0 1 {name=l72 sig_type=std_logic lab=VSS}
+T {9 um: LO fall into about 0.45 pF, slowed toward the rise so both edges follow the corners alike} 480 620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 740 580 0 0 {name=M19
 W=37
 L=0.15
 nf=1
@@ -405,10 +367,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 120 770 0 1 {name=l81 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 120 830 0 1 {name=l82 sig_type=std_logic lab=LO}
-C {devices/lab_pin.sym} 80 800 0 0 {name=l83 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 120 800 0 1 {name=l84 sig_type=std_logic lab=VDD}
-T {37 um: LO rise into the switch gate and the LO wire (about 0.45 pF)} 160 840 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 760 550 0 1 {name=l73 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 760 610 0 1 {name=l74 sig_type=std_logic lab=LO}
+C {devices/lab_pin.sym} 720 580 0 0 {name=l75 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 760 580 0 1 {name=l76 sig_type=std_logic lab=VDD}
+T {37 um: LO rise into the switch gate and the LO wire (about 0.45 pF)} 800 620 0 0 0.2 0.2 {}
 T {The retiming stage passes the common clock edge through one large device a phase, so the flip-flops} -300 -560 0 0 0.2 0.2 {}
 T {and the master latch set no LO edge. D settles a whole clock before the edge that passes it.} -300 -540 0 0 0.2 0.2 {}
