@@ -67,16 +67,16 @@ Results
      - 0.19 %
    * - LO generator, largest phase skew (``benches/blocks/logen.sp``)
      - 10 ps
-     - 1.9 ps
-     - 1.6 ps
-     - 2.7 ps
-     - 1.1 ps
+     - 0.34 ps
+     - 0.20 ps
+     - 0.19 ps
+     - 0.14 ps
    * - LO generator, largest duty error
      - 20 ps
-     - -9.2 ps
-     - +6.7 ps
-     - +5.4 ps
-     - +7.5 ps
+     - -0.7 ps
+     - -0.5 ps
+     - +1.9 ps
+     - +1.6 ps
    * - sequencer, PD high to SLEEP (``benches/blocks/seq.sp``)
      - about 300 ns
      - 289.8 ns
@@ -100,9 +100,12 @@ Every block works at every crossing, and neither block row (start-up
 current and the core's worst product) is missed there. Three figures
 need a note:
 
-- The LO rows are from the reworked LO generator (doc/attempts/lo_duty_4.rst),
-  at 10 ps steps. Before it the duty error was 24.2 ps with slow devices and
-  fast passives, over the 20 ps budget: the logic rails are fed through poly
+- The LO rows are from the LO generator with retiming drivers (LO generator
+  notes, Edge timing under mismatch), nominal devices, at 10 ps steps. Its
+  NAND drivers before them read 1.9, 1.6, 2.7 and 1.1 ps of skew and -9.2,
+  +6.7, +5.4 and +7.5 ps of duty error at the same crossings. Before the
+  earlier rework the duty error was 24.2 ps with slow devices and fast
+  passives, over the 20 ps budget: the logic rails are fed through poly
   resistors, which are low at this crossing, and the drivers' rise and fall
   followed the rail differently. The whole-circuit rows were not run at the
   crossings.

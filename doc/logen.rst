@@ -4,9 +4,9 @@ LO generator
 The LO generator turns the 480 MHz clock into six 80 MHz phases at 1/3 duty.
 Six static flip-flops form a shift register clocked by a gated copy of CLK, and
 the first stage takes D = NOR(Q2, Q3, Q4). The ring holds two adjacent phases
-high and falls into that pattern from any of its 64 states. LO[k] is the
-output of stage k + 1 through its own driver, so LO[k] is high for two clock
-periods starting k periods after LO[0].
+high and falls into that pattern from any of its 64 states. Each LO line has
+its own driver, which retimes the ring's state on the common clock edge, so
+LO[k] is high for two clock periods starting k periods after LO[0].
 
 The block is one SPICE subcircuit over five xschem leaf cells. It runs from
 two logic rails below VDD, made by the rail cell at the top level (see Logic
@@ -20,23 +20,24 @@ rails below).
 Cell       Ports                                  Use
 =========  =====================================  ===========================
 inv        VDD VSS A Y                            SLEEP inverter, SCLK buffer
-clkgate    VDD VSS CLK SLEEPB GCLK                clock gate and buffer
+clkgate    VDD VSS CLK SLEEPB GCLK GCLKB          clock gate and buffer
 flop       VDD VSS CLK D Q                        ring stage
 nor3       VDD VSS A B C Y                        feedback gate
-lodrv      VDD VSS Q SLEEPB LO                    LO driver
+lodrv      VDD VSS CLK CLKB D SLEEPB LO           retimed LO driver
 rail       VDD VSS PD VDDO VDDL VDDS PDS          logic rails, PD filter
 =========  =====================================  ===========================
 
-In the macro, logen's VDD port is the rail VDDL and its drivers run from
-VDDO.
+In the macro, logen's VDD port is the rail VDDL. The drivers, the clock gate
+and the SLEEP inverter run from VDDO.
 
 Design
 ------
 
 The clock gate is a NAND of CLK and SLEEPB followed by one inverter, so the
-flops see CLK AND NOT SLEEP. The enable device sits at the bottom of the nmos
-stack and the clock device next to the output. A gated clock therefore draws
-no supply current, and the internal clock rests low in power-down.
+flops see CLK AND NOT SLEEP on GCLK. The NAND's own output is GCLKB, the
+inverted clock of the drivers. The enable device sits at the bottom of the
+nmos stack and the clock device next to the output. A gated clock therefore
+draws no supply current, and in power-down GCLK rests low and GCLKB high.
 
 The flip-flop is a master-slave pair with transmission gates and a local
 clock inverter (16 devices). Each latch holds its state through a plain
@@ -47,7 +48,7 @@ keeps its state while asleep.
 
 Every Q carries the same load:
 
-- each Q drives one driver NAND and three NOR3 inputs,
+- each Q drives one driver's data input and three NOR3 inputs,
 - Q1 to Q5 drive the next D, and Q6 drives a dummy flop with its output open,
 - five dummy NOR3s take Q1 Q2 Q3, Q3 Q4 Q5, Q4 Q5 Q6, Q5 Q6 Q1 and Q6 Q1 Q2,
   so with the real NOR(Q2, Q3, Q4) every Q sits once at each input position,
@@ -60,17 +61,29 @@ The gate charge that a NOR input draws depends on the state of the other two
 inputs. With one dummy NOR, Q2 and Q5 alone drove input A, and LO1 and LO4
 rose 4 to 9 ps late.
 
-Each driver is a NAND of Q and SLEEPB into an inverter, so LO is forced low
-while SLEEP is high. A sleeping path then has two off devices in series. A
-small pmos driven by SLEEPB holds the NAND's stack node at the driver's rail
-while asleep. The clock gate has the same hold device. Without it the falling
-SLEEPB edge pulled the stack node about 0.15 V below VSS.
+Each driver retimes its phase. A master latch, open while GCLK is low, takes
+the Q of stage k (stage 6 for LO0), which holds the phase's next value a whole
+clock before the edge that passes it. A clocked stage then sets the driver's
+input node x: an nmos pair (GCLK over the data) pulls x down on the rising
+GCLK edge, and a pmos pair (GCLKB over the data) pulls it up on the falling
+GCLKB edge. The output inverter drives the LO line from x. Every LO edge is
+therefore set by one clock device of the driver and by the output stage,
+not by the ring's flops. LO[k] keeps the timing that Q[k+1] had.
+
+A weak long-channel keeper (LO back to x) holds x while GCLK is low. While
+asleep a small pmos on SLEEPB holds x high, so LO is low and a sleeping path
+has two off devices in series. GCLK rests low and GCLKB high then, so the
+clocked stage is off and does not fight it.
+
+Because the retiming stage takes the ring's state one clock before the edge,
+LO is legal one clock after the ring is.
 
 SCLK is LO0 through two inverters, and LO1 to LO5 carry the same two
 inverters with open outputs. These buffers run from VDDO, not VDDL: the
 sequencer's clock pins take their charge once an LO period, and from VDDL
 that charge left a sawtooth on the ring's rail that moved each phase's edge
-by a different amount. The gated clock net carries a 50 fF wire estimate.
+by a different amount. GCLK carries an 80 fF wire estimate (seven flops and
+six drivers) and GCLKB 50 fF (six drivers).
 
 All pmos devices are pfet_01v8_hvt. The standard pfet_01v8 leaks about
 43 nA/um when off at ff and 85 C, which alone would exceed the power-down
@@ -84,21 +97,28 @@ node leaves its own rail for a moment, and the kit's flops overshoot theirs
 by about 0.25 V. The logic therefore runs from rails below VDD, each fed by a
 kit poly resistor and decoupled by MIM capacitors:
 
-=====  ===================================  =========  ===============  ===============
-Rail   Feeds                                Feed       ff, 1.98 V       ss, 1.62 V
-                                                       85 C             -40 C
-=====  ===================================  =========  ===============  ===============
-VDDO   LO drivers                           130 ohm    1.927 V          1.582 V
-VDDL   clock gate, ring, NOR3, SCLK buffer  950 ohm    1.824 V          1.508 V
-VDDS   sequencer                            8.9 kohm   see doc/seq.rst  see doc/seq.rst
-=====  ===================================  =========  ===============  ===============
+=====  ==========================================  =========  ===============  ===============
+Rail   Feeds                                       Feed       ff, 1.98 V       ss, 1.62 V
+                                                              85 C             -40 C
+=====  ==========================================  =========  ===============  ===============
+VDDO   LO drivers, clock gate, SLEEP inverter,     65 ohm     1.927 V          1.570 V
+       SCLK buffer
+VDDL   ring, NOR3                                  950 ohm    1.917 V          1.562 V
+VDDS   sequencer                                   8.9 kohm   see doc/seq.rst  see doc/seq.rst
+=====  ==========================================  =========  ===============  ===============
 
 The rail voltages are the mean over one LO period in a burst, from
 benches/blocks/logen.sp. The drop is the logic's own current through the feed,
 so the rails return to VDD when the logic stops drawing current in
-power-down. The LO drivers get the smallest drop because the LO high level
-is the switch gate drive of the core, which matters at ss. Their drop covers
-the LO line's own overshoot.
+power-down. The LO drivers get a small drop because the LO high level is the
+switch gate drive of the core, which matters at ss. Their drop covers the LO
+line's own overshoot at ff, 85 C.
+
+The clock gate moved to VDDO with the retiming drivers, so VDDO carries about
+2.5 times its former current. Its feed went from two 260 ohm units to four,
+which keeps its level at ss, -40 C within 12 mV of the former 1.582 V. VDDL
+now feeds only the ring and the NORs, and its drop at ff fell from 0.16 V to
+63 mV.
 
 The rail cell also holds the PD filter of the sequencer (9.7 kohm and
 0.4 pF), described in doc/seq.rst.
@@ -111,15 +131,27 @@ Sizing
   slower than a fall through an equal nmos, and how much slower follows
   temperature and the resistor corner. A 9 um nmos slows the fall toward the
   rise, so both edges follow the corners alike. Over nine runs of the block
-  bench (tt; the four crossings; ss, 1.62 V, 85 C with low and with high
-  resistors and capacitors; ff, 1.98 V with low ones at 85 C and at -40 C)
-  the duty error spanned 41 ps with 14.5 um and 25 ps with 9 um (50 ps time
-  steps, rotated NORs in both).
-- Driver NAND 3.6 um nmos in series and 6.5 um pmos. The series nmos set
-  where the duty error is centred: in the same nine runs 3.4 um moved it
-  about 8 ps down and 3.8 um about 6 ps up. The NAND's pmos moves it far
-  more, some 25 ps a micrometre, through the threshold that the slow Q edge
-  crosses, and stays at 6.5 um.
+  bench the duty error spanned 41 ps with 14.5 um and 25 ps with 9 um (the
+  NAND drivers, 50 ps time steps, rotated NORs in both).
+- Retiming nmos pair 8 um (GCLK) over 8 um (data), pmos pair 18.5 um
+  (GCLKB) over 18.5 um (data). The clock devices set every edge, so they are sized for
+  area against mismatch. The data devices are on long before the edge and
+  are as wide as the clock devices, so their mismatch barely moves it.
+- The pmos pair sets where the duty error is centred. A rising LO edge passes
+  one more stage (the GCLK buffer) than a falling one, and the pmos pair makes
+  up for it. On the block bench into the extracted core, nominal devices,
+  18 um gave +4 and +13 ps of duty error at tt and ss, -40 C, and 20 um gave
+  -9 and -14 ps. The pair is 18.5 um.
+- Data buffer 1 um nmos and 2 um pmos, master latch at minimum size. They
+  only have to settle within a clock.
+- Keeper 0.42 um wide and 1 um long, so it holds x while GCLK is low and
+  barely slows the clocked edge.
+- Clock gate NAND 24 um nmos in series and 32 um pmos, GCLK buffer 20 um
+  nmos and 40 um pmos. GCLK carries seven flops and six drivers (80 um of
+  gate) and GCLKB six 18.5 um pmos and the buffer (176 um of gate). The NAND
+  pmos must bring GCLKB past the buffer's threshold within half a clock at
+  ss, -40 C. The pmos that holds the NAND's stack node at VDD while asleep
+  is 3 um, against the SLEEPB edge that the 24 um enable nmos couples in.
 - Flop output inverter 1.3 um nmos and 2 um pmos, so Q rises and falls in
   about the same time into some 25 fF.
 - Slave transmission gate 0.65 um nmos and 1.3 um pmos, master transmission
@@ -134,75 +166,156 @@ All runs use the real LO load (one nfet_01v8 W=120 L=0.15 nf=12 gate with
 source and drain at 0.25 V, plus 150 fF of wire), the rail cell, CLK from 0 to
 VDD with 100 ps edges through 50 ohm, and 20 fF on SCLK. Edges are 10 to
 90 %, and skew and duty are taken at VDD/2 against LO0 and against two clock
-periods. Every figure is from the schematic, by benches/blocks/logen.sp (10 ps
-time steps) at tt as it stands and at the other corners through
-``benches/crossings.py``'s adapt, which changes its library section,
-temperature and vdd, measured 65 ns after the start when the rails have
-settled. The ss columns have high resistors and capacitors, the ff column low
-ones.
+periods. Every figure is from the schematic with nominal devices, by
+benches/blocks/logen.sp (10 ps time steps) at tt as it stands and at the other
+corners through ``benches/crossings.py``'s adapt, which changes its library
+section, temperature and vdd, measured 65 ns after the start when the rails
+have settled. The ss columns have high resistors and capacitors, the ff
+column low ones.
 
 =============================  =============  ===============  ==============  ===============
 Figure                         tt, 1.8 V      ss, 1.62 V       ss, 1.62 V      ff, 1.98 V
                                27 C           -40 C            85 C            85 C
 =============================  =============  ===============  ==============  ===============
-LO rise time (ps)              186 - 187      279 - 280        246 - 247       164
-LO fall time (ps)              152            177 - 178        201             150
-Skew, rising edges (ps)        1.3            1.9              1.4             1.0
-Skew, falling edges (ps)       1.0            1.1              1.2             1.0
-Duty error (ps)                3.7 to 5.6     -9.2 to -5.1     -15.0 to -12.7  10.8 to 12.6
-LO above VDD (mV)              1.0            1.6              -4.5            -0.9
-LO below VSS (mV)              19.3           25.5             18.6            15.9
-Supply power (mW)              0.88           0.69             0.70            1.12
+LO rise time (ps)              185            285 - 286        240             163
+LO fall time (ps)              161            189              214             156
+Skew, rising edges (ps)        0.14           0.34             0.18            0.16
+Skew, falling edges (ps)       0.03           0.21             0.09            0.01
+Duty error (ps)                6.7 to 6.8     -0.7 to 0.0      3.4 to 3.8      2.9 to 3.0
+LO above VDD (mV)              -3.0           -3.0             -9.5            -2.6
+LO below VSS (mV)              25.3           29.9             25.9            19.4
+Supply power (mW)              1.57           1.22             1.26            1.97
 =============================  =============  ===============  ==============  ===============
 
 Skew is the largest deviation of any phase from its ideal position. A
 negative "LO above VDD" means the LO high level stays below VDD. The LO line
-overshoots its own rail by 42 to 46 mV, at the start of its fall, when the
-NAND's rising output couples through the output pair before the 9 um nmos
-takes over. That is about as much as the rail sits below VDD (43 to 46 mV),
-so at ff the LO peak comes within 1 mV of VDD.
+overshoots its own rail by about 45 to 55 mV at the start of its fall, when
+x rises and couples through the output pair before the 9 um nmos takes over.
 
-Over the nine runs of the sizing notes and eleven more (tt at -40 C and
-85 C; ss with high resistors at 27 C and at 1.98 V at both temperature ends;
-ff with high resistors, 1.98 V, -40 C and with low ones, 1.62 V, -40 C; sf
-at 1.62 V, 85 C and at 1.98 V, -40 C; fs at 1.62 V, -40 C and at 1.98 V,
-85 C), each run through adapt with its corner added to the table of
-crossings, all at 10 ps steps, the largest
-skew is 2.7 ps (ss, 1.62 V, -40 C, low resistors) and the duty error lies
-between -15.0 ps (ss, 1.62 V, 85 C, high resistors) and +16.9 ps (fs, 1.98 V,
-85 C). With 95 fF or 200 fF of wire in place of 150 fF the nine runs of the
-sizing notes give at most 2.8 ps of skew and duty errors within -15.1 and
-+13.4 ps.
+At the other crossings of the crossings notes and at ff, 1.98 V, -40 C with
+low resistors, the skew stays under 0.2 ps and the duty error between -0.5
+and +2.2 ps. Three of them put the LO peak above VDD: 9.9 mV at ss, 1.62 V,
+-40 C with low resistors, 3.0 mV at ff, 1.62 V, 85 C with low resistors,
+and 4.6 mV at ff, 1.98 V, -40 C with low resistors, which is 1.985 V. The twenty corners of the former drivers'
+sizing notes were not run again.
 
-In the whole circuit the burst bench holds the budgets as own rows
-(``lo_skew``, ``lo_duty``), each line read at half its own high level over
-the eight LO periods of the spectrum window. The ``.ci/run`` pass of commit
-4f09b42 (extracted core, no mismatch) gives a skew of 1.72, 3.54, 2.79 and
-1.80 ps and a largest duty error of 4.90, 9.43, 14.30 and 12.75 ps at tt,
-ss -40 C, ss 85 C and ff.
+Edge timing under mismatch
+--------------------------
+
+Every LO edge used to come from its own flop and driver: the flop's local
+clock inverter, slave gate and Q inverter, then the driver NAND and the output
+stage. Those devices are small, so their mismatch moved each edge by its own
+amount. The block bench ``benches/logen_edges.sp`` measures it. It clocks
+logen with its rail cell at 480 MHz from 0 to VDD with 100 ps edges through
+50 ohm, and loads the LO lines with the extracted core itself
+(``build/extracted/core_merged.spice``), statically biased (VB from 208 uA
+into two diodes, baseband at 1.25 V, drains at VDD, mid-scale codes). Each LO
+line then sees its own switch gate, its own wire with its coupling to the
+neighbouring lines, to BB5 or to VDD, and switch nodes that move as they do
+in a burst. A lumped switch and wire estimate would lose the neighbours.
+The whole core about doubles the run (45 s against 22 s at tt with nominal
+devices), so a corner with two samples takes about 2 CPU-minutes.
+``benches/logen_edges_post.py`` reads each line at half its own high
+level over two LO periods from 65 ns and prints ``lo_offset_ps``, the
+largest rising or falling edge offset against LO0, and ``lo_duty_ps``, the
+largest duty error of either sign. The project's row ``logen_skew`` holds
+the offset to 10 ps at tt, ss and ff on two fixed samples. Its
+configuration simulates the schematic until the layout is drawn, and an
+extracted logen drops into the same bench.
+
+Before the change the spread was far over the budget. Runs of
+``signoff sim signoff/logen.toml logen_edges --corner C --samples 4 -j 3``
+on the schematic:
+
+==========  ==========================  ==========================
+Corner      lo_offset_ps, samples 1-4   lo_duty_ps, samples 1-4
+==========  ==========================  ==========================
+tt          26.2, 16.2, 25.8, 19.9      13.4, 10.7, 19.6, 10.3
+ss, -40 C   62.5, 35.6, 64.8, 50.7      36.4, 28.5, 46.6, 41.2
+ff, 85 C    17.2, 10.0, 17.7, 11.9      14.5, 12.3, 14.6, 12.0
+==========  ==========================  ==========================
+
+With nominal devices the same bench read 2.0 ps at tt. To find the stages
+that set the spread, we ran two samples again with every stage node saved
+and took each stage's delay from one node's mid-rail crossing to the next's.
+The table gives the standard deviation of each stage delay over the six
+phases:
+
+=======================================  ==============  ==============  ==============  ==============
+Stage                                    tt, sample 1    tt, sample 1    ss, sample 3    ss, sample 3
+                                         rising LO       falling LO      rising LO       falling LO
+=======================================  ==============  ==============  ==============  ==============
+GCLK to slave node (clock inverter,      4.6 ps          3.9 ps          13.2 ps         9.9 ps
+slave gate, master inverter)
+Slave node to Q (Q inverter)             1.9 ps          2.8 ps          5.7 ps          2.5 ps
+Q to x (driver NAND)                     1.7 ps          0.8 ps          3.3 ps          4.5 ps
+x to LO (output stage)                   0.5 ps          0.7 ps          1.7 ps          1.8 ps
+Whole path                               5.6 ps          2.7 ps          20.7 ps         10.4 ps
+=======================================  ==============  ==============  ==============  ==============
+
+The flop's clock path and slave set most of it, then the Q inverter and the
+NAND. The output stage, with its 9 um and 37 um devices, adds under 2 ps.
+
+Two fixes were weighed. Sizing the flop's clock-to-Q path and the NAND for a
+five times smaller spread takes about 25 times their gate area. We estimated
+it from the netlists and did not simulate it. Retiming moves the edge to one
+large clock device in each driver, fed by data that settled a clock earlier,
+so the six flops set no edge at all. We built and ran the retiming drivers.
+
+=================================  ===================  ===================================  ===========  ===========================
+Candidate                          Gate area of logen   Gate on the gated clocks             Power, tt    lo_offset_ps, two samples
+=================================  ===================  ===================================  ===========  ===========================
+Before (flops set the edges)       92 um2               27 um (GCLK)                         0.88 mW      tt 26.2, 16.2; ss 62.5,
+                                                                                                          35.6; ff 17.2, 10.0
+Flop path and NAND 25 times the    about 650 um2,       about 460 um on GCLK and 240 um on   about 3 mW,  not run
+area                               estimate             the flops' own inverted clocks,      estimate
+                                                        estimate
+Retiming drivers (chosen)          152 um2              80 um (GCLK), 176 um (GCLKB)         1.57 mW      tt 2.18, 1.64; ss 6.05,
+                                                                                                          3.17; ff 1.65, 1.53
+=================================  ===================  ===================================  ===========  ===========================
+
+The retiming figures are from ``signoff run signoff/logen.toml`` (schematic of
+logen, extracted core as the load), with duty errors of 3.7 and
+3.2 ps at tt, 7.8 and 7.2 ps at ss and 3.7 and 3.5 ps at ff on the same
+samples. At ss, -40 C the offset fell 10.3 and 11.2 times on the same two
+samples. The run took 6.2 CPU-minutes for its six samples. With nominal
+devices the same bench reads 1.0, 1.4 and 1.0 ps of offset and 2.0, 4.9 and
+3.1 ps of duty error at tt, ss and ff (``signoff sim signoff/logen.toml
+logen_edges --corner C --samples 0``). Power is from benches/blocks/logen.sp at tt. The sized flop path
+would have loaded GCLK with about 17 times its former gate and brought the
+block near its 3 mW budget, and it still leaves the ring's own spread in the
+edge, only smaller.
 
 Other figures:
 
-==============================================================  ================  ==================================
+==============================================================  ================  ==========================================
 Figure                                                          Value             Deck
-==============================================================  ================  ==================================
-Clocks to a legal LO at tt from 000000, 111111, 101010, 011100  2, 4, 5, 3        benches/blocks/logen_recover.sp
-The same at ss, 1.62 V, -40 C                                   2, 4, 5, 3        benches/blocks/logen_recover.sp
-Power-down current, CLK running, ff, 1.98 V, 85 C               0.030 uA          benches/blocks/logen_sleep.sp
-Highest LO in power-down, same run                              1.0 uV            benches/blocks/logen_sleep.sp
-Clocks to a legal LO after SLEEP falls, from 101101, tt         4                 benches/blocks/logen_wake.sp
-First gated edge after SLEEP falls with CLK high                0.70 ns           benches/blocks/logen_wake.sp
-Largest terminal pair with the sequencer, ff, 1.98 V, 85 C      2.088 V           benches/blocks/logic_stress.sp
-==============================================================  ================  ==================================
+==============================================================  ================  ==========================================
+Clocks to a legal LO at tt from 000000, 111111, 101010, 011100  3, 5, 6, 4        benches/blocks/logen_recover.sp
+The same at ss, 1.62 V, -40 C                                   3, 5, 6, 4        benches/blocks/logen_recover.sp
+Power-down current, CLK running, ff, 1.98 V, 85 C               0.077 uA          benches/blocks/logen_sleep.sp
+The same with CLK held low                                      0.005 uA          benches/blocks/logen_sleep.sp, CLK at 0 V
+Highest LO in power-down, CLK running                           65 uV             benches/blocks/logen_sleep.sp
+Clocks to a legal LO after SLEEP falls, from 101101, tt         5                 benches/blocks/logen_wake.sp
+First gated edge after SLEEP falls with CLK high                0.38 ns           benches/blocks/logen_wake.sp
+Largest terminal pair, logen from VDD, ff, 1.98 V, 85 C          2.149 V           benches/blocks/logen_stress.sp
+Largest terminal pair with the sequencer, ff, 1.98 V, 85 C      2.136 V           benches/blocks/logic_stress.sp
+==============================================================  ================  ==========================================
 
-The recovery, sleep and wake decks run logen from one rail at VDD. The
-power-down current is the mean over ten clock periods, so the charge that
-CLK couples in and out of the gate cancels. The stress deck's largest pair
-comes at the first clock edge after its forced start, with the rails still at
-VDD (slave node of the fifth flop, 2.4 ns). In the whole-circuit burst at ff
-the largest pair inside logen is 2.029 V, in the clock gate at wake-up. The
-stress figures of the whole circuit are in the attempt records
-(doc/attempts).
+The recovery, sleep and wake decks run logen from one rail at VDD. Each
+recovery count is one clock longer than with the former drivers, because the
+retiming stage passes the ring's state a clock later. The power-down current
+is the mean over ten clock periods, so the charge that CLK couples in and out
+of the gate cancels. With CLK held low the leakage alone is 0.005 uA, so most
+of the 0.077 uA comes with the running clock, through the clock gate's larger
+devices. The former generator read 0.030 uA.
+
+Both stress figures are from benches/stress.py on the decks' raw files. In
+both the worst pair is a retiming stage's clock nmos once the clock has
+stopped (see Open problems). The former generator read 2.088 V with the
+sequencer, at the first clock edge after the forced start. With the sequencer
+GCLKB also rises to about 2.11 V in power-down, because the running CLK
+couples through the NAND's 24 and 32 um clock devices against its 1 um hold.
 
 Starting from a legal state
 ---------------------------
@@ -222,8 +335,11 @@ xlogen.q6          0        xlogen.xff6.a      0
 =================  =======  =================  =======
 
 The ``a`` nodes are the master latches, which are open while CLK is low and
-must agree with the D of each stage. At the first rising edge LO0 falls and LO2
-rises.
+must agree with the D of each stage. Each driver's node x is the inverse of
+its LO line, so ``xlogen.xdrv0.x`` and ``xlogen.xdrv1.x`` start at 0 and the
+other four at VDD. Without them the operating point can leave a driver's
+keeper half-way until the first clock edge. At the first rising edge LO0
+falls and LO2 rises.
 
 Design failures
 ---------------
@@ -300,15 +416,70 @@ the edge crossings moved by up to 6 ps: LO2 at ff, 1.98 V, -40 C with high
 resistors read 5.8 ps of skew, and 1.1 ps at 5 ps steps. The bench now runs
 at 10 ps steps.
 
+**LO edges set by the ring's own flops.** Under mismatch the block bench read
+16.2 to 26.2 ps of edge offset at tt and 35.6 to 64.8 ps at ss, -40 C, against
+the 10 ps budget, although nominal devices gave 2.0 ps. Each edge came from
+its own flop and driver, built from 0.42 to 2 um devices. The drivers now
+retime every edge from the shared clock through one 8 um nmos or 19 um pmos
+each, and the offset fell to 1.5 to 6.1 ps.
+
+**Inverted clock one stage late.** The first retiming drivers took GCLKB from
+a 6 um inverter after GCLK, and every LO line stayed high 184 ps too long at
+tt: its fall started one slow stage after the edge that starts its rise. GCLKB
+is now the clock gate's NAND itself, one stage ahead of GCLK, and the pmos
+pair is sized to make up the difference.
+
+**Clock stopped by a weak NAND pmos.** With an 8 um NAND pmos driving GCLKB
+at ss, -40 C, GCLKB rose to only 0.5 to 1 V in half a clock. GCLK never fell,
+the ring stopped and every LO line read flat. The NAND pmos is now 32 um.
+
+**Ring rail pulled down by the clock gate.** With the larger clock gate still
+on VDDL, its charge every edge pulled VDDL to 1.31 V at ss, -40 C, and the
+ring lost its state. The clock gate and the SLEEP inverter now run from VDDO
+with the drivers, and the VDDO feed went from 130 to 65 ohm, which holds the
+drivers' rail within 12 mV of its former level at ss.
+
+**Duty error from the clock pmos head start.** While GCLKB still swung only
+to VDDL, the retiming pmos saw 0.1 V of gate drive while it should have been
+off, and with a 12 um pmos pair LO fell 78 ps early at tt. Once the clock
+gate ran from VDDO the same pmos pair made LO fall 85 ps late, 160 ps at ss.
+We sized the pair by the nominal duty error at tt and at ss, -40 C on the
+block bench (18.5 um).
+
+**Stack nodes kicked past the rails.** The clock gate's stack node took its
+enable nmos to 2.35 V at power-down entry at ff in
+benches/blocks/logen_stress.sp, with a minimum hold pmos against a 24 um nmos.
+A 3 um hold brought it to 2.133 V, level with the ring's own flops in the same
+deck. The retiming stage has the same kind of node between its clock and data
+nmos, which the last clock edge before sleep leaves at -0.17 V with x at VDD
+(2.149 V across the clock nmos in that deck). We tried three holds on it and
+on the pmos pair's node. A pmos on GCLK was still on while the pmos pair
+switched and widened the offset at ss, -40 C from 6.05 and 3.17 ps to 7.32
+and 3.93 ps. An nmos to VDD on GCLKB put a VSS-bodied device on a node that
+rises to 2.18 V. An nmos to VSS on GCLKB raised the power-down current to
+0.30 uA, because the off clock nmos then leaks across the full supply. None of
+them is kept, and the kick stays an open problem.
+
 Open problems
 -------------
 
 - The rails are at VDD when the logic wakes up, so the first edges after PD
   falls still overshoot VDD by some 20 mV at ff (see doc/attempts).
-- At ff the LO peak comes within 1 mV of VDD on the block bench; the
-  whole-circuit stress figure at ff is in the attempt records of stress_1v8.
-- Under mismatch the LO edges move more than the budget allows: the trim
-  run at tt reads rising-edge offsets of up to 15.6 ps (sample 1) and
-  13.3 ps (sample 2), against 31 ps and 8 ps before this generator's rework.
-  The budget is a nominal one; the rejection row, which takes the mismatch
-  share, is met on both samples.
+- At ff, 1.98 V, -40 C with low resistors the LO peak is 4.6 mV above VDD on
+  the block bench (1.985 V). At the ff corner of the rows (85 C) it stays
+  2.5 mV below.
+- LO is legal one clock after the ring, so the recovery from 101010 takes six
+  clocks (12.5 ns), over the architecture's 10 ns for a legal LO. A wake-up
+  from a sleeping legal ring is legal at the first edge.
+- The retiming stage's nmos stack node is left at -0.17 V by the last clock
+  edge before sleep, which puts 2.149 V across the clock nmos at ff when logen
+  runs from VDD (benches/blocks/logen_stress.sp) and 2.136 V with the rails
+  and the sequencer (benches/blocks/logic_stress.sp, 2.088 V before the
+  retiming drivers). The ring's flops reach 2.135 V in the first deck, and
+  the whole circuit's stress row already stands out of reach at 2.152 V.
+- GCLKB rises to about 2.11 V in power-down at ff while CLK keeps running.
+  A 6 um hold brought it to 2.09 V but raised the power-down current to
+  0.109 uA, so the hold stays at 1 um.
+- The mismatch row runs on the schematic of logen. Its layout must keep the
+  GCLK and GCLKB taps of the six drivers equal, because their skew now adds
+  to every LO edge one for one.
