@@ -199,6 +199,22 @@ and +2.2 ps. Three of them put the LO peak above VDD: 9.9 mV at ss, 1.62 V,
 and 4.6 mV at ff, 1.98 V, -40 C with low resistors, which is 1.985 V. The twenty corners of the former drivers'
 sizing notes were not run again.
 
+In the whole circuit the burst bench holds the budgets as own rows
+(``lo_skew``, ``lo_duty``), each line read at half its own high level over
+the eight LO periods of the spectrum window. The ``.ci/run`` pass of commit
+4f09b42 (extracted core, no mismatch, the former NAND drivers) gives a skew
+of 1.72, 3.54, 2.79 and 1.80 ps and a largest duty error of 4.90, 9.43,
+14.30 and 12.75 ps at tt, ss -40 C, ss 85 C and ff. With the retiming
+drivers one burst at tt (``signoff sim signoff/wethex.toml burst --corner tt
+--at temp=27``, extracted core, schematic of logen) reads 0.69 ps of skew and
+3.95 ps of duty error, a worst product of -43.70 dBc, 5.92 dBm of wanted
+sideband, 105.7 ns of wake-up, 47.46 mW and 1.960 V of 1.8 V device stress
+(in the core at the start of the run, not in logen). The other corners were
+not run. SCLK is still LO0 through two inverters, so the sequencer sees the
+LO as before, but every LO edge now comes about 420 ps sooner after the CLK
+edge at tt (275 ps against 695 ps from the clock source on the mismatch
+bench with nominal devices).
+
 Edge timing under mismatch
 --------------------------
 
