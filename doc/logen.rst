@@ -297,7 +297,14 @@ samples. At ss, -40 C the offset fell 10.3 and 11.2 times on the same two
 samples. The run took 6.2 CPU-minutes for its six samples. With nominal
 devices the same bench reads 1.0, 1.4 and 1.0 ps of offset and 2.0, 4.9 and
 3.1 ps of duty error at tt, ss and ff (``signoff sim signoff/logen.toml
-logen_edges --corner C --samples 0``). Power is from benches/blocks/logen.sp at tt. The sized flop path
+logen_edges --corner C --samples 0``).
+
+In the whole circuit the trim bench at tt (``signoff sim signoff/wethex.toml
+trim --corner tt --samples 2``, extracted core, schematic of logen) reads
+rising-edge offsets of at most 2.3 and 1.5 ps on its two samples, against
+15.6 and 13.3 ps with the former drivers, and a worst product after trim of
+-43.95 and -44.06 dBc (-43.89 and -42.89 dBc in the ``.ci/run`` pass of
+commit 4f09b42). Power is from benches/blocks/logen.sp at tt. The sized flop path
 would have loaded GCLK with about 17 times its former gate and brought the
 block near its 3 mW budget, and it still leaves the ring's own spread in the
 edge, only smaller.
@@ -324,7 +331,9 @@ retiming stage passes the ring's state a clock later. The power-down current
 is the mean over ten clock periods, so the charge that CLK couples in and out
 of the gate cancels. With CLK held low the leakage alone is 0.005 uA, so most
 of the 0.077 uA comes with the running clock, through the clock gate's larger
-devices. The former generator read 0.030 uA.
+devices. The former generator read 0.030 uA. The whole-circuit sleep bench
+at ff (``signoff sim signoff/wethex.toml sleep --corner ff``, extracted core)
+reads 4.714 uA against the specification's 5 uA, as before (4.715 uA).
 
 Both stress figures are from benches/stress.py on the decks' raw files. In
 both the worst pair is a retiming stage's clock nmos once the clock has
