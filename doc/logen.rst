@@ -209,8 +209,10 @@ drivers one burst at tt (``signoff sim signoff/wethex.toml burst --corner tt
 --at temp=27``, extracted core, schematic of logen) reads 0.69 ps of skew and
 3.95 ps of duty error, a worst product of -43.70 dBc, 5.92 dBm of wanted
 sideband, 105.7 ns of wake-up, 47.46 mW and 1.960 V of 1.8 V device stress
-(in the core at the start of the run, not in logen). The other corners were
-not run. SCLK is still LO0 through two inverters, so the sequencer sees the
+(in the core at the start of the run, not in logen). At ss, -40 C the burst
+reads 1.51 ps of skew, 7.81 ps of duty error, -39.89 dBc, 4.51 dBm, 157.0 ns
+and 31.50 mW (3.54 ps, 9.43 ps, -40.25 dBc, 4.53 dBm, 155.0 ns and 31.02 mW in
+that pass). The burst at ss, 85 C and at ff was not run. SCLK is still LO0 through two inverters, so the sequencer sees the
 LO as before, but every LO edge now comes about 420 ps sooner after the CLK
 edge at tt (275 ps against 695 ps from the clock source on the mismatch
 bench with nominal devices).
@@ -297,17 +299,21 @@ samples. At ss, -40 C the offset fell 10.3 and 11.2 times on the same two
 samples. The run took 6.2 CPU-minutes for its six samples. With nominal
 devices the same bench reads 1.0, 1.4 and 1.0 ps of offset and 2.0, 4.9 and
 3.1 ps of duty error at tt, ss and ff (``signoff sim signoff/logen.toml
-logen_edges --corner C --samples 0``).
+logen_edges --corner C --samples 0``). Power is from benches/blocks/logen.sp
+at tt. The sized flop path would have loaded GCLK with about 17 times its
+former gate and brought the block near its 3 mW budget, and it still leaves
+the ring's own spread in the edge, only smaller.
 
 In the whole circuit the trim bench at tt (``signoff sim signoff/wethex.toml
 trim --corner tt --samples 2``, extracted core, schematic of logen) reads
 rising-edge offsets of at most 2.3 and 1.5 ps on its two samples, against
 15.6 and 13.3 ps with the former drivers, and a worst product after trim of
 -43.95 and -44.06 dBc (-43.89 and -42.89 dBc in the ``.ci/run`` pass of
-commit 4f09b42). Power is from benches/blocks/logen.sp at tt. The sized flop path
-would have loaded GCLK with about 17 times its former gate and brought the
-block near its 3 mW budget, and it still leaves the ring's own spread in the
-edge, only smaller.
+commit 4f09b42). At ss, -40 C the same bench reads -38.66 and -41.85 dBc
+after trim, against -39.71 and -37.38 dBc in that pass, so the sample that
+was worst there gained 4.5 dB and the other lost 1.1 dB. Their worst
+products are at 10 MHz (sample 1) and 270 MHz (sample 2). These trims were
+run once each, after the last change of the drivers.
 
 Other figures:
 
