@@ -451,7 +451,7 @@ at 10 ps steps.
 16.2 to 26.2 ps of edge offset at tt and 35.6 to 64.8 ps at ss, -40 C, against
 the 10 ps budget, although nominal devices gave 2.0 ps. Each edge came from
 its own flop and driver, built from 0.42 to 2 um devices. The drivers now
-retime every edge from the shared clock through one 8 um nmos or 19 um pmos
+retime every edge from the shared clock through one 8 um nmos or 18.5 um pmos
 each, and the offset fell to 1.5 to 6.1 ps.
 
 **Inverted clock one stage late.** The first retiming drivers took GCLKB from
@@ -498,7 +498,7 @@ Open problems
   falls still overshoot VDD by some 20 mV at ff (see doc/attempts).
 - At ff, 1.98 V, -40 C with low resistors the LO peak is 4.6 mV above VDD on
   the block bench (1.985 V). At the ff corner of the rows (85 C) it stays
-  2.5 mV below.
+  2.6 mV below.
 - LO is legal one clock after the ring, so the recovery from 101010 takes six
   clocks (12.5 ns), over the architecture's 10 ns for a legal LO. A wake-up
   from a sleeping legal ring is legal at the first edge.
@@ -509,8 +509,9 @@ Open problems
   retiming drivers). The ring's flops reach 2.135 V in the first deck, and
   the whole circuit's stress row already stands out of reach at 2.152 V.
 - GCLKB rises to about 2.11 V in power-down at ff while CLK keeps running.
-  A 6 um hold brought it to 2.09 V but raised the power-down current to
-  0.109 uA, so the hold stays at 1 um.
+  With 6 um holds on GCLKB and on the NAND's stack node it reached 2.09 V,
+  but the block's power-down current rose to 0.109 uA, so the GCLKB hold
+  stays at 1 um.
 - The mismatch row runs on the schematic of logen. Its layout must keep the
   GCLK and GCLKB taps of the six drivers equal, because their skew now adds
   to every LO edge one for one.
