@@ -47,7 +47,8 @@ build/kit/%.spice: benches/kit.py
 
 # LAYOUT
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-layout: build/layout/core.gds build/lvs/core.spice build/extracted/core_merged.spice
+layout: build/layout/core.gds build/lvs/core.spice build/extracted/core_merged.spice \
+	build/layout/logen.gds build/lvs/logen.spice build/extracted/logen_merged.spice
 
 build/layout/core.gds: layout/core.tcl
 	@mkdir -p build/layout
@@ -56,15 +57,29 @@ build/layout/core.gds: layout/core.tcl
 	@! grep -iE "error|spacing:|must be at least" build/layout/core.log
 	@test -s $@
 
-# committed plot of the layout; needs the klayout Python module
-layout-plot: build/layout/core.gds
+build/layout/logen.gds: layout/logen.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/logen.tcl < /dev/null > logen.log 2>&1
+	@grep -E "^logen:" build/layout/logen.log
+	@! grep -iE "error|spacing:|must be at least" build/layout/logen.log
+	@test -s $@
+
+# committed plots of the layouts; need the klayout Python module
+layout-plot: build/layout/core.gds build/layout/logen.gds
 	$${PYTHON_EXE:-python3} layout/plot.py build/layout/core.gds doc/plots/core_layout.png 1000
+	$${PYTHON_EXE:-python3} layout/plot.py build/layout/logen.gds doc/plots/logen_layout.png 1000
 
 # The LVS schematic is the core without the estimated wire and well capacitors.
 build/lvs/core.spice: spice/core.spice build/xschem/path.spice build/xschem/dac.spice build/xschem/cascode.spice build/xschem/damper.spice
 	@mkdir -p build/lvs
 	cat build/xschem/path.spice build/xschem/dac.spice build/xschem/cascode.spice build/xschem/damper.spice > $@
 	grep -v -i -E '^c(wire|well)_' spice/core.spice >> $@
+
+# The LVS schematic of the LO generator is its SPICE level without the gated-clock estimate.
+build/lvs/logen.spice: spice/logen.spice build/xschem/flop.spice build/xschem/nor3.spice build/xschem/inv.spice build/xschem/clkgate.spice build/xschem/lodrv.spice
+	@mkdir -p build/lvs
+	cat build/xschem/flop.spice build/xschem/nor3.spice build/xschem/inv.spice build/xschem/clkgate.spice build/xschem/lodrv.spice > $@
+	grep -v -i -E '^cgclk ' spice/logen.spice >> $@
 
 # Magic writes one device a finger; the simulated netlist has the fingers merged.
 # Magic's netlist comes from a copy of the configuration without the extracted key,
@@ -74,6 +89,12 @@ build/extracted/core_merged.spice: build/layout/core.gds build/lvs/core.spice la
 	signoff extract build/lvs/core_magic.toml core
 	grep -q 'extracted by Magic' build/extracted/core.spice
 	python3 layout/merge_fingers.py build/extracted/core.spice $@
+
+build/extracted/logen_merged.spice: build/layout/logen.gds build/lvs/logen.spice layout/merge_fingers.py signoff/logen.toml
+	grep -v '^extracted' signoff/logen.toml > build/lvs/logen_magic.toml
+	signoff extract build/lvs/logen_magic.toml logen
+	grep -q 'extracted by Magic' build/extracted/logen.spice
+	python3 layout/merge_fingers.py build/extracted/logen.spice $@
 
 # TESTS
 unit:
