@@ -50,26 +50,27 @@ set lodrv(M6) {37 8}
 set lodrv(M7) 1                 ;# holds the stack node while asleep
 
 # DEVICES
-# name, type, drain, gate, source; the body is VSS or VDD of the leaf.
+# name, type, drain, gate, source; the body is VSS or VDD of the leaf. Each leaf's nmos and
+# pmos devices are drawn in this order in two rows, so a pair of lines shares a column.
 set devices(flop) {
     M1 n ckb CLK VSS
     M3 n a ckb D
+    M9 n a CLK fa
     M5 n b a VSS
     M7 n fa b VSS
-    M9 n a CLK fa
     M11 n c CLK b
     M17 n c ckb fc
-    M15 n fc Q VSS
     M13 n Q c VSS
+    M15 n fc Q VSS
     M2 p ckb CLK VDD
     M4 p a CLK D
+    M10 p a ckb fa
     M6 p b a VDD
     M8 p fa b VDD
-    M10 p a ckb fa
     M12 p c ckb b
     M18 p c CLK fc
-    M16 p fc Q VDD
     M14 p Q c VDD
+    M16 p fc Q VDD
 }
 set devices(nor3) {
     M1 n Y A VSS
@@ -96,19 +97,19 @@ set devices(lodrv) {
     M4 n m SLEEPB VSS
     M3 n x Q m
     M5 n LO x VSS
+    M7 p m SLEEPB VDD
     M2 p x SLEEPB VDD
     M1 p x Q VDD
-    M7 p m SLEEPB VDD
     M6 p LO x VDD
 }
 
 # FLOORPLAN
 set track_pitch 1.0             ;# cell channels
-set bundle_pitch 1.0            ;# Q bundle
+set bundle_pitch 2.0            ;# Q bundle, wide to keep each Q's coupling low
 set bus_pitch 1.4               ;# LO bus, as the core's LO lines
 set bus_width 0.6
-set group_gap 2.0               ;# nmos group to pmos group
-set grid 3.0                    ;# upper row risers on it, lower row risers half a step off
+set riser_pitch 0.9             ;# metal 4 risers, 0.6 wide
+set grid 1.8                    ;# upper risers on it, lower risers half a step off
 
 # GRID AND PAINT
 # Magic's own snap command is used by the generators, so the grid procedure has another name.
@@ -209,13 +210,18 @@ proc right {g} {return [expr {[dict get $g x] + [dict get $g width]}]}
 proc top {g} {return [expr {[dict get $g y] + [dict get $g height]}]}
 
 # TRANSISTOR
-# Every terminal ends in a metal 2 stub, returned as {x y net}, that the cell carries up to
-# its channel line. A single finger has its contacts outside the strips; split devices join
-# their sources low and their drains high in metal 2, so the source stub on strip 0 passes
-# beside the drain bar, and the gate stub rises from the top gate bar over strip 2.
-proc fet {type x y size drain gate source contacts} {
+# Every terminal ends in a metal 2 stub, returned as {x y net}, that the cell carries to
+# its channel line, up from the nmos row and down from the pmos row (dir 1 or -1). A single
+# finger has its contacts outside the strips. Split devices join their sources far from the
+# channel and their drains near it in metal 2, so the source stub on strip 0 passes beside
+# the drain bar, and the gate stub leaves the near gate bar over strip 2.
+proc fet {type x y size drain gate source contacts dir} {
     lassign [fingers $size] w nf wf
     set g [device $type $x $y $wf $nf $contacts]
+    set top_bar [list [top_pad $g] [expr {[top_pad $g] + 0.26}]]
+    set bottom_bar [list [expr {[bottom_pad $g] - 0.26}] [bottom_pad $g]]
+    lassign [expr {$dir > 0 ? $top_bar : $bottom_bar}] gy0 gy1
+    set ygate [expr {($gy0 + $gy1) / 2}]
     if {$nf == 1} {
         set ys [expr {[diff_bottom $g] + $wf / 2.0}]
         set xs [expr {[strip_x $g 0] - 0.24}]
@@ -223,16 +229,17 @@ proc fet {type x y size drain gate source contacts} {
         set xg [gate_x $g 0]
         via1 $xs $ys
         via1 $xd $ys
-        # the unused bottom gate pad alone is under the metal 1 minimum area
-        rect m1 [expr {$xg - 0.2}] [expr {[bottom_pad $g] - 0.26}] [expr {$xg + 0.2}] [bottom_pad $g]
-        setbox [expr {$xg - 0.13}] [top_pad $g] [expr {$xg + 0.13}] [expr {[top_pad $g] + 0.26}]
+        # the unused gate pad alone is under the metal 1 minimum area
+        lassign [expr {$dir > 0 ? $bottom_bar : $top_bar}] py0 py1
+        rect m1 [expr {$xg - 0.2}] $py0 [expr {$xg + 0.2}] $py1
+        setbox [expr {$xg - 0.13}] $gy0 [expr {$xg + 0.13}] $gy1
         sky130::via1_draw
-        return [list $g [list [list $xs $ys $source] [list $xg [expr {[top_pad $g] + 0.13}] $gate] [list $xd $ys $drain]]]
+        return [list $g [list [list $xs $ys $source] [list $xg $ygate $gate] [list $xd $ys $drain]]]
     }
     if {$wf < 1.0} {error "fingers of $wf um are too narrow for two bars"}
-    set ylow [expr {[diff_bottom $g] + 0.25 * $wf}]
-    set yhigh [expr {[diff_bottom $g] + 0.75 * $wf}]
-    foreach first {0 1} ybar [list $ylow $yhigh] {
+    set ynear [expr {[diff_bottom $g] + ($dir > 0 ? 0.75 : 0.25) * $wf}]
+    set yfar [expr {[diff_bottom $g] + ($dir > 0 ? 0.25 : 0.75) * $wf}]
+    foreach first {0 1} ybar [list $yfar $ynear] {
         set last [expr {$nf - (($nf - $first) % 2)}]
         for {set j $first} {$j <= $last} {incr j 2} {via1 [strip_x $g $j] $ybar}
         if {$last > $first} {
@@ -241,10 +248,10 @@ proc fet {type x y size drain gate source contacts} {
     }
     gate_bars $g
     set xg [strip_x $g 2]
-    setbox [expr {$xg - 0.13}] [top_pad $g] [expr {$xg + 0.13}] [expr {[top_pad $g] + 0.26}]
+    rect m1 [dict get $g x] $gy0 [expr {$xg + 0.18}] $gy1
+    setbox [expr {$xg - 0.13}] $gy0 [expr {$xg + 0.13}] $gy1
     sky130::via1_draw
-    return [list $g [list [list [strip_x $g 0] $ylow $source] [list $xg [expr {[top_pad $g] + 0.13}] $gate] \
-        [list [strip_x $g 1] $yhigh $drain]]]
+    return [list $g [list [list [strip_x $g 0] $yfar $source] [list $xg $ygate $gate] [list [strip_x $g 1] $ynear $drain]]]
 }
 
 # Gate pads joined by metal 1 above and below the fingers, and the two rows joined over the
@@ -265,10 +272,10 @@ proc gate_bars {g} {
     rect m1 $x0 [expr {$ybottom - 0.26}] [expr {$x0 + 0.17}] [expr {$ytop + 0.26}]
 }
 
-# Guard ring of the last device in a group to a body stub beside it.
-proc body_stub {g net} {
+# Guard ring of the last device in a row to a body stub beside it, on the channel side.
+proc body_stub {g net dir} {
     set xr [expr {[right $g] + 0.35}]
-    set yr [expr {[top $g] - 0.5}]
+    set yr [expr {$dir > 0 ? [top $g] - 0.5 : [dict get $g y] + 0.5}]
     mcon [right $g] $yr
     rect m1 [right $g] [expr {$yr - 0.115}] [expr {$xr + 0.13}] [expr {$yr + 0.115}]
     via1 $xr $yr
@@ -329,7 +336,8 @@ proc check_spacing {} {
         for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
             lassign [lindex $all $j] layer2 net2 u0 u1 v0 v1
             if {$layer ne $layer2 || $net eq $net2} continue
-            if {$u0 < $x1 + 0.3 && $x0 < $u1 + 0.3 && $v0 < $y1 + 0.3 && $y0 < $v1 + 0.3} {
+            set gap 0.2999
+            if {$u0 < $x1 + $gap && $x0 < $u1 + $gap && $v0 < $y1 + $gap && $y0 < $v1 + $gap} {
                 puts stderr "spacing: $net and $net2 on $layer at $x0 $y0"
                 incr errors
             }
@@ -339,9 +347,11 @@ proc check_spacing {} {
 }
 
 # CELLS
-# A cell is one or more leaves in a row: their nmos devices abut in one group, then their
-# pmos devices in another, with the channel of metal 3 lines above. Nets are the leaf's
-# ports through its map, or internal nets named after the instance.
+# A cell is one or more leaves: their nmos devices abut in a row at the bottom and their
+# pmos devices in a row at the top. The channel between them has two halves of metal 3
+# lines, the lower one fed from the nmos row and the upper one from the pmos row, so stubs
+# of the two rows never meet. A net in both halves is joined by a metal 4 riser.
+# Nets are the leaf's ports through its map, or internal nets named after the instance.
 proc leaf {name instance map} {
     global devices
     upvar #0 $name size
@@ -357,34 +367,32 @@ proc leaf {name instance map} {
 }
 
 proc cell_width {leaves} {
-    global group_gap
-    set width(n) 0
-    set width(p) 0
+    set width(n) 0.6
+    set width(p) 0.6
     foreach d [concat {*}$leaves] {
         lassign $d type size
         set width($type) [expr {$width($type) + [ring_width $type $size]}]
     }
-    return [expr {$width(n) + $group_gap + $width(p) + 0.6}]
+    return [expr {max($width(n), $width(p))}]
 }
 
-proc row_height {leaves} {
+proc row_height {leaves type} {
     set h 0
     foreach d [concat {*}$leaves] {
-        lassign $d type size
-        set h [expr {max($h, [ring_height $type $size])}]
+        lassign $d dtype size
+        if {$dtype eq $type} {set h [expr {max($h, [ring_height $type $size])}]}
     }
     return $h
 }
 
-# Draws the devices at x0, y and returns the metal 2 stubs and the right edge. Abutting rings
+# Both rows of devices from x0, the nmos row at yn and the pmos row at yp. Abutting rings
 # share a side, which takes its contacts from the device on its right, because two rows of
-# contacts spaced for rings of unequal height would clash.
-proc cell {leaves x0 y} {
-    global group_gap
-    set stubs {}
-    set x $x0
-    foreach type {n p} {
-        set first $x
+# contacts spaced for rings of unequal height would clash. Returns the stubs of each half.
+proc devices_of {leaves x0 yn yp} {
+    set stubs(n) {}
+    set stubs(p) {}
+    foreach type {n p} y [list $yn $yp] dir {1 -1} {
+        set x $x0
         set height 0
         set group {}
         foreach d [concat {*}$leaves] {
@@ -393,47 +401,113 @@ proc cell {leaves x0 y} {
         foreach d $group {
             lassign $d dtype size drain gate source body
             set contacts [expr {$d eq [lindex $group end]}]
-            lassign [fet $type $x $y $size $drain $gate $source $contacts] g terminals
-            lappend stubs {*}$terminals
+            lassign [fet $type $x $y $size $drain $gate $source $contacts $dir] g terminals
+            lappend stubs($type) {*}$terminals
             set x [right $g]
             set height [expr {max($height, [dict get $g height])}]
         }
-        lappend stubs [body_stub $g $body]
-        # one well over the group, so devices of unequal height leave no notch in it
+        lappend stubs($type) [body_stub $g $body $dir]
+        # one well over the row, so devices of unequal height leave no notch in it
         if {$type eq "p"} {
-            rect nwell [expr {$first - 0.265}] [expr {$y - 0.265}] [expr {$x + 0.265}] [expr {$y + $height + 0.265}]
+            rect nwell [expr {$x0 - 0.265}] [expr {$y - 0.265}] [expr {$x + 0.265}] [expr {$y + $height + 0.265}]
         }
-        set x [expr {$x + $group_gap}]
     }
-    return [list $stubs [expr {$x - $group_gap + 0.6}]]
+    return [list $stubs(n) $stubs(p)]
 }
 
-# Stubs up to the channel lines; a line spans its stubs and any riser x given for its net.
-proc channel {stubs tracks ychannel {taps {}}} {
-    global track_pitch
-    set span [dict create]
-    foreach s $stubs {
-        lassign $s x y net
-        set i [lsearch -exact $tracks $net]
-        if {$i < 0} {error "net $net has no track"}
-        set yl [expr {$ychannel + $i * $track_pitch}]
-        rect m2 [expr {$x - 0.13}] $y [expr {$x + 0.13}] [expr {$yl + 0.2}]
-        via2 $x $yl
-        dict lappend span $net $x
+# Riser places: the candidate nearest the middle of the net's lines that keeps the riser
+# pitch from every other riser. A phase puts taps of the bundle on the grid (upper) or half
+# a step off it (lower); other risers take any 0.3 um step.
+proc place_riser {xs phase xlo xhi taken} {
+    global grid riser_pitch
+    set target [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
+    switch $phase {
+        upper {set step $grid; set base 0.0}
+        lower {set step $grid; set base [expr {$grid / 2}]}
+        default {set step 0.3; set base 0.0}
     }
-    foreach {net x} $taps {dict lappend span $net $x}
-    dict for {net xs} $span {
-        set i [lsearch -exact $tracks $net]
-        line $net [expr {[tcl::mathfunc::min {*}$xs] - 0.45}] [expr {[tcl::mathfunc::max {*}$xs] + 0.45}] \
-            [expr {$ychannel + $i * $track_pitch}]
+    set best {}
+    set first [expr {int(ceil(($xlo - $base) / $step))}]
+    for {set i $first} {$base + $i * $step <= $xhi} {incr i} {
+        set x [expr {$base + $i * $step}]
+        set free 1
+        foreach u $taken {
+            if {abs($x - $u) < $riser_pitch - 1e-6} {set free 0; break}
+        }
+        if {!$free} continue
+        if {$best eq "" || abs($x - $target) < abs($best - $target) - 1e-6} {set best $x}
     }
+    if {$best eq ""} {error "no room for a riser between $xlo and $xhi"}
+    return $best
 }
 
-proc track_y {tracks net ychannel} {
+# Stubs to lines and risers between the halves. Fixed nets take the first tracks of a half
+# (the row's own lines); the others share tracks left to right. Requests are
+# {net phase} or {net x}, placed first and in order; blocked holds risers passing through.
+# Returns net -> {x ylow yhigh} for every riser.
+proc channel {stubs_n stubs_p xlo xhi fixed_n fixed_p tracks_n tracks_p yn0 yp0 requests blocked} {
     global track_pitch
-    set i [lsearch -exact $tracks $net]
-    if {$i < 0} {error "net $net has no track"}
-    return [expr {$ychannel + $i * $track_pitch}]
+    foreach half {n p} stubs [list $stubs_n $stubs_p] {
+        set span($half) [dict create]
+        foreach s $stubs {
+            lassign $s x y net
+            dict lappend span($half) $net $x
+        }
+    }
+    set order {}
+    foreach r $requests {lappend order [lindex $r 0]}
+    foreach net [lsort [dict keys $span(n)]] {
+        if {[dict exists $span(p) $net] && $net ni $order} {lappend order $net}
+    }
+    set taken $blocked
+    set risers [dict create]
+    foreach net $order {
+        set xs [concat [dict get $span(n) $net] [dict get $span(p) $net]]
+        set r [lsearch -index 0 -inline $requests $net]
+        set how [expr {$r eq "" ? "any" : [lindex $r 1]}]
+        set x [expr {[string is double $how] ? $how : [place_riser $xs $how [expr {$xlo + 0.3}] [expr {$xhi - 0.3}] $taken]}]
+        lappend taken $x
+        dict set risers $net $x
+        dict lappend span(n) $net $x
+        dict lappend span(p) $net $x
+    }
+    foreach half {n p} fixed [list $fixed_n $fixed_p] limit [list $tracks_n $tracks_p] y0 [list $yn0 $yp0] \
+            sign {1 -1} stubs [list $stubs_n $stubs_p] {
+        set track [dict create]
+        set ends {}
+        foreach net $fixed {
+            dict set track $net [llength $ends]
+            lappend ends 1e9
+        }
+        set nets [lsort -real -index 1 [lmap {net xs} [dict get $span($half)] {
+            if {$net in $fixed} continue
+            list $net [expr {[tcl::mathfunc::min {*}$xs] - 0.45}] [expr {[tcl::mathfunc::max {*}$xs] + 0.45}]
+        }]]
+        foreach entry $nets {
+            lassign $entry net x0 x1
+            set i [llength $fixed]
+            while {$i < [llength $ends] && [lindex $ends $i] + 0.3 > $x0} {incr i}
+            if {$i == [llength $ends]} {lappend ends $x1} else {lset ends $i $x1}
+            dict set track $net $i
+        }
+        if {[llength $ends] > $limit} {error "the $half half needs [llength $ends] tracks, the row has $limit"}
+        dict for {net xs} [dict get $span($half)] {
+            set y [expr {$y0 + $sign * [dict get $track $net] * $track_pitch}]
+            set yline($half,$net) $y
+            line $net [expr {[tcl::mathfunc::min {*}$xs] - 0.45}] [expr {[tcl::mathfunc::max {*}$xs] + 0.45}] $y
+        }
+        foreach s $stubs {
+            lassign $s x y net
+            set yl $yline($half,$net)
+            rect m2 [expr {$x - 0.13}] [expr {min($y, $yl - 0.2)}] [expr {$x + 0.13}] [expr {max($y, $yl + 0.2)}]
+            via2 $x $yl
+        }
+    }
+    set out [dict create]
+    dict for {net x} $risers {
+        dict set out $net [list $x [expr {$yline(n,$net) - 0.25}] [expr {$yline(p,$net) + 0.25}]]
+    }
+    return $out
 }
 
 proc pitch_of {width} {
@@ -441,24 +515,31 @@ proc pitch_of {width} {
     return [expr {$grid * ceil(($width + 0.9) / $grid)}]
 }
 
+# A cell of the given leaves at x0 in a row, with any fixed lower tracks of its own after
+# the row's. Risers that the caller does not extend are drawn between the halves here.
+proc cell {leaves x0 row requests blocked keep {fixed {}}} {
+    upvar #0 $row r
+    lassign [devices_of $leaves $x0 $r(yn) $r(yp)] stubs_n stubs_p
+    set xhi [expr {$x0 + [cell_width $leaves]}]
+    set risers [channel $stubs_n $stubs_p $x0 $xhi [concat $r(fixed_n) $fixed] $r(fixed_p) $r(tracks_n) $r(tracks_p) \
+        $r(yn0) $r(yp0) $requests $blocked]
+    dict for {net spec} $risers {
+        if {$net in $keep} continue
+        lassign $spec x y0 y1
+        riser $net $x $y0 $y1
+    }
+    return $risers
+}
+
 # LEAVES OF EACH CELL
 proc flop_leaves {k d q} {
     return [list [leaf flop ff$k [dict create VDD VDD VSS VSS CLK gclk D $d Q $q]]]
 }
 
-proc flop_tracks {k d q} {
-    return [list VSS VDD gclk $d $q ff$k.ckb ff$k.a ff$k.b ff$k.fa ff$k.c ff$k.fc]
-}
-
 proc nor_leaves {j a b c out} {
-    set y nor$j.y
-    return [list [leaf nor3 nor$j [dict create VDD VDD VSS VSS A $a B $b C $c Y $y]] \
-        [leaf inv nor$j.i1 [dict create VDD VDD VSS VSS A $y Y nor$j.yb]] \
-        [leaf inv nor$j.i2 [dict create VDD VDD VSS VSS A nor$j.yb Y $out]]]
-}
-
-proc nor_tracks {j a b c out} {
-    return [list VSS VDD - $a $b $c nor$j.y nor$j.p1 nor$j.p2 nor$j.yb $out]
+    return [list [leaf inv nor$j.i2 [dict create VDD VDD VSS VSS A nor$j.yb Y $out]] \
+        [leaf inv nor$j.i1 [dict create VDD VDD VSS VSS A nor$j.y Y nor$j.yb]] \
+        [leaf nor3 nor$j [dict create VDD VDD VSS VSS A $a B $b C $c Y nor$j.y]]]
 }
 
 proc driver_leaves {k q out} {
@@ -467,16 +548,10 @@ proc driver_leaves {k q out} {
         [leaf inv buf$k.b [dict create VDD VDDO VSS VSS A buf$k.b Y $out]]]
 }
 
-proc driver_tracks {k q out} {
-    return [list VSS VDDO sleepb $q drv$k.x drv$k.m LO$k buf$k.b $out]
-}
-
 proc clock_leaves {} {
     return [list [leaf inv sleepinv [dict create VDD VDD VSS VSS A SLEEP Y sleepb]] \
         [leaf clkgate clkgate [dict create VDD VDD VSS VSS CLK CLK SLEEPB sleepb GCLK gclk]]]
 }
-
-set clock_tracks {VSS VDD gclk CLK SLEEP sleepb clkgate.nb clkgate.mid}
 
 # TOP CELL
 # The generators need a box before the first device is placed.
@@ -485,126 +560,71 @@ box values 0 0 0 0
 
 proc q {k} {return "q[expr {($k + 5) % 6 + 1}]"}
 
-# vertical plan, from the bottom edge
-set y_bus [expr {1.8}]
-set y_lower [expr {$y_bus + 7 * $bus_pitch + $bus_width / 2 + 1.8}]
-set lower_height 0
-for {set k 0} {$k < 6} {incr k} {
-    set lower_height [expr {max($lower_height, [row_height [driver_leaves $k [q [expr {$k + 1}]] x]])}]
+# ROWS
+# Each row: the nmos row at yn, its half of the channel upward from yn0, the pmos half
+# downward from yp0 and the pmos row at yp.
+proc plan_row {name y leaves fixed_n fixed_p tracks_n tracks_p} {
+    global track_pitch
+    upvar #0 $name r
+    set r(fixed_n) $fixed_n
+    set r(fixed_p) $fixed_p
+    set r(tracks_n) $tracks_n
+    set r(tracks_p) $tracks_p
+    set r(yn) $y
+    set r(yn0) [expr {$y + [row_height $leaves n] + 0.8}]
+    set r(yp0) [expr {$r(yn0) + ($tracks_n + $tracks_p - 1) * $track_pitch}]
+    set r(yp) [expr {$r(yp0) + 0.8}]
+    set r(top) [expr {$r(yp) + [row_height $leaves p]}]
+    return $r(top)
 }
-set lower_height [expr {max($lower_height, [row_height [nor_leaves 0 a b c y]])}]
-set y_lower_channel [expr {$y_lower + $lower_height + 1.0}]
-set y_bundle [expr {$y_lower_channel + 10 * $track_pitch + 1.5}]
+
+# From the bottom edge: LO bus, drivers, NORs, Q bundle, flops with the clock cell.
+set y_bus 1.8
+set y [expr {$y_bus + 7 * $bus_pitch + $bus_width / 2 + 1.8}]
+set y [plan_row drivers $y [driver_leaves 0 q x] {VSS sleepb} {VDDO} 6 4]
+set y [plan_row nors [expr {$y + 1.5}] [nor_leaves 0 a b c y] {VSS} {VDD} 4 5]
+set y_bundle [expr {$y + 2.0}]
 set bundle_bottom [expr {$y_bundle - 0.2}]
 set bundle_top [expr {$y_bundle + 7 * $bundle_pitch + 0.2}]
-set y_upper [expr {$bundle_top + 1.6}]
-set upper_height [expr {max([row_height [flop_leaves 0 d q]], [row_height [clock_leaves]])}]
-set y_upper_channel [expr {$y_upper + $upper_height + 1.0}]
-set y_top [expr {$y_upper_channel + 10 * $track_pitch + 1.0}]
+set y [plan_row flops [expr {$bundle_top + 1.8}] [concat [flop_leaves 0 d q] [clock_leaves]] {VSS gclk} {VDD} 6 6]
+set y_top [expr {$y + 1.0}]
 
-# horizontal plan: NOR cells then drivers below, flops around the clock cell above
-set x_start 6.0
-set nor_pitch [pitch_of [cell_width [nor_leaves 0 a b c y]]]
-set driver_pitch [pitch_of [cell_width [driver_leaves 0 q x]]]
-set flop_pitch [pitch_of [cell_width [flop_leaves 0 d q]]]
+# SLICES
+# Seven slices at one pitch: flop k above the NOR and the driver of its slice, with the
+# clock cell between slices 3 and 4 so the gated clock spine is fed near its middle.
+set x_start [expr {3 * $grid}]
+set slice_pitch [tcl::mathfunc::max [pitch_of [cell_width [nor_leaves 0 a b c y]]] \
+    [pitch_of [cell_width [driver_leaves 0 q x]]] [pitch_of [cell_width [flop_leaves 0 d q]]]]
 set clock_pitch [pitch_of [cell_width [clock_leaves]]]
-set x_corridor [expr {$x_start + 6 * $nor_pitch}]
-set x_drivers [expr {$x_corridor + $grid}]
-set x_right [expr {$x_drivers + 6 * $driver_pitch + 3.0}]
-# the sleepb riser drops from the clock cell through a corridor between NORs and drivers
-set clock_width [cell_width [clock_leaves]]
-set x_clock [expr {$x_corridor - $grid * floor(($clock_width - 1.5) / $grid)}]
-set x_flops [expr {$x_clock - 3 * $flop_pitch}]
-if {$x_flops < $x_start} {error "flops start left of the cells"}
+proc slice_x {k} {
+    global x_start slice_pitch clock_pitch
+    return [expr {$x_start + ($k - 1) * $slice_pitch + ($k >= 4 ? $clock_pitch : 0)}]
+}
+set x_clock [slice_x 4]
+set x_clock [expr {$x_clock - $clock_pitch}]
+set x_right [expr {[slice_x 8] + 1.0}]
 
-# RISERS OF THE Q BUNDLE
-# Taps from the upper row run from the bundle's bottom, taps from the lower row to its top,
-# so every tap crosses every track and each Q has the same set of taps.
+# Taps from the flops run from the bundle's bottom and taps from below to its top, so every
+# tap crosses every track and each Q has the same set of taps.
 set bundle_nets {VSS q1 q2 q3 q4 q5 q6 VSS}
-
-# UPPER ROW
-set order {1 2 3 clock 4 5 6 7}
-set x $x_flops
-foreach k $order {
-    if {$k eq "clock"} {
-        set leaves [clock_leaves]
-        lassign [cell $leaves $x $y_upper] stubs x_end
-        set ysleep [track_y $clock_tracks sleepb $y_upper_channel]
-        channel $stubs $clock_tracks $y_upper_channel [list CLK [expr {$x + 3.0}] SLEEP [expr {$x + 6.0}] sleepb $x_corridor]
-        riser CLK [expr {$x + 3.0}] [expr {[track_y $clock_tracks CLK $y_upper_channel] - 0.25}] $y_top
-        riser SLEEP [expr {$x + 6.0}] [expr {[track_y $clock_tracks SLEEP $y_upper_channel] - 0.25}] $y_top
-        set clock_x $x
-        set x [expr {$x + $clock_pitch}]
-        continue
-    }
-    set d [expr {$k == 1 ? "d1s" : [q [expr {$k - 1}]]}]
-    set qout [expr {$k == 7 ? "ff7.q" : [q $k]}]
-    set tracks [flop_tracks $k $d $qout]
-    lassign [cell [flop_leaves $k $d $qout] $x $y_upper] stubs x_end
-    # the first D comes up from the real NOR below, where the other flops tap the bundle
-    set taps [list $d [expr {$x + 3.0}]]
-    if {$k > 1} {
-        riser $d [expr {$x + 3.0}] $bundle_bottom [expr {[track_y $tracks $d $y_upper_channel] + 0.25}]
-    } else {
-        set d1s_riser [list [expr {$x + 3.0}] [expr {[track_y $tracks $d $y_upper_channel] + 0.25}]]
-    }
-    if {$k < 7} {
-        lappend taps $qout [expr {$x + 12.0}]
-        riser $qout [expr {$x + 12.0}] $bundle_bottom [expr {[track_y $tracks $qout $y_upper_channel] + 0.25}]
-    }
-    channel $stubs $tracks $y_upper_channel $taps
-    set x [expr {$x + $flop_pitch}]
-}
-set x_upper_end $x
-
-# LOWER ROW
-# NOR j takes Q(j), Q(j+1), Q(j+2); the real one (j = 2) sits under the first flop.
-set x $x_start
-foreach j {2 1 3 4 5 6} {
-    set out [expr {$j == 2 ? "d1s" : "nor$j.yc"}]
-    set a [q $j]
-    set b [q [expr {$j + 1}]]
-    set c [q [expr {$j + 2}]]
-    set tracks [nor_tracks $j $a $b $c $out]
-    lassign [cell [nor_leaves $j $a $b $c $out] $x $y_lower] stubs x_end
-    set taps {}
-    foreach net [list $a $b $c] offset {1.5 4.5 7.5} {
-        lappend taps $net [expr {$x + $offset}]
-        riser $net [expr {$x + $offset}] [expr {[track_y $tracks $net $y_lower_channel] - 0.25}] [expr {$bundle_top}]
-    }
-    if {$j == 2} {
-        lassign $d1s_riser xd ytop
-        if {$xd < $x || $xd > $x_end} {error "the first flop's D riser misses the real NOR"}
-        lappend taps d1s $xd
-        riser d1s $xd [expr {[track_y $tracks d1s $y_lower_channel] - 0.25}] $ytop
-    }
-    channel $stubs $tracks $y_lower_channel $taps
-    set x [expr {$x + $nor_pitch}]
-}
-set x_nor_end $x
+set tap_x {}
 
 # DRIVERS AND LO BUS
 # Every LO riser runs from the bus's bottom to its driver's LO line, and every LO line runs
-# the whole bus, so the six lines have equal length, vias and neighbours.
-set x $x_drivers
-set lo_offset 13.5
+# the whole bus, so the six lines have equal length, vias and neighbours. The driver's Q
+# riser climbs through the NOR row to the top of the bundle.
 for {set k 0} {$k < 6} {incr k} {
+    set x [slice_x [expr {$k + 1}]]
     set qin [q [expr {$k + 1}]]
     set out [expr {$k == 0 ? "SCLK" : "buf$k.c"}]
-    set tracks [driver_tracks $k $qin $out]
-    lassign [cell [driver_leaves $k $qin $out] $x $y_lower] stubs x_end
-    set xlo [expr {$x + $lo_offset}]
-    set taps [list $qin [expr {$x + 1.5}] LO$k $xlo]
-    riser $qin [expr {$x + 1.5}] [expr {[track_y $tracks $qin $y_lower_channel] - 0.25}] $bundle_top
-    riser LO$k $xlo [expr {$y_bus - $bus_width / 2}] [expr {[track_y $tracks LO$k $y_lower_channel] + 0.25}]
-    if {$k == 0} {
-        set x_sclk [expr {$x + 7.5}]
-        lappend taps SCLK $x_sclk
-        riser SCLK $x_sclk 0 [expr {[track_y $tracks SCLK $y_lower_channel] + 0.25}]
-        set x_bus [expr {$xlo - 1.5}]
-    }
-    channel $stubs $tracks $y_lower_channel $taps
-    set x [expr {$x + $driver_pitch}]
+    set r [cell [driver_leaves $k $qin $out] $x drivers [list [list $qin lower] [list LO$k any]] {} [list $qin LO$k] $out]
+    lassign [dict get $r $qin] xq y0 y1
+    riser $qin $xq $y0 $bundle_top
+    lappend tap_x $xq
+    set driver_q_offset [expr {$xq - $x}]
+    lassign [dict get $r LO$k] xlo y0 y1
+    riser LO$k $xlo [expr {$y_bus - $bus_width / 2}] $y1
+    if {$k == 0} {set x_bus [expr {$xlo - 1.5}]}
 }
 for {set k 0} {$k < 6} {incr k} {
     line LO$k $x_bus $x_right [expr {$y_bus + ($k + 1) * $bus_pitch}] $bus_width
@@ -613,29 +633,84 @@ foreach i {0 7} {
     line VSS 0.5 $x_right [expr {$y_bus + $i * $bus_pitch}] $bus_width
 }
 
+# NORS
+# NOR j takes Q(j), Q(j+1), Q(j+2). The real one (j = 2) sits under the first flop and
+# feeds its D straight up.
+foreach k {1 2 3 4 5 6} j {2 3 4 5 6 1} {
+    set x [slice_x $k]
+    set out [expr {$j == 2 ? "d1s" : "nor$j.yc"}]
+    set a [q $j]
+    set b [q [expr {$j + 1}]]
+    set c [q [expr {$j + 2}]]
+    set blocked [list [expr {[slice_x $k] + $driver_q_offset}]]
+    set r [cell [nor_leaves $j $a $b $c $out] $x nors [list [list $out lower] [list $c lower] [list $b lower] \
+        [list $a lower]] $blocked [list $a $b $c $out]]
+    foreach net [list $a $b $c] {
+        lassign [dict get $r $net] xt y0 y1
+        riser $net $xt $y0 $bundle_top
+        lappend tap_x $xt
+    }
+    lassign [dict get $r $out] xt y0 y1
+    if {$j == 2} {set d1s [list $xt $y0]} else {riser $out $xt $y0 $y1}
+}
+
+# FLOPS AND CLOCK CELL
+# The first flop's D riser comes up from the real NOR; the others tap the bundle.
+for {set k 1} {$k <= 7} {incr k} {
+    set x [slice_x $k]
+    set d [expr {$k == 1 ? "d1s" : [q [expr {$k - 1}]]}]
+    set qout [expr {$k == 7 ? "ff7.q" : [q $k]}]
+    set requests [list [list $qout upper] [list $d [expr {$k == 1 ? [lindex $d1s 0] : "upper"}]]]
+    set r [cell [flop_leaves $k $d $qout] $x flops $requests {} [list $qout $d]]
+    lassign [dict get $r $d] xd y0 y1
+    if {$k == 1} {
+        riser d1s $xd [lindex $d1s 1] $y1
+    } else {
+        riser $d $xd $bundle_bottom $y1
+        lappend tap_x $xd
+    }
+    lassign [dict get $r $qout] xq y0 y1
+    if {$k < 7} {
+        riser $qout $xq $bundle_bottom $y1
+        lappend tap_x $xq
+    } else {
+        riser $qout $xq $y0 $y1
+    }
+}
+set r [cell [clock_leaves] $x_clock flops [list {CLK any} {SLEEP any} {sleepb upper}] {} {CLK SLEEP sleepb}]
+foreach net {CLK SLEEP} {
+    lassign [dict get $r $net] xc($net) y0 y1
+    riser $net $xc($net) $y0 $y_top
+}
+lassign [dict get $r sleepb] x_sleepb y0 y1
+riser sleepb $x_sleepb [expr {$drivers(yn0) + $track_pitch - 0.25}] $y1
+if {$x_sleepb < [slice_x 3] + [cell_width [driver_leaves 0 q x]] + 0.6} {error "the sleepb riser meets the third driver"}
+
 # Q BUNDLE
-set x_bundle0 [expr {$x_start - 1.0}]
-set x_bundle1 [expr {$x_drivers + 5 * $driver_pitch + 2.5}]
+set x_bundle0 [expr {[tcl::mathfunc::min {*}$tap_x] - 1.0}]
+set x_bundle1 [expr {[tcl::mathfunc::max {*}$tap_x] + 1.0}]
 foreach net $bundle_nets i {0 1 2 3 4 5 6 7} {
     set x0 [expr {$net eq "VSS" ? 0.5 : $x_bundle0}]
     line $net $x0 $x_bundle1 [expr {$y_bundle + $i * $bundle_pitch}] 0.4
 }
 
 # ROW LINES AND SUPPLIES
-# VSS and VDD enter at the left edge; VDDO and the LO lines leave at the right edge.
+# VSS, VDD and SCLK leave at the left edge, VDDO and the LO lines at the right edge.
 set x_vss 1.0
 set x_vdd 3.0
-set x_upper_last [expr {$x_upper_end - 0.3}]
-line VSS 0.5 $x_upper_last $y_upper_channel
-line VDD 2.5 $x_upper_last [expr {$y_upper_channel + $track_pitch}]
-line gclk $x_flops $x_upper_last [expr {$y_upper_channel + 2 * $track_pitch}]
-line VSS 0.5 $x_right $y_lower_channel
-line VDD 2.5 [expr {$x_nor_end - 0.3}] [expr {$y_lower_channel + $track_pitch}]
-line VDDO [expr {$x_drivers - 0.3}] $x_right [expr {$y_lower_channel + $track_pitch}]
-line sleepb [expr {$x_corridor - 0.5}] [expr {$x_right - 3.0}] [expr {$y_lower_channel + 2 * $track_pitch}]
-riser sleepb $x_corridor [expr {$y_lower_channel + 2 * $track_pitch - 0.25}] [expr {$ysleep + 0.25}]
-riser VSS $x_vss [expr {$y_bus - $bus_width / 2}] [expr {$y_upper_channel + 0.25}] 1.0
-riser VDD $x_vdd [expr {$y_lower_channel + $track_pitch - 0.25}] [expr {$y_upper_channel + $track_pitch + 0.25}] 1.0
+set x_end [expr {[slice_x 7] + $slice_pitch - 0.9}]
+set x_lower_end [expr {[slice_x 6] + $slice_pitch - 0.9}]
+line VSS 0.5 $x_end $flops(yn0)
+line gclk [slice_x 1] $x_end [expr {$flops(yn0) + $track_pitch}]
+line VDD 2.5 $x_end $flops(yp0)
+line VSS 0.5 $x_lower_end $nors(yn0)
+line VDD 2.5 $x_lower_end $nors(yp0)
+line VSS 0.5 $x_right $drivers(yn0)
+line sleepb [expr {[slice_x 1] - 0.3}] $x_lower_end [expr {$drivers(yn0) + $track_pitch}]
+line SCLK 0.5 [expr {[slice_x 1] + [cell_width [driver_leaves 0 q x]]}] [expr {$drivers(yn0) + 2 * $track_pitch}]
+line VDDO [expr {[slice_x 1] - 0.3}] $x_right $drivers(yp0)
+riser VSS $x_vss [expr {$y_bus - $bus_width / 2}] [expr {$flops(yn0) + 0.25}] 1.0
+riser VDD $x_vdd [expr {$nors(yp0) - 0.25}] [expr {$flops(yp0) + 0.25}] 1.0
 
 draw_lines
 if {[check_spacing] > 0} {error "lines of different nets too close"}
@@ -647,12 +722,13 @@ proc pin {name layer x0 y0 x1 y1} {
     label $name c $layer
     port make
 }
-pin VSS m4 [expr {$x_vss - 0.5}] [expr {$y_upper_channel - 1.0}] [expr {$x_vss + 0.5}] [expr {$y_upper_channel + 0.25}]
-pin VDD m4 [expr {$x_vdd - 0.5}] [expr {$y_upper_channel}] [expr {$x_vdd + 0.5}] [expr {$y_upper_channel + $track_pitch + 0.25}]
-pin VDDO m3 [expr {$x_right - 1.0}] [expr {$y_lower_channel + $track_pitch - 0.25}] $x_right [expr {$y_lower_channel + $track_pitch + 0.25}]
-pin CLK m4 [expr {$clock_x + 2.7}] [expr {$y_top - 1.0}] [expr {$clock_x + 3.3}] $y_top
-pin SLEEP m4 [expr {$clock_x + 5.7}] [expr {$y_top - 1.0}] [expr {$clock_x + 6.3}] $y_top
-pin SCLK m4 [expr {$x_sclk - 0.3}] 0 [expr {$x_sclk + 0.3}] 1.0
+pin VSS m4 [expr {$x_vss - 0.5}] [expr {$flops(yn0) - 1.0}] [expr {$x_vss + 0.5}] [expr {$flops(yn0) + 0.25}]
+pin VDD m4 [expr {$x_vdd - 0.5}] [expr {$flops(yp0) - 1.0}] [expr {$x_vdd + 0.5}] [expr {$flops(yp0) + 0.25}]
+pin VDDO m3 [expr {$x_right - 1.0}] [expr {$drivers(yp0) - 0.25}] $x_right [expr {$drivers(yp0) + 0.25}]
+pin SCLK m3 0.5 [expr {$drivers(yn0) + 2 * $track_pitch - 0.25}] 1.5 [expr {$drivers(yn0) + 2 * $track_pitch + 0.25}]
+foreach net {CLK SLEEP} {
+    pin $net m4 [expr {$xc($net) - 0.3}] [expr {$y_top - 1.0}] [expr {$xc($net) + 0.3}] $y_top
+}
 for {set k 0} {$k < 6} {incr k} {
     set yk [expr {$y_bus + ($k + 1) * $bus_pitch}]
     pin LO$k m3 [expr {$x_right - 1.0}] [expr {$yk - $bus_width / 2}] $x_right [expr {$yk + $bus_width / 2}]
