@@ -105,7 +105,7 @@ set devices(lodrv) {
 
 # FLOORPLAN
 set track_pitch 1.0             ;# cell channels
-set bundle_pitch 2.0            ;# Q bundle, wide to keep each Q's coupling low
+set bundle_pitch 1.4            ;# Q bundle
 set bus_pitch 1.4               ;# LO bus, as the core's LO lines
 set bus_width 0.6
 set riser_pitch 0.9             ;# metal 4 risers, 0.6 wide
