@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/wethex.toml
 CORNER ?= tt
 
-.PHONY: all netlists seq layout layout-plot flow test unit logic-unit logic model-spectra model-yield model-params model-corners signoff burst trim clean FORCE
+.PHONY: all netlists seq layout layout-plot logen-plot flow test unit logic-unit logic model-spectra model-yield model-params model-corners signoff burst trim clean FORCE
 
 all: netlists seq layout build/saves.spice
 
@@ -65,8 +65,10 @@ build/layout/logen.gds: layout/logen.tcl
 	@test -s $@
 
 # committed plots of the layouts; need the klayout Python module
-layout-plot: build/layout/core.gds build/layout/logen.gds
+layout-plot: build/layout/core.gds
 	$${PYTHON_EXE:-python3} layout/plot.py build/layout/core.gds doc/plots/core_layout.png 1000
+
+logen-plot: build/layout/logen.gds
 	$${PYTHON_EXE:-python3} layout/plot.py build/layout/logen.gds doc/plots/logen_layout.png 1000
 
 # The LVS schematic is the core without the estimated wire and well capacitors.

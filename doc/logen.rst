@@ -225,6 +225,158 @@ The ``a`` nodes are the master latches, which are open while CLK is low and
 must agree with the D of each stage. At the first rising edge LO0 falls and LO2
 rises.
 
+Layout
+------
+
+The block is drawn by ``layout/logen.tcl``, a Magic script that places the
+kit's nfet_01v8 and pfet_01v8_hvt generators, each device in its own guard
+ring, and wires them with straight lines. ``make layout`` writes
+build/layout/logen.gds, the LVS schematic build/lvs/logen.spice (the leaf
+netlists and spice/logen.spice without the gated-clock estimate) and the
+merged extraction build/extracted/logen_merged.spice. Every device size is
+a variable at the top of the script and must equal the leaf schematics.
+A split device is given as width and fingers (``set lodrv(M6) {37 8}``),
+so a resize is a one-line edit as long as each finger stays 1 um or wider
+and on the 5 nm grid; the script stops otherwise.
+
+.. image:: plots/logen_layout.png
+
+Floorplan
+~~~~~~~~~
+
+The block is 130.6 um wide and 86.9 um high (11,107 um2 by sign-off's
+area figure). It is cut into seven slices at a 16.2 um pitch. Slice k
+holds flip-flop k above a NOR and the driver of LO(k-1); slice 7 holds the
+dummy flop alone, and the clock cell sits between slices 3 and 4 so that
+the gated clock spine is fed near its middle.
+
+======================  ==============  ===============================================
+Block                   y (um)          x (um)
+======================  ==============  ===============================================
+LO bus                  1.5 to 11.9     LO lines from 12.3 to the right edge
+LO drivers              13.7 to 34.4    5.4, 21.6, 37.8, 64.8, 81.0, 97.2 (LO0 to LO5)
+NOR3 cells              35.9 to 51.7    the same slices, real NOR in slice 1
+Q bundle                53.5 to 63.7    Q lines from 7.1 to 116.2
+Flip-flops              65.5 to 85.9    5.4 to 97.2 as the drivers, dummy at 113.4
+Clock gate, SLEEP inv   65.5 to 85.9    54.0
+======================  ==============  ===============================================
+
+Each cell has its nmos devices abutted in a row at the bottom and its
+pmos devices in a row at the top, in the order of the leaf netlist, so
+the devices of one net share a column. The channel between the rows has
+two halves of metal 3 lines: the lower half is fed by metal 2 stubs from
+the nmos row and the upper half from the pmos row, and a net in both
+halves is joined by a metal 4 riser. Lines share tracks left to right.
+
+=========  =================================  ===================
+Port       Place                              Layer
+=========  =================================  ===================
+VSS, VDD   left edge, x = 1.0 and 3.0         metal 4
+SCLK       left edge, driver row              metal 3
+CLK        top edge, over the clock cell      metal 4
+SLEEP      top edge, over the clock cell      metal 4
+LO0..LO5   right edge, y = 3.2 + 1.4 k        metal 3, 0.6 wide
+VDDO       right edge, driver row             metal 3
+=========  =================================  ===================
+
+The LO pins have the pitch and order of the core's LO pins, which sit
+12.4 um higher in the core's own coordinates, so the macro joins them with
+straight lines.
+
+Matching and wiring
+~~~~~~~~~~~~~~~~~~~
+
+- The six LO lines run the whole bus, from 1.5 um left of the LO0 riser
+  to the right edge, at a 1.4 um pitch with a VSS shield line on both
+  sides. Each driver's LO riser runs from the bottom of the bus to its
+  driver, so every LO line has the same length, width, vias and
+  neighbours.
+- Q1 to Q6 run the whole width of a bundle of metal 3 lines between two
+  VSS shields. Every Q has six taps (its flop's output, the next D, one
+  driver and inputs A, B and C of three NORs). Taps from the flops run from
+  the bottom of the bundle and taps from below to its top, so every tap
+  crosses every line and each Q carries the same set of taps. Adjacent Q
+  lines never switch together (Q(k) rises when Q(k-2) falls), so a Q
+  neighbour acts as a quiet line, as the shields do.
+- The gated clock runs as one metal 3 spine through the lower channel
+  halves of the flop row. Every flop taps it through the same stubs and
+  riser.
+- Well and substrate taps are the guard rings of the devices. Abutting
+  rings share a side.
+
+Results
+~~~~~~~
+
+``signoff run signoff/logen.toml --only drc,lvs,pex`` passes on the layout
+of commit 09e3bc4: no violation in the kit's KLayout deck or in Magic's
+full rules, LVS matches the schematic with 261 devices, and the extraction
+holds 1,336 fF of wiring. The merged extraction has one device a schematic
+device. ``signoff run signoff/logen.toml --only faults`` passes: the
+planted fault (the LO3 riser starts above its bus line) is refused by LVS.
+
+Capacitance on each net of the extracted layout (capacitance only),
+summed by ``python3 layout/net_caps.py build/extracted/logen_merged.spice
+NET ...``:
+
+==========  ================  ==============================================
+Net         Extracted (fF)    Sized for
+==========  ================  ==============================================
+LO0..LO5    36.09 to 36.41    150 fF of wire, the core's LO line included
+Q1..Q6      65.69 to 67.23    no wire
+gclk        109.51            the 50 fF estimate in spice/logen.spice
+SCLK        7.53              no wire
+==========  ================  ==============================================
+
+The core's extracted LO lines carry 92.9 to 97.0 fF, so logen and core
+together stay under the 150 fF of wire that the drivers were sized for.
+The Q lines and the gated clock carry far more than the schematic
+assumes; see the open problems.
+
+We ran benches/blocks/logen.sp once at tt with the merged extraction in
+place of the leaf netlists and spice/logen.spice (the master nodes in its
+``.ic`` lines become ``xlogen.xff1_a`` and so on), against the deck as it
+stands. The extracted ring does not hold its pattern: stage 3 misses the
+rising Q2 in every period, the ring empties and the NOR refills it, so LO2
+to LO5 never rise. VDDL sits at 1.52 V instead of 1.66 V, because the
+wiring of the gated clock, the flops and the Q lines about doubles the
+ring's current through the 950 ohm feed. The master node of stage 3 then
+reaches only 0.95 V before the clock rises. With VDDL and VDDO held by
+ideal sources in place of the rail cell, the extracted ring runs in its
+legal pattern with VDDL at 1.661 V and VDDO at 1.755 V (the schematic
+run's levels), and fails in the same way with VDDL at 1.58 V and at
+1.55 V. The drawn ring therefore needs more than 1.58 V on VDDL at tt.
+No other corner and no mismatch sample was run on the extraction.
+
+Layout failures
+~~~~~~~~~~~~~~~
+
+**Body ties to the wrong supply.** The first layout had VDD, VDDO and the
+substrate shorted in LVS. The body of each nmos row was taken from a
+variable that the pmos devices of the same cell had last set, so the
+nmos guard rings were wired to VDD. The body is now taken from the
+devices of the row itself.
+
+**Pins without vias.** The CLK and SLEEP pin risers started at the middle
+of their lines, an overlap too short for a via, and LVS found the clock
+gate's inputs unconnected. Every riser now starts at the edge of its line.
+
+**Contacts of shared ring sides.** Rings of unequal height that share a
+side each placed their own row of contacts on it, 497 licon spacing
+errors in both decks. Each shared side now takes its contacts from the
+device on its right only.
+
+**Long Q lines.** The first two floorplans put each cell's devices in one
+row, nmos then pmos, and were 318 and 259 um wide. The Q lines carried 112
+and 91 fF each, the flop's inner nodes 18 to 20 fF and the LO lines 50 and
+58 fF. Cells in two rows at one slice pitch brought the Q lines to 66 to
+67 fF, the inner nodes to about 10 fF and the LO lines to 36 fF. A wider
+bundle pitch changed the Q lines by less than 3 fF, because most of their
+capacitance is in the taps and the cell lines.
+
+**SCLK open.** In the two-row cells the SCLK line to the left edge stopped
+short of the buffer's output line. LVS found the port unconnected, and the
+line now runs over the whole first driver.
+
 Design failures
 ---------------
 
@@ -302,6 +454,12 @@ at 10 ps steps.
 
 Open problems
 -------------
+
+- The drawn layout gives each Q line 66 to 67 fF of wire and the gated
+  clock 110 fF, where the schematic assumes none and 50 fF, and the
+  extracted ring fails at tt on the block bench because VDDL falls to
+  1.52 V (see Layout). The flop, the clock gate and the VDDL feed were
+  sized without these loads.
 
 - The rails are at VDD when the logic wakes up, so the first edges after PD
   falls still overshoot VDD by some 20 mV at ff (see doc/attempts).

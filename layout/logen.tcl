@@ -600,8 +600,7 @@ proc slice_x {k} {
     global x_start slice_pitch clock_pitch
     return [expr {$x_start + ($k - 1) * $slice_pitch + ($k >= 4 ? $clock_pitch : 0)}]
 }
-set x_clock [slice_x 4]
-set x_clock [expr {$x_clock - $clock_pitch}]
+set x_clock [expr {[slice_x 4] - $clock_pitch}]
 set x_right [expr {[slice_x 8] + 1.0}]
 
 # Taps from the flops run from the bundle's bottom and taps from below to its top, so every
