@@ -104,7 +104,7 @@ set devices(lodrv) {
 }
 
 # FLOORPLAN
-set track_pitch 1.0             ;# cell channels
+set track_pitch 0.8             ;# cell channels, lines 0.4 wide
 set bundle_pitch 1.4            ;# Q bundle
 set bus_pitch 1.4               ;# LO bus, as the core's LO lines
 set bus_width 0.6
@@ -288,7 +288,7 @@ proc body_stub {g net dir} {
 set lines {}
 set risers {}
 
-proc line {net x0 x1 yc {h 0.5}} {
+proc line {net x0 x1 yc {h 0.4}} {
     global lines
     lappend lines [list $net [on_grid $x0] [on_grid $x1] [on_grid [expr {$yc - $h / 2}]] [on_grid [expr {$yc + $h / 2}]]]
 }
