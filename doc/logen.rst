@@ -244,7 +244,7 @@ and on the 5 nm grid; the script stops otherwise.
 Floorplan
 ~~~~~~~~~
 
-The block is 130.6 um wide and 86.9 um high (11,107 um2 by sign-off's
+The block is 130.6 um wide and 81.3 um high (10,378 um2 by sign-off's
 area figure). It is cut into seven slices at a 16.2 um pitch. Slice k
 holds flip-flop k above a NOR and the driver of LO(k-1); slice 7 holds the
 dummy flop alone, and the clock cell sits between slices 3 and 4 so that
@@ -254,11 +254,11 @@ the gated clock spine is fed near its middle.
 Block                   y (um)          x (um)
 ======================  ==============  ===============================================
 LO bus                  1.5 to 11.9     LO lines from 12.3 to the right edge
-LO drivers              13.7 to 34.4    5.4, 21.6, 37.8, 64.8, 81.0, 97.2 (LO0 to LO5)
-NOR3 cells              35.9 to 51.7    the same slices, real NOR in slice 1
-Q bundle                53.5 to 63.7    Q lines from 7.1 to 116.2
-Flip-flops              65.5 to 85.9    5.4 to 97.2 as the drivers, dummy at 113.4
-Clock gate, SLEEP inv   65.5 to 85.9    54.0
+LO drivers              13.7 to 32.6    5.4, 21.6, 37.8, 64.8, 81.0, 97.2 (LO0 to LO5)
+NOR3 cells              34.1 to 48.3    the same slices, real NOR in slice 1
+Q bundle                50.1 to 60.3    Q lines from 7.1 to 116.2
+Flip-flops              62.1 to 80.3    5.4 to 97.2 as the drivers, dummy at 113.4
+Clock gate, SLEEP inv   62.1 to 80.3    54.0
 ======================  ==============  ===============================================
 
 Each cell has its nmos devices abutted in a row at the bottom and its
@@ -266,7 +266,8 @@ pmos devices in a row at the top, in the order of the leaf netlist, so
 the devices of one net share a column. The channel between the rows has
 two halves of metal 3 lines: the lower half is fed by metal 2 stubs from
 the nmos row and the upper half from the pmos row, and a net in both
-halves is joined by a metal 4 riser. Lines share tracks left to right.
+halves is joined by a metal 4 riser. Lines are 0.4 um wide at a 0.8 um
+pitch and share tracks left to right.
 
 =========  =================================  ===================
 Port       Place                              Layer
@@ -308,9 +309,9 @@ Results
 ~~~~~~~
 
 ``signoff run signoff/logen.toml --only drc,lvs,pex`` passes on the layout
-of commit 09e3bc4: no violation in the kit's KLayout deck or in Magic's
+of commit 4f22150: no violation in the kit's KLayout deck or in Magic's
 full rules, LVS matches the schematic with 261 devices, and the extraction
-holds 1,336 fF of wiring. The merged extraction has one device a schematic
+holds 1,290 fF of wiring. The merged extraction has one device a schematic
 device. ``signoff run signoff/logen.toml --only faults`` passes: the
 planted fault (the LO3 riser starts above its bus line) is refused by LVS.
 
@@ -321,10 +322,10 @@ NET ...``:
 ==========  ================  ==============================================
 Net         Extracted (fF)    Sized for
 ==========  ================  ==============================================
-LO0..LO5    36.09 to 36.41    150 fF of wire, the core's LO line included
-Q1..Q6      65.69 to 67.23    no wire
-gclk        109.51            the 50 fF estimate in spice/logen.spice
-SCLK        7.53              no wire
+LO0..LO5    35.69 to 36.00    150 fF of wire, the core's LO line included
+Q1..Q6      63.21 to 64.69    no wire
+gclk        106.50            the 50 fF estimate in spice/logen.spice
+SCLK        7.39              no wire
 ==========  ================  ==============================================
 
 The core's extracted LO lines carry 92.9 to 97.0 fF, so logen and core
@@ -332,20 +333,33 @@ together stay under the 150 fF of wire that the drivers were sized for.
 The Q lines and the gated clock carry far more than the schematic
 assumes; see the open problems.
 
-We ran benches/blocks/logen.sp once at tt with the merged extraction in
-place of the leaf netlists and spice/logen.spice (the master nodes in its
-``.ic`` lines become ``xlogen.xff1_a`` and so on), against the deck as it
+We ran benches/blocks/logen.sp at tt with the merged extraction in place
+of the leaf netlists and spice/logen.spice (the master nodes in its
+``.ic`` lines become ``xlogen.xff1_a`` and so on), the deck otherwise as it
 stands. The extracted ring does not hold its pattern: stage 3 misses the
 rising Q2 in every period, the ring empties and the NOR refills it, so LO2
 to LO5 never rise. VDDL sits at 1.52 V instead of 1.66 V, because the
-wiring of the gated clock, the flops and the Q lines about doubles the
-ring's current through the 950 ohm feed. The master node of stage 3 then
-reaches only 0.95 V before the clock rises. With VDDL and VDDO held by
-ideal sources in place of the rail cell, the extracted ring runs in its
-legal pattern with VDDL at 1.661 V and VDDO at 1.755 V (the schematic
-run's levels), and fails in the same way with VDDL at 1.58 V and at
-1.55 V. The drawn ring therefore needs more than 1.58 V on VDDL at tt.
-No other corner and no mismatch sample was run on the extraction.
+wiring about doubles the ring's current through the 950 ohm feed, and the
+master node of stage 3 reaches only 0.95 V before the clock rises.
+
+Further runs of the same deck at tt hold VDDO at 1.755 V and VDDL at a
+fixed level by ideal sources in place of the rail cell:
+
+===============================================  ============  ======================================
+Netlist                                          VDDL (V)      Ring
+===============================================  ============  ======================================
+extraction                                       1.661         runs, skew up to 41 ps, duty error
+                                                               -76 to -126 ps
+extraction                                       1.58          fails as above
+extraction                                       1.52          fails as above
+extraction without the Q lines' capacitors       1.52          fails as above
+extraction without the flops' inner capacitors   1.52          runs, duty error about -360 ps
+schematic                                        1.52          runs
+===============================================  ============  ======================================
+
+The wiring of the flops' inner nodes (about 10 fF on a master node and
+14 fF on the local clock, against 3 to 5 fF of devices) is what stops the
+ring. No other corner and no mismatch sample was run on the extraction.
 
 Layout failures
 ~~~~~~~~~~~~~~~
@@ -368,10 +382,10 @@ device on its right only.
 **Long Q lines.** The first two floorplans put each cell's devices in one
 row, nmos then pmos, and were 318 and 259 um wide. The Q lines carried 112
 and 91 fF each, the flop's inner nodes 18 to 20 fF and the LO lines 50 and
-58 fF. Cells in two rows at one slice pitch brought the Q lines to 66 to
-67 fF, the inner nodes to about 10 fF and the LO lines to 36 fF. A wider
-bundle pitch changed the Q lines by less than 3 fF, because most of their
-capacitance is in the taps and the cell lines.
+58 fF. Cells in two rows at one slice pitch, with 0.8 um channel tracks,
+brought the Q lines to 63 to 65 fF, the inner nodes to about 10 fF and the
+LO lines to 36 fF. A wider bundle pitch changed the Q lines by less than
+3 fF, because most of their capacitance is in the taps and the cell lines.
 
 **SCLK open.** In the two-row cells the SCLK line to the left edge stopped
 short of the buffer's output line. LVS found the port unconnected, and the
@@ -455,11 +469,11 @@ at 10 ps steps.
 Open problems
 -------------
 
-- The drawn layout gives each Q line 66 to 67 fF of wire and the gated
-  clock 110 fF, where the schematic assumes none and 50 fF, and the
-  extracted ring fails at tt on the block bench because VDDL falls to
-  1.52 V (see Layout). The flop, the clock gate and the VDDL feed were
-  sized without these loads.
+- The extracted ring fails at tt on the block bench (see Layout). The
+  flops' inner nodes carry two to three times their device capacitance in
+  wiring, each Q line 63 to 65 fF and the gated clock 107 fF, where the
+  schematic assumes no wire on Q and 50 fF on the clock. The flop, the
+  clock gate and the VDDL feed were sized without these loads.
 
 - The rails are at VDD when the logic wakes up, so the first edges after PD
   falls still overshoot VDD by some 20 mV at ff (see doc/attempts).
