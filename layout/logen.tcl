@@ -510,9 +510,10 @@ proc channel {stubs_n stubs_p xlo xhi fixed_n fixed_p tracks_n tracks_p yn0 yp0 
     return $out
 }
 
+# The margin keeps the wells of neighbouring cells 1.27 um apart.
 proc pitch_of {width} {
     global grid
-    return [expr {$grid * ceil(($width + 0.9) / $grid)}]
+    return [expr {$grid * ceil(($width + 1.2) / $grid)}]
 }
 
 # A cell of the given leaves at x0 in a row, with any fixed lower tracks of its own after
