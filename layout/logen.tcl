@@ -149,18 +149,9 @@ proc mcon {x y} {
 }
 
 # DEVICE GEOMETRY
-# Offsets of the kit generator's output with its guard ring, from the centre of the ring's
-# left and bottom sides: first strip centre, finger pitch, diffusion bottom, gate pad rows.
-proc geometry {type nf} {
-    global gate_l
-    set pitch [expr {$nf > 1 ? 0.48 : $gate_l + 0.29}]
-    set g [dict create x0 0.57 pitch $pitch edge 0.425 width [expr {1.14 + $nf * $pitch}]]
-    if {$type eq "n"} {
-        return [dict merge $g [dict create y0 0.785 pad0 0.16 model sky130_fd_pr__nfet_01v8]]
-    }
-    return [dict merge $g [dict create y0 0.83 pad0 0.205 model sky130_fd_pr__pfet_01v8_hvt]]
-}
-
+# The kit generator without a guard ring. Offsets from the diffusion's lower left corner:
+# strip centres 0.145 + j pitch, gate pads 0.275 (nmos) or 0.32 (pmos) beyond the diffusion.
+# A single finger has its gate pad on the channel side only; split devices alternate.
 proc fingers {size} {
     lassign [concat $size 1] w nf
     set wf [expr {double($w) / $nf}]
@@ -168,77 +159,84 @@ proc fingers {size} {
     return [list $w $nf $wf]
 }
 
-proc ring_width {type size} {
-    lassign [fingers $size] w nf
-    return [dict get [geometry $type $nf] width]
-}
+proc pitch_for {nf} {return [expr {$nf > 1 ? 0.48 : 0.44}]}
+proc diff_width {nf} {return [expr {0.29 + $nf * [pitch_for $nf]}]}
 
-proc ring_height {type size} {
-    lassign [fingers $size] w nf wf
-    return [expr {$wf + 2 * [dict get [geometry $type $nf] y0]}]
+# Metal extents of a device beside the diffusion, {left right} from its left edge. A single
+# finger with its source on the rail has two stubs; any other single finger puts its source
+# and drain vias outside the strips.
+proc extents {size strapped} {
+    lassign [fingers $size] w nf
+    if {$nf > 1} {return [list -0.36 [expr {0.325 + $nf * 0.48}]]}
+    if {$strapped} {return {-0.035 0.765}}
+    return {-0.275 1.005}
 }
 
 set instance_count 0
-proc device {type x y wf nf contacts} {
+proc device {type x y wf nf dir} {
     global instance_count gate_l
-    set g [geometry $type $nf]
-    set model [dict get $g model]
+    set model [expr {$type eq "n" ? "sky130_fd_pr__nfet_01v8" : "sky130_fd_pr__pfet_01v8_hvt"}]
     set p [sky130::${model}_defaults]
     dict set p w $wf
     dict set p l $gate_l
     dict set p nf $nf
-    dict set p guard 1
-    dict set p grc $contacts
-    setbox $x $y $x $y
+    dict set p guard 0
+    if {$nf == 1} {
+        dict set p topc [expr {$dir > 0}]
+        dict set p botc [expr {$dir < 0}]
+    }
+    if {$type eq "n"} {
+        set dx 0.0
+        set dy [expr {$nf > 1 ? 0.44 : 0.13}]
+    } else {
+        set dx 0.18
+        set dy 0.5
+    }
+    setbox [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x - $dx}] [expr {$y - $dy}]
     incr instance_count
     magic::gencell sky130::$model device$instance_count {*}$p
-    dict set g x $x
-    dict set g y $y
-    dict set g w $wf
-    dict set g nf $nf
-    dict set g height [expr {$wf + 2 * [dict get $g y0]}]
-    return $g
+    return [dict create x $x y $y w $wf nf $nf pitch [pitch_for $nf] pad [expr {$type eq "n" ? 0.275 : 0.32}]]
 }
 
-proc strip_x {g j} {return [expr {[dict get $g x] + [dict get $g x0] + $j * [dict get $g pitch]}]}
-proc gate_x {g i} {return [expr {[dict get $g x] + [dict get $g x0] + ($i + 0.5) * [dict get $g pitch]}]}
-proc diff_bottom {g} {return [expr {[dict get $g y] + [dict get $g y0]}]}
-proc diff_top {g} {return [expr {[diff_bottom $g] + [dict get $g w]}]}
-proc top_pad {g} {return [expr {[diff_top $g] + [dict get $g pad0]}]}
-proc bottom_pad {g} {return [expr {[diff_bottom $g] - [dict get $g pad0]}]}
-proc right {g} {return [expr {[dict get $g x] + [dict get $g width]}]}
-proc top {g} {return [expr {[dict get $g y] + [dict get $g height]}]}
+proc strip_x {g j} {return [expr {[dict get $g x] + 0.145 + $j * [dict get $g pitch]}]}
+proc gate_x {g i} {return [expr {[dict get $g x] + 0.145 + ($i + 0.5) * [dict get $g pitch]}]}
+proc diff_bottom {g} {return [dict get $g y]}
+proc diff_top {g} {return [expr {[dict get $g y] + [dict get $g w]}]}
+proc top_pad {g} {return [expr {[diff_top $g] + [dict get $g pad]}]}
+proc bottom_pad {g} {return [expr {[diff_bottom $g] - [dict get $g pad]}]}
 
 # TRANSISTOR
-# Every terminal ends in a metal 2 stub, returned as {x y net}, that the cell carries to
-# its channel line, up from the nmos row and down from the pmos row (dir 1 or -1). A single
-# finger has its contacts outside the strips. Split devices join their sources far from the
-# channel and their drains near it in metal 2, so the source stub on strip 0 passes beside
-# the drain bar, and the gate stub leaves the near gate bar over strip 2.
-proc fet {type x y size drain gate source contacts dir} {
+# Every signal terminal ends in a metal 2 stub, returned as {x y net}, that the cell carries
+# to its channel line, up from the nmos row and down from the pmos row (dir 1 or -1). A
+# source on the row's supply goes to the rail at yrail instead. Split devices join their
+# sources far from the channel and their drains near it in metal 2, so the source stub on
+# strip 0 passes beside the drain bar, and the gate stub leaves the near gate bar over
+# strip 2.
+proc fet {type x y size drain gate source strapped dir yrail} {
     lassign [fingers $size] w nf wf
-    set g [device $type $x $y $wf $nf $contacts]
-    set top_bar [list [top_pad $g] [expr {[top_pad $g] + 0.26}]]
-    set bottom_bar [list [expr {[bottom_pad $g] - 0.26}] [bottom_pad $g]]
-    lassign [expr {$dir > 0 ? $top_bar : $bottom_bar}] gy0 gy1
-    set ygate [expr {($gy0 + $gy1) / 2}]
+    set g [device $type $x $y $wf $nf $dir]
+    set ynear_pad [expr {$dir > 0 ? [top_pad $g] : [bottom_pad $g]}]
+    set ymid [expr {$y + $wf / 2.0}]
     if {$nf == 1} {
-        set ys [expr {[diff_bottom $g] + $wf / 2.0}]
+        set xd [strip_x $g 1]
+        if {$strapped} {
+            set xg [strip_x $g 0]
+            rect m1 [expr {$xg - 0.115}] [expr {min($ymid, $yrail)}] [expr {$xg + 0.115}] [expr {max($ymid, $yrail)}]
+            via1 $xd $ymid
+            via1 $xg $ynear_pad
+            return [list [list $xg $ynear_pad $gate] [list $xd $ymid $drain]]
+        }
         set xs [expr {[strip_x $g 0] - 0.24}]
-        set xd [expr {[strip_x $g 1] + 0.24}]
+        set xd [expr {$xd + 0.24}]
         set xg [gate_x $g 0]
-        via1 $xs $ys
-        via1 $xd $ys
-        # the unused gate pad alone is under the metal 1 minimum area
-        lassign [expr {$dir > 0 ? $bottom_bar : $top_bar}] py0 py1
-        rect m1 [expr {$xg - 0.2}] $py0 [expr {$xg + 0.2}] $py1
-        setbox [expr {$xg - 0.13}] $gy0 [expr {$xg + 0.13}] $gy1
-        sky130::via1_draw
-        return [list $g [list [list $xs $ys $source] [list $xg $ygate $gate] [list $xd $ys $drain]]]
+        via1 $xs $ymid
+        via1 $xd $ymid
+        via1 $xg $ynear_pad
+        return [list [list $xs $ymid $source] [list $xg $ynear_pad $gate] [list $xd $ymid $drain]]
     }
     if {$wf < 1.0} {error "fingers of $wf um are too narrow for two bars"}
-    set ynear [expr {[diff_bottom $g] + ($dir > 0 ? 0.75 : 0.25) * $wf}]
-    set yfar [expr {[diff_bottom $g] + ($dir > 0 ? 0.25 : 0.75) * $wf}]
+    set ynear [expr {$y + ($dir > 0 ? 0.75 : 0.25) * $wf}]
+    set yfar [expr {$y + ($dir > 0 ? 0.25 : 0.75) * $wf}]
     foreach first {0 1} ybar [list $yfar $ynear] {
         set last [expr {$nf - (($nf - $first) % 2)}]
         for {set j $first} {$j <= $last} {incr j 2} {via1 [strip_x $g $j] $ybar}
@@ -248,14 +246,20 @@ proc fet {type x y size drain gate source contacts dir} {
     }
     gate_bars $g
     set xg [strip_x $g 2]
-    rect m1 [dict get $g x] $gy0 [expr {$xg + 0.18}] $gy1
-    setbox [expr {$xg - 0.13}] $gy0 [expr {$xg + 0.13}] $gy1
-    sky130::via1_draw
-    return [list $g [list [list [strip_x $g 0] $yfar $source] [list $xg $ygate $gate] [list [strip_x $g 1] $ynear $drain]]]
+    rect m1 [expr {[dict get $g x] - 0.36}] [expr {$ynear_pad - 0.13}] [expr {$xg + 0.18}] [expr {$ynear_pad + 0.13}]
+    via1 $xg $ynear_pad
+    set stubs [list [list $xg $ynear_pad $gate] [list [strip_x $g 1] $ynear $drain]]
+    if {!$strapped} {return [concat [list [list [strip_x $g 0] $yfar $source]] $stubs]}
+    for {set j 0} {$j <= $nf} {incr j 2} {
+        set xs [strip_x $g $j]
+        rect m2 [expr {$xs - 0.13}] [expr {min($yfar, $yrail)}] [expr {$xs + 0.13}] [expr {max($yfar, $yrail)}]
+        via1 $xs $yrail
+    }
+    return $stubs
 }
 
-# Gate pads joined by metal 1 above and below the fingers, and the two rows joined over the
-# ring's left side. Fingers under 0.26 um alternate their contacts.
+# Gate pads joined by metal 1 above and below the fingers, and the two bars joined left of
+# the diffusion.
 proc gate_bars {g} {
     set nf [dict get $g nf]
     set top_end [gate_x $g 0]
@@ -264,24 +268,34 @@ proc gate_bars {g} {
         if {$i % 2 == 1} {set top_end [gate_x $g $i]}
         if {$i % 2 == 0} {set bottom_end [gate_x $g $i]}
     }
-    set x0 [dict get $g x]
+    set x0 [expr {[dict get $g x] - 0.36}]
     set ytop [top_pad $g]
     set ybottom [bottom_pad $g]
-    rect m1 $x0 $ytop [expr {$top_end + 0.145}] [expr {$ytop + 0.26}]
-    rect m1 $x0 [expr {$ybottom - 0.26}] [expr {$bottom_end + 0.145}] $ybottom
-    rect m1 $x0 [expr {$ybottom - 0.26}] [expr {$x0 + 0.17}] [expr {$ytop + 0.26}]
+    rect m1 $x0 [expr {$ytop - 0.13}] [expr {$top_end + 0.145}] [expr {$ytop + 0.13}]
+    rect m1 $x0 [expr {$ybottom - 0.13}] [expr {$bottom_end + 0.145}] [expr {$ybottom + 0.13}]
+    rect m1 $x0 [expr {$ybottom - 0.13}] [expr {$x0 + 0.17}] [expr {$ytop + 0.13}]
 }
 
-# Guard ring of the last device in a row to a body stub beside it, on the channel side.
-proc body_stub {g net dir} {
-    set xr [expr {[right $g] + 0.35}]
-    set yr [expr {$dir > 0 ? [top $g] - 0.5 : [dict get $g y] + 0.5}]
-    mcon [right $g] $yr
-    rect m1 [right $g] [expr {$yr - 0.115}] [expr {$xr + 0.13}] [expr {$yr + 0.115}]
-    via1 $xr $yr
-    return [list $xr $yr $net]
+# TAPS AND RAILS
+# One tap strip a row under its metal 1 rail: substrate taps below the nmos row, well taps
+# above the pmos row.
+proc tap_rail {type x0 x1 yc} {
+    set d [expr {$type eq "n" ? "psd" : "nsd"}]
+    set c [expr {$type eq "n" ? "psc" : "nsc"}]
+    rect $d $x0 [expr {$yc - 0.205}] $x1 [expr {$yc + 0.205}]
+    rect $c [expr {$x0 + 0.3}] [expr {$yc - 0.085}] [expr {$x1 - 0.3}] [expr {$yc + 0.085}]
+    rect li [expr {$x0 + 0.22}] [expr {$yc - 0.085}] [expr {$x1 - 0.22}] [expr {$yc + 0.085}]
+    rect mcon [expr {$x0 + 0.4}] [expr {$yc - 0.085}] [expr {$x1 - 0.4}] [expr {$yc + 0.085}]
 }
 
+proc rail {x0 x1 yc} {rect m1 $x0 [expr {$yc - 0.17}] $x1 [expr {$yc + 0.17}]}
+
+# A rail up to metal 3, as a short line that a riser of its net picks up.
+proc rail_tap {net x yc} {
+    via1 $x $yc
+    via2 $x $yc
+    line $net [expr {$x - 0.3}] [expr {$x + 0.3}] $yc 0.6
+}
 # LINES AND RISERS
 # Horizontal lines are metal 3, risers are metal 4. Every crossing of a riser with a line
 # of the same net gets its via.
@@ -366,50 +380,60 @@ proc leaf {name instance map} {
     return $out
 }
 
-proc cell_width {leaves} {
-    set width(n) 0.6
-    set width(p) 0.6
-    foreach d [concat {*}$leaves] {
-        lassign $d type size
-        set width($type) [expr {$width($type) + [ring_width $type $size]}]
+# Left edges of a row's devices from x0, and the row's right edge. Neighbours keep 0.27 um
+# of diffusion and 0.2 um of metal apart.
+proc placement {devices x0} {
+    set xs {}
+    set metal_end -1e9
+    set diff_end -1e9
+    foreach d $devices {
+        lassign $d type size drain gate source body
+        lassign [extents $size [expr {$source eq $body}]] left right
+        lassign [fingers $size] w nf
+        set x [expr {$xs eq "" ? $x0 - $left : max($metal_end + 0.2 - $left, $diff_end + 0.27)}]
+        set x [expr {ceil($x * 200 - 1e-6) / 200.0}]
+        lappend xs $x
+        set metal_end [expr {$x + $right}]
+        set diff_end [expr {$x + [diff_width $nf]}]
     }
-    return [expr {max($width(n), $width(p))}]
+    return [list $xs [expr {max($metal_end, $diff_end)}]]
+}
+
+proc row_devices {leaves type} {
+    set out {}
+    foreach d [concat {*}$leaves] {
+        if {[lindex $d 0] eq $type} {lappend out $d}
+    }
+    return $out
+}
+
+proc cell_width {leaves} {
+    set width 0
+    foreach type {n p} {
+        set width [expr {max($width, [lindex [placement [row_devices $leaves $type] 0] 1])}]
+    }
+    return $width
 }
 
 proc row_height {leaves type} {
     set h 0
-    foreach d [concat {*}$leaves] {
-        lassign $d dtype size
-        if {$dtype eq $type} {set h [expr {max($h, [ring_height $type $size])}]}
+    foreach d [row_devices $leaves $type] {
+        lassign [fingers [lindex $d 1]] w nf wf
+        set h [expr {max($h, $wf)}]
     }
     return $h
 }
 
-# Both rows of devices from x0, the nmos row at yn and the pmos row at yp. Abutting rings
-# share a side, which takes its contacts from the device on its right, because two rows of
-# contacts spaced for rings of unequal height would clash. Returns the stubs of each half.
-proc devices_of {leaves x0 yn yp} {
-    set stubs(n) {}
-    set stubs(p) {}
-    foreach type {n p} y [list $yn $yp] dir {1 -1} {
-        set x $x0
-        set height 0
-        set group {}
-        foreach d [concat {*}$leaves] {
-            if {[lindex $d 0] eq $type} {lappend group $d}
-        }
-        foreach d $group {
+# Both rows of devices of a cell from x0 in a row. Returns the stubs of each half.
+proc devices_of {leaves x0 row} {
+    upvar #0 $row r
+    foreach type {n p} y [list $r(yn) $r(yp)] dir {1 -1} yrail [list $r(rail_n) $r(rail_p)] {
+        set stubs($type) {}
+        set group [row_devices $leaves $type]
+        lassign [placement $group $x0] xs
+        foreach d $group x $xs {
             lassign $d dtype size drain gate source body
-            set contacts [expr {$d eq [lindex $group end]}]
-            lassign [fet $type $x $y $size $drain $gate $source $contacts $dir] g terminals
-            lappend stubs($type) {*}$terminals
-            set x [right $g]
-            set height [expr {max($height, [dict get $g height])}]
-        }
-        lappend stubs($type) [body_stub $g $body $dir]
-        # one well over the row, so devices of unequal height leave no notch in it
-        if {$type eq "p"} {
-            rect nwell [expr {$x0 - 0.265}] [expr {$y - 0.265}] [expr {$x + 0.265}] [expr {$y + $height + 0.265}]
+            lappend stubs($type) {*}[fet $type $x $y $size $drain $gate $source [expr {$source eq $body}] $dir $yrail]
         }
     }
     return [list $stubs(n) $stubs(p)]
@@ -510,7 +534,7 @@ proc channel {stubs_n stubs_p xlo xhi fixed_n fixed_p tracks_n tracks_p yn0 yp0 
     return $out
 }
 
-# The margin keeps the wells of neighbouring cells 1.27 um apart.
+# The margin keeps the channel lines of neighbouring cells apart.
 proc pitch_of {width} {
     global grid
     return [expr {$grid * ceil(($width + 1.2) / $grid)}]
@@ -519,9 +543,10 @@ proc pitch_of {width} {
 # A cell of the given leaves at x0 in a row, with any fixed lower tracks of its own after
 # the row's. Risers that the caller does not extend are drawn between the halves here.
 proc cell {leaves x0 row requests blocked keep {fixed {}}} {
+    global cell_span
     upvar #0 $row r
-    lassign [devices_of $leaves $x0 $r(yn) $r(yp)] stubs_n stubs_p
-    set xhi [expr {$x0 + [cell_width $leaves]}]
+    lassign [devices_of $leaves $x0 $row] stubs_n stubs_p
+    set xhi [expr {$x0 + max([cell_width $leaves], $cell_span)}]
     set risers [channel $stubs_n $stubs_p $x0 $xhi [concat $r(fixed_n) $fixed] $r(fixed_p) $r(tracks_n) $r(tracks_p) \
         $r(yn0) $r(yp0) $requests $blocked]
     dict for {net spec} $risers {
@@ -562,8 +587,8 @@ box values 0 0 0 0
 proc q {k} {return "q[expr {($k + 5) % 6 + 1}]"}
 
 # ROWS
-# Each row: the nmos row at yn, its half of the channel upward from yn0, the pmos half
-# downward from yp0 and the pmos row at yp.
+# Each row: the nmos rail and its diffusion at yn, the nmos half of the channel upward from
+# yn0, the pmos half downward from yp0, the pmos diffusion from yp and its rail.
 proc plan_row {name y leaves fixed_n fixed_p tracks_n tracks_p} {
     global track_pitch
     upvar #0 $name r
@@ -571,23 +596,25 @@ proc plan_row {name y leaves fixed_n fixed_p tracks_n tracks_p} {
     set r(fixed_p) $fixed_p
     set r(tracks_n) $tracks_n
     set r(tracks_p) $tracks_p
-    set r(yn) $y
-    set r(yn0) [expr {$y + [row_height $leaves n] + 0.8}]
+    set r(rail_n) [expr {$y + 0.935}]
+    set r(yn) [expr {$r(rail_n) + 0.8}]
+    set r(yn0) [expr {$r(yn) + [row_height $leaves n] + 1.0}]
     set r(yp0) [expr {$r(yn0) + ($tracks_n + $tracks_p - 1) * $track_pitch}]
-    set r(yp) [expr {$r(yp0) + 0.8}]
-    set r(top) [expr {$r(yp) + [row_height $leaves p]}]
+    set r(yp) [expr {$r(yp0) + 1.0}]
+    set r(rail_p) [expr {$r(yp) + [row_height $leaves p] + 0.85}]
+    set r(top) [expr {$r(rail_p) + 0.385}]
     return $r(top)
 }
 
 # From the bottom edge: LO bus, drivers, NORs, Q bundle, flops with the clock cell.
 set y_bus 1.8
-set y [expr {$y_bus + 7 * $bus_pitch + $bus_width / 2 + 1.8}]
-set y [plan_row drivers $y [driver_leaves 0 q x] {VSS sleepb} {VDDO} 6 4]
-set y [plan_row nors [expr {$y + 1.5}] [nor_leaves 0 a b c y] {VSS} {VDD} 4 5]
-set y_bundle [expr {$y + 2.0}]
+set y [expr {$y_bus + 7 * $bus_pitch + $bus_width / 2 + 1.0}]
+set y [plan_row drivers $y [driver_leaves 0 q x] {sleepb} {} 5 3]
+set y [plan_row nors [expr {$y + 1.0}] [nor_leaves 0 a b c y] {} {} 4 5]
+set y_bundle [expr {$y + 1.2}]
 set bundle_bottom [expr {$y_bundle - 0.2}]
 set bundle_top [expr {$y_bundle + 7 * $bundle_pitch + 0.2}]
-set y [plan_row flops [expr {$bundle_top + 1.8}] [concat [flop_leaves 0 d q] [clock_leaves]] {VSS gclk} {VDD} 6 6]
+set y [plan_row flops [expr {$bundle_top + 0.6}] [concat [flop_leaves 0 d q] [clock_leaves]] {gclk} {} 5 5]
 set y_top [expr {$y + 1.0}]
 
 # SLICES
@@ -597,6 +624,8 @@ set x_start [expr {3 * $grid}]
 set slice_pitch [tcl::mathfunc::max [pitch_of [cell_width [nor_leaves 0 a b c y]]] \
     [pitch_of [cell_width [driver_leaves 0 q x]]] [pitch_of [cell_width [flop_leaves 0 d q]]]]
 set clock_pitch [pitch_of [cell_width [clock_leaves]]]
+# Risers of a narrow cell may use the whole slice.
+set cell_span [expr {$slice_pitch - 1.2}]
 proc slice_x {k} {
     global x_start slice_pitch clock_pitch
     return [expr {$x_start + ($k - 1) * $slice_pitch + ($k >= 4 ? $clock_pitch : 0)}]
@@ -677,13 +706,14 @@ for {set k 1} {$k <= 7} {incr k} {
         riser $qout $xq $y0 $y1
     }
 }
+set cell_span [expr {$clock_pitch - 1.2}]
 set r [cell [clock_leaves] $x_clock flops [list {CLK any} {SLEEP any} {sleepb upper}] {} {CLK SLEEP sleepb}]
 foreach net {CLK SLEEP} {
     lassign [dict get $r $net] xc($net) y0 y1
     riser $net $xc($net) $y0 $y_top
 }
 lassign [dict get $r sleepb] x_sleepb y0 y1
-riser sleepb $x_sleepb [expr {$drivers(yn0) + $track_pitch - 0.25}] $y1
+riser sleepb $x_sleepb [expr {$drivers(yn0) - 0.25}] $y1
 if {$x_sleepb < [slice_x 3] + [cell_width [driver_leaves 0 q x]] + 0.6} {error "the sleepb riser meets the third driver"}
 
 # Q BUNDLE
@@ -700,17 +730,34 @@ set x_vss 1.0
 set x_vdd 3.0
 set x_end [expr {[slice_x 7] + $slice_pitch - 0.9}]
 set x_lower_end [expr {[slice_x 6] + $slice_pitch - 0.9}]
-line VSS 0.5 $x_end $flops(yn0)
-line gclk [slice_x 1] $x_end [expr {$flops(yn0) + $track_pitch}]
-line VDD 2.5 $x_end $flops(yp0)
-line VSS 0.5 $x_lower_end $nors(yn0)
-line VDD 2.5 $x_lower_end $nors(yp0)
-line VSS 0.5 $x_right $drivers(yn0)
-line sleepb [expr {[slice_x 1] - 0.3}] $x_lower_end [expr {$drivers(yn0) + $track_pitch}]
-line SCLK 0.5 [expr {[slice_x 1] + [cell_width [driver_leaves 0 q x]]}] [expr {$drivers(yn0) + 2 * $track_pitch}]
-line VDDO [expr {[slice_x 1] - 0.3}] $x_right $drivers(yp0)
-riser VSS $x_vss [expr {$y_bus - $bus_width / 2}] [expr {$flops(yn0) + 0.25}] 1.0
-riser VDD $x_vdd [expr {$nors(yp0) - 0.25}] [expr {$flops(yp0) + 0.25}] 1.0
+line gclk [slice_x 1] $x_end $flops(yn0)
+line sleepb [expr {[slice_x 1] - 0.3}] $x_lower_end $drivers(yn0)
+set y_sclk [expr {$drivers(yn0) + $track_pitch}]
+line SCLK 0.5 [expr {[slice_x 1] + [cell_width [driver_leaves 0 q x]]}] $y_sclk
+
+proc row_supplies {row x0 x1 vdd} {
+    global x_vss x_vdd x_right
+    upvar #0 $row r
+    tap_rail n $x0 $x1 $r(rail_n)
+    tap_rail p $x0 $x1 $r(rail_p)
+    rect nwell [expr {$x0 - 0.3}] [expr {$r(yp) - 0.5}] [expr {$x1 + 0.3}] [expr {$r(rail_p) + 0.385}]
+    rail 0.5 [expr {$row eq "drivers" ? $x_right : $x1}] $r(rail_n)
+    rail_tap VSS $x_vss $r(rail_n)
+    if {$vdd eq "VDD"} {
+        rail 2.5 $x1 $r(rail_p)
+        rail_tap VDD $x_vdd $r(rail_p)
+    } else {
+        rail $x0 $x_right $r(rail_p)
+        via1 [expr {$x_right - 0.5}] $r(rail_p)
+        via2 [expr {$x_right - 0.5}] $r(rail_p)
+    }
+}
+set row_x0 [expr {[slice_x 1] - 0.9}]
+row_supplies drivers $row_x0 $x_lower_end VDDO
+row_supplies nors $row_x0 $x_lower_end VDD
+row_supplies flops $row_x0 $x_end VDD
+riser VSS $x_vss [expr {$y_bus - $bus_width / 2}] [expr {$flops(rail_n) + 0.3}] 1.0
+riser VDD $x_vdd [expr {$nors(rail_p) - 0.3}] [expr {$flops(rail_p) + 0.3}] 1.0
 
 draw_lines
 if {[check_spacing] > 0} {error "lines of different nets too close"}
@@ -722,10 +769,10 @@ proc pin {name layer x0 y0 x1 y1} {
     label $name c $layer
     port make
 }
-pin VSS m4 [expr {$x_vss - 0.5}] [expr {$flops(yn0) - 1.0}] [expr {$x_vss + 0.5}] [expr {$flops(yn0) + 0.25}]
-pin VDD m4 [expr {$x_vdd - 0.5}] [expr {$flops(yp0) - 1.0}] [expr {$x_vdd + 0.5}] [expr {$flops(yp0) + 0.25}]
-pin VDDO m3 [expr {$x_right - 1.0}] [expr {$drivers(yp0) - 0.25}] $x_right [expr {$drivers(yp0) + 0.25}]
-pin SCLK m3 0.5 [expr {$drivers(yn0) + 2 * $track_pitch - 0.25}] 1.5 [expr {$drivers(yn0) + 2 * $track_pitch + 0.25}]
+pin VSS m4 [expr {$x_vss - 0.5}] [expr {$flops(rail_n) - 1.0}] [expr {$x_vss + 0.5}] [expr {$flops(rail_n) + 0.3}]
+pin VDD m4 [expr {$x_vdd - 0.5}] [expr {$flops(rail_p) - 1.0}] [expr {$x_vdd + 0.5}] [expr {$flops(rail_p) + 0.3}]
+pin VDDO m3 [expr {$x_right - 1.0}] [expr {$drivers(rail_p) - 0.3}] $x_right [expr {$drivers(rail_p) + 0.3}]
+pin SCLK m3 0.5 [expr {$y_sclk - 0.25}] 1.5 [expr {$y_sclk + 0.25}]
 foreach net {CLK SLEEP} {
     pin $net m4 [expr {$xc($net) - 0.3}] [expr {$y_top - 1.0}] [expr {$xc($net) + 0.3}] $y_top
 }
