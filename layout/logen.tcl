@@ -108,7 +108,7 @@ set track_pitch 0.8             ;# cell channels, lines 0.4 wide
 set bundle_pitch 1.4            ;# Q bundle
 set bus_pitch 1.4               ;# LO bus, as the core's LO lines
 set bus_width 0.6
-set riser_pitch 0.9             ;# metal 4 risers, 0.6 wide
+set riser_pitch 0.9             ;# metal 4 risers, 0.46 wide, just wide enough for a via
 set grid 1.8                    ;# upper risers on it, lower risers half a step off
 
 # GRID AND PAINT
@@ -307,7 +307,7 @@ proc line {net x0 x1 yc {h 0.4}} {
     lappend lines [list $net [on_grid $x0] [on_grid $x1] [on_grid [expr {$yc - $h / 2}]] [on_grid [expr {$yc + $h / 2}]]]
 }
 
-proc riser {net xc y0 y1 {w 0.6}} {
+proc riser {net xc y0 y1 {w 0.46}} {
     global risers
     lappend risers [list $net [on_grid [expr {$xc - $w / 2}]] [on_grid [expr {$xc + $w / 2}]] [on_grid $y0] [on_grid $y1]]
 }
@@ -505,7 +505,7 @@ proc channel {stubs_n stubs_p xlo xhi fixed_n fixed_p tracks_n tracks_p yn0 yp0 
         }
         set nets [lsort -real -index 1 [lmap {net xs} [dict get $span($half)] {
             if {$net in $fixed} continue
-            list $net [expr {[tcl::mathfunc::min {*}$xs] - 0.45}] [expr {[tcl::mathfunc::max {*}$xs] + 0.45}]
+            list $net [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] [expr {[tcl::mathfunc::max {*}$xs] + 0.25}]
         }]]
         foreach entry $nets {
             lassign $entry net x0 x1
@@ -518,7 +518,7 @@ proc channel {stubs_n stubs_p xlo xhi fixed_n fixed_p tracks_n tracks_p yn0 yp0 
         dict for {net xs} [dict get $span($half)] {
             set y [expr {$y0 + $sign * [dict get $track $net] * $track_pitch}]
             set yline($half,$net) $y
-            line $net [expr {[tcl::mathfunc::min {*}$xs] - 0.45}] [expr {[tcl::mathfunc::max {*}$xs] + 0.45}] $y
+            line $net [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] [expr {[tcl::mathfunc::max {*}$xs] + 0.25}] $y
         }
         foreach s $stubs {
             lassign $s x y net
@@ -610,7 +610,7 @@ proc plan_row {name y leaves fixed_n fixed_p tracks_n tracks_p} {
 set y_bus 1.8
 set y [expr {$y_bus + 7 * $bus_pitch + $bus_width / 2 + 1.0}]
 set y [plan_row drivers $y [driver_leaves 0 q x] {sleepb} {} 5 3]
-set y [plan_row nors [expr {$y + 1.0}] [nor_leaves 0 a b c y] {} {} 4 5]
+set y [plan_row nors [expr {$y + 1.0}] [nor_leaves 0 a b c y] {} {} 3 4]
 set y_bundle [expr {$y + 1.2}]
 set bundle_bottom [expr {$y_bundle - 0.2}]
 set bundle_top [expr {$y_bundle + 7 * $bundle_pitch + 0.2}]
