@@ -55,20 +55,20 @@ set lodrv(M7) 1                 ;# holds the stack node while asleep
 set devices(flop) {
     M1 n ckb CLK VSS
     M3 n a ckb D
-    M9 n a CLK fa
+    M9 n fa CLK a
     M5 n b a VSS
     M7 n fa b VSS
     M11 n c CLK b
-    M17 n c ckb fc
+    M17 n fc ckb c
     M13 n Q c VSS
     M15 n fc Q VSS
     M2 p ckb CLK VDD
     M4 p a CLK D
-    M10 p a ckb fa
+    M10 p fa ckb a
     M6 p b a VDD
     M8 p fa b VDD
     M12 p c ckb b
-    M18 p c CLK fc
+    M18 p fc CLK c
     M14 p Q c VDD
     M16 p fc Q VDD
 }
@@ -514,7 +514,7 @@ proc channel {stubs_n stubs_p xlo xhi fixed_n fixed_p tracks_n tracks_p yn0 yp0 
             if {$i == [llength $ends]} {lappend ends $x1} else {lset ends $i $x1}
             dict set track $net $i
         }
-        if {[llength $ends] > $limit} {error "the $half half needs [llength $ends] tracks, the row has $limit"}
+        if {[llength $ends] > $limit} {error "the $half half of the cell at $xlo needs [llength $ends] tracks, the row has $limit"}
         dict for {net xs} [dict get $span($half)] {
             set y [expr {$y0 + $sign * [dict get $track $net] * $track_pitch}]
             set yline($half,$net) $y
@@ -542,12 +542,12 @@ proc pitch_of {width} {
 
 # A cell of the given leaves at x0 in a row, with any fixed lower tracks of its own after
 # the row's. Risers that the caller does not extend are drawn between the halves here.
-proc cell {leaves x0 row requests blocked keep {fixed {}}} {
+proc cell {leaves x0 row requests blocked keep {fixed {}} {fixed_p {}}} {
     global cell_span
     upvar #0 $row r
     lassign [devices_of $leaves $x0 $row] stubs_n stubs_p
     set xhi [expr {$x0 + max([cell_width $leaves], $cell_span)}]
-    set risers [channel $stubs_n $stubs_p $x0 $xhi [concat $r(fixed_n) $fixed] $r(fixed_p) $r(tracks_n) $r(tracks_p) \
+    set risers [channel $stubs_n $stubs_p $x0 $xhi [concat $r(fixed_n) $fixed] [concat $r(fixed_p) $fixed_p] $r(tracks_n) $r(tracks_p) \
         $r(yn0) $r(yp0) $requests $blocked]
     dict for {net spec} $risers {
         if {$net in $keep} continue
