@@ -3,12 +3,13 @@ export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := flop nor3 inv clkgate lodrv rail path dac cascode damper bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+LOGEN_CELLS := inv clkgate flop nor3 lodrv
 CONFIG := signoff/wethex.toml
 CORNER ?= tt
 
 .PHONY: all netlists seq layout layout-plot logen-plot flow test unit logic-unit logic model-spectra model-yield model-params model-corners signoff burst trim clean FORCE
 
-all: netlists seq layout build/saves.spice
+all: netlists seq layout build/saves.spice build/logen/logen.spice
 
 # SCHEMATICS
 netlists: $(NETLISTS)
@@ -18,6 +19,12 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 		-o build/xschem -N $*.spice $<
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+
+# LO GENERATOR
+# logen with its leaves, as its own configuration simulates it until it is drawn
+build/logen/logen.spice: spice/logen.spice $(LOGEN_CELLS:%=build/xschem/%.spice)
+	@mkdir -p build/logen
+	cat $^ > $@
 
 # SEQUENCER
 seq: build/seq/seq.spice
@@ -81,7 +88,7 @@ build/lvs/core.spice: spice/core.spice build/xschem/path.spice build/xschem/dac.
 build/lvs/logen.spice: spice/logen.spice build/xschem/flop.spice build/xschem/nor3.spice build/xschem/inv.spice build/xschem/clkgate.spice build/xschem/lodrv.spice
 	@mkdir -p build/lvs
 	cat build/xschem/flop.spice build/xschem/nor3.spice build/xschem/inv.spice build/xschem/clkgate.spice build/xschem/lodrv.spice > $@
-	grep -v -i -E '^cgclk ' spice/logen.spice >> $@
+	grep -v -i -E '^cgclkb? ' spice/logen.spice >> $@
 
 # Magic writes one device a finger; the simulated netlist has the fingers merged.
 # Magic's netlist comes from a copy of the configuration without the extracted key,
