@@ -1,9 +1,7 @@
 # DEVICE SIZES
-# Widths in um at L = 0.15, as "width fingers" where a device is split. Each must equal its
-# leaf schematic (xschem/flop.sch, nor3.sch, inv.sch, clkgate.sch, lodrv.sch), and the cells
-# are connected exactly as spice/logen.spice connects them.
-set gate_l 0.15
-
+# Widths in um, as "width fingers length" where a device is split or longer than 0.15 um.
+# Each must equal its leaf schematic (xschem/flop.sch, nor3.sch, inv.sch, clkgate.sch,
+# lodrv.sch), and the cells are connected exactly as spice/logen.spice connects them.
 set flop(M1) 0.65               ;# local clock inverter
 set flop(M2) 1.3
 set flop(M3) 0.42               ;# master transmission gate, loads D
@@ -33,21 +31,35 @@ set nor3(M6) 1.26
 set inv(M1) 1                   ;# feeds a flop D or the SCLK pin
 set inv(M2) 2
 
-set clkgate(M1) 1               ;# NAND of CLK and SLEEPB
-set clkgate(M2) 1
-set clkgate(M3) 1
-set clkgate(M4) 1
-set clkgate(M5) {3 2}           ;# gated clock into seven flops
-set clkgate(M6) {6 2}
-set clkgate(M7) 0.42            ;# holds the stack node while asleep
+set clkgate(M1) {32 4}          ;# NAND pull-ups; the shared inverted clock to six drivers
+set clkgate(M2) {6 2}
+set clkgate(M3) {24 6}          ;# NAND pull-downs
+set clkgate(M4) {24 6}
+set clkgate(M5) {20 5}          ;# gated clock into seven flops and six drivers
+set clkgate(M6) {40 5}
+set clkgate(M7) {6 2}           ;# holds the stack node while asleep
 
-set lodrv(M1) {6.5 2}           ;# NAND pull-ups, centre the duty error
-set lodrv(M2) {6.5 2}
-set lodrv(M3) {3.6 2}           ;# NAND pull-downs, centre the duty error
-set lodrv(M4) {3.6 2}
-set lodrv(M5) {9 4}             ;# output into 120 um of switch gate and the LO line
-set lodrv(M6) {37 8}
-set lodrv(M7) 1                 ;# holds the stack node while asleep
+set lodrv(M1) 0.42              ;# master latch, takes D from the ring
+set lodrv(M2) 0.42
+set lodrv(M3) 0.42
+set lodrv(M4) 0.84
+set lodrv(M5) 0.42
+set lodrv(M6) 0.42
+set lodrv(M7) 0.42
+set lodrv(M8) 0.42
+set lodrv(M9) 1                 ;# data into the clocked stage
+set lodrv(M10) 2
+set lodrv(M11) {8 2}            ;# clocked stage, passes the shared clock edge
+set lodrv(M12) {8 2}
+set lodrv(M13) {18.5 2}
+set lodrv(M14) {18.5 2}
+set lodrv(M15) {0.42 1 1}       ;# keepers, 1 um long
+set lodrv(M16) {0.42 1 1}
+set lodrv(M17) 1                ;# holds LO low while asleep
+set lodrv(M18) {9 2}            ;# output into the switch gates and the LO line
+set lodrv(M19) {37 4}
+set lodrv(M20) 0.42             ;# hold the stack nodes while CLK is low
+set lodrv(M21) 0.42
 
 # DEVICES
 # name, type, drain, gate, source; the body is VSS or VDD of the leaf. Each leaf's nmos and
@@ -86,21 +98,39 @@ set devices(inv) {
 }
 set devices(clkgate) {
     M4 n mid SLEEPB VSS
-    M3 n nb CLK mid
-    M5 n GCLK nb VSS
+    M3 n GCLKB CLK mid
+    M5 n GCLK GCLKB VSS
     M7 p mid SLEEPB VDD
-    M2 p nb SLEEPB VDD
-    M1 p nb CLK VDD
-    M6 p GCLK nb VDD
+    M2 p GCLKB SLEEPB VDD
+    M1 p GCLKB CLK VDD
+    M6 p GCLK GCLKB VDD
 }
-set devices(lodrv) {
-    M4 n m SLEEPB VSS
-    M3 n x Q m
-    M5 n LO x VSS
-    M7 p m SLEEPB VDD
-    M2 p x SLEEPB VDD
-    M1 p x Q VDD
-    M6 p LO x VDD
+# The LO driver is drawn in two cells, one above the other: the latch, and the clocked
+# stage with the output, the keepers and the SCLK buffer.
+set devices(latch) {
+    M1 n a CLKB D
+    M7 n fa CLK a
+    M3 n b a VSS
+    M5 n fa b VSS
+    M9 n bb b VSS
+    M21 n VDD CLKB xp
+    M2 p a CLK D
+    M8 p fa CLKB a
+    M4 p b a VDD
+    M6 p fa b VDD
+    M10 p bb b VDD
+    M17 p x SLEEPB VDD
+}
+set devices(stage) {
+    M12 n xn bb VSS
+    M11 n x CLK xn
+    M20 n xn CLKB VSS
+    M15 n x LO VSS
+    M18 n LO x VSS
+    M14 p xp bb VDD
+    M13 p x CLKB xp
+    M16 p x LO VDD
+    M19 p LO x VDD
 }
 
 # FLOORPLAN
@@ -159,26 +189,28 @@ proc fingers {size} {
     return [list $w $nf $wf]
 }
 
-proc pitch_for {nf} {return [expr {$nf > 1 ? 0.48 : 0.44}]}
-proc diff_width {nf} {return [expr {0.29 + $nf * [pitch_for $nf]}]}
+proc length_of {size} {return [expr {[llength $size] > 2 ? [lindex $size 2] : 0.15}]}
+proc pitch_for {nf l} {return [expr {$nf > 1 ? 0.48 : $l + 0.29}]}
+proc diff_width {nf l} {return [expr {0.29 + $nf * [pitch_for $nf $l]}]}
 
 # Metal extents of a device beside the diffusion, {left right} from its left edge. A single
 # finger with its source on the rail has two stubs; any other single finger puts its source
 # and drain vias outside the strips.
 proc extents {size strapped} {
     lassign [fingers $size] w nf
+    set long [expr {[length_of $size] - 0.15}]
     if {$nf > 1} {return [list -0.36 [expr {0.325 + $nf * 0.48}]]}
-    if {$strapped} {return {-0.035 0.765}}
-    return {-0.275 1.005}
+    if {$strapped} {return [list -0.035 [expr {0.765 + $long}]]}
+    return [list -0.275 [expr {1.005 + $long}]]
 }
 
 set instance_count 0
-proc device {type x y wf nf dir} {
-    global instance_count gate_l
+proc device {type x y wf nf l dir} {
+    global instance_count
     set model [expr {$type eq "n" ? "sky130_fd_pr__nfet_01v8" : "sky130_fd_pr__pfet_01v8_hvt"}]
     set p [sky130::${model}_defaults]
     dict set p w $wf
-    dict set p l $gate_l
+    dict set p l $l
     dict set p nf $nf
     dict set p guard 0
     if {$nf == 1} {
@@ -195,7 +227,7 @@ proc device {type x y wf nf dir} {
     setbox [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x - $dx}] [expr {$y - $dy}]
     incr instance_count
     magic::gencell sky130::$model device$instance_count {*}$p
-    return [dict create x $x y $y w $wf nf $nf pitch [pitch_for $nf] pad [expr {$type eq "n" ? 0.275 : 0.32}]]
+    return [dict create x $x y $y w $wf nf $nf pitch [pitch_for $nf $l] pad [expr {$type eq "n" ? 0.275 : 0.32}]]
 }
 
 proc strip_x {g j} {return [expr {[dict get $g x] + 0.145 + $j * [dict get $g pitch]}]}
@@ -212,9 +244,9 @@ proc bottom_pad {g} {return [expr {[diff_bottom $g] - [dict get $g pad]}]}
 # sources far from the channel and their drains near it in metal 2, so the source stub on
 # strip 0 passes beside the drain bar, and the gate stub leaves the near gate bar over
 # strip 2.
-proc fet {type x y size drain gate source strapped dir yrail} {
+proc fet {type x y size drain gate source strapped dir yrail {drop {}}} {
     lassign [fingers $size] w nf wf
-    set g [device $type $x $y $wf $nf $dir]
+    set g [device $type $x $y $wf $nf [length_of $size] $dir]
     set ynear_pad [expr {$dir > 0 ? [top_pad $g] : [bottom_pad $g]}]
     set ymid [expr {$y + $wf / 2.0}]
     if {$nf == 1} {
@@ -224,6 +256,7 @@ proc fet {type x y size drain gate source strapped dir yrail} {
             rect m1 [expr {$xg - 0.115}] [expr {min($ymid, $yrail)}] [expr {$xg + 0.115}] [expr {max($ymid, $yrail)}]
             via1 $xd $ymid
             via1 $xg $ynear_pad
+            rect m1 [expr {$xg - 0.13}] [expr {$ynear_pad - 0.13}] [gate_x $g 0] [expr {$ynear_pad + 0.13}]
             return [list [list $xg $ynear_pad $gate] [list $xd $ymid $drain]]
         }
         set xs [expr {[strip_x $g 0] - 0.24}]
@@ -232,6 +265,13 @@ proc fet {type x y size drain gate source strapped dir yrail} {
         via1 $xs $ymid
         via1 $xd $ymid
         via1 $xg $ynear_pad
+        # a drain on the supply of the row below drops to its rail
+        if {$drop ne "" && $drain eq [lindex $drop 0]} {
+            set yd [lindex $drop 1]
+            rect m2 [expr {$xd - 0.13}] $yd [expr {$xd + 0.13}] $ymid
+            via1 $xd $yd
+            return [list [list $xs $ymid $source] [list $xg $ynear_pad $gate]]
+        }
         return [list [list $xs $ymid $source] [list $xg $ynear_pad $gate] [list $xd $ymid $drain]]
     }
     if {$wf < 1.0} {error "fingers of $wf um are too narrow for two bars"}
@@ -366,9 +406,9 @@ proc check_spacing {} {
 # lines, the lower one fed from the nmos row and the upper one from the pmos row, so stubs
 # of the two rows never meet. A net in both halves is joined by a metal 4 riser.
 # Nets are the leaf's ports through its map, or internal nets named after the instance.
-proc leaf {name instance map} {
+proc leaf {name instance map {sizes ""}} {
     global devices
-    upvar #0 $name size
+    upvar #0 [expr {$sizes eq "" ? $name : $sizes}] size
     set out {}
     foreach {device type drain gate source} $devices($name) {
         set nets {}
@@ -394,7 +434,7 @@ proc placement {devices x0} {
         set x [expr {ceil($x * 200 - 1e-6) / 200.0}]
         lappend xs $x
         set metal_end [expr {$x + $right}]
-        set diff_end [expr {$x + [diff_width $nf]}]
+        set diff_end [expr {$x + [diff_width $nf [length_of $size]]}]
     }
     return [list $xs [expr {max($metal_end, $diff_end)}]]
 }
@@ -433,7 +473,8 @@ proc devices_of {leaves x0 row} {
         lassign [placement $group $x0] xs
         foreach d $group x $xs {
             lassign $d dtype size drain gate source body
-            lappend stubs($type) {*}[fet $type $x $y $size $drain $gate $source [expr {$source eq $body}] $dir $yrail]
+            set drop [expr {$type eq "n" && [info exists r(drop)] ? $r(drop) : ""}]
+            lappend stubs($type) {*}[fet $type $x $y $size $drain $gate $source [expr {$source eq $body}] $dir $yrail $drop]
         }
     }
     return [list $stubs(n) $stubs(p)]
@@ -465,6 +506,14 @@ proc place_riser {xs phase xlo xhi taken} {
     return $best
 }
 
+# Ends of a channel line over its stubs and risers, long enough for the metal 3 area rule.
+proc line_span {xs} {
+    set x0 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}]
+    set x1 [expr {[tcl::mathfunc::max {*}$xs] + 0.25}]
+    set short [expr {max(0.0, 0.7 - ($x1 - $x0)) / 2}]
+    return [list [expr {$x0 - $short}] [expr {$x1 + $short}]]
+}
+
 # Stubs to lines and risers between the halves. Fixed nets take the first tracks of a half
 # (the row's own lines); the others share tracks left to right. Requests are
 # {net phase} or {net x}, placed first and in order; blocked holds risers passing through.
@@ -486,14 +535,18 @@ proc channel {stubs_n stubs_p xlo xhi fixed_n fixed_p tracks_n tracks_p yn0 yp0 
     set taken $blocked
     set risers [dict create]
     foreach net $order {
-        set xs [concat [dict get $span(n) $net] [dict get $span(p) $net]]
+        set xs {}
+        foreach half {n p} {
+            if {[dict exists $span($half) $net]} {lappend xs {*}[dict get $span($half) $net]}
+        }
         set r [lsearch -index 0 -inline $requests $net]
         set how [expr {$r eq "" ? "any" : [lindex $r 1]}]
         set x [expr {[string is double $how] ? $how : [place_riser $xs $how [expr {$xlo + 0.3}] [expr {$xhi - 0.3}] $taken]}]
         lappend taken $x
         dict set risers $net $x
-        dict lappend span(n) $net $x
-        dict lappend span(p) $net $x
+        foreach half {n p} {
+            if {[dict exists $span($half) $net]} {dict lappend span($half) $net $x}
+        }
     }
     foreach half {n p} fixed [list $fixed_n $fixed_p] limit [list $tracks_n $tracks_p] y0 [list $yn0 $yp0] \
             sign {1 -1} stubs [list $stubs_n $stubs_p] {
@@ -505,7 +558,7 @@ proc channel {stubs_n stubs_p xlo xhi fixed_n fixed_p tracks_n tracks_p yn0 yp0 
         }
         set nets [lsort -real -index 1 [lmap {net xs} [dict get $span($half)] {
             if {$net in $fixed} continue
-            list $net [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] [expr {[tcl::mathfunc::max {*}$xs] + 0.25}]
+            list $net {*}[line_span $xs]
         }]]
         foreach entry $nets {
             lassign $entry net x0 x1
@@ -518,7 +571,7 @@ proc channel {stubs_n stubs_p xlo xhi fixed_n fixed_p tracks_n tracks_p yn0 yp0 
         dict for {net xs} [dict get $span($half)] {
             set y [expr {$y0 + $sign * [dict get $track $net] * $track_pitch}]
             set yline($half,$net) $y
-            line $net [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] [expr {[tcl::mathfunc::max {*}$xs] + 0.25}] $y
+            line $net {*}[line_span $xs] $y
         }
         foreach s $stubs {
             lassign $s x y net
@@ -527,9 +580,14 @@ proc channel {stubs_n stubs_p xlo xhi fixed_n fixed_p tracks_n tracks_p yn0 yp0 
             via2 $x $yl
         }
     }
+    # a net in one half only returns the span of its line
     set out [dict create]
     dict for {net x} $risers {
-        dict set out $net [list $x [expr {$yline(n,$net) - 0.25}] [expr {$yline(p,$net) + 0.25}]]
+        set ys {}
+        foreach half {n p} {
+            if {[info exists yline($half,$net)]} {lappend ys $yline($half,$net)}
+        }
+        dict set out $net [list $x [expr {[lindex $ys 0] - 0.25}] [expr {[lindex $ys end] + 0.25}]]
     }
     return $out
 }
@@ -568,15 +626,21 @@ proc nor_leaves {j a b c out} {
         [leaf nor3 nor$j [dict create VDD VDD VSS VSS A $a B $b C $c Y nor$j.y]]]
 }
 
-proc driver_leaves {k q out} {
-    return [list [leaf lodrv drv$k [dict create VDD VDDO VSS VSS Q $q SLEEPB sleepb LO LO$k]] \
+proc latch_leaves {k d} {
+    set map [dict create VDD VDDO VSS VSS CLK gclk CLKB gclkb D $d SLEEPB sleepb]
+    return [list [leaf latch drv$k $map lodrv]]
+}
+
+proc stage_leaves {k out} {
+    set map [dict create VDD VDDO VSS VSS CLK gclk CLKB gclkb LO LO$k]
+    return [list [leaf stage drv$k $map lodrv] \
         [leaf inv buf$k.a [dict create VDD VDDO VSS VSS A LO$k Y buf$k.b]] \
         [leaf inv buf$k.b [dict create VDD VDDO VSS VSS A buf$k.b Y $out]]]
 }
 
 proc clock_leaves {} {
-    return [list [leaf inv sleepinv [dict create VDD VDD VSS VSS A SLEEP Y sleepb]] \
-        [leaf clkgate clkgate [dict create VDD VDD VSS VSS CLK CLK SLEEPB sleepb GCLK gclk]]]
+    return [list [leaf inv sleepinv [dict create VDD VDDO VSS VSS A SLEEP Y sleepb]] \
+        [leaf clkgate clkgate [dict create VDD VDDO VSS VSS CLK CLK SLEEPB sleepb GCLK gclk GCLKB gclkb]]]
 }
 
 # TOP CELL
@@ -606,32 +670,37 @@ proc plan_row {name y leaves fixed_n fixed_p tracks_n tracks_p} {
     return $r(top)
 }
 
-# From the bottom edge: LO bus, drivers, NORs, Q bundle, flops with the clock cell.
+# From the bottom edge: LO bus, clocked stages with the clock cell, driver latches, NORs,
+# Q bundle, flops.
 set y_bus 1.8
 set y [expr {$y_bus + 7 * $bus_pitch + $bus_width / 2 + 1.0}]
-set y [plan_row drivers $y [driver_leaves 0 q x] {sleepb} {} 5 3]
-set y [plan_row nors [expr {$y + 1.0}] [nor_leaves 0 a b c y] {} {} 3 4]
+set y [plan_row stages $y [concat [stage_leaves 0 x] [clock_leaves]] {gclk gclkb} {} 7 5]
+set y [plan_row latches [expr {$y + 1.0}] [latch_leaves 0 d] {gclk gclkb} {sleepb} 5 6]
+set latches(drop) [list VDDO $stages(rail_p)]
+set y [plan_row nors [expr {$y + 1.0}] [nor_leaves 0 a b c y] {} {} 4 5]
 set y_bundle [expr {$y + 1.2}]
 set bundle_bottom [expr {$y_bundle - 0.2}]
 set bundle_top [expr {$y_bundle + 7 * $bundle_pitch + 0.2}]
-set y [plan_row flops [expr {$bundle_top + 0.6}] [concat [flop_leaves 0 d q] [clock_leaves]] {gclk} {} 5 5]
+set y [plan_row flops [expr {$bundle_top + 0.6}] [flop_leaves 0 d q] {gclk} {} 5 5]
 set y_top [expr {$y + 1.0}]
 
 # SLICES
-# Seven slices at one pitch: flop k above the NOR and the driver of its slice, with the
-# clock cell between slices 3 and 4 so the gated clock spine is fed near its middle.
+# Seven slices at one pitch: flop k above the NOR and the driver of its slice. The clock
+# cell sits under the dummy flop, so it feeds the driver spines and the flop spine from the
+# right.
 set x_start [expr {3 * $grid}]
 set slice_pitch [tcl::mathfunc::max [pitch_of [cell_width [nor_leaves 0 a b c y]]] \
-    [pitch_of [cell_width [driver_leaves 0 q x]]] [pitch_of [cell_width [flop_leaves 0 d q]]]]
-set clock_pitch [pitch_of [cell_width [clock_leaves]]]
+    [pitch_of [cell_width [stage_leaves 0 x]]] [pitch_of [cell_width [latch_leaves 0 d]]] \
+    [pitch_of [cell_width [flop_leaves 0 d q]]]]
 # Risers of a narrow cell may use the whole slice.
 set cell_span [expr {$slice_pitch - 1.2}]
 proc slice_x {k} {
-    global x_start slice_pitch clock_pitch
-    return [expr {$x_start + ($k - 1) * $slice_pitch + ($k >= 4 ? $clock_pitch : 0)}]
+    global x_start slice_pitch
+    return [expr {$x_start + ($k - 1) * $slice_pitch}]
 }
-set x_clock [expr {[slice_x 4] - $clock_pitch}]
-set x_right [expr {[slice_x 8] + 1.0}]
+set x_clock [slice_x 7]
+set x_driver_end [expr {max([slice_x 8] - 0.9, $x_clock + [cell_width [clock_leaves]] + 0.6)}]
+set x_right [expr {$x_driver_end + 2.0}]
 
 # Taps from the flops run from the bundle's bottom and taps from below to its top, so every
 # tap crosses every track and each Q has the same set of taps.
@@ -640,20 +709,36 @@ set tap_x {}
 
 # DRIVERS AND LO BUS
 # Every LO riser runs from the bus's bottom to its driver's LO line, and every LO line runs
-# the whole bus, so the six lines have equal length, vias and neighbours. The driver's Q
-# riser climbs through the NOR row to the top of the bundle.
+# the whole bus, so the six lines have equal length, vias and neighbours. Nets between a
+# driver's latch and its stage rise at the places the latch chose. The latch's D riser
+# climbs through the NOR row to the top of the bundle.
 for {set k 0} {$k < 6} {incr k} {
     set x [slice_x [expr {$k + 1}]]
-    set qin [q [expr {$k + 1}]]
+    set d [q $k]
     set out [expr {$k == 0 ? "SCLK" : "buf$k.c"}]
-    set r [cell [driver_leaves $k $qin $out] $x drivers [list [list $qin lower] [list LO$k any]] {} [list $qin LO$k] $out]
-    lassign [dict get $r $qin] xq y0 y1
-    riser $qin $xq $y0 $bundle_top
+    set shared [list drv$k.bb drv$k.x drv$k.xp]
+    set requests {}
+    foreach net $shared {lappend requests [list $net any]}
+    lappend requests [list $d lower]
+    set r [cell [latch_leaves $k $d] $x latches $requests {} [concat $d $shared]]
+    lassign [dict get $r $d] xq y0 y1
+    riser $d $xq $y0 $bundle_top
     lappend tap_x $xq
     set driver_q_offset [expr {$xq - $x}]
+    set requests [list [list LO$k any]]
+    foreach net $shared {
+        lassign [dict get $r $net] xs y0 y1
+        set high($net) $y1
+        set requests [linsert $requests 0 [list $net $xs]]
+    }
+    set r [cell [stage_leaves $k $out] $x stages $requests {} [concat LO$k $shared] $out]
     lassign [dict get $r LO$k] xlo y0 y1
     riser LO$k $xlo [expr {$y_bus - $bus_width / 2}] $y1
     if {$k == 0} {set x_bus [expr {$xlo - 1.5}]}
+    foreach net $shared {
+        lassign [dict get $r $net] xs y0 y1
+        riser $net $xs $y0 $high($net)
+    }
 }
 for {set k 0} {$k < 6} {incr k} {
     line LO$k $x_bus $x_right [expr {$y_bus + ($k + 1) * $bus_pitch}] $bus_width
@@ -661,6 +746,21 @@ for {set k 0} {$k < 6} {incr k} {
 foreach i {0 7} {
     line VSS 0.5 $x_right [expr {$y_bus + $i * $bus_pitch}] $bus_width
 }
+
+# CLOCK CELL
+# CLK and SLEEP take their own tracks to the right edge. The gated clock climbs to the flop
+# spine past the dummy flop, which keeps its risers clear of it.
+set r [cell [clock_leaves] $x_clock stages [list {gclk any} {gclkb any} {sleepb any}] {} {gclk gclkb sleepb} {CLK SLEEP}]
+foreach net {CLK SLEEP} i {2 3} {
+    set y_pin($net) [expr {$stages(yn0) + $i * $track_pitch}]
+    line $net $x_clock $x_right $y_pin($net)
+}
+lassign [dict get $r gclk] x_gclk y0 y1
+riser gclk $x_gclk $y0 [expr {$flops(yn0) + 0.25}]
+lassign [dict get $r gclkb] xs y0 y1
+riser gclkb $xs $y0 [expr {$latches(yn0) + $track_pitch + 0.25}]
+lassign [dict get $r sleepb] xs y0 y1
+riser sleepb $xs $y0 [expr {$latches(yp0) + 0.25}]
 
 # NORS
 # NOR j takes Q(j), Q(j+1), Q(j+2). The real one (j = 2) sits under the first flop and
@@ -683,14 +783,15 @@ foreach k {1 2 3 4 5 6} j {2 3 4 5 6 1} {
     if {$j == 2} {set d1s [list $xt $y0]} else {riser $out $xt $y0 $y1}
 }
 
-# FLOPS AND CLOCK CELL
+# FLOPS
 # The first flop's D riser comes up from the real NOR; the others tap the bundle.
 for {set k 1} {$k <= 7} {incr k} {
     set x [slice_x $k]
     set d [expr {$k == 1 ? "d1s" : [q [expr {$k - 1}]]}]
     set qout [expr {$k == 7 ? "ff7.q" : [q $k]}]
     set requests [list [list $qout upper] [list $d [expr {$k == 1 ? [lindex $d1s 0] : "upper"}]]]
-    set r [cell [flop_leaves $k $d $qout] $x flops $requests {} [list $qout $d]]
+    set blocked [expr {$k == 7 ? [list $x_gclk] : {}}]
+    set r [cell [flop_leaves $k $d $qout] $x flops $requests $blocked [list $qout $d]]
     lassign [dict get $r $d] xd y0 y1
     if {$k == 1} {
         riser d1s $xd [lindex $d1s 1] $y1
@@ -706,15 +807,6 @@ for {set k 1} {$k <= 7} {incr k} {
         riser $qout $xq $y0 $y1
     }
 }
-set cell_span [expr {$clock_pitch - 1.2}]
-set r [cell [clock_leaves] $x_clock flops [list {CLK any} {SLEEP any} {sleepb upper}] {} {CLK SLEEP sleepb}]
-foreach net {CLK SLEEP} {
-    lassign [dict get $r $net] xc($net) y0 y1
-    riser $net $xc($net) $y0 $y_top
-}
-lassign [dict get $r sleepb] x_sleepb y0 y1
-riser sleepb $x_sleepb [expr {$drivers(yn0) - 0.25}] $y1
-if {$x_sleepb < [slice_x 3] + [cell_width [driver_leaves 0 q x]] + 0.6} {error "the sleepb riser meets the third driver"}
 
 # Q BUNDLE
 set x_bundle0 [expr {[tcl::mathfunc::min {*}$tap_x] - 1.0}]
@@ -725,15 +817,19 @@ foreach net $bundle_nets i {0 1 2 3 4 5 6 7} {
 }
 
 # ROW LINES AND SUPPLIES
-# VSS, VDD and SCLK leave at the left edge, VDDO and the LO lines at the right edge.
+# VSS, VDD and SCLK leave at the left edge; VDDO, CLK, SLEEP and the LO lines at the right.
 set x_vss 1.0
 set x_vdd 3.0
 set x_end [expr {[slice_x 7] + $slice_pitch - 0.9}]
-set x_lower_end [expr {[slice_x 6] + $slice_pitch - 0.9}]
+set x_nor_end [expr {[slice_x 6] + $slice_pitch - 0.9}]
 line gclk [slice_x 1] $x_end $flops(yn0)
-line sleepb [expr {[slice_x 1] - 0.3}] $x_lower_end $drivers(yn0)
-set y_sclk [expr {$drivers(yn0) + $track_pitch}]
-line SCLK 0.5 [expr {[slice_x 1] + [cell_width [driver_leaves 0 q x]]}] $y_sclk
+foreach y [list $stages(yn0) $latches(yn0)] {
+    line gclk [expr {[slice_x 1] - 0.3}] $x_driver_end $y
+    line gclkb [expr {[slice_x 1] - 0.3}] $x_driver_end [expr {$y + $track_pitch}]
+}
+line sleepb [expr {[slice_x 1] - 0.3}] $x_driver_end $latches(yp0)
+set y_sclk [expr {$stages(yn0) + 2 * $track_pitch}]
+line SCLK 0.5 [expr {[slice_x 1] + [cell_width [stage_leaves 0 x]]}] $y_sclk
 
 proc row_supplies {row x0 x1 vdd} {
     global x_vss x_vdd x_right
@@ -741,23 +837,24 @@ proc row_supplies {row x0 x1 vdd} {
     tap_rail n $x0 $x1 $r(rail_n)
     tap_rail p $x0 $x1 $r(rail_p)
     rect nwell [expr {$x0 - 0.3}] [expr {$r(yp) - 0.5}] [expr {$x1 + 0.3}] [expr {$r(rail_p) + 0.385}]
-    rail 0.5 [expr {$row eq "drivers" ? $x_right : $x1}] $r(rail_n)
+    rail 0.5 $x1 $r(rail_n)
     rail_tap VSS $x_vss $r(rail_n)
     if {$vdd eq "VDD"} {
         rail 2.5 $x1 $r(rail_p)
         rail_tap VDD $x_vdd $r(rail_p)
     } else {
         rail $x0 $x_right $r(rail_p)
-        via1 [expr {$x_right - 0.5}] $r(rail_p)
-        via2 [expr {$x_right - 0.5}] $r(rail_p)
+        rail_tap VDDO [expr {$x_right - 0.5}] $r(rail_p)
     }
 }
 set row_x0 [expr {[slice_x 1] - 0.9}]
-row_supplies drivers $row_x0 $x_lower_end VDDO
-row_supplies nors $row_x0 $x_lower_end VDD
+row_supplies stages $row_x0 $x_driver_end VDDO
+row_supplies latches $row_x0 $x_driver_end VDDO
+row_supplies nors $row_x0 $x_nor_end VDD
 row_supplies flops $row_x0 $x_end VDD
 riser VSS $x_vss [expr {$y_bus - $bus_width / 2}] [expr {$flops(rail_n) + 0.3}] 1.0
 riser VDD $x_vdd [expr {$nors(rail_p) - 0.3}] [expr {$flops(rail_p) + 0.3}] 1.0
+riser VDDO [expr {$x_right - 0.5}] [expr {$stages(rail_p) - 0.3}] [expr {$latches(rail_p) + 0.3}]
 
 draw_lines
 if {[check_spacing] > 0} {error "lines of different nets too close"}
@@ -771,10 +868,10 @@ proc pin {name layer x0 y0 x1 y1} {
 }
 pin VSS m4 [expr {$x_vss - 0.5}] [expr {$flops(rail_n) - 1.0}] [expr {$x_vss + 0.5}] [expr {$flops(rail_n) + 0.3}]
 pin VDD m4 [expr {$x_vdd - 0.5}] [expr {$flops(rail_p) - 1.0}] [expr {$x_vdd + 0.5}] [expr {$flops(rail_p) + 0.3}]
-pin VDDO m3 [expr {$x_right - 1.0}] [expr {$drivers(rail_p) - 0.3}] $x_right [expr {$drivers(rail_p) + 0.3}]
+pin VDDO m3 [expr {$x_right - 1.0}] [expr {$stages(rail_p) - 0.3}] $x_right [expr {$stages(rail_p) + 0.3}]
 pin SCLK m3 0.5 [expr {$y_sclk - 0.25}] 1.5 [expr {$y_sclk + 0.25}]
 foreach net {CLK SLEEP} {
-    pin $net m4 [expr {$xc($net) - 0.3}] [expr {$y_top - 1.0}] [expr {$xc($net) + 0.3}] $y_top
+    pin $net m3 [expr {$x_right - 1.0}] [expr {$y_pin($net) - 0.2}] $x_right [expr {$y_pin($net) + 0.2}]
 }
 for {set k 0} {$k < 6} {incr k} {
     set yk [expr {$y_bus + ($k + 1) * $bus_pitch}]
