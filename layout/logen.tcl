@@ -32,12 +32,12 @@ set inv(M1) 1                   ;# feeds a flop D or the SCLK pin
 set inv(M2) 2
 
 set clkgate(M1) {32 4}          ;# NAND pull-ups; the shared inverted clock to six drivers
-set clkgate(M2) {6 2}
+set clkgate(M2) 6               ;# one finger: the 3 um bin of the hvt pfet fails at ff, 85 C
 set clkgate(M3) {24 6}          ;# NAND pull-downs
 set clkgate(M4) {24 6}
 set clkgate(M5) {20 5}          ;# gated clock into seven flops and six drivers
 set clkgate(M6) {40 5}
-set clkgate(M7) {6 2}           ;# holds the stack node while asleep
+set clkgate(M7) 6               ;# holds the stack node while asleep, one finger as M2
 
 set lodrv(M1) 0.42              ;# master latch, takes D from the ring
 set lodrv(M2) 0.42
