@@ -32,12 +32,12 @@ set inv(M1) 1                   ;# feeds a flop D or the SCLK pin
 set inv(M2) 2
 
 set clkgate(M1) {32 4}          ;# NAND pull-ups; the shared inverted clock to six drivers
-set clkgate(M2) 6               ;# one finger: the 3 um bin of the hvt pfet fails at ff, 85 C
+set clkgate(M2) 1
 set clkgate(M3) {24 6}          ;# NAND pull-downs
 set clkgate(M4) {24 6}
 set clkgate(M5) {20 5}          ;# gated clock into seven flops and six drivers
 set clkgate(M6) {40 5}
-set clkgate(M7) 6               ;# holds the stack node while asleep, one finger as M2
+set clkgate(M7) 3               ;# holds the stack node while asleep
 
 set lodrv(M1) 0.42              ;# master latch, takes D from the ring
 set lodrv(M2) 0.42
@@ -58,8 +58,6 @@ set lodrv(M16) {0.42 1 1}
 set lodrv(M17) 1                ;# holds LO low while asleep
 set lodrv(M18) {9 2}            ;# output into the switch gates and the LO line
 set lodrv(M19) {37 4}
-set lodrv(M20) 0.42             ;# hold the stack nodes while CLK is low
-set lodrv(M21) 0.42
 
 # DEVICES
 # name, type, drain, gate, source; the body is VSS or VDD of the leaf. Each leaf's nmos and
@@ -113,7 +111,6 @@ set devices(latch) {
     M3 n b a VSS
     M5 n fa b VSS
     M9 n bb b VSS
-    M21 n VDD CLKB xp
     M2 p a CLK D
     M8 p fa CLKB a
     M4 p b a VDD
@@ -124,7 +121,6 @@ set devices(latch) {
 set devices(stage) {
     M12 n xn bb VSS
     M11 n x CLK xn
-    M20 n xn CLKB VSS
     M15 n x LO VSS
     M18 n LO x VSS
     M14 p xp bb VDD
@@ -244,7 +240,7 @@ proc bottom_pad {g} {return [expr {[diff_bottom $g] - [dict get $g pad]}]}
 # sources far from the channel and their drains near it in metal 2, so the source stub on
 # strip 0 passes beside the drain bar, and the gate stub leaves the near gate bar over
 # strip 2.
-proc fet {type x y size drain gate source strapped dir yrail {drop {}}} {
+proc fet {type x y size drain gate source strapped dir yrail} {
     lassign [fingers $size] w nf wf
     set g [device $type $x $y $wf $nf [length_of $size] $dir]
     set ynear_pad [expr {$dir > 0 ? [top_pad $g] : [bottom_pad $g]}]
@@ -265,13 +261,6 @@ proc fet {type x y size drain gate source strapped dir yrail {drop {}}} {
         via1 $xs $ymid
         via1 $xd $ymid
         via1 $xg $ynear_pad
-        # a drain on the supply of the row below drops to its rail
-        if {$drop ne "" && $drain eq [lindex $drop 0]} {
-            set yd [lindex $drop 1]
-            rect m2 [expr {$xd - 0.13}] $yd [expr {$xd + 0.13}] $ymid
-            via1 $xd $yd
-            return [list [list $xs $ymid $source] [list $xg $ynear_pad $gate]]
-        }
         return [list [list $xs $ymid $source] [list $xg $ynear_pad $gate] [list $xd $ymid $drain]]
     }
     if {$wf < 1.0} {error "fingers of $wf um are too narrow for two bars"}
@@ -473,8 +462,7 @@ proc devices_of {leaves x0 row} {
         lassign [placement $group $x0] xs
         foreach d $group x $xs {
             lassign $d dtype size drain gate source body
-            set drop [expr {$type eq "n" && [info exists r(drop)] ? $r(drop) : ""}]
-            lappend stubs($type) {*}[fet $type $x $y $size $drain $gate $source [expr {$source eq $body}] $dir $yrail $drop]
+            lappend stubs($type) {*}[fet $type $x $y $size $drain $gate $source [expr {$source eq $body}] $dir $yrail]
         }
     }
     return [list $stubs(n) $stubs(p)]
@@ -674,9 +662,8 @@ proc plan_row {name y leaves fixed_n fixed_p tracks_n tracks_p} {
 # Q bundle, flops.
 set y_bus 1.8
 set y [expr {$y_bus + 7 * $bus_pitch + $bus_width / 2 + 1.0}]
-set y [plan_row stages $y [concat [stage_leaves 0 x] [clock_leaves]] {gclk gclkb} {} 7 5]
+set y [plan_row stages $y [concat [stage_leaves 0 x] [clock_leaves]] {gclk} {gclkb} 5 4]
 set y [plan_row latches [expr {$y + 1.0}] [latch_leaves 0 d] {gclk gclkb} {sleepb} 5 6]
-set latches(drop) [list VDDO $stages(rail_p)]
 set y [plan_row nors [expr {$y + 1.0}] [nor_leaves 0 a b c y] {} {} 4 5]
 set y_bundle [expr {$y + 1.2}]
 set bundle_bottom [expr {$y_bundle - 0.2}]
@@ -716,7 +703,7 @@ for {set k 0} {$k < 6} {incr k} {
     set x [slice_x [expr {$k + 1}]]
     set d [q $k]
     set out [expr {$k == 0 ? "SCLK" : "buf$k.c"}]
-    set shared [list drv$k.bb drv$k.x drv$k.xp]
+    set shared [list drv$k.bb drv$k.x]
     set requests {}
     foreach net $shared {lappend requests [list $net any]}
     lappend requests [list $d lower]
@@ -751,7 +738,7 @@ foreach i {0 7} {
 # CLK and SLEEP take their own tracks to the right edge. The gated clock climbs to the flop
 # spine past the dummy flop, which keeps its risers clear of it.
 set r [cell [clock_leaves] $x_clock stages [list {gclk any} {gclkb any} {sleepb any}] {} {gclk gclkb sleepb} {CLK SLEEP}]
-foreach net {CLK SLEEP} i {2 3} {
+foreach net {CLK SLEEP} i {1 2} {
     set y_pin($net) [expr {$stages(yn0) + $i * $track_pitch}]
     line $net $x_clock $x_right $y_pin($net)
 }
@@ -825,10 +812,11 @@ set x_nor_end [expr {[slice_x 6] + $slice_pitch - 0.9}]
 line gclk [slice_x 1] $x_end $flops(yn0)
 foreach y [list $stages(yn0) $latches(yn0)] {
     line gclk [expr {[slice_x 1] - 0.3}] $x_driver_end $y
-    line gclkb [expr {[slice_x 1] - 0.3}] $x_driver_end [expr {$y + $track_pitch}]
 }
+line gclkb [expr {[slice_x 1] - 0.3}] $x_driver_end $stages(yp0)
+line gclkb [expr {[slice_x 1] - 0.3}] $x_driver_end [expr {$latches(yn0) + $track_pitch}]
 line sleepb [expr {[slice_x 1] - 0.3}] $x_driver_end $latches(yp0)
-set y_sclk [expr {$stages(yn0) + 2 * $track_pitch}]
+set y_sclk [expr {$stages(yn0) + $track_pitch}]
 line SCLK 0.5 [expr {[slice_x 1] + [cell_width [stage_leaves 0 x]]}] $y_sclk
 
 proc row_supplies {row x0 x1 vdd} {
