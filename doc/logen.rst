@@ -229,55 +229,61 @@ Layout
 ------
 
 The block is drawn by ``layout/logen.tcl``, a Magic script that places the
-kit's nfet_01v8 and pfet_01v8_hvt generators, each device in its own guard
-ring, and wires them with straight lines. ``make layout`` writes
-build/layout/logen.gds, the LVS schematic build/lvs/logen.spice (the leaf
-netlists and spice/logen.spice without the gated-clock estimate) and the
-merged extraction build/extracted/logen_merged.spice. Every device size is
-a variable at the top of the script and must equal the leaf schematics.
-A split device is given as width and fingers (``set lodrv(M6) {37 8}``),
-so a resize is a one-line edit as long as each finger stays 1 um or wider
-and on the 5 nm grid; the script stops otherwise.
+kit's nfet_01v8 and pfet_01v8_hvt generators without guard rings and wires
+them with straight lines. ``make layout`` writes build/layout/logen.gds, the
+LVS schematic build/lvs/logen.spice (the leaf netlists and spice/logen.spice
+without the two clock wire estimates) and the merged extraction
+build/extracted/logen_merged.spice. Every device size is a variable at the
+top of the script and must equal the leaf schematics. A split or long device
+is given as width, fingers and length (``set lodrv(M19) {37 4}``,
+``set lodrv(M15) {0.42 1 1}``), so a resize is a one-line edit as long as
+each split finger stays 1 um or wider and on the 5 nm grid. The script
+stops otherwise.
 
 .. image:: plots/logen_layout.png
 
 Floorplan
 ~~~~~~~~~
 
-The block is 130.6 um wide and 81.3 um high (10,378 um2 by sign-off's
-area figure). It is cut into seven slices at a 16.2 um pitch. Slice k
-holds flip-flop k above a NOR and the driver of LO(k-1); slice 7 holds the
-dummy flop alone, and the clock cell sits between slices 3 and 4 so that
-the gated clock spine is fed near its middle.
+The block is 95.2 um wide and 98.6 um high (9,105 um2 by sign-off's area
+figure). It is cut into seven slices at a 12.6 um pitch, starting at
+x = 5.4 um. Slice k holds flip-flop k above a NOR and the driver of LO(k-1).
+Each driver is drawn as two cells, its latch above its clocked stage. Slice
+7 holds the dummy flop, and the clock cell with the SLEEP inverter sits
+under it in the stage row, so it feeds every clock spine from the right.
 
 ======================  ==============  ===============================================
 Block                   y (um)          x (um)
 ======================  ==============  ===============================================
-LO bus                  1.5 to 11.9     LO lines from 12.3 to the right edge
-LO drivers              13.7 to 32.6    5.4, 21.6, 37.8, 64.8, 81.0, 97.2 (LO0 to LO5)
-NOR3 cells              34.1 to 48.3    the same slices, real NOR in slice 1
-Q bundle                50.1 to 60.3    Q lines from 7.1 to 116.2
-Flip-flops              62.1 to 80.3    5.4 to 97.2 as the drivers, dummy at 113.4
-Clock gate, SLEEP inv   62.1 to 80.3    54.0
+LO bus                  1.5 to 11.9     LO lines from 11.4 to the right edge
+Driver stages           13.6 to 38.0    5.4 + 12.6 k for LO(k), SCLK buffer included
+Clock gate, SLEEP inv   13.6 to 38.0    81.0
+Driver latches          39.8 to 55.0    as the stages
+NOR3 cells              56.7 to 70.4    the same slices, real NOR in slice 1
+Q bundle                71.4 to 81.6    Q lines from 5.3 to 83.8
+Flip-flops              82.9 to 97.6    5.4 to 81.0, dummy at 81.0
 ======================  ==============  ===============================================
 
-Each cell has its nmos devices abutted in a row at the bottom and its
-pmos devices in a row at the top, in the order of the leaf netlist, so
-the devices of one net share a column. The channel between the rows has
-two halves of metal 3 lines: the lower half is fed by metal 2 stubs from
-the nmos row and the upper half from the pmos row, and a net in both
-halves is joined by a metal 4 riser. Lines are 0.4 um wide at a 0.8 um
-pitch and share tracks left to right.
+Each cell has its nmos devices in a row at the bottom and its pmos devices
+in a row at the top, in the order of the leaf netlist, so the devices of one
+net share a column. Neighbours keep 0.27 um of diffusion and 0.2 um of metal
+apart. Every row has one substrate tap strip under its nmos devices and one
+well tap strip over its pmos devices, each under a metal 1 rail, and a
+device whose source is on the row's supply is strapped straight to the rail.
+The channel between the rows has two halves of metal 3 lines: the lower half
+is fed by metal 2 stubs from the nmos row and the upper half from the pmos
+row, and a net in both halves is joined by a metal 4 riser 0.46 um wide.
+Lines are 0.4 um wide at a 0.8 um pitch and share tracks left to right.
 
 =========  =================================  ===================
 Port       Place                              Layer
 =========  =================================  ===================
 VSS, VDD   left edge, x = 1.0 and 3.0         metal 4
-SCLK       left edge, driver row              metal 3
-CLK        top edge, over the clock cell      metal 4
-SLEEP      top edge, over the clock cell      metal 4
+SCLK       left edge, y = 20.9                metal 3
+CLK        right edge, y = 20.9               metal 3
+SLEEP      right edge, y = 21.7               metal 3
 LO0..LO5   right edge, y = 3.2 + 1.4 k        metal 3, 0.6 wide
-VDDO       right edge, driver row             metal 3
+VDDO       right edge, y = 37.6               metal 3
 =========  =================================  ===================
 
 The LO pins have the pitch and order of the core's LO pins, which sit
@@ -290,76 +296,91 @@ Matching and wiring
 - The six LO lines run the whole bus, from 1.5 um left of the LO0 riser
   to the right edge, at a 1.4 um pitch with a VSS shield line on both
   sides. Each driver's LO riser runs from the bottom of the bus to its
-  driver, so every LO line has the same length, width, vias and
+  stage, so every LO line has the same length, width, vias and
   neighbours.
 - Q1 to Q6 run the whole width of a bundle of metal 3 lines between two
   VSS shields. Every Q has six taps (its flop's output, the next D, one
-  driver and inputs A, B and C of three NORs). Taps from the flops run from
-  the bottom of the bundle and taps from below to its top, so every tap
-  crosses every line and each Q carries the same set of taps. Adjacent Q
-  lines never switch together (Q(k) rises when Q(k-2) falls), so a Q
-  neighbour acts as a quiet line, as the shields do.
-- The gated clock runs as one metal 3 spine through the lower channel
-  halves of the flop row. Every flop taps it through the same stubs and
-  riser.
-- Well and substrate taps are the guard rings of the devices. Abutting
-  rings share a side.
+  driver latch and inputs A, B and C of three NORs). Taps from the flops
+  run from the bottom of the bundle and taps from below to its top, so
+  every tap crosses every line and each Q carries the same set of taps.
+  Adjacent Q lines never switch together (Q(k) rises when Q(k-2) falls),
+  so a Q neighbour acts as a quiet line, as the shields do. The gated
+  clock's riser to the flop row crosses all eight bundle lines once.
+- The gated clock runs as one metal 3 spine through the lower channel half
+  of each of the flop, latch and stage rows. The inverted clock runs in the
+  latch row's lower half and the stage row's upper half, and SLEEPB in the
+  latch row's upper half. Every flop and every driver is the same cell at
+  the same slice offset, so each taps the spines through the same stubs
+  and risers.
+- A driver's latch and stage share bb and x through risers at the same
+  place in every slice.
 
 Results
 ~~~~~~~
 
-``signoff run signoff/logen.toml --only drc,lvs,pex`` passes on the layout
-of commit 4f22150: no violation in the kit's KLayout deck or in Magic's
-full rules, LVS matches the schematic with 261 devices, and the extraction
-holds 1,290 fF of wiring. The merged extraction has one device a schematic
-device. ``signoff run signoff/logen.toml --only faults`` passes: the
-planted fault (the LO3 riser starts above its bus line) is refused by LVS.
+``signoff run signoff/logen.toml --only drc,lvs,pex,faults`` passes on the
+layout of commit ac5f3b7: no violation in the kit's KLayout deck or in
+Magic's full rules, LVS matches the schematic of the retiming drivers, the
+extraction holds 1,385 fF of wiring, and the planted fault (the LO3 riser
+starts above its bus line) is refused by LVS. ``signoff extract
+build/lvs/logen_magic.toml logen`` is the quick loop while drawing.
 
 Capacitance on each net of the extracted layout (capacitance only),
 summed by ``python3 layout/net_caps.py build/extracted/logen_merged.spice
-NET ...``:
+NET ...``. Ranges run over the seven flops or the six drivers.
 
-==========  ================  ==============================================
-Net         Extracted (fF)    Sized for
-==========  ================  ==============================================
-LO0..LO5    35.69 to 36.00    150 fF of wire, the core's LO line included
-Q1..Q6      63.21 to 64.69    no wire
-gclk        106.50            the 50 fF estimate in spice/logen.spice
-SCLK        7.39              no wire
-==========  ================  ==============================================
+=====================  ================  =============================================
+Net                    Extracted (fF)    Sized for
+=====================  ================  =============================================
+LO0..LO5               31.98 to 32.32    150 fF of wire, the core's LO line included
+Q1..Q6                 48.21 to 49.76    no wire
+gclk                   153.03            the 80 fF estimate in spice/logen.spice
+gclkb                  104.02            the 50 fF estimate in spice/logen.spice
+sleepb                 28.97             no wire
+SCLK                   6.21              no wire
+flop a (master)        6.11 to 6.49      no wire
+flop b                 6.94 to 7.04      no wire
+flop c (slave)         5.79 to 6.06      no wire
+flop ckb (local clk)   9.66 to 9.87      no wire
+flop fa, fc            4.69 to 6.37      no wire
+driver x               22.10 to 22.25    no wire
+driver bb              14.71 to 14.79    no wire
+driver xp, xn          6.21 to 11.57     no wire
+=====================  ================  =============================================
 
 The core's extracted LO lines carry 92.9 to 97.0 fF, so logen and core
 together stay under the 150 fF of wire that the drivers were sized for.
-The Q lines and the gated clock carry far more than the schematic
-assumes; see the open problems.
+The two clocks carry about twice their estimates, and the Q lines and the
+flops' inner nodes carry wire that the schematic does not have.
 
-We ran benches/blocks/logen.sp at tt with the merged extraction in place
-of the leaf netlists and spice/logen.spice (the master nodes in its
-``.ic`` lines become ``xlogen.xff1_a`` and so on), the deck otherwise as it
-stands. The extracted ring does not hold its pattern: stage 3 misses the
-rising Q2 in every period, the ring empties and the NOR refills it, so LO2
-to LO5 never rise. VDDL sits at 1.52 V instead of 1.66 V, because the
-wiring about doubles the ring's current through the 950 ohm feed, and the
-master node of stage 3 reaches only 0.95 V before the clock rises.
+We ran benches/blocks/logen.sp by hand on the layout of commit ac5f3b7,
+with the merged extraction in place of the leaf netlists and
+spice/logen.spice (its ``.ic`` nodes become ``xlogen.xff1_a`` and
+``xlogen.xdrv0_x`` and so on), the deck otherwise as it stands. The ss and
+ff decks were written by ``adapt`` in benches/crossings.py with the kit's
+ss models and high resistors and capacitors, or ff with low ones. The
+extracted wiring is not scaled with the corner. The schematic rows are the
+same deck on spice/logen.spice and its leaves.
 
-Further runs of the same deck at tt hold VDDO at 1.755 V and VDDL at a
-fixed level by ideal sources in place of the rail cell:
+=================  ==========  ================  =================  ================  ========  ========
+Corner             Netlist     Rising skew (ps)  Falling skew (ps)  Duty error (ps)   VDDL (V)  VDDO (V)
+=================  ==========  ================  =================  ================  ========  ========
+tt, 1.8 V, 27 C    extraction  -0.23 to -0.02    -0.42 to -0.31     -7.22 to -6.83    1.594     1.734
+                   schematic   -0.14 to 0.05     -0.02 to 0.03      6.65 to 6.83      1.739     1.748
+ff, 1.98 V, 85 C   extraction  -0.24 to -0.15    -0.29 to -0.25     -10.98 to -10.84  1.775     1.914
+                   schematic   -0.16 to -0.02    -0.01 to 0.00      2.87 to 3.02      1.917     1.927
+ss, 1.62 V, -40 C  extraction  ring fails        ring fails         ring fails        1.492     1.579
+                   schematic   -0.15 to 0.34     -0.11 to 0.22      -0.75 to 0.02     1.562     1.570
+=================  ==========  ================  =================  ================  ========  ========
 
-===============================================  ============  ======================================
-Netlist                                          VDDL (V)      Ring
-===============================================  ============  ======================================
-extraction                                       1.661         runs, skew up to 41 ps, duty error
-                                                               -76 to -126 ps
-extraction                                       1.58          fails as above
-extraction                                       1.52          fails as above
-extraction without the Q lines' capacitors       1.52          fails as above
-extraction without the flops' inner capacitors   1.52          runs, duty error about -360 ps
-schematic                                        1.52          runs
-===============================================  ============  ======================================
-
-The wiring of the flops' inner nodes (about 10 fF on a master node and
-14 fF on the local clock, against 3 to 5 fF of devices) is what stops the
-ring. No other corner and no mismatch sample was run on the extraction.
+Skew is each phase's edge against LO0's, and the duty error is the high
+time against two clock periods. With the retiming drivers every LO edge
+comes from the shared clock, so the skew stays under 0.5 ps on the
+extraction. The duty error moves by about 14 ps against the schematic at
+both corners, and we have not traced which wiring moves it. At ss, -40 C
+the extracted ring loses its pattern (see the design failures). No mismatch
+sample and no other crossing was run on the extraction, and the row
+``logen_skew`` was not run on it.
 
 Layout failures
 ~~~~~~~~~~~~~~~
@@ -390,6 +411,34 @@ LO lines to 36 fF. A wider bundle pitch changed the Q lines by less than
 **SCLK open.** In the two-row cells the SCLK line to the left edge stopped
 short of the buffer's output line. LVS found the port unconnected, and the
 line now runs over the whole first driver.
+
+**Gate bars of split devices open.** Without guard rings, the near gate bar
+of a split device stopped at its last pad and missed the stub's via over
+strip 2, and LVS found the gates of every split pmos unconnected. The bar
+now runs to the via.
+
+**Poly contacts beside the tap strips.** The first rails sat 0.17 um from
+the outer gate contacts of split devices, 100 poly contact spacing errors
+in Magic's rules. The rails moved 0.07 um further out.
+
+**Gate bar against the first strip.** The vertical metal 1 bar that joins a
+split device's two gate bars was 0.1 um from the via on its first strip,
+38 metal 1 spacing errors in the KLayout deck. The bar moved 0.05 um
+left.
+
+**Short channel lines.** A net with one stub in a half drew a 0.5 um line,
+under the metal 3 area rule in seven places. Lines are now at least
+0.7 um long.
+
+**No mobility in one model bin.** The clock gate's 6 um hold pmos, drawn
+as two 3 um fingers, stopped the ff, 85 C run with "u0 at current
+temperature is not positive" in its model bin. It was drawn as one finger
+until the schematic made it 3 um, which runs.
+
+**Inverted clock open in the stage row.** Once the stack-node holds were
+gone, the stage cells used the inverted clock on their pmos side only, and
+that line had no riser to the row's spine in the nmos half. LVS found it
+open, and the stage row's spine is now on the pmos side.
 
 Design failures
 ---------------
@@ -466,14 +515,35 @@ the edge crossings moved by up to 6 ps: LO2 at ff, 1.98 V, -40 C with high
 resistors read 5.8 ps of skew, and 1.1 ps at 5 ps steps. The bench now runs
 at 10 ps steps.
 
+**Extracted ring too slow.** The first drawn block put every device in its
+own guard ring and joined the nmos and pmos rows through long metal 3
+channels. The flops' inner nodes carried about 10 fF of wiring (14 fF on the
+local clock) against 3 to 5 fF of devices, each Q line 63 to 65 fF and the
+gated clock 107 fF. The wiring about doubled VDDL's current through its
+950 ohm feed, VDDL sat at 1.52 V instead of 1.66 V, and at tt stage 3
+missed the rising Q2 in every period. Devices without guard rings, one tap
+strip a row, sources strapped to the rails, shorter lines and narrower
+risers cut the inner nodes to 4.7 to 9.9 fF and the Q lines to 48 to 50 fF.
+With the retiming drivers, which take every LO edge from the shared clock,
+and the clock gate on VDDO, the extracted block runs at tt and at ff, 85 C
+with under 0.5 ps of skew (see Layout).
+
+At ss, -40 C it still fails, with VDDL at 1.49 V. On the layout of commit
+9eb8bcc, whose ring is drawn as now, the ss run passes with every wiring
+capacitor scaled to 0.3 and fails at 0.5. It also fails with a 475 ohm
+VDDL feed, and with only the Q lines, the two clocks or the flops' inner
+nodes scaled to 0.3. The ring needs its wiring cut to about a third, or
+flops sized for it.
+
 Open problems
 -------------
 
-- The extracted ring fails at tt on the block bench (see Layout). The
-  flops' inner nodes carry two to three times their device capacitance in
-  wiring, each Q line 63 to 65 fF and the gated clock 107 fF, where the
-  schematic assumes no wire on Q and 50 fF on the clock. The flop, the
-  clock gate and the VDDL feed were sized without these loads.
+- The extracted ring fails at ss, -40 C on the block bench (see the
+  design failures). Its wiring has to come down to about a third, for
+  example with the flop and the NOR drawn as standard-cell rows with shared
+  poly and local wiring in li and metal 1, or the flop has to be sized for
+  it. The gated clock carries 153 fF and its inverse 104 fF of wiring,
+  against estimates of 80 and 50 fF.
 
 - The rails are at VDD when the logic wakes up, so the first edges after PD
   falls still overshoot VDD by some 20 mV at ff (see doc/attempts).
