@@ -261,7 +261,7 @@ Clock gate, SLEEP inv   13.6 to 38.0    81.0
 Driver latches          39.8 to 55.0    as the stages
 NOR3 cells              56.7 to 70.4    the same slices, real NOR in slice 1
 Q bundle                71.4 to 81.6    Q lines from 5.3 to 83.8
-Flip-flops              82.9 to 97.6    5.4 to 81.0, dummy at 81.0
+Flip-flops              82.9 to 97.6    5.4 + 12.6 (k - 1), dummy at 81.0
 ======================  ==============  ===============================================
 
 Each cell has its nmos devices in a row at the bottom and its pmos devices
