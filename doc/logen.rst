@@ -378,9 +378,22 @@ time against two clock periods. With the retiming drivers every LO edge
 comes from the shared clock, so the skew stays under 0.5 ps on the
 extraction. The duty error moves by about 14 ps against the schematic at
 both corners, and we have not traced which wiring moves it. At ss, -40 C
-the extracted ring loses its pattern (see the design failures). No mismatch
-sample and no other crossing was run on the extraction, and the row
-``logen_skew`` was not run on it.
+the extracted ring loses its pattern (see the design failures). No other
+crossing was run on the extraction.
+
+The row ``logen_skew`` ran on the same extraction, one corner at a time,
+with ``signoff sim signoff/logen.toml logen_edges --corner tt -j 2`` (two
+fixed mismatch samples, the extracted core as each LO line's load):
+
+=========  ========================  =====================
+Corner     lo_offset_ps              lo_duty_ps
+=========  ========================  =====================
+tt         3.81 and 5.03             13.20 and 14.77
+ff         2.02 and 3.44             14.62 and 15.78
+ss         no value, LO0 does not    no value
+           swing
+=========  ========================  =====================
+
 
 Layout failures
 ~~~~~~~~~~~~~~~
