@@ -541,12 +541,15 @@ With the retiming drivers, which take every LO edge from the shared clock,
 and the clock gate on VDDO, the extracted block runs at tt and at ff, 85 C
 with under 0.5 ps of skew (see Layout).
 
-At ss, -40 C it still fails, with VDDL at 1.49 V. On the layout of commit
-9eb8bcc, whose ring is drawn as now, the ss run passes with every wiring
-capacitor scaled to 0.3 and fails at 0.5. It also fails with a 475 ohm
-VDDL feed, and with only the Q lines, the two clocks or the flops' inner
-nodes scaled to 0.3. The ring needs its wiring cut to about a third, or
-flops sized for it.
+At ss, -40 C it still fails, with VDDL at 1.49 V. The ss run on the
+extraction of commit ac5f3b7 passes when every capacitor on the ring's own
+nets (flops, Q lines, NORs and their inverters) is scaled to 0.3, the clocks
+and drivers as extracted, and fails with only the flops and Q lines scaled.
+On the layout of commit 9eb8bcc, whose ring is drawn as now, it passes with
+all wiring scaled to 0.3 and fails at 0.5, with a 475 ohm VDDL feed, and
+with only the Q lines, the two clocks or the flops' inner nodes scaled to
+0.3. The ring needs its own wiring cut to about a third, or flops and NORs
+sized for it.
 
 Open problems
 -------------
