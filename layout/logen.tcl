@@ -325,6 +325,7 @@ proc rail_tap {net x yc} {
     via2 $x $yc
     line $net [expr {$x - 0.3}] [expr {$x + 0.3}] $yc 0.6
 }
+
 # LINES AND RISERS
 # Horizontal lines are metal 3, risers are metal 4. Every crossing of a riser with a line
 # of the same net gets its via.
