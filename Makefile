@@ -3,13 +3,12 @@ export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := flop nor3 inv clkgate lodrv rail path dac cascode damper bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-LOGEN_CELLS := inv clkgate flop nor3 lodrv
 CONFIG := signoff/wethex.toml
 CORNER ?= tt
 
 .PHONY: all netlists seq layout layout-plot logen-plot flow test unit logic-unit logic model-spectra model-yield model-params model-corners signoff burst trim clean FORCE
 
-all: netlists seq layout build/saves.spice build/logen/logen.spice
+all: netlists seq layout build/saves.spice
 
 # SCHEMATICS
 netlists: $(NETLISTS)
@@ -19,12 +18,6 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 		-o build/xschem -N $*.spice $<
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
-
-# LO GENERATOR
-# logen with its leaves, as its own configuration simulates it until it is drawn
-build/logen/logen.spice: spice/logen.spice $(LOGEN_CELLS:%=build/xschem/%.spice)
-	@mkdir -p build/logen
-	cat $^ > $@
 
 # SEQUENCER
 seq: build/seq/seq.spice
@@ -84,7 +77,7 @@ build/lvs/core.spice: spice/core.spice build/xschem/path.spice build/xschem/dac.
 	cat build/xschem/path.spice build/xschem/dac.spice build/xschem/cascode.spice build/xschem/damper.spice > $@
 	grep -v -i -E '^c(wire|well)_' spice/core.spice >> $@
 
-# The LVS schematic of the LO generator is its SPICE level without the gated-clock estimate.
+# The LVS schematic of the LO generator is its SPICE level without the two clock wire estimates.
 build/lvs/logen.spice: spice/logen.spice build/xschem/flop.spice build/xschem/nor3.spice build/xschem/inv.spice build/xschem/clkgate.spice build/xschem/lodrv.spice
 	@mkdir -p build/lvs
 	cat build/xschem/flop.spice build/xschem/nor3.spice build/xschem/inv.spice build/xschem/clkgate.spice build/xschem/lodrv.spice > $@
