@@ -136,9 +136,10 @@ model-params: all
 model-corners:
 	python3 model/sweeps.py corners --periods 10
 
-# Both configurations run, and either failing fails the target.
+# Every configuration runs, and any failing fails the target.
+CONFIGS := signoff/logen.toml signoff/core.toml $(CONFIG)
 signoff: all
-	status=0; signoff run signoff/core.toml || status=1; signoff run $(CONFIG) || status=1; exit $$status
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # DESIGN RUNS
 # The output-power row adds both temperature ends to every corner's burst;

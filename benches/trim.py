@@ -89,12 +89,29 @@ def code_margin(codes, low=0, high=15):
 
 # LO0 and LO1 high, clock low: the ring and the drivers' retiming nodes start legal,
 # so the op point is not metastable
-LEGAL_LO = (".ic v(xdut.xlogen.q1)={vdd} v(xdut.xlogen.q2)={vdd} v(xdut.xlogen.q3)=0"
-            " v(xdut.xlogen.q4)=0 v(xdut.xlogen.q5)=0 v(xdut.xlogen.q6)=0\n"
-            ".ic v(xdut.xlogen.xff1.a)=0 v(xdut.xlogen.xff2.a)={vdd} v(xdut.xlogen.xff3.a)={vdd}"
-            " v(xdut.xlogen.xff4.a)=0 v(xdut.xlogen.xff5.a)=0 v(xdut.xlogen.xff6.a)=0\n"
-            ".ic v(xdut.xlogen.xdrv0.x)=0 v(xdut.xlogen.xdrv1.x)=0 v(xdut.xlogen.xdrv2.x)={vdd}"
-            " v(xdut.xlogen.xdrv3.x)={vdd} v(xdut.xlogen.xdrv4.x)={vdd} v(xdut.xlogen.xdrv5.x)={vdd}")
+LEGAL_RING = {"q1": 1, "q2": 1, "q3": 0, "q4": 0, "q5": 0, "q6": 0}
+LEGAL_INNER = {("xff1", "a"): 0, ("xff2", "a"): 1, ("xff3", "a"): 1, ("xff4", "a"): 0, ("xff5", "a"): 0,
+               ("xff6", "a"): 0, ("xdrv0", "x"): 0, ("xdrv1", "x"): 0, ("xdrv2", "x"): 1, ("xdrv3", "x"): 1,
+               ("xdrv4", "x"): 1, ("xdrv5", "x"): 1}
+
+
+def legal_lo(netlist_text):
+    """The .ic lines of a legal LO start, with inner nodes named as the simulated logen names them.
+
+    An extracted logen is flat, so a leaf's node xff1.a is the net xff1_a there.
+    """
+    body = re.search(r"^\.subckt\s+logen\b(.*?)^\.ends", netlist_text, re.S | re.M | re.I)
+    if body is None:
+        raise ValueError("the netlist holds no logen subcircuit")
+    flat = not re.search(r"^x\S*\s.*\blodrv\s*$", body.group(1), re.M | re.I)
+    values = {"xdut.xlogen.%s" % node: level for node, level in LEGAL_RING.items()}
+    for (instance, node), level in LEGAL_INNER.items():
+        name = "%s_%s" % (instance, node) if flat else "%s.%s" % (instance, node)
+        if flat and not re.search(r"\b%s\b" % name, body.group(1)):
+            raise ValueError("the extracted logen has no net %s" % name)
+        values["xdut.xlogen.%s" % name] = level
+    return "\n".join(".ic " + " ".join("v(%s)=%s" % (node, "{vdd}" if level else "0") for node, level in chunk)
+                     for chunk in (list(values.items())[index:index + 6] for index in range(0, len(values), 6)))
 
 
 SUPPLY = re.compile(r"(?<![\w.])vdd\s*=\s*(\{[^}]*\}|'[^']*'|[^\s{}']+)", re.I)
@@ -242,7 +259,7 @@ def enable_sources(schedule):
     return "\n".join(lines)
 
 
-def deck(header, netlist, kit, temp, vdd, codes, schedule, control, bench=None):
+def deck(header, netlist, kit, legal, temp, vdd, codes, schedule, control, bench=None):
     params = " ".join("trim%d=%d" % (path, code) for path, code in enumerate(codes))
     return "\n".join([
         "* wethex trim",
@@ -254,7 +271,7 @@ def deck(header, netlist, kit, temp, vdd, codes, schedule, control, bench=None):
         ".include %s" % netlist,
         kit,
         "Vpd pd_source 0 0",
-        LEGAL_LO,
+        legal,
         enable_sources(schedule),
         fixture() if bench is None else bench,
         TOLERANCE,
@@ -296,11 +313,11 @@ def burst_figures(vectors, start):
     return worst, index, skew, duty
 
 
-def corner_burst(directory, header, netlist, kit, bench, temp, vdd, codes, name):
+def corner_burst(directory, header, netlist, kit, legal, bench, temp, vdd, codes, name):
     """Figures of a burst at the corner with the given codes, as burst_figures gives them."""
     raw = "trim_%s.raw" % name
     control = "\n".join([transient(FIRST + SETTLE + BASEBAND_PERIOD), "write %s" % raw])
-    simulate(directory, name, deck(header, netlist, kit, temp, vdd, codes, [None] * PATHS, control, bench))
+    simulate(directory, name, deck(header, netlist, kit, legal, temp, vdd, codes, [None] * PATHS, control, bench))
     return burst_figures(rawfile.read(os.path.join(directory, raw)), FIRST + SETTLE)
 
 
@@ -331,6 +348,14 @@ def main():
         header = header_without_conditions(handle.read())
     netlist = os.environ["SIGNOFF_NETLIST"]
     kit = kit_cells(netlist, sequencer_cells())
+    # ngspice keeps the first definition of a subcircuit, so a drawn logen in the
+    # cells' netlist takes the place of the SPICE level that the fixture includes.
+    with open(netlist) as handle:
+        cells = handle.read()
+    if not re.search(r"^\.subckt\s+logen\b", cells, re.M | re.I):
+        with open(os.path.join(ROOT, "spice", "logen.spice")) as handle:
+            cells = handle.read()
+    legal = legal_lo(cells)
     corner_temp = float(os.environ["SIGNOFF_TEMP"])
     corner_vdd = float(os.environ["SIGNOFF_VDD"])
 
@@ -353,7 +378,7 @@ def main():
     if model_corner:
         stepped_bench = baseband_step(stepped_bench, swing_start, SWING_SCALE)
     control = "\n".join([transient(stop), "write trim_paths.raw"])
-    simulate(directory, "trim", deck(header, netlist, kit, trim_temp, trim_vdd, [MID_CODE] * PATHS, schedule,
+    simulate(directory, "trim", deck(header, netlist, kit, legal, trim_temp, trim_vdd, [MID_CODE] * PATHS, schedule,
                                      control, stepped_bench))
     paths = rawfile.read(os.path.join(directory, "trim_paths.raw"))
     amplitudes = [wanted(paths, window(path))[WANTED_BIN] for path in range(PATHS)]
@@ -366,11 +391,11 @@ def main():
     codes = choose_codes(amplitudes, step, gain_per_code_up=step_up)
 
     # BURST AT THE CORNER, CODES HELD
-    worst, index, skew, duty = corner_burst(directory, header, netlist, kit, bench, corner_temp, corner_vdd, codes,
-                                            "burst")
+    worst, index, skew, duty = corner_burst(directory, header, netlist, kit, legal, bench, corner_temp, corner_vdd,
+                                            codes, "burst")
     if os.environ.get("TRIM_BEFORE"):
-        before = corner_burst(directory, header, netlist, kit, bench, corner_temp, corner_vdd, [MID_CODE] * PATHS,
-                                 "before")[0]
+        before = corner_burst(directory, header, netlist, kit, legal, bench, corner_temp, corner_vdd,
+                              [MID_CODE] * PATHS, "before")[0]
         print("worst_before_dbc = %.6g" % before)
 
     # MODEL AGAINST TRANSISTORS

@@ -108,7 +108,7 @@ def test_header_drops_only_temperature_and_supply():
 
 
 def test_trim_deck_runs_at_27_c_and_1v8():
-    text = trim.deck(trim.header_without_conditions(HEADER), "cells.spice", "", 27, 1.8, [8] * 6,
+    text = trim.deck(trim.header_without_conditions(HEADER), "cells.spice", "", "", 27, 1.8, [8] * 6,
                      [None] * 6, "run")
     assert re.findall(r"^\.temp\s+(\S+)", text, re.M) == ["27"]
     assert re.findall(r"(?<![\w.])vdd\s*=\s*([^\s{}']+)", text) == ["1.8"]
@@ -117,14 +117,14 @@ def test_trim_deck_runs_at_27_c_and_1v8():
         assert line in text.splitlines()
     # the corner's own conditions in the other order
     text = trim.deck(trim.header_without_conditions(HEADER.replace("-40", "85").replace("1.62", "1.98")),
-                     "cells.spice", "", 85, 1.98, [8] * 6, [None] * 6, "run")
+                     "cells.spice", "", "", 85, 1.98, [8] * 6, [None] * 6, "run")
     assert re.findall(r"^\.temp\s+(\S+)", text, re.M) == ["85"]
     assert re.findall(r"(?<![\w.])vdd\s*=\s*([^\s{}']+)", text) == ["1.98"]
 
 
 def test_control_pins_match_the_burst_bench():
     # PD and EN reach the macro through the fixture's source resistors on both benches
-    text = trim.deck("", "cells.spice", "", 27, 1.8, [8] * 6, [(0, 120e-9)] + [None] * 5, "run")
+    text = trim.deck("", "cells.spice", "", "", 27, 1.8, [8] * 6, [(0, 120e-9)] + [None] * 5, "run")
     burst = open(os.path.join(ROOT, "benches", "burst.sp")).read()
     for pin in ["pd"] + ["en%d" % path for path in range(6)]:
         assert re.search(r"^V%s %s_source 0 " % (pin, pin), text, re.M | re.I)
@@ -254,3 +254,43 @@ def test_burst_figures_need_every_lo_line():
     del vectors["v(xdut.lo3)"]
     with pytest.raises(KeyError):
         trim.burst_figures(vectors, 150e-9)
+
+
+SCHEMATIC_LOGEN = """.subckt logen VDD VSS CLK SLEEP LO0 LO1 LO2 LO3 LO4 LO5 SCLK VDDO
+xff1 VDD VSS gclk d1s q1 flop
+xdrv0 VDDO VSS gclk gclkb q6 sleepb LO0 lodrv
+.ends
+"""
+
+
+def extracted_logen(drop=None):
+    nets = ["xff%d_a" % stage for stage in range(1, 7)] + ["xdrv%d_x" % driver for driver in range(6)]
+    lines = ["X%d %s q1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15" % (index, net)
+             for index, net in enumerate(nets) if net != drop]
+    return ".subckt logen VDD VSS CLK SLEEP LO0 LO1 LO2 LO3 LO4 LO5 SCLK VDDO\n" + "\n".join(lines) + "\n.ends\n"
+
+
+def legal_values(text):
+    return dict(re.findall(r"v\((\S+?)\)=(\S+)", text))
+
+
+def test_legal_lo_on_the_schematic():
+    values = legal_values(trim.legal_lo(SCHEMATIC_LOGEN))
+    assert values["xdut.xlogen.q1"] == "{vdd}" and values["xdut.xlogen.q3"] == "0"
+    assert values["xdut.xlogen.xff2.a"] == "{vdd}" and values["xdut.xlogen.xff1.a"] == "0"
+    assert values["xdut.xlogen.xdrv2.x"] == "{vdd}" and values["xdut.xlogen.xdrv1.x"] == "0"
+    assert len(values) == 18
+
+
+def test_legal_lo_on_the_extraction():
+    values = legal_values(trim.legal_lo(extracted_logen()))
+    assert values["xdut.xlogen.xff2_a"] == "{vdd}" and values["xdut.xlogen.xff1_a"] == "0"
+    assert values["xdut.xlogen.xdrv5_x"] == "{vdd}" and values["xdut.xlogen.xdrv0_x"] == "0"
+    assert not any("." in name.split("xlogen.")[1] for name in values)
+
+
+def test_legal_lo_fails_without_its_nets():
+    with pytest.raises(ValueError):
+        trim.legal_lo(extracted_logen(drop="xdrv3_x"))
+    with pytest.raises(ValueError):
+        trim.legal_lo(".subckt core A B\n.ends\n")
