@@ -27,9 +27,11 @@ now covers it, and the state of that run in this cut.
      - One shared cascode pair with its body tied to its source in an
        isolated p-well; VCM set to 1.25 V.
      - ``benches/review/r1_headroom.sp`` (operating point of one path at
-       ss, 1.62 V, -40 C and 85 C, baseband frozen at both peaks). Run:
-       the pair misses the 50 mV margin at both temperatures and the tail
-       at 85 C. Open, see the core design note.
+       ss, 1.62 V, -40 C and 85 C, baseband frozen at both peaks, bias
+       block, schematic), run again for this table: pair 52 and 51 mV,
+       tail 172 and 78 mV, cascode source 0.574 and 0.663 V; the LO switch
+       works in triode by design. ``output_power`` is met at ss at both
+       temperatures (see R5's run). Fixed.
    * - R2
      - An RC on VB turns the tail's square law into a current step on the
        way down: 4 to 5 V of L di/dt and drains near 5.9 V on power-down.
@@ -102,7 +104,9 @@ now covers it, and the state of that run in this cut.
      - A four-state ring model started at X stays X.
      - minor
      - The model's ring starts from a random two-state value.
-     - Open: the model and the logic bench are not built yet (pending).
+     - The logic bench's reset test wakes the model from each of the 64
+       ring states (``python3 model/logic.py``): ``logic_bench`` 0 failed
+       checks (see R5's run). Fixed.
    * - S1
      - Nothing shuts the running bias loop in power-down, and a sleep bench
        that starts asleep cannot see it.
@@ -118,8 +122,8 @@ now covers it, and the state of that run in this cut.
      - serious
      - PD low clears every delay stage and the prescaler, not only SLEEP.
      - ``tests/seq/tb_seq.sv`` (Icarus): a burst shorter than the delay,
-       then the full delay is checked before SLEEP. Passes. The logic
-       bench around the model is not built yet.
+       then the full delay is checked before SLEEP. Passes, as does the
+       logic bench around the model (``logic_bench``, see R5's run).
    * - S3
      - The post-trim rejection rows could pass on the schematic core while
        the extracted core misses.
@@ -192,7 +196,12 @@ now covers it, and the state of that run in this cut.
      - numpy 2 was not pinned, and the kit's path was written into scripts.
      - minor
      - ``.ci/run`` pins numpy; every script and deck reads ``$PDK_ROOT``.
-     - ``.ci/run`` in a fresh clone with an empty HOME.
+       The review decks (``benches/review/*.sp``) and three block decks
+       still named the kit's folder until this cut.
+     - ``.ci/run`` in a fresh clone with an empty HOME. The review decks
+       were run once from their new include lines (``ngspice -b
+       benches/review/r4_gm.sp`` from another folder, the other three in
+       place), and each printed its figures.
    * - C10
      - Every deck ran gear with reltol 3e-3 untested.
      - minor
@@ -400,14 +409,62 @@ now covers it, and the state of that run in this cut.
      - ``benches/blocks/logen.sp``. The burst's LO figures are not yet
        compared with a finer-step run.
    * - E12
-     - With parameters from paths runs at the corners' own temperature and
-       supply, the model reads the worst product 3.3 dB (ss, -40 C) and
-       4.5 dB (ss, 85 C) lower than the transistors, 1.8 dB at ff; and at
-       ss, -40 C the paths run reads paths 0 and 1 low with nominal
-       devices (codes 10 and 10).
-     - minor: the specification compares the model at tt, where it is
-       within 2.4 dB
-     - None yet; neither cause is traced. The datasheet and the model notes
-       state the error.
-     - ``make model-params`` and ``make model-corners`` on commit 28cc0f6,
-       doc/model.rst. Open.
+     - With nominal devices the trim read paths 0 and 1 1.2 % and 0.9 %
+       low at ss, -40 C (codes 10 and 10), and with parameters from paths
+       runs at the corners' own temperature and supply the model read the
+       worst product 3.3 dB (ss, -40 C) and 4.5 dB (ss, 85 C) lower than
+       the transistors.
+     - serious for the model; the specification compares the model at tt
+     - The codes were a circuit fault: each DAC bit's pass nmos (1/0.15)
+       passed VB at about 220 kohm at ss, -40 C, and the bit gate lines
+       crept to VB with a time constant near 250 ns after the operating
+       point. The pass nmos is now ``nfet_01v8_lvt`` 2/0.35 (7 kohm there),
+       in the schematic and the layout. The model's remaining error is
+       traced, not fixed: at ss the 270 MHz product grows 11.3 dB (ss,
+       -40 C) and 13.4 dB (ss, 85 C) from half to full amplitude, where the
+       model's cubic drain term gives 9.0 and 10.3 dB.
+     - Trim at ss, -40 C with ``TRIM_AT_CORNER=1``: codes 8 on every path,
+       spread within 0.08 %. ``make model-params model-corners`` on commit
+       26c38e3: model error 3.70, 4.45 and 1.79 dB at ss -40 C, ss 85 C
+       and ff (doc/model.rst). Codes fixed; the model's error at ss open.
+   * - E13
+     - In the burst at ff, 85 C every path's EN_B dipped 0.165 to 0.172 V
+       below VSS at wake-up: the first LO edge drops the pair's sources by
+       0.5 V in 0.2 ns and a 1 um nmos held 1.3 pF of dump gate. Its pair,
+       2.152 V, was the largest of the whole circuit.
+     - serious
+     - The enable nmos is 48 um in 20 fingers, in the schematic and the
+       layout (stress_1v8, attempt 4). The pmos is unchanged, so no
+       leakage is added in power-down, where EN is high. No decoupling
+       capacitor: 160 um2 of it cut the dip no more than doubling the nmos.
+     - Burst on the extracted core at ff, 85 C, commit 26c38e3: EN_B
+       -0.04 V, the enable pair 2.021 V (the 20th largest); sleep at ff
+       4.759 uA; an EN_B of a disabled path in the trim at ss, -40 C
+       within 2 mV of its level 42 ns after the change, inside the 60 ns
+       settling (doc/attempts/stress_1v8_4.rst). Fixed for the enable
+       inverter; stress_1v8 stays out of reach.
+   * - E14
+     - The tt burst's largest 1.8 V pair (1.939 V at 2.99 ns) and the one
+       of a burst at ff, -40 C (2.112 V at 0.644 ns) came in the asleep
+       lead-in, in path 0's enable inverter.
+     - minor
+     - None in the bench. These are real power-on events: the operating
+       point leaves the sequencer awake with every LO low and the pair's
+       sources near 1.24 V, a state that a chip powered with PD high and no
+       clock can hold, and the first LO edges kick EN_B as at wake-up,
+       which E13's nmos now holds. The operating point picks that state at
+       some corners only (tt and ff, -40 C).
+     - Burst at tt and at ff, -40 C, commit 26c38e3: EN_B of path 0
+       -0.029 V at 2.91 ns and -0.030 V at 0.60 ns; the enable pair 1.829 V
+       at tt (doc/attempts/stress_1v8_4.rst, peaks in the asleep lead-in).
+       Closed for the enable inverter.
+   * - E15
+     - The external filter was specified from the model's 5th and 7th
+       sidebands alone (-13.9 and -17.0 dBc).
+     - minor
+     - The burst's post prints the 390 and 570 MHz levels of the
+       transistor run (``sideband5_dbc``, ``sideband7_dbc``) as figures
+       that no row judges, and the datasheet gives both sources.
+     - ``tests/test_burst_post.py`` and ``tests/test_spectrum.py`` (known
+       levels, the two orders, a bin beyond the spectrum); the figures are
+       in every burst (see R5's run).
