@@ -4,18 +4,18 @@
 # lodrv.sch), and the cells are connected exactly as spice/logen.spice connects them.
 set flop(M1) 0.65               ;# local clock inverter
 set flop(M2) 1.3
-set flop(M3) 0.42               ;# master transmission gate, loads D
-set flop(M4) 0.42
-set flop(M5) 0.65               ;# master inverter
-set flop(M6) 1.3
+set flop(M3) 1.26               ;# master transmission gate, charges a from a late Q at ss
+set flop(M4) 2.52               ;# passes the high the nmos barely passes at ss
+set flop(M5) 1.3                ;# master inverter
+set flop(M6) 2.6
 set flop(M7) 0.42               ;# master hold inverter
 set flop(M8) 0.42
 set flop(M9) 0.42               ;# master hold gate
 set flop(M10) 0.42
-set flop(M11) 0.65              ;# slave gate, sets the falling LO edge
-set flop(M12) 1.3
-set flop(M13) 1.3               ;# output inverter, Q into some 25 fF
-set flop(M14) 2
+set flop(M11) 1.3               ;# slave gate into the output inverter
+set flop(M12) 2.6
+set flop(M13) 2.6               ;# output inverter, Q line of about 50 fF
+set flop(M14) 4
 set flop(M15) 0.42              ;# slave hold inverter, loads Q
 set flop(M16) 0.42
 set flop(M17) 0.42              ;# slave hold gate
@@ -24,12 +24,12 @@ set flop(M18) 0.42
 set nor3(M1) 0.42               ;# pull-downs, one Q input each
 set nor3(M2) 0.42
 set nor3(M3) 0.42
-set nor3(M4) 1.26               ;# series pull-ups; wider ones load input A by state
-set nor3(M5) 1.26
-set nor3(M6) 1.26
+set nor3(M4) 3.78               ;# series pull-ups, settle stage 1 at ss
+set nor3(M5) 3.78
+set nor3(M6) 3.78
 
-set inv(M1) 1                   ;# feeds a flop D or the SCLK pin
-set inv(M2) 2
+set inv(M1) 2                   ;# feeds stage 1 within the feedback clock at ss
+set inv(M2) 4
 
 set clkgate(M1) {32 4}          ;# NAND pull-ups; the shared inverted clock to six drivers
 set clkgate(M2) 1
@@ -39,16 +39,16 @@ set clkgate(M5) {20 5}          ;# gated clock into seven flops and six drivers
 set clkgate(M6) {40 5}
 set clkgate(M7) 3               ;# holds the stack node while asleep
 
-set lodrv(M1) 0.42              ;# master latch, takes D from the ring
-set lodrv(M2) 0.42
-set lodrv(M3) 0.42
-set lodrv(M4) 0.84
+set lodrv(M1) 1                 ;# master latch, settles within half a clock at ss
+set lodrv(M2) 2
+set lodrv(M3) 0.84
+set lodrv(M4) 1.68
 set lodrv(M5) 0.42
 set lodrv(M6) 0.42
 set lodrv(M7) 0.42
 set lodrv(M8) 0.42
-set lodrv(M9) 1                 ;# data into the clocked stage
-set lodrv(M10) 2
+set lodrv(M9) 3                 ;# data into the clocked stage and its drawn line
+set lodrv(M10) 6
 set lodrv(M11) {8 2}            ;# clocked stage, passes the shared clock edge
 set lodrv(M12) {8 2}
 set lodrv(M13) {18.5 2}

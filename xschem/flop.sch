@@ -48,7 +48,7 @@ C {devices/lab_pin.sym} 400 -300 0 0 {name=l7 sig_type=std_logic lab=CLK}
 C {devices/lab_pin.sym} 440 -300 0 1 {name=l8 sig_type=std_logic lab=VDD}
 T {1.3 um: twice the nmos} 480 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 740 -300 0 0 {name=M3
-W=0.42
+W=1.26
 L=0.15
 nf=1
 mult=1
@@ -65,9 +65,9 @@ C {devices/lab_pin.sym} 760 -330 0 1 {name=l9 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 760 -270 0 1 {name=l10 sig_type=std_logic lab=D}
 C {devices/lab_pin.sym} 720 -300 0 0 {name=l11 sig_type=std_logic lab=ckb}
 C {devices/lab_pin.sym} 760 -300 0 1 {name=l12 sig_type=std_logic lab=VSS}
-T {minimum: master TG, open while CLK is low} 800 -260 0 0 0.2 0.2 {}
+T {1.26 um: master TG, charges node a from a Q that arrives late at ss} 800 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1060 -300 0 0 {name=M4
-W=0.42
+W=2.52
 L=0.15
 nf=1
 mult=1
@@ -84,9 +84,9 @@ C {devices/lab_pin.sym} 1080 -330 0 1 {name=l13 sig_type=std_logic lab=D}
 C {devices/lab_pin.sym} 1080 -270 0 1 {name=l14 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 1040 -300 0 0 {name=l15 sig_type=std_logic lab=CLK}
 C {devices/lab_pin.sym} 1080 -300 0 1 {name=l16 sig_type=std_logic lab=VDD}
-T {minimum: master TG} 1120 -260 0 0 0.2 0.2 {}
+T {2.52 um: passes the high of D, which the nmos barely passes at ss} 1120 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 -80 0 0 {name=M5
-W=0.65
+W=1.3
 L=0.15
 nf=1
 mult=1
@@ -103,9 +103,9 @@ C {devices/lab_pin.sym} 120 -110 0 1 {name=l17 sig_type=std_logic lab=b}
 C {devices/lab_pin.sym} 120 -50 0 1 {name=l18 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 80 -80 0 0 {name=l19 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 120 -80 0 1 {name=l20 sig_type=std_logic lab=VSS}
-T {0.65 um: drives the slave TG} 160 -40 0 0 0.2 0.2 {}
+T {1.3 um: drives the slave TG into the larger Q inverter} 160 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 420 -80 0 0 {name=M6
-W=1.3
+W=2.6
 L=0.15
 nf=1
 mult=1
@@ -122,7 +122,7 @@ C {devices/lab_pin.sym} 440 -110 0 1 {name=l21 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 440 -50 0 1 {name=l22 sig_type=std_logic lab=b}
 C {devices/lab_pin.sym} 400 -80 0 0 {name=l23 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 440 -80 0 1 {name=l24 sig_type=std_logic lab=VDD}
-T {1.3 um: twice the nmos} 480 -40 0 0 0.2 0.2 {}
+T {2.6 um: twice the nmos} 480 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 740 -80 0 0 {name=M7
 W=0.42
 L=0.15
@@ -200,7 +200,7 @@ C {devices/lab_pin.sym} 400 140 0 0 {name=l39 sig_type=std_logic lab=ckb}
 C {devices/lab_pin.sym} 440 140 0 1 {name=l40 sig_type=std_logic lab=VDD}
 T {minimum: master hold TG} 480 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 740 140 0 0 {name=M11
-W=0.65
+W=1.3
 L=0.15
 nf=1
 mult=1
@@ -217,9 +217,9 @@ C {devices/lab_pin.sym} 760 110 0 1 {name=l41 sig_type=std_logic lab=c}
 C {devices/lab_pin.sym} 760 170 0 1 {name=l42 sig_type=std_logic lab=b}
 C {devices/lab_pin.sym} 720 140 0 0 {name=l43 sig_type=std_logic lab=CLK}
 C {devices/lab_pin.sym} 760 140 0 1 {name=l44 sig_type=std_logic lab=VSS}
-T {0.65 um: slave TG, open while CLK is high} 800 180 0 0 0.2 0.2 {}
+T {1.3 um: slave TG into the 2.6 and 4 um Q inverter} 800 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1060 140 0 0 {name=M12
-W=1.3
+W=2.6
 L=0.15
 nf=1
 mult=1
@@ -236,9 +236,9 @@ C {devices/lab_pin.sym} 1080 110 0 1 {name=l45 sig_type=std_logic lab=b}
 C {devices/lab_pin.sym} 1080 170 0 1 {name=l46 sig_type=std_logic lab=c}
 C {devices/lab_pin.sym} 1040 140 0 0 {name=l47 sig_type=std_logic lab=ckb}
 C {devices/lab_pin.sym} 1080 140 0 1 {name=l48 sig_type=std_logic lab=VDD}
-T {1.3 um: passes the high of c, matched to the nmos} 1120 180 0 0 0.2 0.2 {}
+T {2.6 um: passes the high of c, matched to the nmos} 1120 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 360 0 0 {name=M13
-W=1.3
+W=2.6
 L=0.15
 nf=1
 mult=1
@@ -255,9 +255,9 @@ C {devices/lab_pin.sym} 120 330 0 1 {name=l49 sig_type=std_logic lab=Q}
 C {devices/lab_pin.sym} 120 390 0 1 {name=l50 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 80 360 0 0 {name=l51 sig_type=std_logic lab=c}
 C {devices/lab_pin.sym} 120 360 0 1 {name=l52 sig_type=std_logic lab=VSS}
-T {1.3 um: drives a driver NAND, a NOR input and the next D} 160 400 0 0 0.2 0.2 {}
+T {2.6 um: Q line of about 50 fF drawn, driver latch, three NOR inputs, next D} 160 400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 420 360 0 0 {name=M14
-W=2
+W=4
 L=0.15
 nf=1
 mult=1
@@ -274,7 +274,7 @@ C {devices/lab_pin.sym} 440 330 0 1 {name=l53 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 440 390 0 1 {name=l54 sig_type=std_logic lab=Q}
 C {devices/lab_pin.sym} 400 360 0 0 {name=l55 sig_type=std_logic lab=c}
 C {devices/lab_pin.sym} 440 360 0 1 {name=l56 sig_type=std_logic lab=VDD}
-T {2 um: Q rise delay matched to its fall} 480 400 0 0 0.2 0.2 {}
+T {4 um: Q rise settles the next D and the driver latch within half a clock at ss} 480 400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 740 360 0 0 {name=M15
 W=0.42
 L=0.15

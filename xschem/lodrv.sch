@@ -12,7 +12,7 @@ C {devices/ipin.sym} -300 -240 0 0 {name=p5 lab=D}
 C {devices/ipin.sym} -300 -200 0 0 {name=p6 lab=SLEEPB}
 C {devices/opin.sym} -300 -160 0 0 {name=p7 lab=LO}
 C {sky130_fd_pr/nfet_01v8.sym} 100 -300 0 0 {name=M1
-W=0.42
+W=1
 L=0.15
 nf=1
 mult=1
@@ -29,9 +29,9 @@ C {devices/lab_pin.sym} 120 -330 0 1 {name=l1 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 120 -270 0 1 {name=l2 sig_type=std_logic lab=D}
 C {devices/lab_pin.sym} 80 -300 0 0 {name=l3 sig_type=std_logic lab=CLKB}
 C {devices/lab_pin.sym} 120 -300 0 1 {name=l4 sig_type=std_logic lab=VSS}
-T {minimum: master TG, open while CLK is low} 160 -260 0 0 0.2 0.2 {}
+T {1 um: master TG, open while CLK is low, settles a within half a clock at ss} 160 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 420 -300 0 0 {name=M2
-W=0.42
+W=2
 L=0.15
 nf=1
 mult=1
@@ -48,9 +48,9 @@ C {devices/lab_pin.sym} 440 -330 0 1 {name=l5 sig_type=std_logic lab=D}
 C {devices/lab_pin.sym} 440 -270 0 1 {name=l6 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 400 -300 0 0 {name=l7 sig_type=std_logic lab=CLK}
 C {devices/lab_pin.sym} 440 -300 0 1 {name=l8 sig_type=std_logic lab=VDD}
-T {minimum: master TG} 480 -260 0 0 0.2 0.2 {}
+T {2 um: passes the high of D, as in the flop} 480 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 740 -300 0 0 {name=M3
-W=0.42
+W=0.84
 L=0.15
 nf=1
 mult=1
@@ -67,9 +67,9 @@ C {devices/lab_pin.sym} 760 -330 0 1 {name=l9 sig_type=std_logic lab=b}
 C {devices/lab_pin.sym} 760 -270 0 1 {name=l10 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 720 -300 0 0 {name=l11 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 760 -300 0 1 {name=l12 sig_type=std_logic lab=VSS}
-T {minimum: master inverter, drives two small gates} 800 -260 0 0 0.2 0.2 {}
+T {0.84 um: master inverter into the data buffer} 800 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1060 -300 0 0 {name=M4
-W=0.84
+W=1.68
 L=0.15
 nf=1
 mult=1
@@ -86,7 +86,7 @@ C {devices/lab_pin.sym} 1080 -330 0 1 {name=l13 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1080 -270 0 1 {name=l14 sig_type=std_logic lab=b}
 C {devices/lab_pin.sym} 1040 -300 0 0 {name=l15 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 1080 -300 0 1 {name=l16 sig_type=std_logic lab=VDD}
-T {0.84 um: twice the nmos} 1120 -260 0 0 0.2 0.2 {}
+T {1.68 um: twice the nmos} 1120 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 -80 0 0 {name=M5
 W=0.42
 L=0.15
@@ -164,7 +164,7 @@ C {devices/lab_pin.sym} 1040 -80 0 0 {name=l31 sig_type=std_logic lab=CLKB}
 C {devices/lab_pin.sym} 1080 -80 0 1 {name=l32 sig_type=std_logic lab=VDD}
 T {minimum: master hold TG} 1120 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 140 0 0 {name=M9
-W=1
+W=3
 L=0.15
 nf=1
 mult=1
@@ -181,9 +181,9 @@ C {devices/lab_pin.sym} 120 110 0 1 {name=l33 sig_type=std_logic lab=bb}
 C {devices/lab_pin.sym} 120 170 0 1 {name=l34 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 80 140 0 0 {name=l35 sig_type=std_logic lab=b}
 C {devices/lab_pin.sym} 120 140 0 1 {name=l36 sig_type=std_logic lab=VSS}
-T {1 um: data gates of the retiming stage, settled within a clock} 160 180 0 0 0.2 0.2 {}
+T {3 um: data gates of the retiming stage and 15 fF of drawn line, settled within half a clock at ss} 160 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 420 140 0 0 {name=M10
-W=2
+W=6
 L=0.15
 nf=1
 mult=1
@@ -200,7 +200,7 @@ C {devices/lab_pin.sym} 440 110 0 1 {name=l37 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 440 170 0 1 {name=l38 sig_type=std_logic lab=bb}
 C {devices/lab_pin.sym} 400 140 0 0 {name=l39 sig_type=std_logic lab=b}
 C {devices/lab_pin.sym} 440 140 0 1 {name=l40 sig_type=std_logic lab=VDD}
-T {2 um: twice the nmos} 480 180 0 0 0.2 0.2 {}
+T {6 um: twice the nmos} 480 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 740 140 0 0 {name=M11
 W=8
 L=0.15

@@ -68,7 +68,7 @@ C {devices/lab_pin.sym} 720 -300 0 0 {name=l11 sig_type=std_logic lab=C}
 C {devices/lab_pin.sym} 760 -300 0 1 {name=l12 sig_type=std_logic lab=VSS}
 T {minimum} 800 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1060 -300 0 0 {name=M4
-W=1.26
+W=3.78
 L=0.15
 nf=1
 mult=1
@@ -85,9 +85,9 @@ C {devices/lab_pin.sym} 1080 -330 0 1 {name=l13 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1080 -270 0 1 {name=l14 sig_type=std_logic lab=p1}
 C {devices/lab_pin.sym} 1040 -300 0 0 {name=l15 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} 1080 -300 0 1 {name=l16 sig_type=std_logic lab=VDD}
-T {1.26 um: three in series, settles well inside a clock period at ss} 1120 -260 0 0 0.2 0.2 {}
+T {3.78 um: three in series into the drawn output line, settles before stage 1 closes at ss} 1120 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 100 -80 0 0 {name=M5
-W=1.26
+W=3.78
 L=0.15
 nf=1
 mult=1
@@ -104,9 +104,9 @@ C {devices/lab_pin.sym} 120 -110 0 1 {name=l17 sig_type=std_logic lab=p1}
 C {devices/lab_pin.sym} 120 -50 0 1 {name=l18 sig_type=std_logic lab=p2}
 C {devices/lab_pin.sym} 80 -80 0 0 {name=l19 sig_type=std_logic lab=B}
 C {devices/lab_pin.sym} 120 -80 0 1 {name=l20 sig_type=std_logic lab=VDD}
-T {1.26 um: three in series} 160 -40 0 0 0.2 0.2 {}
+T {3.78 um: three in series} 160 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 420 -80 0 0 {name=M6
-W=1.26
+W=3.78
 L=0.15
 nf=1
 mult=1
@@ -123,4 +123,4 @@ C {devices/lab_pin.sym} 440 -110 0 1 {name=l21 sig_type=std_logic lab=p2}
 C {devices/lab_pin.sym} 440 -50 0 1 {name=l22 sig_type=std_logic lab=Y}
 C {devices/lab_pin.sym} 400 -80 0 0 {name=l23 sig_type=std_logic lab=C}
 C {devices/lab_pin.sym} 440 -80 0 1 {name=l24 sig_type=std_logic lab=VDD}
-T {1.26 um: three in series} 480 -40 0 0 0.2 0.2 {}
+T {3.78 um: three in series} 480 -40 0 0 0.2 0.2 {}

@@ -26,11 +26,11 @@ W=1.41
 L=2.9
 model=res_high_po
 spiceprefix=X
-mult=1}
+mult=2}
 C {devices/lab_pin.sym} 600 -230 0 1 {name=l4 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 600 -170 0 1 {name=l5 sig_type=std_logic lab=VDDL}
 C {devices/lab_pin.sym} 580 -200 0 0 {name=l6 sig_type=std_logic lab=VSS}
-T {950 ohm: about 0.16 V below VDD for the ring, clock gate and sequencer clock at ff, so the ring still meets its loop time at ss, -40 C} 620 -160 0 0 0.2 0.2 {}
+T {2 x 950 ohm: about 0.13 V below VDD for the drawn ring and NORs at ff. One unit let VDDL sag to 1.41 V at ss, -40 C, and the ring lost its pattern} 620 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1000 -200 0 0 {name=RS
 W=1.41
 L=37.5
