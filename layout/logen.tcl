@@ -51,8 +51,8 @@ set lodrv(M9) 3                 ;# data into the clocked stage and its drawn lin
 set lodrv(M10) 6
 set lodrv(M11) {8 2}            ;# clocked stage, passes the shared clock edge
 set lodrv(M12) {8 2}
-set lodrv(M13) {18.5 2}
-set lodrv(M14) {18.5 2}
+set lodrv(M13) {17 2}            ;# centres the duty error on the extraction
+set lodrv(M14) {17 2}
 set lodrv(M15) {0.42 1 1}       ;# keepers, 1 um long
 set lodrv(M16) {0.42 1 1}
 set lodrv(M17) 1                ;# holds LO low while asleep

@@ -240,7 +240,7 @@ C {devices/lab_pin.sym} 1040 140 0 0 {name=l47 sig_type=std_logic lab=bb}
 C {devices/lab_pin.sym} 1080 140 0 1 {name=l48 sig_type=std_logic lab=VSS}
 T {8 um: data, on long before the clock edge and as wide as M11, so its mismatch hardly moves the edge} 1120 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 100 360 0 0 {name=M13
-W=18.5
+W=17
 L=0.15
 nf=1
 mult=1
@@ -257,9 +257,9 @@ C {devices/lab_pin.sym} 120 330 0 1 {name=l49 sig_type=std_logic lab=xp}
 C {devices/lab_pin.sym} 120 390 0 1 {name=l50 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 80 360 0 0 {name=l51 sig_type=std_logic lab=CLKB}
 C {devices/lab_pin.sym} 120 360 0 1 {name=l52 sig_type=std_logic lab=VDD}
-T {18.5 um: sets the LO falling edge from the common clock, and its width centres the duty error} 160 400 0 0 0.2 0.2 {}
+T {17 um: sets the LO falling edge from the common clock, and its width centres the duty error on the extraction} 160 400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 420 360 0 0 {name=M14
-W=18.5
+W=17
 L=0.15
 nf=1
 mult=1
@@ -276,7 +276,7 @@ C {devices/lab_pin.sym} 440 330 0 1 {name=l53 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 440 390 0 1 {name=l54 sig_type=std_logic lab=xp}
 C {devices/lab_pin.sym} 400 360 0 0 {name=l55 sig_type=std_logic lab=bb}
 C {devices/lab_pin.sym} 440 360 0 1 {name=l56 sig_type=std_logic lab=VDD}
-T {18.5 um: data, as M12} 480 400 0 0 0.2 0.2 {}
+T {17 um: data, as M12} 480 400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 740 360 0 0 {name=M15
 W=0.42
 L=1
