@@ -101,9 +101,9 @@ kit poly resistor and decoupled by MIM capacitors:
 Rail   Feeds                                       Feed       ff, 1.98 V       ss, 1.62 V
                                                               85 C             -40 C
 =====  ==========================================  =========  ===============  ===============
-VDDO   LO drivers, clock gate, SLEEP inverter,     65 ohm     1.927 V          1.570 V
+VDDO   LO drivers, clock gate, SLEEP inverter,     65 ohm     1.925 V          1.568 V
        SCLK buffer
-VDDL   ring, NOR3                                  950 ohm    1.917 V          1.562 V
+VDDL   ring, NOR3                                  475 ohm    1.922 V          1.567 V
 VDDS   sequencer                                   8.9 kohm   see doc/seq.rst  see doc/seq.rst
 =====  ==========================================  =========  ===============  ===============
 
@@ -120,6 +120,12 @@ which keeps its level at ss, -40 C within 12 mV of the former 1.582 V. VDDL
 now feeds only the ring and the NORs, and its drop at ff fell from 0.16 V to
 63 mV.
 
+The VDDL feed is two 950 ohm units in parallel since the ring was sized for
+its drawn wiring (see the design failures). The larger ring draws more charge
+each clock, and through one unit VDDL fell to 1.41 V at ss, -40 C on the
+extraction. The rail figures in the table are from the schematic after that
+change. On the extraction VDDL reads 1.839 V at ff and 1.483 V at ss.
+
 The rail cell also holds the PD filter of the sequencer (9.7 kohm and
 0.4 pF), described in doc/seq.rst.
 
@@ -133,31 +139,47 @@ Sizing
   rise, so both edges follow the corners alike. Over nine runs of the block
   bench the duty error spanned 41 ps with 14.5 um and 25 ps with 9 um (the
   NAND drivers, 50 ps time steps, rotated NORs in both).
-- Retiming nmos pair 8 um (GCLK) over 8 um (data), pmos pair 18.5 um
-  (GCLKB) over 18.5 um (data). The clock devices set every edge, so they are sized for
+- Retiming nmos pair 8 um (GCLK) over 8 um (data), pmos pair 17 um
+  (GCLKB) over 17 um (data). The clock devices set every edge, so they are sized for
   area against mismatch. The data devices are on long before the edge and
   are as wide as the clock devices, so their mismatch barely moves it.
 - The pmos pair sets where the duty error is centred. A rising LO edge passes
   one more stage (the GCLK buffer) than a falling one, and the pmos pair makes
   up for it. On the block bench into the extracted core, nominal devices,
   18 um gave +4 and +13 ps of duty error at tt and ss, -40 C, and 20 um gave
-  -9 and -14 ps. The pair is 18.5 um.
-- Data buffer 1 um nmos and 2 um pmos, master latch at minimum size. They
-  only have to settle within a clock.
+  -9 and -14 ps, and the pair was 18.5 um. Once the ring and the driver
+  latch were sized for the drawn wiring, the data reached the pair earlier
+  and the 18.5 um pair read -16.5, -32.0 and -18.7 ps of duty error at tt,
+  ss, -40 C and ff on benches/blocks/logen.sp with the extraction. 16 um
+  read +5.5 ps at tt and +13.9 ps at ss, and 17 um -4.0, -6.0 and -9.7 ps
+  (scaled device widths in the extraction). The pair is 17 um.
+- Driver latch: master transmission gate 1 um nmos and 2 um pmos, master
+  inverter 0.84 and 1.68 um, data buffer 3 um nmos and 6 um pmos. The latch
+  is open only while GCLK is low, so its nodes must settle within half a
+  clock, and bb carries 17 fF of drawn line besides the 25 um of data
+  gates. The hold inverter and hold gate stay at minimum size.
 - Keeper 0.42 um wide and 1 um long, so it holds x while GCLK is low and
   barely slows the clocked edge.
 - Clock gate NAND 24 um nmos in series and 32 um pmos, GCLK buffer 20 um
   nmos and 40 um pmos. GCLK carries seven flops and six drivers (80 um of
-  gate) and GCLKB six 18.5 um pmos and the buffer (176 um of gate). The NAND
+  gate) and GCLKB six 17 um pmos and the buffer (162 um of gate). The NAND
   pmos must bring GCLKB past the buffer's threshold within half a clock at
   ss, -40 C. The pmos that holds the NAND's stack node at VDD while asleep
   is 3 um, against the SLEEPB edge that the 24 um enable nmos couples in.
-- Flop output inverter 1.3 um nmos and 2 um pmos, so Q rises and falls in
-  about the same time into some 25 fF.
-- Slave transmission gate 0.65 um nmos and 1.3 um pmos, master transmission
-  gate and both hold paths at minimum size.
-- NOR3 pmos 1.26 um, three in series. Larger pmos devices add a
-  state-dependent gate load on input A and showed up as LO1 and LO4 skew.
+- Flop output inverter 2.6 um nmos and 4 um pmos into the drawn Q line
+  (about 54 fF with its six taps).
+- Flop master inverter and slave transmission gate 1.3 um nmos and 2.6 um
+  pmos, which drive the larger output inverter.
+- Flop master transmission gate 1.26 um nmos and 2.52 um pmos. At ss, -40 C
+  the nmos barely passes a high from a VDDL near 1.48 V, so the pmos charges
+  the master node alone. Both hold paths stay at minimum size.
+- NOR3 pmos 3.78 um, three in series, and every inverter 2 um nmos and 4 um
+  pmos, so stage 1's D settles within the clock at ss on the drawn wiring.
+  The inverter cell is shared, so the SLEEP inverter and the SCLK buffer
+  grew with it. Wider NOR pmos devices load input A by state, which set LO1
+  and LO4 skew while the flops set the LO edges. With the retiming drivers
+  the ring sets no edge, and the extracted skew stays under 1 ps with
+  nominal devices.
 
 Results
 -------
@@ -186,6 +208,12 @@ LO above VDD (mV)              -3.0           -3.0             -9.5            -
 LO below VSS (mV)              25.3           29.9             25.9            19.4
 Supply power (mW)              1.57           1.22             1.26            1.97
 =============================  =============  ===============  ==============  ===============
+
+The table predates the resize of the ring and the driver latch for the drawn
+wiring (see the design failures). After it, the same deck on the schematic
+reads a duty error of 9.5 to 10.1 ps and 1.72 mW at tt, 6.2 to 7.6 ps and
+1.34 mW at ss, 1.62 V, -40 C, and 4.7 to 5.2 ps and 2.17 mW at ff, 1.98 V,
+85 C, with skew under 0.8 ps. The other columns were not run again.
 
 Skew is the largest deviation of any phase from its ideal position. A
 negative "LO above VDD" means the LO high level stays below VDD. The LO line
@@ -309,27 +337,40 @@ Figure                                                          Value           
 ==============================================================  ================  ==========================================
 Clocks to a legal LO at tt from 000000, 111111, 101010, 011100  3, 5, 6, 4        benches/blocks/logen_recover.sp
 The same at ss, 1.62 V, -40 C                                   3, 5, 6, 4        benches/blocks/logen_recover.sp
-Power-down current, CLK running, ff, 1.98 V, 85 C               0.077 uA          benches/blocks/logen_sleep.sp
+The same on the extraction at ss, 1.62 V, -40 C                  3, 5, 6, 4        benches/blocks/logen_recover.sp, adapted
+Power-down current, CLK running, ff, 1.98 V, 85 C               0.074 uA          benches/blocks/logen_sleep.sp
 The same with CLK held low                                      0.005 uA          benches/blocks/logen_sleep.sp, CLK at 0 V
 Highest LO in power-down, CLK running                           65 uV             benches/blocks/logen_sleep.sp
 Clocks to a legal LO after SLEEP falls, from 101101, tt         5                 benches/blocks/logen_wake.sp
 First gated edge after SLEEP falls with CLK high                0.38 ns           benches/blocks/logen_wake.sp
-Largest terminal pair, logen from VDD, ff, 1.98 V, 85 C          2.149 V           benches/blocks/logen_stress.sp
-Largest terminal pair with the sequencer, ff, 1.98 V, 85 C      2.136 V           benches/blocks/logic_stress.sp
+Largest terminal pair, logen from VDD, ff, 1.98 V, 85 C          2.178 V           benches/blocks/logen_stress.sp
+Largest terminal pair with the sequencer, ff, 1.98 V, 85 C      2.162 V           benches/blocks/logic_stress.sp
 ==============================================================  ================  ==========================================
 
 The recovery, sleep and wake decks run logen from one rail at VDD. Each
 recovery count is one clock longer than with the former drivers, because the
 retiming stage passes the ring's state a clock later. The power-down current
 is the mean over ten clock periods, so the charge that CLK couples in and out
-of the gate cancels. With CLK held low the leakage alone is 0.005 uA, so most
-of the 0.077 uA comes with the running clock, through the clock gate's larger
-devices. The former generator read 0.030 uA.
+of the gate cancels. With CLK held low the leakage alone was 0.005 uA before
+the ring was resized, so most of the current comes with the running clock,
+through the clock gate's larger devices. The former generator read 0.030 uA,
+and the retiming drivers 0.077 uA before the resize. With the resized ring
+and the 18.5 um retiming pair the deck read 0.203 uA, so the figure moves
+by more than the leakage itself with the charge that the running clock
+leaves in the window. The held-clock case was not run again.
 
-Both stress figures are from benches/stress.py on the decks' raw files. In
-both the worst pair is a retiming stage's clock nmos once the clock has
-stopped (see Open problems). The former generator read 2.088 V with the
-sequencer, at the first clock edge after the forced start. With the sequencer
+The recovery on the extraction used the merged extraction in place of the
+leaf netlists, the kit's ss models with high resistors and capacitors, and the
+``.ic`` nodes renamed as in the extraction (``xlogen.xff1_a``). It gave the
+same counts from one rail at VDD and from the rail cell.
+
+Both stress figures are from benches/stress.py on the decks' raw files. From
+VDD the worst pair is a retiming stage's clock nmos once the clock has
+stopped (see Open problems), 2.149 V before the resize. With the sequencer
+it is now the master gate nmos of stage 3, from drain to body, at the first
+clock edge after the forced start (2.136 V at the retiming stage before the
+resize, 2.088 V with the former generator). That deck ran once, with the
+18.5 um retiming pair, and takes about 5 minutes. With the sequencer
 GCLKB also rises to about 2.11 V in power-down, because the running CLK
 couples through the NAND's 24 and 32 um clock devices against its 1 um hold.
 
@@ -377,8 +418,10 @@ stops otherwise.
 Floorplan
 ~~~~~~~~~
 
-The block is 95.2 um wide and 98.6 um high (9,105 um2 by sign-off's area
-figure). It is cut into seven slices at a 12.6 um pitch, starting at
+The block is 94.7 um wide and 108.4 um high (10,270 um2 by sign-off's area
+figure) since the ring and the driver latch were resized. Before that it was
+95.2 um by 98.6 um (9,105 um2), and the y ranges in the table below are from
+that layout, as the rows grew with the larger devices. It is cut into seven slices at a 12.6 um pitch, starting at
 x = 5.4 um. Slice k holds flip-flop k above a NOR and the driver of LO(k-1).
 Each driver is drawn as two cells, its latch above its clocked stage. Slice
 7 holds the dummy flop, and the clock cell with the SLEEP inverter sits
@@ -451,80 +494,102 @@ Results
 ~~~~~~~
 
 ``signoff run signoff/logen.toml --only drc,lvs,pex,faults`` passes on the
-layout of commit ac5f3b7: no violation in the kit's KLayout deck or in
-Magic's full rules, LVS matches the schematic of the retiming drivers, the
-extraction holds 1,385 fF of wiring, and the planted fault (the LO3 riser
-starts above its bus line) is refused by LVS. ``signoff extract
+layout of commit f46a601, with the ring and the driver latch resized: no
+violation in the kit's KLayout deck or in Magic's full rules, LVS matches
+the schematic, the capacitors of the merged extraction sum to 1,576 fF, and
+the planted fault (the LO3 riser starts above its bus line) is refused by
+LVS. ``signoff extract
 build/lvs/logen_magic.toml logen`` is the quick loop while drawing.
 
-Capacitance on each net of the extracted layout (capacitance only),
-summed by ``python3 layout/net_caps.py build/extracted/logen_merged.spice
-NET ...``. Ranges run over the seven flops or the six drivers.
+Capacitance on each net of the extracted layout of commit f46a601
+(capacitance only), summed by ``python3 layout/net_caps.py
+build/extracted/logen_merged.spice NET ...``. Ranges run over the seven flops
+or the six drivers.
 
 =====================  ================  =============================================
 Net                    Extracted (fF)    Sized for
 =====================  ================  =============================================
-LO0..LO5               31.98 to 32.32    150 fF of wire, the core's LO line included
-Q1..Q6                 48.21 to 49.76    no wire
-gclk                   153.03            the 80 fF estimate in spice/logen.spice
-gclkb                  104.02            the 50 fF estimate in spice/logen.spice
-sleepb                 28.97             no wire
-SCLK                   6.21              no wire
-flop a (master)        6.11 to 6.49      no wire
-flop b                 6.94 to 7.04      no wire
-flop c (slave)         5.79 to 6.06      no wire
-flop ckb (local clk)   9.66 to 9.87      no wire
-flop fa, fc            4.69 to 6.37      no wire
-driver x               22.10 to 22.25    no wire
-driver bb              14.71 to 14.79    no wire
-driver xp, xn          6.21 to 11.57     no wire
+LO0..LO5               31.91 to 32.25    150 fF of wire, the core's LO line included
+Q1..Q6                 53.68 to 55.27    the drawn line (flop output inverter)
+gclk                   161.31            the 80 fF estimate in spice/logen.spice
+gclkb                  104.26            the 50 fF estimate in spice/logen.spice
+sleepb                 29.87             no wire
+SCLK                   6.97              no wire
+flop a (master)        7.42 to 7.81      the drawn line (master gate)
+flop b                 8.40 to 8.50      the drawn line (master inverter)
+flop c (slave)         6.72 to 7.00      the drawn line (slave gate)
+flop ckb (local clk)   10.43 to 10.63    no wire
+flop fa, fc            5.12 to 6.84      no wire
+NOR output, buffers    6.67 to 14.62     the drawn line (NOR pmos, inverters)
+driver x               22.08 to 22.23    no wire
+driver bb              16.79 to 16.87    the drawn line (data buffer)
+driver xp, xn          6.21 to 10.76     no wire
 =====================  ================  =============================================
 
 The core's extracted LO lines carry 92.9 to 97.0 fF, so logen and core
 together stay under the 150 fF of wire that the drivers were sized for.
-The two clocks carry about twice their estimates, and the Q lines and the
-flops' inner nodes carry wire that the schematic does not have.
+The two clocks carry about twice their estimates. Before the resize the Q
+lines carried 48.21 to 49.76 fF, the flops' inner nodes 4.69 to 9.87 fF,
+bb 14.71 to 14.79 fF, gclk 153.03 fF and gclkb 104.02 fF. The larger devices
+added their own diffusion and pad area to every net they touch.
 
-We ran benches/blocks/logen.sp by hand on the layout of commit ac5f3b7,
+We ran benches/blocks/logen.sp by hand on the layout of commit f46a601,
 with the merged extraction in place of the leaf netlists and
 spice/logen.spice (its ``.ic`` nodes become ``xlogen.xff1_a`` and
 ``xlogen.xdrv0_x`` and so on), the deck otherwise as it stands. The ss and
 ff decks were written by ``adapt`` in benches/crossings.py with the kit's
 ss models and high resistors and capacitors, or ff with low ones. The
 extracted wiring is not scaled with the corner. The schematic rows are the
-same deck on spice/logen.spice and its leaves.
+same deck on spice/logen.spice and its leaves, at the same commit.
 
 =================  ==========  ================  =================  ================  ========  ========
 Corner             Netlist     Rising skew (ps)  Falling skew (ps)  Duty error (ps)   VDDL (V)  VDDO (V)
 =================  ==========  ================  =================  ================  ========  ========
-tt, 1.8 V, 27 C    extraction  -0.23 to -0.02    -0.42 to -0.31     -7.22 to -6.83    1.594     1.734
-                   schematic   -0.14 to 0.05     -0.02 to 0.03      6.65 to 6.83      1.739     1.748
-ff, 1.98 V, 85 C   extraction  -0.24 to -0.15    -0.29 to -0.25     -10.98 to -10.84  1.775     1.914
-                   schematic   -0.16 to -0.02    -0.01 to 0.00      2.87 to 3.02      1.917     1.927
-ss, 1.62 V, -40 C  extraction  ring fails        ring fails         ring fails        1.492     1.579
-                   schematic   -0.15 to 0.34     -0.11 to 0.22      -0.75 to 0.02     1.562     1.570
+tt, 1.8 V, 27 C    extraction  -0.67 to -0.08    -0.51 to -0.42     -4.38 to -3.73    1.659     1.731
+                   schematic   -0.58 to 0.05     -0.05 to 0.01      9.48 to 10.12     1.744     1.746
+ff, 1.98 V, 85 C   extraction  -0.59 to -0.13    -0.33 to -0.31     -9.76 to -9.30    1.839     1.911
+                   schematic   -0.58 to -0.01    -0.02 to 0.01      4.66 to 5.24      1.922     1.925
+ss, 1.62 V, -40 C  extraction  -0.65 to 0.58     -1.13 to -0.60     -8.08 to -6.39    1.483     1.553
+                   schematic   -0.78 to 0.34     -0.17 to 0.19      6.21 to 7.60      1.567     1.568
+ss, 1.58 V, -40 C  extraction  ring fails        ring fails         ring fails        1.448     1.517
 =================  ==========  ================  =================  ================  ========  ========
 
 Skew is each phase's edge against LO0's, and the duty error is the high
 time against two clock periods. With the retiming drivers every LO edge
-comes from the shared clock, so the skew stays under 0.5 ps on the
-extraction. The duty error moves by about 14 ps against the schematic at
-both corners, and we have not traced which wiring moves it. At ss, -40 C
-the extracted ring loses its pattern (see the design failures). No other
-crossing was run on the extraction.
+comes from the shared clock, so the skew stays under 1.1 ps on the
+extraction at 1.62 V and above. The duty error moves by 13 to 15 ps
+against the schematic. The gated clocks carry about twice their estimated
+wire, and a rising LO edge waits for GCLK, one stage after GCLKB, so the
+extra load delays the rising edges more than the falling ones. We have not
+confirmed this by a run. At ss, -40 C the extracted ring runs at 1.62 V
+with less than 40 mV of supply margin. At 1.58 V LO1 to LO5 come one clock
+late against LO0, the sign of a late feedback to stage 1 that the probes
+showed (see the design failures). With the former 18.5 um retiming pmos
+pair the same run kept its pattern at 1.58 V (VDDL 1.458 V) and lost it at
+1.56 V, so the ring sits on the edge there. No other crossing was run on the extraction.
 
 The row ``logen_skew`` ran on the same extraction, one corner at a time,
-with ``signoff sim signoff/logen.toml logen_edges --corner tt -j 2`` (two
+with ``signoff sim signoff/logen.toml logen_edges --corner C -j 2`` (two
 fixed mismatch samples, the extracted core as each LO line's load):
 
 =========  ========================  =====================
 Corner     lo_offset_ps              lo_duty_ps
 =========  ========================  =====================
-tt         3.81 and 5.03             13.20 and 14.77
-ff         2.02 and 3.44             14.62 and 15.78
-ss         no value, LO0 does not    no value
-           swing
+tt         3.37 and 5.31             9.83 and 10.93
+ff         2.11 and 3.60             12.85 and 14.12
+ss         7.97 and 10.77            6.16 and 6.18
 =========  ========================  =====================
+
+These are the figures of ``signoff run signoff/logen.toml`` on the layout
+of commit f46a601. At ss the row is missed by 0.77 ps on sample 2, whose
+falling edges lie between -5.73 and +5.04 ps from their places and whose
+rising edges lie within 5.6 ps, so the falling edges set the figure. With
+the former 18.5 um retiming pmos pair the row read 7.25 and 10.00 ps at ss,
+3.16 and 5.04 ps at tt and 2.08 and 3.42 ps at ff, with a duty error of 30.9,
+23.2 and 22.8 ps on the same bench, over the 20 ps duty budget. The 17 um
+pair centres the duty error and leaves a smaller pmos with more mismatch on
+every falling edge. A 32 um nmos stack in the clock gate, for a faster
+GCLKB fall, gave 10.72 ps at ss and was not kept.
 
 
 Layout failures
@@ -688,7 +753,7 @@ to VDDL, the retiming pmos saw 0.1 V of gate drive while it should have been
 off, and with a 12 um pmos pair LO fell 78 ps early at tt. Once the clock
 gate ran from VDDO the same pmos pair made LO fall 85 ps late, 160 ps at ss.
 We sized the pair by the nominal duty error at tt and at ss, -40 C on the
-block bench (18.5 um).
+block bench (18.5 um, then 17 um once the ring was resized, see Sizing).
 
 **Stack nodes kicked past the rails.** The clock gate's stack node took its
 enable nmos to 2.35 V at power-down entry at ff in
@@ -717,25 +782,70 @@ With the retiming drivers, which take every LO edge from the shared clock,
 and the clock gate on VDDO, the extracted block runs at tt and at ff, 85 C
 with under 0.5 ps of skew (see Layout).
 
-At ss, -40 C it still fails, with VDDL at 1.49 V. The ss run on the
-extraction of commit ac5f3b7 passes when every capacitor on the ring's own
-nets (flops, Q lines, NORs and their inverters) is scaled to 0.3, the clocks
-and drivers as extracted, and fails with only the flops and Q lines scaled.
-On the layout of commit 9eb8bcc, whose ring is drawn as now, it passes with
-all wiring scaled to 0.3 and fails at 0.5, with a 475 ohm VDDL feed, and
-with only the Q lines, the two clocks or the flops' inner nodes scaled to
-0.3. The ring needs its own wiring cut to about a third, or flops and NORs
-sized for it.
+At ss, -40 C it still failed, with VDDL at 1.49 V. On the extraction of
+commit ac5f3b7 the ss run passed when every capacitor on the ring's own
+nets was scaled to 0.3, and failed with only the flops and Q lines scaled,
+with all wiring at 0.5 or with a 475 ohm VDDL feed.
+
+**Extracted ring late at ss, three paths.** We probed the extraction of
+commit 19a2ab9 at ss, 1.62 V, -40 C and found three paths late, each by a
+few hundred picoseconds:
+
+- Shift. A Q rose through the 2 um output pmos into its 48 fF line in about
+  1.2 ns, and the next master node, charged through a minimum transmission
+  gate from that Q, stood at 0.91 V when the master closed. The stage went metastable (a, fa
+  and b near 0.5 V) and missed the bit.
+- Feedback. With the shift fixed in a scaled netlist, Q4 fell 0.6 to 0.8 ns
+  after GCLK, the NOR output took 0.7 ns through the 1.26 um pmos, and
+  stage 1's D rose 0.2 to 0.3 ns after its master closed, so the ring ran a
+  seven-clock pattern.
+- Driver latch. The driver latch is open only while GCLK is low. Its data
+  buffer (1 and 2 um) took about 0.9 ns to bring bb up through 15 fF of line
+  into 26.5 um of data gates, so every LO edge waited for its data and the
+  duty error read -185 ps with VDDL held at an ideal 1.62 V.
+
+The rail made each of them worse. With the original sizes an ideal VDDL at
+the schematic's 1.562 V still failed, so the rail alone was not the cause,
+but every resize drew more charge each clock, and with the resized cells on
+one 950 ohm unit VDDL fell to 1.41 V and the ring failed again. We tried
+each resize by scaling device widths in the extraction before drawing it.
+The fix sizes the ring and the driver latch for the drawn lines (see
+Sizing): flop output inverter 2.6 and 4 um, master inverter and slave gate
+1.3 and 2.6 um, master gate 1.26 and 2.52 um, NOR pmos 3.78 um, inverters
+2 and 4 um, driver latch gate 1 and 2 um, its inverter 0.84 and 1.68 um and
+its data buffer 3 and 6 um. VDDL is fed through two 950 ohm units. The
+first drawn version with a 1.26 um master pmos and a 1 um latch pmos passed
+at 1.62 V but lost its pattern at 1.58 V, where stage 1's master node
+reached 0.64 V by the clock edge. The pmos of both master gates was then
+doubled, and the ring kept its pattern at 1.58 V until the retiming pmos
+pair was narrowed (see the next entry and Layout).
+
+**Duty error moved by the faster latch.** With the resized driver latch the
+data reached the retiming pair earlier, and LO fell earlier. On the extraction
+the duty error went from -7 to -16.5 ps at tt, and the mismatch bench read
+23.2 ps at tt and 30.9 ps at ss, over the 20 ps duty budget. The pmos pair
+went from 18.5 to 17 um (see Sizing), and the mismatch bench now reads 6.2
+to 14.1 ps. The narrower pair spreads the falling edges more, and
+``logen_skew`` at ss rose from 10.00 to 10.77 ps (see Layout).
 
 Open problems
 -------------
 
-- The extracted ring fails at ss, -40 C on the block bench (see the
-  design failures). Its wiring has to come down to about a third, for
-  example with the flop and the NOR drawn as standard-cell rows with shared
-  poly and local wiring in li and metal 1, or the flop has to be sized for
-  it. The gated clock carries 153 fF and its inverse 104 fF of wiring,
-  against estimates of 80 and 50 fF.
+- The extracted ring runs at ss, 1.62 V, -40 C but loses its pattern at
+  1.58 V. The shift, the feedback and the driver latch are all within a few
+  hundred picoseconds of their clock at ss, and every resize draws more
+  charge from VDDL. More margin needs less wiring per ring node (the flop
+  and NOR drawn with shared poly and local li wiring) or a stiffer VDDL.
+- ``logen_skew`` is missed at ss by 0.77 ps on its second sample, set by the
+  falling edges through the 17 um retiming pmos. The 18.5 um pair met it with
+  no margin (10.00 ps) but put the duty error at 30.9 ps.
+- Sizing the ring for its wiring raised the block's power on the extraction
+  to 2.45 mW at tt and 3.05 mW at ff (benches/blocks/logen.sp, rail cell
+  included), against the 3 mW budget at tt.
+- The larger flops raise the largest terminal pair at the first clock edge
+  after the forced start to 2.162 V in benches/blocks/logic_stress.sp (2.136 V
+  before), over the whole circuit's 2.152 V, which already stands out of
+  reach.
 
 - The rails are at VDD when the logic wakes up, so the first edges after PD
   falls still overshoot VDD by some 20 mV at ff (see doc/attempts).
@@ -746,11 +856,12 @@ Open problems
   clocks (12.5 ns), over the architecture's 10 ns for a legal LO. A wake-up
   from a sleeping legal ring is legal at the first edge.
 - The retiming stage's nmos stack node is left at -0.17 V by the last clock
-  edge before sleep, which puts 2.149 V across the clock nmos at ff when logen
-  runs from VDD (benches/blocks/logen_stress.sp) and 2.136 V with the rails
-  and the sequencer (benches/blocks/logic_stress.sp, 2.088 V before the
-  retiming drivers). The ring's flops reach 2.135 V in the first deck, and
-  the whole circuit's stress row already stands out of reach at 2.152 V.
+  edge before sleep, which puts 2.178 V across the clock nmos at ff when logen
+  runs from VDD (benches/blocks/logen_stress.sp, 2.149 V before the ring was
+  resized). With the rails and the sequencer (benches/blocks/logic_stress.sp)
+  the resized flops now set the worst pair instead (see above). The ring's
+  flops reach 2.172 V in the first deck, and the whole circuit's stress row
+  already stands out of reach at 2.152 V.
 - GCLKB rises to about 2.11 V in power-down at ff while CLK keeps running.
   A 6 um hold brought it to 2.09 V but raised the power-down current to
   0.109 uA, so the hold stays at 1 um.
