@@ -115,3 +115,32 @@ need a note:
 - The core bench feeds VB from a fixed 208 uA, so the core's wanted
   sideband at the crossings shows the core alone and not the tail spread
   of the bias.
+
+Whole circuit at a crossing
+---------------------------
+
+The burst bench was run once at ff, 1.98 V, -40 C with low resistors and
+capacitors, outside CI (``signoff sim signoff/wethex.toml burst --corner ff
+--at temp=-40``, commit 26c38e3: extracted core, the LO generator as its
+schematic with the former drivers). It took 18.6 minutes on a machine
+shared with other runs, so the burst's time-out is now 50 minutes.
+
+==============================  ==========  ======================
+Figure                          Value       Limit or budget
+==============================  ==========  ======================
+worst product                   -42.93 dBc  -30 dBc
+wanted sideband                 7.11 dBm    3 dBm at ss
+wake-up                         72.6 ns     200 ns
+power                           53.8 mW     55 mW at tt
+wake-up choke L di/dt           0.324 V     0.3 V
+power-down choke L di/dt        0.197 V     0.3 V
+largest 1.8 V pair              2.094 V     1.98 V
+largest 5 V pair                1.448 V     5.5 V
+LO skew, duty error             3.7, 6.0 ps 10, 20 ps
+==============================  ==========  ======================
+
+The wake-up di/dt misses the plan's budget at this crossing: cold fast
+devices ramp the tails up fastest. It stays listed in ``signoff/pending``.
+The largest 1.8 V pair is the bias (``xbias.xmp10``, drain to source, at
+299.5 ns, as SLEEP rises in the asleep lead-in), and it belongs to
+stress_1v8.

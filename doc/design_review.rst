@@ -4,9 +4,11 @@ Design review
 The plan was reviewed twice before design work, by reading the
 requirements, the plan and the kit's model files and by hand calculation.
 The first review gave R1 to R7, the second S1 to S3. The first cut was then
-reviewed against its own runs (C1 to C11), and the plan change for the
-drawn core was reviewed once more (D1 to D5). E1 to E12 are what the runs of
-the model, the flow, the CPU work and the LO generator's rework found. The plan carries the fixes of
+reviewed against its own runs (C1 to C11), the plan change for the
+drawn core was reviewed once more (D1 to D5), and so was the plan change
+for the whole macro drawn (F1 to F5). E1 to E19 are what the runs of the
+model, the flow, the CPU work, the LO generator's rework and the drawn LO
+generator found. The plan carries the fixes of
 the first review. This table keeps each finding with the run or test that
 now covers it, and the state of that run in this cut.
 
@@ -468,3 +470,105 @@ now covers it, and the state of that run in this cut.
      - ``tests/test_burst_post.py`` and ``tests/test_spectrum.py`` (known
        levels, the two orders, a bin beyond the spectrum); the figures are
        in every burst (see R5's run).
+   * - E16
+     - The documents disagreed with the last CI pass: R1 and R7 said open
+       though fixed, R5 and the README listed every CI pass, ``make burst``
+       overwrote the last corner's results, the plot script wrote into
+       doc/plots and did not name its dependency, and the review decks
+       named the kit's folder.
+     - minor
+     - Each row says what is true now with the run that shows it, and the
+       history stays in git; ``make burst`` keeps build/burst/CORNER and
+       names the run folders; ``doc/plots/make_plots.py`` writes to
+       build/plots unless given ``--update`` and the README names
+       matplotlib; the review decks read ``$PDK_ROOT``.
+     - This table, the README and the datasheet against R5's run.
+   * - E17
+     - The drawn LO generator's wiring slowed the ring: with a guard ring a
+       device and long metal 3 channels the flops' inner nodes carried
+       about 10 fF (14 fF on the local clock) against 3 to 5 fF of devices,
+       each Q line 63 to 65 fF and the gated clock 107 fF, and the extracted
+       ring failed at tt. With the denser layout it still failed at ss,
+       1.62 V, -40 C: Q into its line and the next master, the NOR3
+       feedback into stage 1 and the driver latch's data buffer were each a
+       few hundred ps late.
+     - serious
+     - Devices without guard rings, one tap strip and rail a row, shorter
+       lines; then the ring, NOR3, inverters and driver latch sized for the
+       drawn wiring and VDDL fed through two 950 ohm units (doc/logen.rst,
+       design failures). The retiming pmos pair went from 18.5 to 17 um to
+       hold the duty error on the extraction.
+     - Block bench on the extraction of commit f46a601: runs at tt, ff and
+       ss at 1.62 V, -40 C, fails at 1.58 V there. ``logen_skew``: 3.37 and
+       5.31 ps at tt, 2.11 and 3.60 ps at ff, 7.97 and 10.77 ps at ss.
+       Open: no supply margin at ss, and the row missed there by 0.77 ps.
+   * - E18
+     - A burst at the crossing ff, 1.98 V, -40 C, low resistors and
+       capacitors read the wake-up choke L di/dt at 0.324 V, over the
+       plan's 0.3 V, and ran for 18.6 minutes on a shared machine, against a
+       30 minute time-out.
+     - minor for the rows, a budget miss
+     - The bench time-outs are 50 minutes for the burst and 45 for the
+       trim. The di/dt is listed in ``signoff/pending`` with the crossing.
+     - ``signoff sim signoff/wethex.toml burst --corner ff --at temp=-40``
+       on commit 26c38e3 (LO generator schematic with the former drivers),
+       doc/crossings.rst. Open.
+   * - F1
+     - The LVS references would hold ideal capacitors (the gated clock's
+       wire estimate in logen, the top level's SLEEP, RAMP_EN and SCLK
+       estimates), and the routed sequencer differs from the mapped one
+       that the benches simulate.
+     - blocking
+     - Each drawn block's LVS reference is its SPICE level without its wire
+       estimates: ``build/lvs/logen.spice`` drops both clock estimates, as
+       ``build/lvs/core.spice`` drops the core's. The sequencer's routed
+       netlist comes with the macro's assembly.
+     - ``signoff run signoff/logen.toml``: LVS match (see R5's run). Open
+       for the macro and the routed sequencer, which are not assembled yet.
+   * - F2
+     - Once the macro is assembled, listing it hides its blocks' layouts,
+       and a flat extraction with a device a finger slows every bench.
+     - serious
+     - Until then each drawn block is a leaf cell of
+       ``signoff/wethex.toml`` with its own merged extraction (core,
+       logen); the macro will be listed alone with its merged extraction.
+     - The burst on the merged extractions of the core and logen (see R5's
+       run). Open for the macro.
+   * - F3
+     - The planted bias fault would stop failing once the bias is drawn.
+     - serious
+     - A fault in a drawn block patches its schematic and its layout
+       script together, as ``tests/faults/dac_msb_half.patch`` does. The
+       bias is still a schematic, so its fault still reaches the bench.
+     - ``bias_startup_gate`` caught by ``bias_startup`` (see R5's run).
+       Open until the bias is drawn.
+   * - F4
+     - Each drawn block adds DRC, LVS, extraction, a block bench at three
+       corners and faults that rebuild layouts, past 150 CPU-minutes on a
+       slower host.
+     - serious
+     - The block's own row runs on a short bench (``logen_edges``, about
+       1 CPU-minute a sample), and the whole-circuit benches simulate
+       merged extractions. A cut of the sleep bench to 24 clock periods
+       (50 ns less) read 5.30 uA at ff against 4.72 uA, because the supply
+       current is still falling over the window, so it was not taken.
+     - See R5's run for the CPU time of each configuration.
+   * - F5
+     - Mismatch breaks the LO skew budget: on the block bench into the
+       extracted core four fixed samples read 16.2 to 26.2 ps of edge
+       offset at tt, 35.6 to 64.8 ps at ss, -40 C and 10.0 to 17.7 ps at
+       ff, against 10 ps (2.0 ps with nominal devices). The ring flop's
+       clock inverter and slave gate set most of it (4.6 ps standard
+       deviation over the phases at tt, 13.2 ps at ss), then the Q
+       inverter and the driver NAND.
+     - serious
+     - Each LO driver retimes its edges from the shared clock: a latch
+       takes the phase's next value a clock ahead, and one 8 um nmos on
+       GCLK or one 18.5 um pmos on GCLKB passes the common edge. Sizing the
+       flop and NAND for the spread instead would have cost about 25 times
+       their gate area and 700 um of clock gate load (estimated from the
+       netlists, not simulated). The clock gate and the SLEEP inverter run
+       from VDDO.
+     - ``logen_skew`` of ``signoff/logen.toml`` on the schematic, two fixed
+       samples: 2.18 and 1.64 ps at tt, 6.05 and 3.17 ps at ss, -40 C,
+       1.65 and 1.53 ps at ff. On the extraction: see R5's run.

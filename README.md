@@ -76,15 +76,18 @@ The benches drive CLK from 0 to VDD with 100 ps edges through 50 ohm, each BB pi
 Tools: ngspice, xschem, Magic, Yosys with read_slang, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout, Python 3 with NumPy and pytest, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off tool the project needs. The sign-off's last line is its verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 ```
-make layout           # core GDS, its LVS schematic and the merged extraction the benches simulate
-make burst            # whole-circuit burst at tt (CORNER=ss or ff for the others)
-make test             # unit tests, the sequencer's Icarus bench, signoff run on signoff/core.toml and signoff/wethex.toml
+make layout           # core and LO generator GDS, their LVS schematics and the merged extractions the benches simulate
+make burst            # whole-circuit burst at tt into build/burst/tt (CORNER=ss or ff for the others)
+make test             # unit tests, the sequencer's Icarus bench, signoff run on every configuration in signoff/
 make trim             # production trim at tt on two fixed mismatch samples: codes, worst product before and after, the model's error
 make flow             # the sequencer through the stock OpenROAD flow: slack at the slow and fast corners, violations
 make logic            # the logic bench around the real-number model and the reset test, in Icarus
 make model-spectra    # the model's long spectra to the 7th sideband (model-yield: trim yield, model-params then model-corners: corners)
 python3 benches/crossings.py   # each block's shortest bench at the crossings of the operating ranges
+python3 doc/plots/make_plots.py RUN LABEL RUN LABEL   # spectrum and wake-up plots of two burst runs into build/plots
 ```
+
+The plot script needs matplotlib (`python3 -m pip install matplotlib`), which CI does not install; `--model` plots the model's sidebands and trim yield, and `--update` writes into doc/plots instead of build/plots. `make layout-plot` and `make logen-plot` draw the layouts with the klayout module.
 
 `.ci/run` installs what the run needs, builds everything from source (xschem netlists, the Yosys mapping, the layout and its extraction), runs `make test` and prints `signoff/pending`.
 
@@ -94,11 +97,11 @@ python3 benches/crossings.py   # each block's shortest bench at the crossings of
 |---|---|
 | xschem/ | leaf cells: path, dac, cascode, damper, bias, rail, flop, nor3, inv, clkgate, lodrv |
 | spice/ | levels above the leaves: logen, core, top (`wethex`) |
-| layout/ | Magic script of the core, the finger merge of its extraction, the layout plot |
+| layout/ | Magic scripts of the core and the LO generator, the finger merge of their extractions, net capacitance, the layout plot |
 | rtl/ | sequencer and its Yosys mapping to sky130_fd_sc_hd |
 | model/ | real-number SystemVerilog model, its parameter extraction and prediction, the logic bench and reset test, the sweeps |
 | flow/ | OpenROAD-flow-scripts configuration, constraints and script of the sequencer |
-| benches/ | sign-off decks (burst, sleep, startup, core), the trim command, the measurement scripts, the crossings runner, block and review decks |
+| benches/ | sign-off decks (burst, sleep, startup, core, logen_edges), the trim command, the measurement scripts, the crossings runner, block and review decks |
 | signoff/ | configurations, the copies of the locked limits, the pending list |
 | tests/ | unit tests, their cases, the planted faults, the sequencer's Icarus bench |
 | doc/ | design notes, stress attempts, crossings, design review, model and flow notes, datasheet |
