@@ -16,6 +16,7 @@ SOURCES = {
     "lo_duty": "LO generator schematic, in the whole circuit",
     "lo_skew_ss_temps": "LO generator schematic, in the whole circuit",
     "lo_duty_ss_temps": "LO generator schematic, in the whole circuit",
+    "logen_skew": "extracted LO generator into the extracted core",
 }
 DEFAULT_SOURCE = "extracted core"
 

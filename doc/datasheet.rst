@@ -71,30 +71,33 @@ Electrical characteristics
 --------------------------
 
 The table is generated from signoff's values tables (``spec/values.csv``)
-of ``signoff/wethex.toml`` and ``signoff/core.toml`` in the run named at
-its head. Minimum and maximum are taken over the specification's corners
+of ``signoff/wethex.toml``, ``signoff/core.toml`` and ``signoff/logen.toml``
+in the run named at its head. Minimum and maximum are taken over the specification's corners
 (tt at 1.8 V and 27 C, ss at 1.62 V and -40 C with 85 C added for output
 power, ff at 1.98 V and 85 C) and over the two fixed mismatch samples of
 the trim rows. Every whole-circuit figure simulates the drawn core's
 extraction (fingers merged, all of Magic's wiring capacitance) with the
 bias, LO generator, logic rails and sequencer as schematics, and the
-sequencer's kit cells extracted from the kit's layouts. Mid-scale trim
+sequencer's kit cells extracted from the kit's layouts. The LO generator's
+own row (``logen_skew``) runs on its merged extraction, loaded by the
+extracted core. Mid-scale trim
 codes unless the row says otherwise.
 
 .. include:: datasheet_table.inc
 
 Notes on the table:
 
-- With nominal devices the worst product at every corner is the wanted
-  sideband's third harmonic at 270 MHz, which the voltage-dependent drain
-  capacitance of the output makes. Under mismatch at ss the worst after trim
-  is the 10 MHz product, the paths' baseband feedthrough, at -37.4 dBc in
-  sample 2, and the 70 MHz product at -39.7 dBc in sample 1.
+- The worst product at every corner and on every mismatch sample is the
+  wanted sideband's third harmonic at 270 MHz, which the voltage-dependent
+  drain capacitance of the output makes.
 - The largest 1.8 V device voltage is missed at ff, where the supply equals
   the limit, see Limitations.
 - The LO skew and duty error are the project's own rows, from the LO
   generator's budgets: the LO lines' edges in the burst's spectrum window,
-  at nominal devices.
+  at nominal devices. Under mismatch the LO generator's own row holds the
+  skew on its extraction at tt and ff and misses it at ss by 1.3 ps; in the
+  trim's corner bursts (schematic) the largest edge offset is 3.1 and 1.5 ps
+  at tt, 6.3 and 2.9 ps at ss and 4.1 and 3.8 ps at ff.
 - The DAC step is the core's gain change a code from code 4 to code 8 with
   every path on (``signoff/core.toml``). The trim margin is the number of
   codes left between the chosen codes and the ends of the range. Both are
@@ -119,7 +122,7 @@ Asleep                                           clock gated, every LO low, bias
 PD falls                                         SLEEP and the delay line clear
 LO legal                                         within 5 clock cycles (10 ns)
 Bias loop starts, tails ramp up                  output within 1 dB of final
-                                                 after 84 to 160 ns
+                                                 after 84 to 152 ns
 ===============================================  ================================
 
 The sequencer counts SLEEP's delay on the LO, so CLK must keep running for
@@ -170,9 +173,21 @@ at 310 ns.
 
 .. image:: plots/wakeup.png
 
-The model's spectrum to 630 MHz on the parameters of tt sample 1. The 5th
-and 7th LO sidebands sit at 390 and 570 MHz, near -14 and -17 dBc, beyond the
-judged window (dotted line at 335 MHz).
+The burst's spectrum above runs to 570 MHz, and the dotted line marks the
+end of the judged window. The model's spectrum to 630 MHz on the parameters
+of tt sample 1 is below. The 5th and 7th LO sidebands sit at 390 and
+570 MHz, beyond the judged window:
+
+==================  ===========  ===========  ===========  ===========  ==============
+Sideband            tt, 27 C     ss, -40 C    ss, 85 C     ff, 85 C     Model, tt
+==================  ===========  ===========  ===========  ===========  ==============
+5fLO - fBB, 390 MHz -14.32 dBc   -14.14 dBc   -14.28 dBc   -14.47 dBc   -13.86 dBc
+7fLO + fBB, 570 MHz -17.75 dBc   -18.26 dBc   -18.54 dBc   -17.62 dBc   -17.01 dBc
+==================  ===========  ===========  ===========  ===========  ==============
+
+The transistor columns are the burst bench's figures (``sideband5_dbc``,
+``sideband7_dbc``, judged by no row) in the table's run; the model column is
+``make model-spectra`` on tt sample 1's parameters (doc/model.rst).
 
 .. image:: plots/sidebands.png
 
@@ -185,30 +200,40 @@ The layout of the core, 481.4 by 240.6 um.
 
 .. image:: plots/core_layout.png
 
-The plots come from ``doc/plots/make_plots.py``: the spectrum and wake-up
-from the burst bench's runs at tt and at ss, -40 C in
-the ``.ci/run`` pass of commit a6dd7eb (same circuit as the table's run),
-the model plots from ``make_plots.py --model``, and the layout
-from ``make layout-plot``.
+The layout of the LO generator (``make logen-plot``), 10,270 um2 by
+sign-off's area figure.
+
+.. image:: plots/logen_layout.png
+
+The plots come from ``doc/plots/make_plots.py --update`` (matplotlib): the
+spectrum and wake-up from the burst bench's runs at tt and at ss, -40 C in
+the table's run, the model plots from ``make_plots.py --model --update``,
+and the layouts from ``make layout-plot`` and ``make logen-plot``.
 
 Limitations
 -----------
 
 - The 5th and 7th LO sidebands (5fLO - fBB at 390 MHz and 7fLO + fBB at
-  570 MHz, near -14 and -17 dBc) are inherent to six paths. An external
-  low-pass must remove them and every harmonic of the LO above 330 MHz.
-- The largest voltage across a 1.8 V device is 2.15 V at ff, 1.98 V
-  supply and 85 C, against the specification's 1.98 V. It is missed after
-  three recorded attempts (doc/attempts/). The largest pairs are the core's
-  enable inverter at wake-up, the bias and the clock gate, switching from
-  VDD. At the first LO edges after wake-up the LO lines peak about 12 mV
-  above VDD at ff (1.992 V), since the rails are still at VDD.
+  570 MHz, -14.5 to -14.1 dBc and -18.5 to -17.6 dBc on the transistors)
+  are inherent to six paths. An external low-pass must remove them and
+  every harmonic of the LO above 330 MHz.
+- The largest voltage across a 1.8 V device is 2.16 V at ff, 1.98 V
+  supply and 85 C, and 2.07 V at tt, against the specification's 1.98 V.
+  It is out of reach after three recorded attempts (doc/attempts/), and a
+  fourth moved the enable inverter out of the worst pairs. The largest
+  pairs are now in the LO generator: the retiming stage's clock nmos as
+  SLEEP rises at ff, and the ring's feedback NOR at the run's first clock
+  edge at tt. At ff the supply equals the limit, and every logic rail
+  returns to VDD in power-down.
 - The LO generator's skew and duty budgets (10 ps and 20 ps) hold at
-  nominal devices over the corners. Under mismatch the trim runs at tt read
-  LO rising-edge offsets of up to 15.6 ps, which the trim does not correct;
-  the rejection rows, which take that share, are met on every sample.
-- The model agrees with the transistors within 2.4 dB at tt (the
-  specification's comparison), but reads the worst product 3.3 to 4.5 dB low
-  at ss (``make model-params``, doc/model.rst).
+  nominal devices over the corners. Under mismatch its own row reads
+  11.3 ps on one of two samples at ss, -40 C, on its extraction.
+- The whole-circuit figures simulate the LO generator's schematic. Its
+  extraction in the burst read a duty error of 20.6 ps at ss, 85 C, over
+  the 20 ps budget, so it is not yet the whole circuit's netlist.
+- The model agrees with the transistors within 1.9 dB at tt (the
+  specification's comparison), but reads the worst product 3.7 and 4.5 dB
+  low at ss, -40 C and 85 C, where the output's 270 MHz product grows
+  faster than the model's cubic term (``make model-params``, doc/model.rst).
 - Figures are from simulation: ngspice on the kit's models, the core
   extracted with capacitance only. Noise is not included.

@@ -847,6 +847,16 @@ to 14.1 ps. The narrower pair spreads the falling edges more, and
 Open problems
 -------------
 
+- The whole-circuit benches still simulate logen's schematic. We ran the
+  burst once with the extraction of commit f46a601 in its place (one
+  ``signoff sim signoff/wethex.toml burst`` run a corner, extracted core):
+  the duty error read 16.2, 13.2, 20.6 and 16.7 ps at tt, ss -40 C, ss 85 C
+  and ff, so ``lo_duty`` would be missed at ss, 85 C, and the largest 1.8 V
+  pair rose to 2.015 V at tt and 2.193 V at ff, both inside logen. The
+  same bursts with the schematic read duty errors of 5.6 ps (ss, -40 C) and
+  6.0 ps (ff). The schematic's clock estimates (80 fF on GCLK, 50 fF on
+  GCLKB) are also below the extraction's 161 and 104 fF. The duty error
+  must be centred on the extraction before the whole circuit takes it.
 - The extracted ring runs at ss, 1.62 V, -40 C but loses its pattern at
   1.58 V. The shift, the feedback and the driver latch are all within a few
   hundred picoseconds of their clock at ss, and every resize draws more
