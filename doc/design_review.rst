@@ -73,29 +73,16 @@ now covers it, and the state of that run in this cut.
      - serious
      - Time a 100 ns run; one baseband period a spectrum; trim from
        initial conditions; ``minutes`` on every bench.
-     - First cut: a 100 ns whole-circuit run took 77 s of analysis at tt,
-       and ``.ci/run`` took 18 to 20 minutes and 110 to 119 CPU-minutes.
-       With the drawn core, the logic rails and the sequencer's 24
-       extracted flops, a 100 ns run takes 57 s on the merged extraction
-       (63 s on the schematic core, D2), but a whole ``.ci/run`` in a fresh
-       clone on 8 cores took 47.4 minutes and 222.7 CPU-minutes (commit
-       5dacadc) and 49.1 minutes and 245.7 CPU-minutes (commit 209f66c,
-       the run behind the README's figures then). Each burst took about
-       15 CPU-minutes and each trim sample about 20. After the cuts of E1,
-       a fresh-clone ``.ci/run`` of commit cbe8fe3 took 29.0 minutes and
-       126.0 CPU-minutes on 8 cores, with the model, the logic bench and
-       the flow added: within the 150 CPU-minutes of a 2-core machine, but
-       not at the 60 aimed at. Five bursts of 990 ns now cost most, one of
-       them the ss burst that signoff runs twice at -40 C. The last pass,
-       on commit 763a6a0, took 30.7 minutes and 128.3 CPU-minutes with the
-       same figures. After the LO generator's rework the pass of commit
-       a6dd7eb took 37.2 minutes and 172.5 CPU-minutes on a slower host
-       (integration notes), and the pass of commit 4f09b42, with the trim's
-       half-amplitude slot kept to tt, 30.3 minutes and 134.0 CPU-minutes
-       with the same figures; the pass of commit 28cc0f6 27.8 minutes and
-       123.5 CPU-minutes, and the last pass, of commit 30da7ae, 27.4
-       minutes and 122.8 CPU-minutes (121.9 user, 0.9 system), same
-       figures again.
+     - The last fresh-clone ``.ci/run`` pass, of commit b5ee890, took
+       37.5 minutes on 8 cores and 179.9 CPU-minutes (178.9 user, 1.1
+       system): SIGNOFF PASS on ``signoff/core.toml``, SIGNOFF OPEN on
+       ``signoff/logen.toml`` and ``signoff/wethex.toml``. The five bursts
+       took 15.2 to 20.3 minutes each, the six trim samples 7.0 to 9.3, the
+       sleep bench 11.6. That is over the 150 CPU-minutes of a 2-core
+       machine, and it stands in ``signoff/pending``. A 100 ns whole-circuit
+       run took 57 s on the merged core extraction (D2). Every figure of the
+       README, the datasheet and this table that names no other run comes
+       from this pass; the earlier passes are in git's history.
    * - R6
      - A NAND of CLK and SLEEP passes the clock while asleep.
      - minor
@@ -165,10 +152,9 @@ now covers it, and the state of that run in this cut.
      - serious
      - LO drivers sized for 150 fF by the duty and skew budgets; the drawn
        core's extraction replaces the estimates.
-     - ``benches/blocks/logen.sp`` at 150 fF, schematic: skew 5.4 to 8.5 ps,
-       duty error within 16.3 ps at tt, ss and ff. Extraction: 93 to 97 fF
-       a LO line, 422 fF a TAIL net. In the whole circuit at ss, -40 C, LO1
-       skews 13.6 to 14.0 ps; pending.
+     - Extraction: 93 to 97 fF a LO line across the core, 422 fF a TAIL
+       net. In the whole circuit ``lo_skew`` and ``lo_duty`` hold at every
+       corner, at most 1.60 and 6.01 ps (see R5's run). Fixed.
    * - C5b
      - SLEEP may cut an SCLK pulse short at ss.
      - minor
@@ -182,7 +168,9 @@ now covers it, and the state of that run in this cut.
      - ``make trim`` runs two fixed mismatch samples; PD and EN go through
        100 ohm in the shared fixture; each EN change settles 60 ns.
      - ``signoff sim signoff/wethex.toml trim --corner tt`` on the
-       extracted core: worst -44.1 and -43.0 dBc after trim. Open: on one
+       extracted core. The trim measures its step below and above mid-scale
+       separately (E2), and ``rejection`` is met on every sample (see R5's
+       run). Earlier, on one
        sample a code change across the DAC's major carry moved the image
        by more than one code's worth (integration notes), while the
        extracted core's DC gain steps 0.85 % from code 7 to 8 at nominal.
@@ -499,9 +487,10 @@ now covers it, and the state of that run in this cut.
        design failures). The retiming pmos pair went from 18.5 to 17 um to
        hold the duty error on the extraction.
      - Block bench on the extraction of commit f46a601: runs at tt, ff and
-       ss at 1.62 V, -40 C, fails at 1.58 V there. ``logen_skew``: 3.37 and
-       5.31 ps at tt, 2.11 and 3.60 ps at ff, 7.97 and 10.77 ps at ss.
-       Open: no supply margin at ss, and the row missed there by 0.77 ps.
+       ss at 1.62 V, -40 C, fails at 1.58 V there. ``logen_skew`` in R5's
+       run: missed at ss by 1.34 ps. A burst a corner on the extraction
+       read the duty error at 20.6 ps at ss, 85 C, so the whole circuit
+       keeps logen's schematic (doc/logen.rst). Open.
    * - E18
      - A burst at the crossing ff, 1.98 V, -40 C, low resistors and
        capacitors read the wake-up choke L di/dt at 0.324 V, over the
@@ -513,6 +502,18 @@ now covers it, and the state of that run in this cut.
      - ``signoff sim signoff/wethex.toml burst --corner ff --at temp=-40``
        on commit 26c38e3 (LO generator schematic with the former drivers),
        doc/crossings.rst. Open.
+   * - E19
+     - After the ring was sized for its drawn wiring, the whole circuit's
+       largest 1.8 V pair moved into the LO generator: 2.158 V at ff in
+       the retiming stage's clock nmos as SLEEP rises, whose stack node the
+       last clock edge leaves below VSS, and 2.066 V at tt in the ring's
+       feedback NOR pmos at 0.33 ns, the run's first clock edge from the
+       operating point (1.909 V and 2.043 V before).
+     - minor: the row is out of reach
+     - None yet. Three hold devices on the stack node were tried and
+       removed (doc/logen.rst); whether the tt peak is a power-on event or
+       an artefact of the operating point is not traced.
+     - R5's run, stress_1v8's pending row. Open.
    * - F1
      - The LVS references would hold ideal capacitors (the gated clock's
        wire estimate in logen, the top level's SLEEP, RAMP_EN and SCLK
@@ -552,7 +553,10 @@ now covers it, and the state of that run in this cut.
        merged extractions. A cut of the sleep bench to 24 clock periods
        (50 ns less) read 5.30 uA at ff against 4.72 uA, because the supply
        current is still falling over the window, so it was not taken.
-     - See R5's run for the CPU time of each configuration.
+     - R5's run: 179.9 CPU-minutes, over the 150, against 122.8 to 134.0
+       in the passes before the LO generator was drawn. The bursts took
+       15.2 to 20.3 minutes each against 12 to 16, and the sleep bench 11.6
+       against 5.8, with the larger clock gate and ring. Open.
    * - F5
      - Mismatch breaks the LO skew budget: on the block bench into the
        extracted core four fixed samples read 16.2 to 26.2 ps of edge
@@ -571,4 +575,8 @@ now covers it, and the state of that run in this cut.
        from VDDO.
      - ``logen_skew`` of ``signoff/logen.toml`` on the schematic, two fixed
        samples: 2.18 and 1.64 ps at tt, 6.05 and 3.17 ps at ss, -40 C,
-       1.65 and 1.53 ps at ff. On the extraction: see R5's run.
+       1.65 and 1.53 ps at ff. On the extraction, after E17 (R5's run):
+       3.34 and 5.24 ps at tt, 8.54 and 11.34 ps at ss, 2.10 and 3.58 ps
+       at ff. The trim's corner bursts on the sign-off samples read 3.08
+       and 1.49 ps at tt, 6.33 and 2.89 ps at ss and 4.12 and 3.84 ps at
+       ff. Open at ss.
