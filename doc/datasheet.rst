@@ -151,13 +151,13 @@ and the codes are held over supply and temperature.
    step above for a path that is low.
 5. Hold the codes.
 
-The gain a code is about 2.3 % below mid-scale and 1.0 % above it at tt
+The gain a code is about 1.8 % below mid-scale and 0.8 % above it at tt
 (single path, trim bench), because the pair runs nearer current limiting at
 the lower codes. On the two fixed mismatch samples of the sign-off the path
-gains lie within 0.5 to 1.2 % of each other (largest over smallest, every
-corner), so the trim moves at most one path by one code, and the worst product, set by the 270 MHz product of the
-output, hardly changes. The model's trim yield (below) shows where the
-trim starts to matter.
+gains lie within 0.29 to 0.41 % of each other (largest over smallest, every
+corner), less than one code, so the trim leaves every code at 8 and the
+worst product, set by the 270 MHz product of the output, does not change.
+The model's trim yield (below) shows where the trim starts to matter.
 
 Plots
 -----

@@ -414,3 +414,32 @@ the same figures in both values tables, and the pass of commit 28cc0f6,
 which adds only the make-only model targets, 27.8 minutes and 123.5
 CPU-minutes, with the same figures again; the last pass, of commit 30da7ae,
 27.4 minutes and 122.8 CPU-minutes (121.9 user, 0.9 system), same figures.
+
+CPU time with the drawn LO generator
+------------------------------------
+
+The fresh-clone ``.ci/run`` pass of commit b5ee890 took 37.5 minutes on 8
+cores and 179.9 CPU-minutes (178.9 user, 1.1 system), over the 150 of a
+2-core machine. Each run had a core of its own (time from each run folder's
+first to last file):
+
+==================  ==============
+Run                 Minutes
+==================  ==============
+burst tt            19.0
+burst ff            20.3
+burst ss, -40 C     16.6 and 15.2
+burst ss, 85 C      16.7
+trim, six samples   7.0 to 9.3
+sleep ff            11.6
+logen_edges         about 2 a corner for two samples
+==================  ==============
+
+Against the passes before the LO generator was drawn (12 to 16 minutes a
+burst, and 5.8 for the sleep bench in the table above), the bursts and the
+sleep bench grew with the retiming drivers, the larger clock gate (on CLK
+even in power-down) and the ring sized for its drawn wiring. A sleep window
+of 24 clock periods instead of 48 (50 ns less) read 5.30 uA at ff against
+4.72 uA, because the supply current still falls over the window, so it was
+not taken. No cut that keeps every row, corner and sample has been found
+yet, and the budget stands in ``signoff/pending``.
