@@ -140,17 +140,22 @@ def measure(directory):
     return figures, notes
 
 
-def main():
+def report(measure_run, script):
+    """Measure the run folder that signoff names (or the first argument) and print its notes and figures."""
     directory = os.environ.get("SIGNOFF_DIR") or (sys.argv[1] if len(sys.argv) > 1 else None)
     if not directory:
-        print("usage: burst_post.py RUN_DIRECTORY (or SIGNOFF_DIR)", file=sys.stderr)
+        print("usage: %s RUN_DIRECTORY (or SIGNOFF_DIR)" % script, file=sys.stderr)
         return 2
-    figures, notes = measure(directory)
+    figures, notes = measure_run(directory)
     for note in notes:
         print(note)
     for name, value in figures.items():
         print("%s = %.6g" % (name, value))
     return 0
+
+
+def main():
+    return report(measure, "burst_post.py")
 
 
 if __name__ == "__main__":

@@ -4,6 +4,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model"))
 
+import burst_post  # noqa: E402
 import params as model_params  # noqa: E402
 import rawfile  # noqa: E402
 import stress  # noqa: E402
@@ -36,16 +37,7 @@ def measure(directory):
 
 
 def main():
-    directory = os.environ.get("SIGNOFF_DIR") or (sys.argv[1] if len(sys.argv) > 1 else None)
-    if not directory:
-        print("usage: logen_edges_post.py RUN_DIRECTORY (or SIGNOFF_DIR)", file=sys.stderr)
-        return 2
-    figures, notes = measure(directory)
-    for note in notes:
-        print(note)
-    for name, value in figures.items():
-        print("%s = %.6g" % (name, value))
-    return 0
+    return burst_post.report(measure, "logen_edges_post.py")
 
 
 if __name__ == "__main__":
