@@ -50,18 +50,11 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout: build/layout/core.gds build/lvs/core.spice build/extracted/core_merged.spice \
 	build/layout/logen.gds build/lvs/logen.spice build/extracted/logen_merged.spice
 
-build/layout/core.gds: layout/core.tcl
+build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl < /dev/null > core.log 2>&1
-	@grep -E "^core:" build/layout/core.log
-	@! grep -iE "error|spacing:|must be at least" build/layout/core.log
-	@test -s $@
-
-build/layout/logen.gds: layout/logen.tcl
-	@mkdir -p build/layout
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/logen.tcl < /dev/null > logen.log 2>&1
-	@grep -E "^logen:" build/layout/logen.log
-	@! grep -iE "error|spacing:|must be at least" build/layout/logen.log
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl < /dev/null > $*.log 2>&1
+	@grep -E "^$*:" build/layout/$*.log
+	@! grep -iE "error|spacing:|must be at least" build/layout/$*.log
 	@test -s $@
 
 # committed plots of the layouts; need the klayout Python module
@@ -86,17 +79,11 @@ build/lvs/logen.spice: spice/logen.spice build/xschem/flop.spice build/xschem/no
 # Magic writes one device a finger; the simulated netlist has the fingers merged.
 # Magic's netlist comes from a copy of the configuration without the extracted key,
 # because with the key signoff writes the project's netlist in its place.
-build/extracted/core_merged.spice: build/layout/core.gds build/lvs/core.spice layout/merge_fingers.py signoff/core.toml
-	grep -v '^extracted' signoff/core.toml > build/lvs/core_magic.toml
-	signoff extract build/lvs/core_magic.toml core
-	grep -q 'extracted by Magic' build/extracted/core.spice
-	python3 layout/merge_fingers.py build/extracted/core.spice $@
-
-build/extracted/logen_merged.spice: build/layout/logen.gds build/lvs/logen.spice layout/merge_fingers.py signoff/logen.toml
-	grep -v '^extracted' signoff/logen.toml > build/lvs/logen_magic.toml
-	signoff extract build/lvs/logen_magic.toml logen
-	grep -q 'extracted by Magic' build/extracted/logen.spice
-	python3 layout/merge_fingers.py build/extracted/logen.spice $@
+build/extracted/%_merged.spice: build/layout/%.gds build/lvs/%.spice layout/merge_fingers.py signoff/%.toml
+	grep -v '^extracted' signoff/$*.toml > build/lvs/$*_magic.toml
+	signoff extract build/lvs/$*_magic.toml $*
+	grep -q 'extracted by Magic' build/extracted/$*.spice
+	python3 layout/merge_fingers.py build/extracted/$*.spice $@
 
 # TESTS
 unit:

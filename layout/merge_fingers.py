@@ -36,6 +36,16 @@ def parameters(words, line):
     return values
 
 
+def capacitor(words, line):
+    """The two nets and the value of a capacitor line."""
+    if len(words) != 4:
+        raise NetlistError(f"unreadable capacitor: {line}")
+    try:
+        return words[1], words[2], number(words[3])
+    except ValueError:
+        raise NetlistError(f"unreadable capacitor: {line}") from None
+
+
 def joined_lines(text):
     lines = []
     for raw in text.splitlines():
@@ -64,13 +74,8 @@ def merge(text):
         elif first == ".ends":
             ended = True
         elif first.startswith("c"):
-            if len(words) != 4:
-                raise NetlistError(f"unreadable capacitor: {line}")
-            try:
-                value = number(words[3])
-            except ValueError:
-                raise NetlistError(f"unreadable capacitor: {line}") from None
-            pair = tuple(sorted(words[1:3]))
+            a, b, value = capacitor(words, line)
+            pair = tuple(sorted((a, b)))
             if pair[0] != pair[1]:
                 capacitors[pair] = capacitors.get(pair, 0.0) + value
         elif first.startswith("x"):

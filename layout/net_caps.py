@@ -2,7 +2,7 @@
 
 import sys
 
-from merge_fingers import NetlistError, joined_lines, number
+from merge_fingers import NetlistError, capacitor, joined_lines
 
 
 def net_caps(text, nets):
@@ -12,13 +12,7 @@ def net_caps(text, nets):
         words = line.split()
         if not words or not words[0].lower().startswith("c"):
             continue
-        if len(words) != 4:
-            raise NetlistError(f"unreadable capacitor: {line}")
-        try:
-            value = number(words[3])
-        except ValueError:
-            raise NetlistError(f"unreadable capacitor: {line}") from None
-        a, b = words[1:3]
+        a, b, value = capacitor(words, line)
         if a == b:
             continue
         for net in (a, b):
