@@ -70,11 +70,11 @@ build/lvs/core.spice: spice/core.spice build/xschem/path.spice build/xschem/dac.
 	cat build/xschem/path.spice build/xschem/dac.spice build/xschem/cascode.spice build/xschem/damper.spice > $@
 	grep -v -i -E '^c(wire|well)_' spice/core.spice >> $@
 
-# The LVS schematic of the LO generator is its SPICE level without the two clock wire estimates.
+# The LVS schematic of the LO generator is its SPICE level with its leaves. The drawn
+# block carries its own wiring, so the SPICE level has no wire estimate.
 build/lvs/logen.spice: spice/logen.spice build/xschem/flop.spice build/xschem/nor3.spice build/xschem/inv.spice build/xschem/clkgate.spice build/xschem/lodrv.spice
 	@mkdir -p build/lvs
-	cat build/xschem/flop.spice build/xschem/nor3.spice build/xschem/inv.spice build/xschem/clkgate.spice build/xschem/lodrv.spice > $@
-	grep -v -i -E '^cgclkb? ' spice/logen.spice >> $@
+	cat build/xschem/flop.spice build/xschem/nor3.spice build/xschem/inv.spice build/xschem/clkgate.spice build/xschem/lodrv.spice spice/logen.spice > $@
 
 # Magic writes one device a finger; the simulated netlist has the fingers merged.
 # Magic's netlist comes from a copy of the configuration without the extracted key,

@@ -443,3 +443,47 @@ of 24 clock periods instead of 48 (50 ns less) read 5.30 uA at ff against
 4.72 uA, because the supply current still falls over the window, so it was
 not taken. No cut that keeps every row, corner and sample has been found
 yet, and the budget stands in ``signoff/pending``.
+
+Where the burst's time goes
+---------------------------
+
+We profiled the first 100 ns of CI's tt burst deck of commit b5ee890 (the
+asleep lead-in, ring running), one ngspice run alone on an idle machine with
+signoff's start-up file and ``rusage everything``:
+
+- 3965 time points, 673 of them rejected, and 15397 Newton iterations in
+  122 s; loading the devices took about three quarters of the analysis
+  time, factoring and solving the matrix most of the rest. Subcircuit and
+  parameter expansion took 3.3 s. Without signoff's start-up file (no
+  ``ngbehavior=hsa``) it took 32 s, so hand-run decks should run from a
+  folder with that file.
+- With CLK held at 0 V the same 100 ns took 2008 points, none rejected,
+  and 4159 iterations: the clock's edges set the step, in power-down as
+  well as in a burst, and the burst keeps about 32 points a nanosecond
+  from start to end.
+- Without the start-up file (3962 points for the same deck), a longer
+  step limit (200 ps) saved 19 % of the points, a larger Newton limit
+  (``itl4=30``) changed nothing, and the tighter ``trtol=7`` took 55 %
+  more.
+- ``chgtol=1e-13`` (against the default 1e-14) and ``reltol=3e-3`` each
+  took about a third fewer points (2653 and 2704) and about 27 % fewer
+  iterations. On the whole tt burst (one run each, 13.7 CPU-minutes
+  against about 19 in CI) the worst product, wanted power, sidebands,
+  wake-up, power and supply di/dt figures moved by at most 0.03 dB,
+  0.01 dB, 0.1 dB, 0.02 ns, 0.2 % and 3.4 mV and ``stress_5v0`` by 4.7 mV,
+  but the LO duty error moved from 1.73 to 5.83 and 6.08 ps and
+  ``stress_1v8`` from 2.066 to 2.057 and 2.016 V.
+  The duty row judges picoseconds and the stress row millivolts, so
+  neither tolerance was taken for the whole-circuit benches.
+- With the extracted LO generator in place of its schematic (the deck of
+  the tt burst in ``build/burst_tt_logen``, same 100 ns, machine loaded)
+  the run took 3301 points, 341 rejected, and 13037 iterations, 15 % fewer
+  than with the schematic: the drawn wiring slows the generator's inner
+  edges.
+
+signoff runs the ss, -40 C burst twice in every pass: once for the corner,
+whose own temperature is -40 C, and once for ``output_power``'s ``at =
+{temp = [-40, 85]}``. The two decks and their values are identical (CI run
+folders ``burst/ss`` and ``burst/ss_temp_-40`` of commit b5ee890); the
+second costs 15 to 17 CPU-minutes. That is the command's, and it stands in
+``signoff/pending`` as a tool item.

@@ -49,8 +49,8 @@ set lodrv(M7) 0.42
 set lodrv(M8) 0.42
 set lodrv(M9) 3                 ;# data into the clocked stage and its drawn line
 set lodrv(M10) 6
-set lodrv(M11) {8 2}            ;# clocked stage, passes the shared clock edge
-set lodrv(M12) {8 2}
+set lodrv(M11) {9 2}            ;# clocked stage, passes the shared clock edge; 9 um centres the duty error
+set lodrv(M12) {9 2}
 set lodrv(M13) {17 2}            ;# centres the duty error on the extraction
 set lodrv(M14) {17 2}
 set lodrv(M15) {0.42 1 1}       ;# keepers, 1 um long

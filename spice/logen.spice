@@ -7,9 +7,6 @@
 * their charge each edge pulled the ring's rail 0.3 V down at ss, -40 C.
 xsleepinv VDDO VSS SLEEP sleepb inv
 xclkgate VDDO VSS CLK sleepb gclk gclkb clkgate
-* wire estimates: gated clock to seven flops and six drivers, inverted clock to six drivers
-cgclk gclk VSS 80f
-cgclkb gclkb VSS 50f
 
 * RING
 * ff1 takes the NOR's output through the same two inverters as every dummy NOR

@@ -202,7 +202,7 @@ C {devices/lab_pin.sym} 400 140 0 0 {name=l39 sig_type=std_logic lab=b}
 C {devices/lab_pin.sym} 440 140 0 1 {name=l40 sig_type=std_logic lab=VDD}
 T {6 um: twice the nmos} 480 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 740 140 0 0 {name=M11
-W=8
+W=9
 L=0.15
 nf=1
 mult=1
@@ -219,9 +219,9 @@ C {devices/lab_pin.sym} 760 110 0 1 {name=l41 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 760 170 0 1 {name=l42 sig_type=std_logic lab=xn}
 C {devices/lab_pin.sym} 720 140 0 0 {name=l43 sig_type=std_logic lab=CLK}
 C {devices/lab_pin.sym} 760 140 0 1 {name=l44 sig_type=std_logic lab=VSS}
-T {8 um: sets the LO rising edge from the common clock, sized for mismatch} 800 180 0 0 0.2 0.2 {}
+T {9 um: sets the LO rising edge from the common clock; 9 rather than 8 um centres the duty error of the whole circuit on the extraction} 800 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1060 140 0 0 {name=M12
-W=8
+W=9
 L=0.15
 nf=1
 mult=1
@@ -238,7 +238,7 @@ C {devices/lab_pin.sym} 1080 110 0 1 {name=l45 sig_type=std_logic lab=xn}
 C {devices/lab_pin.sym} 1080 170 0 1 {name=l46 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1040 140 0 0 {name=l47 sig_type=std_logic lab=bb}
 C {devices/lab_pin.sym} 1080 140 0 1 {name=l48 sig_type=std_logic lab=VSS}
-T {8 um: data, on long before the clock edge and as wide as M11, so its mismatch hardly moves the edge} 1120 180 0 0 0.2 0.2 {}
+T {9 um: data, on long before the clock edge and as wide as M11, so its mismatch hardly moves the edge} 1120 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 100 360 0 0 {name=M13
 W=17
 L=0.15
