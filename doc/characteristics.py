@@ -11,14 +11,16 @@ SOURCES = {
     "logic_setup_slack": "routed sequencer",
     "logic_hold_slack": "routed sequencer",
     "logic_routed": "routed sequencer",
-    "model_agreement": "model against extracted core",
-    "lo_skew": "LO generator schematic, in the whole circuit",
-    "lo_duty": "LO generator schematic, in the whole circuit",
-    "lo_skew_ss_temps": "LO generator schematic, in the whole circuit",
-    "lo_duty_ss_temps": "LO generator schematic, in the whole circuit",
+    "model_agreement": "model against extracted core and LO generator",
+    "lo_skew": "extracted LO generator and core, in the whole circuit",
+    "lo_duty": "extracted LO generator and core, in the whole circuit",
+    "lo_skew_ss_temps": "extracted LO generator and core, in the whole circuit",
+    "lo_duty_ss_temps": "extracted LO generator and core, in the whole circuit",
     "logen_skew": "extracted LO generator into the extracted core",
+    "core_function": "extracted core alone",
+    "dac_step": "extracted core alone",
 }
-DEFAULT_SOURCE = "extracted core"
+DEFAULT_SOURCE = "extracted core and LO generator"
 
 
 def read_values(paths):

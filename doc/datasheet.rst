@@ -75,13 +75,13 @@ of ``signoff/wethex.toml``, ``signoff/core.toml`` and ``signoff/logen.toml``
 in the run named at its head. Minimum and maximum are taken over the specification's corners
 (tt at 1.8 V and 27 C, ss at 1.62 V and -40 C with 85 C added for output
 power, ff at 1.98 V and 85 C) and over the two fixed mismatch samples of
-the trim rows. Every whole-circuit figure simulates the drawn core's
-extraction (fingers merged, all of Magic's wiring capacitance) with the
-bias, LO generator, logic rails and sequencer as schematics, and the
-sequencer's kit cells extracted from the kit's layouts. The LO generator's
-own row (``logen_skew``) runs on its merged extraction, loaded by the
-extracted core. Mid-scale trim
-codes unless the row says otherwise.
+the trim rows. Every whole-circuit figure simulates the drawn core's and
+LO generator's extractions (fingers merged, all of Magic's wiring
+capacitance) with the bias, logic rails and sequencer as schematics, and
+the sequencer's kit cells extracted from the kit's layouts. The LO
+generator's own row (``logen_skew``) runs on its merged extraction alone,
+loaded by the extracted core. Mid-scale trim codes unless the row says
+otherwise.
 
 .. include:: datasheet_table.inc
 
@@ -95,9 +95,9 @@ Notes on the table:
 - The LO skew and duty error are the project's own rows, from the LO
   generator's budgets: the LO lines' edges in the burst's spectrum window,
   at nominal devices. Under mismatch the LO generator's own row holds the
-  skew on its extraction at tt and ff and misses it at ss by 1.3 ps; in the
-  trim's corner bursts (schematic) the largest edge offset is 3.1 and 1.5 ps
-  at tt, 6.3 and 2.9 ps at ss and 4.1 and 3.8 ps at ff.
+  skew on its extraction at tt and ff and misses it at ss by 1.5 ps on one
+  sample; in the trim's corner bursts the largest edge offset is 3.4 and
+  5.1 ps at tt, 10.2 and 13.2 ps at ss and 1.8 and 3.3 ps at ff.
 - The DAC step is the core's gain change a code from code 4 to code 8 with
   every path on (``signoff/core.toml``). The trim margin is the number of
   codes left between the chosen codes and the ends of the range. Both are
@@ -122,7 +122,7 @@ Asleep                                           clock gated, every LO low, bias
 PD falls                                         SLEEP and the delay line clear
 LO legal                                         within 5 clock cycles (10 ns)
 Bias loop starts, tails ramp up                  output within 1 dB of final
-                                                 after 84 to 152 ns
+                                                 after 82 to 157 ns
 ===============================================  ================================
 
 The sequencer counts SLEEP's delay on the LO, so CLK must keep running for
@@ -154,20 +154,24 @@ and the codes are held over supply and temperature.
 The gain a code is about 1.8 % below mid-scale and 0.8 % above it at tt
 (single path, trim bench), because the pair runs nearer current limiting at
 the lower codes. On the two fixed mismatch samples of the sign-off the path
-gains lie within 0.29 to 0.41 % of each other (largest over smallest, every
-corner), less than one code, so the trim leaves every code at 8 and the
-worst product, set by the 270 MHz product of the output, does not change.
+gains lie within 0.37 to 0.44 % of each other (largest over smallest, every
+corner), less than one code, so the trim leaves every code at 8 but one
+(path 5 at 9 on ff sample 2, where the step above mid-scale is 0.54 %), and
+the worst product, set by the 270 MHz product of the output, does not
+change.
 The model's trim yield (below) shows where the trim starts to matter.
 
 Plots
 -----
 
-Output spectrum at tt from the burst bench, extracted core. The dashed line
+Output spectrum at tt from the burst bench, extracted core and LO
+generator. The dashed line
 is the specification's -30 dBc.
 
 .. image:: plots/spectrum.png
 
-Wake-up and power-down at ss, 1.62 V, -40 C, extracted core: the 90 MHz
+Wake-up and power-down at ss, 1.62 V, -40 C, extracted core and LO
+generator: the 90 MHz
 output in a 33 ns window centred on each instant. PD falls at 0 ns and rises
 at 310 ns.
 
@@ -181,8 +185,8 @@ of tt sample 1 is below. The 5th and 7th LO sidebands sit at 390 and
 ==================  ===========  ===========  ===========  ===========  ==============
 Sideband            tt, 27 C     ss, -40 C    ss, 85 C     ff, 85 C     Model, tt
 ==================  ===========  ===========  ===========  ===========  ==============
-5fLO - fBB, 390 MHz -14.32 dBc   -14.14 dBc   -14.28 dBc   -14.47 dBc   -13.86 dBc
-7fLO + fBB, 570 MHz -17.75 dBc   -18.26 dBc   -18.54 dBc   -17.62 dBc   -17.01 dBc
+5fLO - fBB, 390 MHz -14.23 dBc   -14.00 dBc   -14.19 dBc   -14.39 dBc   -13.86 dBc
+7fLO + fBB, 570 MHz -17.88 dBc   -18.54 dBc   -18.77 dBc   -17.69 dBc   -17.01 dBc
 ==================  ===========  ===========  ===========  ===========  ==============
 
 The transistor columns are the burst bench's figures (``sideband5_dbc``,
@@ -214,23 +218,23 @@ Limitations
 -----------
 
 - The 5th and 7th LO sidebands (5fLO - fBB at 390 MHz and 7fLO + fBB at
-  570 MHz, -14.5 to -14.1 dBc and -18.5 to -17.6 dBc on the transistors)
+  570 MHz, -14.4 to -14.0 dBc and -18.8 to -17.7 dBc on the transistors)
   are inherent to six paths. An external low-pass must remove them and
   every harmonic of the LO above 330 MHz.
-- The largest voltage across a 1.8 V device is 2.16 V at ff, 1.98 V
-  supply and 85 C, and 2.07 V at tt, against the specification's 1.98 V.
+- The largest voltage across a 1.8 V device is 2.19 V at ff, 1.98 V
+  supply and 85 C, and 2.01 V at tt, against the specification's 1.98 V.
   It is out of reach after three recorded attempts (doc/attempts/), and a
   fourth moved the enable inverter out of the worst pairs. The largest
-  pairs are now in the LO generator: the retiming stage's clock nmos as
-  SLEEP rises at ff, and the ring's feedback NOR at the run's first clock
-  edge at tt. At ff the supply equals the limit, and every logic rail
-  returns to VDD in power-down.
+  pairs are now in the LO generator: a driver latch's master gate nmos at
+  the first clock edge after power-on at ff, and a flop's master hold
+  pmos as PD falls at tt. At ff the supply equals the limit, and every
+  logic rail returns to VDD in power-down.
 - The LO generator's skew and duty budgets (10 ps and 20 ps) hold at
-  nominal devices over the corners. Under mismatch its own row reads
-  11.3 ps on one of two samples at ss, -40 C, on its extraction.
-- The whole-circuit figures simulate the LO generator's schematic. Its
-  extraction in the burst read a duty error of 20.6 ps at ss, 85 C, over
-  the 20 ps budget, so it is not yet the whole circuit's netlist.
+  nominal devices over the corners, on its extraction in the whole
+  circuit (duty error 2.6 to 12.5 ps). Under mismatch its own row reads
+  11.5 ps on one of two samples at ss, -40 C, and the trim's corner bursts
+  at ss read 10.2 and 13.2 ps; the rejection after trim stays at -41.8 and
+  -42.0 dBc there.
 - The model agrees with the transistors within 1.9 dB at tt (the
   specification's comparison), but reads the worst product 3.7 and 4.5 dB
   low at ss, -40 C and 85 C, where the output's 270 MHz product grows

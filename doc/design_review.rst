@@ -6,7 +6,7 @@ requirements, the plan and the kit's model files and by hand calculation.
 The first review gave R1 to R7, the second S1 to S3. The first cut was then
 reviewed against its own runs (C1 to C11), the plan change for the
 drawn core was reviewed once more (D1 to D5), and so was the plan change
-for the whole macro drawn (F1 to F5). E1 to E19 are what the runs of the
+for the whole macro drawn (F1 to F5). E1 to E24 are what the runs of the
 model, the flow, the CPU work, the LO generator's rework and the drawn LO
 generator found. The plan carries the fixes of
 the first review. This table keeps each finding with the run or test that
@@ -73,14 +73,16 @@ now covers it, and the state of that run in this cut.
      - serious
      - Time a 100 ns run; one baseband period a spectrum; trim from
        initial conditions; ``minutes`` on every bench.
-     - The last fresh-clone ``.ci/run`` pass, of commit b5ee890, took
-       37.5 minutes on 8 cores and 179.9 CPU-minutes (178.9 user, 1.1
+     - The last fresh-clone ``.ci/run`` pass, of commit 85cc792, took
+       38.1 minutes on 8 cores and 176.4 CPU-minutes (175.4 user, 1.0
        system): SIGNOFF PASS on ``signoff/core.toml``, SIGNOFF OPEN on
        ``signoff/logen.toml`` and ``signoff/wethex.toml``. The five bursts
-       took 15.2 to 20.3 minutes each, the six trim samples 7.0 to 9.3, the
-       sleep bench 11.6. That is over the 150 CPU-minutes of a 2-core
-       machine, and it stands in ``signoff/pending``. A 100 ns whole-circuit
-       run took 57 s on the merged core extraction (D2). Every figure of the
+       took 12.9 to 17.2 minutes each, the six trim samples 8.9 to 10.2,
+       the sleep bench 9.9. That is over the 150 CPU-minutes of a 2-core
+       machine, and it stands in ``signoff/pending``. A 100 ns
+       whole-circuit run took 57 s on the merged core extraction (D2), and
+       122 s for the asleep lead-in with the drawn LO generator's schematic
+       (integration notes, Where the burst's time goes). Every figure of the
        README, the datasheet and this table that names no other run comes
        from this pass; the earlier passes are in git's history.
    * - R6
@@ -153,8 +155,9 @@ now covers it, and the state of that run in this cut.
      - LO drivers sized for 150 fF by the duty and skew budgets; the drawn
        core's extraction replaces the estimates.
      - Extraction: 93 to 97 fF a LO line across the core, 422 fF a TAIL
-       net. In the whole circuit ``lo_skew`` and ``lo_duty`` hold at every
-       corner, at most 1.60 and 6.01 ps (see R5's run). Fixed.
+       net. In the whole circuit, with the LO generator's extraction too,
+       ``lo_skew`` and ``lo_duty`` hold at every corner, at most 2.31 and
+       12.53 ps (see R5's run). Fixed.
    * - C5b
      - SLEEP may cut an SCLK pulse short at ss.
      - minor
@@ -512,18 +515,79 @@ now covers it, and the state of that run in this cut.
      - minor: the row is out of reach
      - None yet. Three hold devices on the stack node were tried and
        removed (doc/logen.rst); whether the tt peak is a power-on event or
-       an artefact of the operating point is not traced.
+       an artefact of the operating point is not traced. With the
+       generator's extraction in the whole circuit (R5's run) the worst
+       pairs moved again: 2.192 V at ff across a driver latch's master gate
+       nmos, gate to source, at 0.246 ns, the run's first clock edge, and
+       2.013 V at tt across a flop's master hold pmos as PD falls.
      - R5's run, stress_1v8's pending row. Open.
+   * - E20
+     - ``logen_skew`` stays over 10 ps at ss, -40 C on sample 2 (11.34 ps
+       in the pass of b5ee890). Each falling LO edge starts when GCLKB
+       falls, one inverter (175 ps at ss) before GCLK starts the rising
+       edges, and the hvt pmos pair is kept slow to fill that gap; the six
+       drivers' x nodes rise 4.4 ps apart and their lines fall 7.4 ps
+       apart after it, moving together.
+     - serious for the own row
+     - None that holds both: nineteen variants (output devices, nmos and
+       pmos pairs, standard-Vt and longer pmos, GCLKB through a
+       transmission gate, also with wider pmos pairs, or from an inverter after GCLK) either left the
+       skew over 10 ps or moved the duty error by 30 to 260 ps. A retiming
+       stage that starts both edges from GCLK is the next attempt.
+     - doc/attempts/logen_skew_2.rst (the CI deck of ss sample 2 with
+       edited devices, one ngspice run each); the row's pending entry.
+       Open.
+   * - E21
+     - With the extraction in the whole circuit and the 8 um retiming
+       nmos pair, the burst read duty errors of 16.2, 13.2, 20.6 and 16.7 ps
+       at tt, ss -40 C, ss 85 C and ff, over ``lo_duty``'s 20 ps at ss,
+       85 C.
+     - serious
+     - Retiming nmos pair 9 um in the schematic and the layout; the SPICE
+       level loses its clock wire estimates, and ``signoff/wethex.toml``
+       lists the drawn ``logen`` cell in place of its five leaves, the trim
+       command too.
+     - One ``signoff sim signoff/wethex.toml burst`` run a corner before
+       the pass: 7.0, 2.6, 7.4 and 12.5 ps. ``lo_duty`` in R5's run.
+   * - E22
+     - The clock's edges set the time step of every whole-circuit bench
+       (about 32 points a nanosecond), and device evaluation takes about
+       three quarters of a run. Looser tolerances (``chgtol=1e-13`` or
+       ``reltol=3e-3``) take a third fewer points but move the LO duty
+       error by 4 ps and ``stress_1v8`` by up to 50 mV.
+     - serious for CI time
+     - Neither tolerance taken for the whole-circuit benches; the CPU
+       budget stays in ``signoff/pending``.
+     - The 100 ns profiles and the two whole tt bursts of the integration
+       notes (Where the burst's time goes). Open.
+   * - E23
+     - signoff runs the ss, -40 C burst twice in each pass (the corner's
+       own temperature and ``output_power``'s ``at``), identical decks and
+       values, 15 to 17 CPU-minutes.
+     - minor, the command's
+     - None in the project: a tool item in ``signoff/pending``.
+     - CI run folders ``burst/ss`` and ``burst/ss_temp_-40`` of commit
+       b5ee890. Open.
+   * - E24
+     - A deck run by hand from a folder without signoff's start-up file
+       (no ``ngbehavior=hsa``) draws other mismatch values and expands its
+       subcircuits ten times slower: CI's ss sample 2 logen deck read
+       4.85 ps of skew that way against 11.34 ps in CI.
+     - minor, it cost time
+     - Hand-run copies of a CI deck take the run's ``.spiceinit`` with
+       them; the integration notes say so.
+     - The rerun of that deck with the start-up file reproduced 11.34 ps.
+       Fixed in the procedure.
    * - F1
      - The LVS references would hold ideal capacitors (the gated clock's
        wire estimate in logen, the top level's SLEEP, RAMP_EN and SCLK
        estimates), and the routed sequencer differs from the mapped one
        that the benches simulate.
      - blocking
-     - Each drawn block's LVS reference is its SPICE level without its wire
-       estimates: ``build/lvs/logen.spice`` drops both clock estimates, as
-       ``build/lvs/core.spice`` drops the core's. The sequencer's routed
-       netlist comes with the macro's assembly.
+     - Each drawn block's LVS reference is its SPICE level without wire
+       estimates: ``spice/logen.spice`` carries none now that the block is
+       drawn, and ``build/lvs/core.spice`` drops the core's. The
+       sequencer's routed netlist comes with the macro's assembly.
      - ``signoff run signoff/logen.toml``: LVS match (see R5's run). Open
        for the macro and the routed sequencer, which are not assembled yet.
    * - F2
@@ -533,8 +597,9 @@ now covers it, and the state of that run in this cut.
      - Until then each drawn block is a leaf cell of
        ``signoff/wethex.toml`` with its own merged extraction (core,
        logen); the macro will be listed alone with its merged extraction.
-     - The burst on the merged extractions of the core and logen (see R5's
-       run). Open for the macro.
+     - Every whole-circuit bench on the merged extractions of the core and
+       logen, each a drawn leaf of ``signoff/wethex.toml`` (see R5's run).
+       Open for the macro.
    * - F3
      - The planted bias fault would stop failing once the bias is drawn.
      - serious
@@ -553,10 +618,13 @@ now covers it, and the state of that run in this cut.
        merged extractions. A cut of the sleep bench to 24 clock periods
        (50 ns less) read 5.30 uA at ff against 4.72 uA, because the supply
        current is still falling over the window, so it was not taken.
-     - R5's run: 179.9 CPU-minutes, over the 150, against 122.8 to 134.0
-       in the passes before the LO generator was drawn. The bursts took
-       15.2 to 20.3 minutes each against 12 to 16, and the sleep bench 11.6
-       against 5.8, with the larger clock gate and ring. Open.
+     - R5's run: 176.4 CPU-minutes, over the 150 (179.9 in the pass of
+       b5ee890, 122.8 to 134.0 before the LO generator was drawn). The
+       bursts took 12.9 to 17.2 minutes each against 12 to 16 before, the
+       sleep bench 9.9 against 5.8, and ``logen_edges`` about 1.6 a sample;
+       its settling now ends at 40 ns instead of 65 ns, which read the same
+       figures to 0.01 ps on CI's tt and ss sample 2 decks in 25 % less
+       time. Looser tolerances were measured and not taken (E22). Open.
    * - F5
      - Mismatch breaks the LO skew budget: on the block bench into the
        extracted core four fixed samples read 16.2 to 26.2 ps of edge
@@ -575,8 +643,9 @@ now covers it, and the state of that run in this cut.
        from VDDO.
      - ``logen_skew`` of ``signoff/logen.toml`` on the schematic, two fixed
        samples: 2.18 and 1.64 ps at tt, 6.05 and 3.17 ps at ss, -40 C,
-       1.65 and 1.53 ps at ff. On the extraction, after E17 (R5's run):
-       3.34 and 5.24 ps at tt, 8.54 and 11.34 ps at ss, 2.10 and 3.58 ps
-       at ff. The trim's corner bursts on the sign-off samples read 3.08
-       and 1.49 ps at tt, 6.33 and 2.89 ps at ss and 4.12 and 3.84 ps at
-       ff. Open at ss.
+       1.65 and 1.53 ps at ff. On the extraction, after E17 and E21 (R5's
+       run): 3.38 and 5.31 ps at tt, 8.73 and 11.51 ps at ss, 2.10 and
+       3.60 ps at ff. The trim's corner bursts on the sign-off samples,
+       with the extraction in the whole circuit, read 3.36 and 5.12 ps at
+       tt, 10.18 and 13.24 ps at ss and 1.85 and 3.28 ps at ff. Open at ss
+       (E20).

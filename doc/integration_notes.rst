@@ -444,6 +444,18 @@ of 24 clock periods instead of 48 (50 ns less) read 5.30 uA at ff against
 not taken. No cut that keeps every row, corner and sample has been found
 yet, and the budget stands in ``signoff/pending``.
 
+With the extracted LO generator in every whole-circuit bench, the
+fresh-clone pass of commit 85cc792 took 38.1 minutes on 8 cores and 176.4
+CPU-minutes (175.4 user, 1.0 system): bursts 12.9 to 17.2 minutes, trim
+samples 8.9 to 10.2, the sleep bench 9.9 and ``logen_edges`` 1.5 to 1.8 a
+sample. The bursts took about 9 % fewer time points than with the
+schematic (29,071 against 31,977 at tt) and the trims about 15 % more
+CPU. ``logen_edges`` now settles for 40 ns instead of 65 ns: on CI's decks
+of tt and ss sample 2 of that pass the figures agreed to 0.01 ps
+(11.51 ps and 17.25 ps of skew and duty error at ss, 5.31 and 3.32 ps at
+tt) with 25 % less CPU. A 20 ps step limit instead of 10 ps saved 30 to
+35 % but moved the skew by up to 0.09 ps, and was not taken.
+
 Where the burst's time goes
 ---------------------------
 
@@ -455,8 +467,10 @@ signoff's start-up file and ``rusage everything``:
   122 s; loading the devices took about three quarters of the analysis
   time, factoring and solving the matrix most of the rest. Subcircuit and
   parameter expansion took 3.3 s. Without signoff's start-up file (no
-  ``ngbehavior=hsa``) it took 32 s, so hand-run decks should run from a
-  folder with that file.
+  ``ngbehavior=hsa``) it took 32 s, and a mismatch deck draws other
+  values (CI's ss sample 2 logen deck read 4.85 ps of skew against 11.34
+  ps), so a hand-run copy of a CI deck takes the run's ``.spiceinit``
+  with it.
 - With CLK held at 0 V the same 100 ns took 2008 points, none rejected,
   and 4159 iterations: the clock's edges set the step, in power-down as
   well as in a burst, and the burst keeps about 32 points a nanosecond

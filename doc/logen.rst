@@ -139,10 +139,19 @@ Sizing
   rise, so both edges follow the corners alike. Over nine runs of the block
   bench the duty error spanned 41 ps with 14.5 um and 25 ps with 9 um (the
   NAND drivers, 50 ps time steps, rotated NORs in both).
-- Retiming nmos pair 8 um (GCLK) over 8 um (data), pmos pair 17 um
+- Retiming nmos pair 9 um (GCLK) over 9 um (data), pmos pair 17 um
   (GCLKB) over 17 um (data). The clock devices set every edge, so they are sized for
   area against mismatch. The data devices are on long before the edge and
   are as wide as the clock devices, so their mismatch barely moves it.
+- The nmos pair was 8 um until the whole circuit took the extraction. With
+  8 um the burst (one ``signoff sim signoff/wethex.toml burst`` run a corner,
+  extracted LO generator and core) read duty errors of 16.2, 13.2, 20.6 and
+  16.7 ps at tt, ss -40 C, ss 85 C and ff, so ``lo_duty`` was missed at ss,
+  85 C. With 9 um the same runs read 7.0, 2.6, 7.4 and 12.5 ps; the rising
+  edge comes earlier, and the skew row on the block bench moved from 11.34
+  to 11.51 ps at ss. On the block bench with 10 and 11 um (device widths
+  scaled in the extraction) the duty error at ss grew to +28 and +37 ps
+  (doc/attempts/logen_skew_2.rst).
 - The pmos pair sets where the duty error is centred. A rising LO edge passes
   one more stage (the GCLK buffer) than a falling one, and the pmos pair makes
   up for it. On the block bench into the extracted core, nominal devices,
@@ -607,6 +616,12 @@ pair centres the duty error and leaves a smaller pmos with more mismatch on
 every falling edge. A 32 um nmos stack in the clock gate, for a faster
 GCLKB fall, gave 10.72 ps at ss and was not kept.
 
+With the 9 um retiming nmos pair (see Sizing) the fresh-clone CI pass of
+commit 85cc792 read 3.38 and 5.31 ps at tt, 8.73 and 11.51 ps at ss and
+2.10 and 3.60 ps at ff, with duty errors of 1.5 and 3.3, 16.2 and 17.3,
+and 8.5 and 9.6 ps. The second attempt on the row is
+doc/attempts/logen_skew_2.rst.
+
 
 Layout failures
 ~~~~~~~~~~~~~~~
@@ -847,24 +862,25 @@ to 14.1 ps. The narrower pair spreads the falling edges more, and
 Open problems
 -------------
 
-- The whole-circuit benches still simulate logen's schematic. We ran the
-  burst once with the extraction of commit f46a601 in its place (one
-  ``signoff sim signoff/wethex.toml burst`` run a corner, extracted core):
-  the duty error read 16.2, 13.2, 20.6 and 16.7 ps at tt, ss -40 C, ss 85 C
-  and ff, so ``lo_duty`` would be missed at ss, 85 C, and the largest 1.8 V
-  pair rose to 2.015 V at tt and 2.193 V at ff, both inside logen. The
-  same bursts with the schematic read duty errors of 5.6 ps (ss, -40 C) and
-  6.0 ps (ff). The schematic's clock estimates (80 fF on GCLK, 50 fF on
-  GCLKB) are also below the extraction's 161 and 104 fF. The duty error
-  must be centred on the extraction before the whole circuit takes it.
+- Every whole-circuit bench now simulates the extraction, and the SPICE
+  level carries no clock wire estimate (it had 80 fF on GCLK and 50 fF on
+  GCLKB against the extraction's 161 and 104 fF). The duty error was
+  centred for it by the 9 um nmos pair (see Sizing). The largest 1.8 V pair
+  of the whole circuit is now inside logen at tt and ff (see the stress row
+  in signoff/pending).
 - The extracted ring runs at ss, 1.62 V, -40 C but loses its pattern at
   1.58 V. The shift, the feedback and the driver latch are all within a few
   hundred picoseconds of their clock at ss, and every resize draws more
   charge from VDDL. More margin needs less wiring per ring node (the flop
   and NOR drawn with shared poly and local li wiring) or a stiffer VDDL.
-- ``logen_skew`` is missed at ss by 0.77 ps on its second sample, set by the
-  falling edges through the 17 um retiming pmos. The 18.5 um pair met it with
-  no margin (10.00 ps) but put the duty error at 30.9 ps.
+- ``logen_skew`` is missed at ss on its second sample (11.51 ps before the
+  CI pass, with the 9 um nmos pair), set by the falling edges through the 17
+  um retiming pmos. The 18.5 um pair met it with no margin (10.00 ps) but
+  put the duty error at 30.9 ps. The second attempt
+  (doc/attempts/logen_skew_2.rst) traced the spread to the pmos pair, which
+  GCLKB starts one inverter before GCLK starts the rising edge and which is
+  kept slow to fill that gap; none of nineteen variants held both the skew
+  and the duty error.
 - Sizing the ring for its wiring raised the block's power on the extraction
   to 2.45 mW at tt and 3.05 mW at ff (benches/blocks/logen.sp, rail cell
   included), against the 3 mW budget at tt.

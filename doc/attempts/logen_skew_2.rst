@@ -77,11 +77,29 @@ Each cell gives skew and signed duty error in ps. N10 and N11 also ran ff,
 85 C sample 2 (3.62 and -8.0; 3.65 and +2.7) and ss sample 1 (8.87 and
 +26.8; 9.05 and +36.1).
 
+After the nmos pair went to 9 um (see Result), three more variants ran on
+CI's decks of commit 85cc792, with the transmission gate's two devices
+appended at the end of the block so that every other instance keeps its
+draw. Each cell gives skew and signed duty error in ps:
+
+=====================================  ==============  ==============  ==============  ==============
+GCLKB through a 30/60 um gate, and     ss, sample 2    ss, sample 1    tt, sample 2    ff, sample 2
+=====================================  ==============  ==============  ==============  ==============
+V3. pmos pair 17 um                    11.92, +33.3    9.23, +32.3     not run         3.73, +12.7
+V1. pmos pair 21 um                    9.99, -38.6     7.39, -39.0     4.86, -11.7     3.40, -11.4
+V2. pmos pair 24 um                    8.96, -70.9     6.54, -71.6     4.53, -27.0     3.21, -22.4
+=====================================  ==============  ==============  ==============  ==============
+
+With the clocks aligned, a pair wide enough to hold the skew at ss still
+moves the falling edges 30 to 70 ps early there, and the duty error at ss
+swings by 18 ps a micrometre of pmos against 4 ps at tt.
+
 What it shows
 -------------
 
 Every variant that brings the skew at ss under 10 ps moves the duty error
-by 30 to 260 ps, at one corner or across them. The falling edge is started
+by 30 to 260 ps, at one corner or across them (V1 holds 9.99 ps with the
+duty error at -38.6 ps). The falling edge is started
 by GCLKB one inverter before GCLK starts the rising edge, and the pmos pair
 is kept slow so that the two edges stay two clock periods apart; its small
 current at ss, -40 C, where the hvt pmos has the least overdrive, sets the

@@ -24,57 +24,57 @@ Wethex is a trimmed SKY130 hard macro for a burst-mode transmitter: a six-path p
 
 ## Results
 
-The core (paths, tail banks, cascode, damper) and the LO generator are drawn in Magic. Every whole-circuit figure below simulates the core's extraction with the fingers merged; the LO generator, bias, rails and sequencer are schematics there, with the sequencer's kit cells extracted from the kit's layouts. The LO generator's extraction is signed off in its own configuration and is not yet the whole circuit's netlist (see below). Mid-scale trim except the trim rows. Every transistor and logic figure comes from one `.ci/run` pass in a fresh clone, of commit b5ee890 (`signoff run` of every configuration). The model column comes from the real-number model (`model/wethex.sv`): the trim bench runs it in the same pass, the other model figures are named below the table.
+The core (paths, tail banks, cascode, damper) and the LO generator are drawn in Magic. Every whole-circuit figure below simulates the merged-finger extractions of both; the bias, rails and sequencer are schematics there, with the sequencer's kit cells extracted from the kit's layouts. Mid-scale trim except the trim rows. Every transistor and logic figure comes from one `.ci/run` pass in a fresh clone, of commit 85cc792 (`signoff run` of every configuration). The model column comes from the real-number model (`model/wethex.sv`): the trim bench runs it in the same pass, the other model figures are named below the table.
 
 | Configuration | Verdict of that pass | What is open |
 |---|---|---|
 | `signoff/core.toml` (drawn core) | SIGNOFF PASS | nothing |
-| `signoff/logen.toml` (drawn LO generator) | SIGNOFF OPEN | `logen_skew` missed at ss, 11.34 ps on one of two samples |
-| `signoff/wethex.toml` (whole circuit) | SIGNOFF OPEN | `stress_1v8`, out of reach, 2.158 V at ff |
+| `signoff/logen.toml` (drawn LO generator) | SIGNOFF OPEN | `logen_skew` missed at ss, 11.51 ps on one of two samples |
+| `signoff/wethex.toml` (whole circuit) | SIGNOFF OPEN | `stress_1v8`, out of reach, 2.192 V at ff |
 
 | Row | Limit | tt 27 C | ss -40 C | ss 85 C | ff 85 C | Model | Bench | State |
 |---|---|---|---|---|---|---|---|---|
-| function_typical, function_corners: worst product DC to 330 MHz | -30 dBc | -43.67 | -41.42 | -44.08 | -45.14 | | burst | met |
-| output_power: wanted sideband at 90 MHz | 3 dBm at ss | 5.81 | 4.90 | 4.53 | 5.85 | | burst | met |
-| wakeup: PD low to within 1 dB | 200 ns | 105.9 | 151.9 | 143.5 | 83.8 | 93.7, 115.8, 117.9, 87.3 | burst, logic | met |
-| power: supply power in a burst | 55 mW at tt | 46.73 | 33.43 | 38.15 | 58.54 | | burst | met |
-| stress_1v8: largest 1.8 V device voltage | 1.98 V | 2.066 | 1.975 | 1.845 | 2.158 | | burst | out of reach |
-| stress_5v0: largest 5 V device voltage | 5.5 V | 1.312 | 1.368 | 1.253 | 1.295 | | burst | met |
-| pd_current: power-down current | 5 uA at ff | | | | 4.71 | | sleep | met |
+| function_typical, function_corners: worst product DC to 330 MHz | -30 dBc | -43.67 | -41.15 | -43.84 | -45.27 | | burst | met |
+| output_power: wanted sideband at 90 MHz | 3 dBm at ss | 5.79 | 4.87 | 4.50 | 5.83 | | burst | met |
+| wakeup: PD low to within 1 dB | 200 ns | 105.8 | 157.4 | 142.3 | 81.9 | 93.7, 115.8, 117.9, 87.3 | burst, logic | met |
+| power: supply power in a burst | 55 mW at tt | 47.33 | 33.83 | 38.50 | 59.27 | | burst | met |
+| stress_1v8: largest 1.8 V device voltage | 1.98 V | 2.013 | 1.838 | 1.826 | 2.192 | | burst | out of reach |
+| stress_5v0: largest 5 V device voltage | 5.5 V | 1.315 | 1.396 | 1.265 | 1.288 | | burst | met |
+| pd_current: power-down current | 5 uA at ff | | | | 4.66 | | sleep | met |
 | bias_startup: loop current 300 ns after start | 1 uA | 10.32 | 8.19 | | 12.51 | | startup | met |
-| rejection: worst product after trim, two mismatch samples | -30 dBc | -43.97, -44.10 | -41.83, -42.05 | | -45.37, -45.50 | -45.78, -45.83 (tt) | trim | met |
-| rejection_stretch (stretch, gates nothing) | -40 dBc at tt | -43.97, -44.10 | | | | | trim | met |
-| model_agreement: model against transistors, worst product after trim | 3 dB at tt | 1.81, 1.74 | | | | | trim | met |
-| lo_skew, lo_skew_ss_temps (own): largest LO edge offset, no mismatch | 10 ps | 1.11 | 1.60 | 1.41 | 1.51 | | burst | met |
-| lo_duty, lo_duty_ss_temps (own): largest LO duty error, either sign | 20 ps | 1.73 | 5.65 | 2.16 | 6.01 | | burst | met |
+| rejection: worst product after trim, two mismatch samples | -30 dBc | -43.94, -44.07 | -41.75, -41.96 | | -45.37, -45.41 | -45.80, -45.86 (tt) | trim | met |
+| rejection_stretch (stretch, gates nothing) | -40 dBc at tt | -43.94, -44.07 | | | | | trim | met |
+| model_agreement: model against transistors, worst product after trim | 3 dB at tt | 1.86, 1.79 | | | | | trim | met |
+| lo_skew, lo_skew_ss_temps (own): largest LO edge offset, no mismatch | 10 ps | 1.12 | 2.31 | 1.60 | 1.10 | | burst | met |
+| lo_duty, lo_duty_ss_temps (own): largest LO duty error, either sign | 20 ps | 6.98 | 2.55 | 7.39 | 12.53 | | burst | met |
 | logic_bench: failed checks of the logic bench and the reset test | 0 | 0 | | | | | logic | met |
 | logic_setup_slack, logic_hold_slack: routed sequencer, slow and fast corners, 5 % derate | 0 ns | 1.422, 0.097 | | | | | flow | met |
 | logic_routed: routing and antenna violations | 0 | 0 | | | | | flow | met |
 | core_function: the drawn core alone (signoff/core.toml) | -30 dBc | -41.30 | -45.32 | | -40.67 | | core | met |
-| logen_skew (own): the drawn LO generator alone under mismatch, two samples (signoff/logen.toml) | 10 ps | 3.34, 5.24 | 8.54, 11.34 | | 2.10, 3.58 | | logen_edges | missed at ss |
-| 5th and 7th sidebands (390 and 570 MHz), outside the judged window | | -14.32, -17.75 | -14.14, -18.26 | -14.28, -18.54 | -14.47, -17.62 | -13.86, -17.01 (tt) | burst, model | for the external filter |
+| logen_skew (own): the drawn LO generator alone under mismatch, two samples (signoff/logen.toml) | 10 ps | 3.38, 5.31 | 8.73, 11.51 | | 2.10, 3.60 | | logen_edges | missed at ss |
+| 5th and 7th sidebands (390 and 570 MHz), outside the judged window | | -14.23, -17.88 | -14.00, -18.54 | -14.19, -18.77 | -14.39, -17.69 | -13.86, -17.01 (tt) | burst, model | for the external filter |
 
-The model's wake-up figures are its first wake-up from sleep at tt, ss -40 C, ss 85 C and ff in the logic bench (`python3 model/logic.py`, in the same pass), with the bias ramps of those corners and no other corner parameters. Its sidebands come from `make model-spectra` on the parameters of tt sample 1 (doc/model.rst). Own rows of the project, also met in the same pass: the trim codes keep 7 codes to either end of the range (`trim_margin`, at least 3), and the core's gain a code across the DAC's major carry is 1.51, 1.48 and 1.34 % at tt, ss and ff (`dac_step`, at least 0.8 %).
+The model's wake-up figures are its first wake-up from sleep at tt, ss -40 C, ss 85 C and ff in the logic bench (`python3 model/logic.py`, in the same pass), with the bias ramps of those corners and no other corner parameters. Its sidebands come from `make model-spectra` on the parameters of tt sample 1 (doc/model.rst). Own rows of the project, also met in the same pass: the trim codes keep 6 to 7 codes to either end of the range (`trim_margin`, at least 3), and the core's gain a code across the DAC's major carry is 1.51, 1.48 and 1.34 % at tt, ss and ff (`dac_step`, at least 0.8 %).
 
-The drawn core passes DRC, LVS and extraction in `signoff run signoff/core.toml` (115,579 um2, 17.7 pF of wiring), and so does the drawn LO generator in `signoff run signoff/logen.toml` (10,270 um2, 1.58 pF of wiring). The five planted faults are caught: a missing via in the core's layout script (LVS) and the DAC's largest group at half weight (`dac_step`) in the core's configuration, an LO riser that misses its bus line in the LO generator's layout (LVS) in its own configuration, and the bias start-up device's gate on the wrong node (`bias_startup`) and SLEEP one stage early in the sequencer (`logic_bench`) in the whole circuit's.
+The drawn core passes DRC, LVS and extraction in `signoff run signoff/core.toml` (115,579 um2, 17.7 pF of wiring), and so does the drawn LO generator in `signoff run signoff/logen.toml` (10,270 um2, 1.58 pF of wiring) and again in `signoff/wethex.toml`, where both are drawn cells. The five planted faults are caught: a missing via in the core's layout script (LVS) and the DAC's largest group at half weight (`dac_step`) in the core's configuration, an LO riser that misses its bus line in the LO generator's layout (LVS) in its own configuration, and the bias start-up device's gate on the wrong node (`bias_startup`) and SLEEP one stage early in the sequencer (`logic_bench`) in the whole circuit's.
 
 ### LO edges under mismatch
 
-Each LO driver now retimes its edges from the shared gated clock, so one large device per phase passes the common clock edge instead of six flip-flops and their drivers setting each edge (doc/logen.rst). The table gives the largest LO edge offset against LO0 and the worst product after trim on the sign-off's mismatch samples, before this change (the `.ci/run` pass of commit 4f09b42) and after it (the pass above). Before, the trim bench read the offsets only at tt, from the model's edge extraction.
+Each LO driver retimes its edges from the shared gated clock, so one large device per phase passes the common clock edge instead of six flip-flops and their drivers setting each edge (doc/logen.rst). The table gives the largest LO edge offset against LO0 and the worst product after trim on the sign-off's mismatch samples: before the retiming drivers (the `.ci/run` pass of commit 4f09b42, schematic generator, the trim bench reading the offsets only at tt, from the model's edge extraction), with the retiming drivers as a schematic (the pass of commit b5ee890), and with their extraction in the whole circuit (the pass above).
 
-| Corner | LO offset before (ps) | LO offset after, trim's corner burst (ps) | Worst after trim before (dBc) | Worst after trim after (dBc) |
+| Corner | LO offset, former drivers (ps) | Retiming, schematic (ps) | Retiming, extracted (ps) | Worst after trim: former, schematic, extracted (dBc) |
 |---|---|---|---|---|
-| tt | 15.6, 13.3 | 3.08, 1.49 | -43.89, -42.89 | -43.97, -44.10 |
-| ss -40 C | not measured | 6.33, 2.89 | -39.71, -37.38 | -41.83, -42.05 |
-| ff 85 C | not measured | 4.12, 3.84 | -45.09, -44.64 | -45.37, -45.50 |
+| tt | 15.6, 13.3 | 3.08, 1.49 | 3.36, 5.12 | -43.89, -42.89; -43.97, -44.10; -43.94, -44.07 |
+| ss -40 C | not measured | 6.33, 2.89 | 10.18, 13.24 | -39.71, -37.38; -41.83, -42.05; -41.75, -41.96 |
+| ff 85 C | not measured | 4.12, 3.84 | 1.85, 3.28 | -45.09, -44.64; -45.37, -45.50; -45.37, -45.41 |
 
-On the LO generator's own block bench into the extracted core, four fixed samples of the former drivers read 16.2 to 26.2 ps at tt, 35.6 to 64.8 ps at ss, -40 C and 10.0 to 17.7 ps at ff (schematic). With the retiming drivers the drawn block's extraction reads the `logen_skew` figures of the table. The row is missed at ss by 1.3 ps, and the extraction is not yet the whole circuit's netlist: in one burst a corner it read a duty error of 20.6 ps at ss, 85 C, over the 20 ps of `lo_duty`. Both stand in `signoff/pending`.
+The last two columns of offsets are the trim's corner bursts. On the LO generator's own block bench into the extracted core, four fixed samples of the former drivers read 16.2 to 26.2 ps at tt, 35.6 to 64.8 ps at ss, -40 C and 10.0 to 17.7 ps at ff (schematic). The drawn block's extraction reads the `logen_skew` figures of the table, and at ss, -40 C it misses the 10 ps budget on one sample by itself and on both in the trim's corner bursts; the rejection after trim moves by under 0.1 dB. Two attempts to close it are recorded (`doc/attempts/logen_skew_2.rst`): the falling edges start from GCLKB one inverter before GCLK starts the rising ones, and the slow pmos pair that fills that gap sets their spread.
 
 ### Open items
 
-stress_1v8 is out of reach (the lock's `out_of_reach` names the three attempts in `doc/attempts/`; a fourth, `stress_1v8_4.rst`, holds the core's enable inverter with a 48 um nmos and takes it out of the worst pairs). At ff the supply equals the 1.98 V limit, and every logic rail returns to VDD in power-down. The worst pair at ff is now the LO driver's retiming nmos as SLEEP rises, and at tt the ring's feedback NOR at the run's first clock edge. Closing the row needs regulated logic rails and a cascode bias below VDD.
+stress_1v8 is out of reach (the lock's `out_of_reach` names the three attempts in `doc/attempts/`; a fourth, `stress_1v8_4.rst`, holds the core's enable inverter with a 48 um nmos and takes it out of the worst pairs). At ff the supply equals the 1.98 V limit, and every logic rail returns to VDD in power-down. With the extracted LO generator the worst pair at ff is its driver latch's master gate nmos at the first clock edge of the run, and at tt a flop's master hold pmos as PD falls. Closing the row needs regulated logic rails and a cascode bias below VDD.
 
-The `.ci/run` pass above took 37.5 minutes on 8 cores and 179.9 CPU-minutes (178.9 user, 1.1 system), over the 150 CPU-minutes that a 2-core machine allows. That budget miss stands in `signoff/pending` with the others (the LO generator's row, its extraction in the whole circuit, and a wake-up L di/dt of 0.324 V at the crossing ff, 1.98 V, -40 C). The design review and its runs are in `doc/design_review.rst`, the crossings in `doc/crossings.rst`, the model in `doc/model.rst`, the flow in `doc/flow.rst`, the LO generator in `doc/logen.rst`, the datasheet in `doc/datasheet.rst`.
+The `.ci/run` pass above took 38.1 minutes on 8 cores and 176.4 CPU-minutes (175.4 user, 1.0 system), over the 150 CPU-minutes that a 2-core machine allows; 15.7 of them are a second, identical ss -40 C burst that `signoff` runs for `output_power`. That budget miss stands in `signoff/pending` with the others (the LO generator's skew row, the tool's second burst, and a wake-up L di/dt of 0.324 V at the crossing ff, 1.98 V, -40 C). The design review and its runs are in `doc/design_review.rst`, the crossings in `doc/crossings.rst`, the model in `doc/model.rst`, the flow in `doc/flow.rst`, the LO generator in `doc/logen.rst`, the CPU profile in `doc/integration_notes.rst`, the datasheet in `doc/datasheet.rst`.
 
 ## Pins
 
