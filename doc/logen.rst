@@ -132,36 +132,37 @@ The rail cell also holds the PD filter of the sequencer (9.7 kohm and
 Sizing
 ------
 
-- Driver output stage 9 um nmos and 37 um pmos into one 120 um switch gate
+- Driver output stage 14 um nmos and 37 um pmos into one 120 um switch gate
   plus 150 fF of wire (about 0.45 pF). The hvt pmos makes the LO rise
-  slower than a fall through an equal nmos, and how much slower follows
-  temperature and the resistor corner. A 9 um nmos slows the fall toward the
-  rise, so both edges follow the corners alike. Over nine runs of the block
-  bench the duty error spanned 41 ps with 14.5 um and 25 ps with 9 um (the
-  NAND drivers, 50 ps time steps, rotated NORs in both).
-- Retiming nmos pair 9 um (GCLK) over 9 um (data), pmos pair 17 um
-  (GCLKB) over 17 um (data). The clock devices set every edge, so they are sized for
-  area against mismatch. The data devices are on long before the edge and
-  are as wide as the clock devices, so their mismatch barely moves it.
-- The nmos pair was 8 um until the whole circuit took the extraction. With
-  8 um the burst (one ``signoff sim signoff/wethex.toml burst`` run a corner,
-  extracted LO generator and core) read duty errors of 16.2, 13.2, 20.6 and
-  16.7 ps at tt, ss -40 C, ss 85 C and ff, so ``lo_duty`` was missed at ss,
-  85 C. With 9 um the same runs read 7.0, 2.6, 7.4 and 12.5 ps; the rising
-  edge comes earlier, and the skew row on the block bench moved from 11.34
-  to 11.51 ps at ss. On the block bench with 10 and 11 um (device widths
-  scaled in the extraction) the duty error at ss grew to +28 and +37 ps
-  (doc/attempts/logen_skew_2.rst).
-- The pmos pair sets where the duty error is centred. A rising LO edge passes
-  one more stage (the GCLK buffer) than a falling one, and the pmos pair makes
-  up for it. On the block bench into the extracted core, nominal devices,
-  18 um gave +4 and +13 ps of duty error at tt and ss, -40 C, and 20 um gave
-  -9 and -14 ps, and the pair was 18.5 um. Once the ring and the driver
-  latch were sized for the drawn wiring, the data reached the pair earlier
-  and the 18.5 um pair read -16.5, -32.0 and -18.7 ps of duty error at tt,
-  ss, -40 C and ff on benches/blocks/logen.sp with the extraction. 16 um
-  read +5.5 ps at tt and +13.9 ps at ss, and 17 um -4.0, -6.0 and -9.7 ps
-  (scaled device widths in the extraction). The pair is 17 um.
+  slower than a fall through an equal nmos. The nmos was 14.5 um, then 9 um
+  to slow the fall toward the rise while the falling edge came from GCLKB
+  (over nine runs of the block bench the duty error spanned 41 ps with
+  14.5 um and 25 ps with 9 um, NAND drivers), and is 14 um now that both
+  edges start at GCLK: in the whole circuit 12, 14 and 16 um put the duty
+  error at ss, 85 C at 30.8, 16.4 and 5.2 ps and at ss, -40 C at 14.5,
+  -4.6 and -14.0 ps (doc/attempts/logen_skew_3.rst).
+- Retiming stage, rising LO edge: nmos pair 9 um (GCLK) over 9 um (data).
+  The clock device sets the edge, so it is sized for area against
+  mismatch; the data device is on long before the edge and as wide, so its
+  mismatch barely moves it. The pair was 8 um until the whole circuit took
+  the extraction: with 8 um the burst (one ``signoff sim
+  signoff/wethex.toml burst`` run a corner, extracted LO generator and
+  core) read duty errors of 16.2, 13.2, 20.6 and 16.7 ps at tt, ss -40 C,
+  ss 85 C and ff, and with 9 um 7.0, 2.6, 7.4 and 12.5 ps.
+- Retiming stage, falling LO edge: the same rising GCLK discharges a local
+  node p through a 6 um nmos over 6 um on the inverse of the data (a 1 and
+  2 um inverter), and p drives a 30 um hvt pmos that pulls x up. A 2 um
+  pmos precharges p while GCLK is low, and a 0.42/0.5 um keeper holds it
+  while x is low. Until attempt 3 the falling edge came from a 17 um pmos
+  pair on GCLKB, which falls one inverter before GCLK rises; the pair was
+  kept slow to fill that gap, and its current spread set the skew at ss
+  (doc/attempts/logen_skew_2.rst). p is small and falls sharply, so the
+  30 um pmos sees its whole gate drive at once. On the block bench (device
+  sizes edited in the extraction) 17, 30 and 45 um pull-ups read 121, 26
+  and 15 ps of duty error at ss and 88, 35 and 32 ps at tt with the 9 um
+  output nmos (a 3 um stack under the 17 um pull-up, 6 um under the
+  others); 30 um over a 6 um stack kept the duty error within 8 ps across
+  the corners.
 - Driver latch: master transmission gate 1 um nmos and 2 um pmos, master
   inverter 0.84 and 1.68 um, data buffer 3 um nmos and 6 um pmos. The latch
   is open only while GCLK is low, so its nodes must settle within half a
@@ -170,10 +171,10 @@ Sizing
 - Keeper 0.42 um wide and 1 um long, so it holds x while GCLK is low and
   barely slows the clocked edge.
 - Clock gate NAND 24 um nmos in series and 32 um pmos, GCLK buffer 20 um
-  nmos and 40 um pmos. GCLK carries seven flops and six drivers (80 um of
-  gate) and GCLKB six 17 um pmos and the buffer (162 um of gate). The NAND
-  pmos must bring GCLKB past the buffer's threshold within half a clock at
-  ss, -40 C. The pmos that holds the NAND's stack node at VDD while asleep
+  nmos and 40 um pmos. GCLK carries seven flops and six drivers (about 134
+  um of gate) and GCLKB the buffer and the six driver latches (about 69
+  um). The NAND pmos must bring GCLKB past the buffer's threshold within
+  half a clock at ss, -40 C. The pmos that holds the NAND's stack node at VDD while asleep
   is 3 um, against the SLEEPB edge that the 24 um enable nmos couples in.
 - Flop output inverter 2.6 um nmos and 4 um pmos into the drawn Q line
   (about 54 fF with its six taps).

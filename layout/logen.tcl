@@ -51,13 +51,18 @@ set lodrv(M9) 3                 ;# data into the clocked stage and its drawn lin
 set lodrv(M10) 6
 set lodrv(M11) {9 2}            ;# clocked stage, passes the shared clock edge; 9 um centres the duty error
 set lodrv(M12) {9 2}
-set lodrv(M13) {17 2}            ;# centres the duty error on the extraction
-set lodrv(M14) {17 2}
+set lodrv(M13) {30 4}           ;# pulls x up once p falls; strong, so its mismatch barely moves the edge
+set lodrv(M14) 2                ;# inverse of the data for the falling-edge stack
 set lodrv(M15) {0.42 1 1}       ;# keepers, 1 um long
 set lodrv(M16) {0.42 1 1}
 set lodrv(M17) 1                ;# holds LO low while asleep
-set lodrv(M18) {9 2}            ;# output into the switch gates and the LO line
+set lodrv(M18) {14 2}           ;# output into the switch gates and the LO line; centres the duty error
 set lodrv(M19) {37 4}
+set lodrv(M20) 1                ;# inverse of the data
+set lodrv(M21) 6                ;# the clock edge discharges p, which starts the falling LO edge
+set lodrv(M22) 6
+set lodrv(M23) 2                ;# precharges p while the clock is low
+set lodrv(M24) {0.42 1 0.5}     ;# keeper of p while x is low
 
 # DEVICES
 # name, type, drain, gate, source; the body is VSS or VDD of the leaf. Each leaf's nmos and
@@ -122,9 +127,14 @@ set devices(stage) {
     M12 n xn bb VSS
     M11 n x CLK xn
     M15 n x LO VSS
+    M22 n pn bn VSS
+    M21 n p CLK pn
+    M20 n bn bb VSS
     M18 n LO x VSS
-    M14 p xp bb VDD
-    M13 p x CLKB xp
+    M13 p x p VDD
+    M14 p bn bb VDD
+    M23 p p CLK VDD
+    M24 p p x VDD
     M16 p x LO VDD
     M19 p LO x VDD
 }
@@ -663,7 +673,7 @@ proc plan_row {name y leaves fixed_n fixed_p tracks_n tracks_p} {
 # Q bundle, flops.
 set y_bus 1.8
 set y [expr {$y_bus + 7 * $bus_pitch + $bus_width / 2 + 1.0}]
-set y [plan_row stages $y [concat [stage_leaves 0 x] [clock_leaves]] {gclk} {gclkb} 5 4]
+set y [plan_row stages $y [concat [stage_leaves 0 x] [clock_leaves]] {gclk} {gclkb} 8 6]
 set y [plan_row latches [expr {$y + 1.0}] [latch_leaves 0 d] {gclk gclkb} {sleepb} 5 6]
 set y [plan_row nors [expr {$y + 1.0}] [nor_leaves 0 a b c y] {} {} 4 5]
 set y_bundle [expr {$y + 1.2}]

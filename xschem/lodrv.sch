@@ -240,7 +240,7 @@ C {devices/lab_pin.sym} 1040 140 0 0 {name=l47 sig_type=std_logic lab=bb}
 C {devices/lab_pin.sym} 1080 140 0 1 {name=l48 sig_type=std_logic lab=VSS}
 T {9 um: data, on long before the clock edge and as wide as M11, so its mismatch hardly moves the edge} 1120 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 100 360 0 0 {name=M13
-W=17
+W=30
 L=0.15
 nf=1
 mult=1
@@ -253,13 +253,13 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 120 330 0 1 {name=l49 sig_type=std_logic lab=xp}
+C {devices/lab_pin.sym} 120 330 0 1 {name=l49 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 120 390 0 1 {name=l50 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 80 360 0 0 {name=l51 sig_type=std_logic lab=CLKB}
+C {devices/lab_pin.sym} 80 360 0 0 {name=l51 sig_type=std_logic lab=p}
 C {devices/lab_pin.sym} 120 360 0 1 {name=l52 sig_type=std_logic lab=VDD}
-T {17 um: sets the LO falling edge from the common clock, and its width centres the duty error on the extraction} 160 400 0 0 0.2 0.2 {}
+T {30 um: pulls x up, so LO down, once p falls; strong, so its mismatch moves the falling edge little} 160 400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 420 360 0 0 {name=M14
-W=17
+W=2
 L=0.15
 nf=1
 mult=1
@@ -273,10 +273,10 @@ model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 440 330 0 1 {name=l53 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 440 390 0 1 {name=l54 sig_type=std_logic lab=xp}
+C {devices/lab_pin.sym} 440 390 0 1 {name=l54 sig_type=std_logic lab=bn}
 C {devices/lab_pin.sym} 400 360 0 0 {name=l55 sig_type=std_logic lab=bb}
 C {devices/lab_pin.sym} 440 360 0 1 {name=l56 sig_type=std_logic lab=VDD}
-T {17 um: data, as M12} 480 400 0 0 0.2 0.2 {}
+T {2 um: inverse of the data for the falling-edge stack} 480 400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 740 360 0 0 {name=M15
 W=0.42
 L=1
@@ -335,7 +335,7 @@ C {devices/lab_pin.sym} 80 580 0 0 {name=l67 sig_type=std_logic lab=SLEEPB}
 C {devices/lab_pin.sym} 120 580 0 1 {name=l68 sig_type=std_logic lab=VDD}
 T {1 um: holds x high, so LO low, while asleep, when the clocked stage is off} 160 620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 580 0 0 {name=M18
-W=9
+W=14
 L=0.15
 nf=1
 mult=1
@@ -352,7 +352,7 @@ C {devices/lab_pin.sym} 440 550 0 1 {name=l69 sig_type=std_logic lab=LO}
 C {devices/lab_pin.sym} 440 610 0 1 {name=l70 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 400 580 0 0 {name=l71 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 440 580 0 1 {name=l72 sig_type=std_logic lab=VSS}
-T {9 um: LO fall into about 0.45 pF, slowed toward the rise so both edges follow the corners alike} 480 620 0 0 0.2 0.2 {}
+T {14 um: LO fall into about 0.45 pF; its width centres the duty error of the whole circuit} 480 620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 740 580 0 0 {name=M19
 W=37
 L=0.15
@@ -373,4 +373,100 @@ C {devices/lab_pin.sym} 720 580 0 0 {name=l75 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 760 580 0 1 {name=l76 sig_type=std_logic lab=VDD}
 T {37 um: LO rise into the switch gate and the LO wire (about 0.45 pF)} 800 620 0 0 0.2 0.2 {}
 T {The retiming stage passes the common clock edge through one large device a phase, so the flip-flops} -300 -560 0 0 0.2 0.2 {}
-T {and the master latch set no LO edge. D settles a whole clock before the edge that passes it.} -300 -540 0 0 0.2 0.2 {}
+T {and the master latch set no LO edge. D settles a whole clock before the edge that passes it. Both LO edges start} -300 -540 0 0 0.2 0.2 {}
+T {at the rising CLK: M11 pulls x down, or M21 pulls p down and M13 pulls x up. CLKB only closes the latch.} -300 -520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 840 0 0 {name=M20
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 120 810 0 1 {name=l200 sig_type=std_logic lab=bn}
+C {devices/lab_pin.sym} 120 870 0 1 {name=l201 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 80 840 0 0 {name=l202 sig_type=std_logic lab=bb}
+C {devices/lab_pin.sym} 120 840 0 1 {name=l203 sig_type=std_logic lab=VSS}
+T {1 um: inverse of the data for the falling-edge stack} 160 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 840 0 0 {name=M21
+W=6
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 440 810 0 1 {name=l204 sig_type=std_logic lab=p}
+C {devices/lab_pin.sym} 440 870 0 1 {name=l205 sig_type=std_logic lab=pn}
+C {devices/lab_pin.sym} 400 840 0 0 {name=l206 sig_type=std_logic lab=CLK}
+C {devices/lab_pin.sym} 440 840 0 1 {name=l207 sig_type=std_logic lab=VSS}
+T {6 um: the clock edge starts the falling LO edge too, by discharging p} 480 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 740 840 0 0 {name=M22
+W=6
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 760 810 0 1 {name=l208 sig_type=std_logic lab=pn}
+C {devices/lab_pin.sym} 760 870 0 1 {name=l209 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 720 840 0 0 {name=l210 sig_type=std_logic lab=bn}
+C {devices/lab_pin.sym} 760 840 0 1 {name=l211 sig_type=std_logic lab=VSS}
+T {6 um: data, on long before the clock edge, as wide as M21} 800 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1060 840 0 0 {name=M23
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1080 810 0 1 {name=l212 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1080 870 0 1 {name=l213 sig_type=std_logic lab=p}
+C {devices/lab_pin.sym} 1040 840 0 0 {name=l214 sig_type=std_logic lab=CLK}
+C {devices/lab_pin.sym} 1080 840 0 1 {name=l215 sig_type=std_logic lab=VDD}
+T {2 um: precharges p while CLK is low, so M13 is off} 1120 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 100 1060 0 0 {name=M24
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 120 1030 0 1 {name=l216 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 120 1090 0 1 {name=l217 sig_type=std_logic lab=p}
+C {devices/lab_pin.sym} 80 1060 0 0 {name=l218 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 120 1060 0 1 {name=l219 sig_type=std_logic lab=VDD}
+T {weak keeper: holds p high while x is low and CLK is high} 160 1100 0 0 0.2 0.2 {}
