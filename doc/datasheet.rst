@@ -90,14 +90,14 @@ Notes on the table:
 - The worst product at every corner and on every mismatch sample is the
   wanted sideband's third harmonic at 270 MHz, which the voltage-dependent
   drain capacitance of the output makes.
-- The largest 1.8 V device voltage is missed at ff, where the supply equals
+- The largest 1.8 V device voltage is missed at tt and at ff, where the supply equals
   the limit, see Limitations.
 - The LO skew and duty error are the project's own rows, from the LO
   generator's budgets: the LO lines' edges in the burst's spectrum window,
   at nominal devices. Under mismatch the LO generator's own row holds the
-  skew on its extraction at tt and ff and misses it at ss by 1.5 ps on one
-  sample; in the trim's corner bursts the largest edge offset is 3.4 and
-  5.1 ps at tt, 10.2 and 13.2 ps at ss and 1.8 and 3.3 ps at ff.
+  skew on its extraction at every corner (9.94 ps at most, on ss sample 2);
+  in the trim's corner bursts the largest edge offset is 3.3 and 5.0 ps at
+  tt, 5.8 and 10.7 ps at ss and 2.0 and 3.6 ps at ff.
 - The DAC step is the core's gain change a code from code 4 to code 8 with
   every path on (``signoff/core.toml``). The trim margin is the number of
   codes left between the chosen codes and the ends of the range. Both are
@@ -122,7 +122,7 @@ Asleep                                           clock gated, every LO low, bias
 PD falls                                         SLEEP and the delay line clear
 LO legal                                         within 5 clock cycles (10 ns)
 Bias loop starts, tails ramp up                  output within 1 dB of final
-                                                 after 82 to 157 ns
+                                                 after 84 to 152 ns
 ===============================================  ================================
 
 The sequencer counts SLEEP's delay on the LO, so CLK must keep running for
@@ -154,11 +154,9 @@ and the codes are held over supply and temperature.
 The gain a code is about 1.8 % below mid-scale and 0.8 % above it at tt
 (single path, trim bench), because the pair runs nearer current limiting at
 the lower codes. On the two fixed mismatch samples of the sign-off the path
-gains lie within 0.37 to 0.44 % of each other (largest over smallest, every
-corner), less than one code, so the trim leaves every code at 8 but one
-(path 5 at 9 on ff sample 2, where the step above mid-scale is 0.54 %), and
-the worst product, set by the 270 MHz product of the output, does not
-change.
+gains lie within 0.23 to 0.32 % of each other (largest over smallest, every
+corner), less than one code, so the trim leaves every code at 8 and the
+worst product, set by the 270 MHz product of the output, does not change.
 The model's trim yield (below) shows where the trim starts to matter.
 
 Plots
@@ -185,8 +183,8 @@ of tt sample 1 is below. The 5th and 7th LO sidebands sit at 390 and
 ==================  ===========  ===========  ===========  ===========  ==============
 Sideband            tt, 27 C     ss, -40 C    ss, 85 C     ff, 85 C     Model, tt
 ==================  ===========  ===========  ===========  ===========  ==============
-5fLO - fBB, 390 MHz -14.23 dBc   -14.00 dBc   -14.19 dBc   -14.39 dBc   -13.86 dBc
-7fLO + fBB, 570 MHz -17.88 dBc   -18.54 dBc   -18.77 dBc   -17.69 dBc   -17.01 dBc
+5fLO - fBB, 390 MHz -14.40 dBc   -14.12 dBc   -14.40 dBc   -14.58 dBc   -13.86 dBc
+7fLO + fBB, 570 MHz -17.63 dBc   -18.31 dBc   -18.37 dBc   -17.51 dBc   -17.01 dBc
 ==================  ===========  ===========  ===========  ===========  ==============
 
 The transistor columns are the burst bench's figures (``sideband5_dbc``,
@@ -204,8 +202,8 @@ The layout of the core, 481.4 by 240.6 um.
 
 .. image:: plots/core_layout.png
 
-The layout of the LO generator (``make logen-plot``), 10,270 um2 by
-sign-off's area figure.
+The layout of the LO generator (``make logen-plot``), 106.8 by 114.9 um,
+12,275 um2 by sign-off's area figure.
 
 .. image:: plots/logen_layout.png
 
@@ -218,23 +216,23 @@ Limitations
 -----------
 
 - The 5th and 7th LO sidebands (5fLO - fBB at 390 MHz and 7fLO + fBB at
-  570 MHz, -14.4 to -14.0 dBc and -18.8 to -17.7 dBc on the transistors)
+  570 MHz, -14.6 to -14.1 dBc and -18.4 to -17.5 dBc on the transistors)
   are inherent to six paths. An external low-pass must remove them and
   every harmonic of the LO above 330 MHz.
-- The largest voltage across a 1.8 V device is 2.19 V at ff, 1.98 V
-  supply and 85 C, and 2.01 V at tt, against the specification's 1.98 V.
+- The largest voltage across a 1.8 V device is 2.14 V at ff, 1.98 V
+  supply and 85 C, and 2.02 V at tt, against the specification's 1.98 V.
   It is out of reach after three recorded attempts (doc/attempts/), and a
   fourth moved the enable inverter out of the worst pairs. The largest
-  pairs are now in the LO generator: a driver latch's master gate nmos at
-  the first clock edge after power-on at ff, and a flop's master hold
-  pmos as PD falls at tt. At ff the supply equals the limit, and every
-  logic rail returns to VDD in power-down.
+  pairs are now in the LO generator: the clock gate's CLK nmos as SLEEP
+  rises with CLK running at ff, and a driver latch's master hold nmos as
+  PD falls at tt. At ff the supply equals the limit, and every logic rail
+  returns to VDD in power-down.
 - The LO generator's skew and duty budgets (10 ps and 20 ps) hold at
   nominal devices over the corners, on its extraction in the whole
-  circuit (duty error 2.6 to 12.5 ps). Under mismatch its own row reads
-  11.5 ps on one of two samples at ss, -40 C, and the trim's corner bursts
-  at ss read 10.2 and 13.2 ps; the rejection after trim stays at -41.8 and
-  -42.0 dBc there.
+  circuit (duty error 4.6 to 16.4 ps, the largest at ss, 85 C). Under
+  mismatch its own row holds with 0.06 ps to spare on one sample at ss,
+  -40 C, and the trim's corner burst on that sample reads 10.7 ps; the
+  rejection after trim is -41.8 and -41.7 dBc there.
 - The model agrees with the transistors within 1.9 dB at tt (the
   specification's comparison), but reads the worst product 3.7 and 4.5 dB
   low at ss, -40 C and 85 C, where the output's 270 MHz product grows

@@ -6,7 +6,7 @@ requirements, the plan and the kit's model files and by hand calculation.
 The first review gave R1 to R7, the second S1 to S3. The first cut was then
 reviewed against its own runs (C1 to C11), the plan change for the
 drawn core was reviewed once more (D1 to D5), and so was the plan change
-for the whole macro drawn (F1 to F5). E1 to E24 are what the runs of the
+for the whole macro drawn (F1 to F5). E1 to E26 are what the runs of the
 model, the flow, the CPU work, the LO generator's rework and the drawn LO
 generator found. The plan carries the fixes of
 the first review. This table keeps each finding with the run or test that
@@ -73,18 +73,21 @@ now covers it, and the state of that run in this cut.
      - serious
      - Time a 100 ns run; one baseband period a spectrum; trim from
        initial conditions; ``minutes`` on every bench.
-     - The last fresh-clone ``.ci/run`` pass, of commit 85cc792, took
-       38.1 minutes on 8 cores and 176.4 CPU-minutes (175.4 user, 1.0
-       system): SIGNOFF PASS on ``signoff/core.toml``, SIGNOFF OPEN on
-       ``signoff/logen.toml`` and ``signoff/wethex.toml``. The five bursts
-       took 12.9 to 17.2 minutes each, the six trim samples 8.9 to 10.2,
-       the sleep bench 9.9. That is over the 150 CPU-minutes of a 2-core
-       machine, and it stands in ``signoff/pending``. A 100 ns
-       whole-circuit run took 57 s on the merged core extraction (D2), and
-       122 s for the asleep lead-in with the drawn LO generator's schematic
-       (integration notes, Where the burst's time goes). Every figure of the
-       README, the datasheet and this table that names no other run comes
-       from this pass; the earlier passes are in git's history.
+     - The last fresh-clone ``.ci/run`` pass, of commit 7d96008, took
+       24.7 minutes on 8 cores and 112.9 CPU-minutes (112.1 user, 0.8
+       system): SIGNOFF PASS on ``signoff/core.toml`` and
+       ``signoff/logen.toml``, SIGNOFF OPEN on ``signoff/wethex.toml``
+       (``stress_1v8``, out of reach). The five bursts took 9.2 to 11.6
+       minutes each, the six trim samples 5.1 to 6.2, the sleep bench 6.2.
+       That is within the 150 CPU-minutes of a 2-core machine, on a host
+       that ran the unchanged core benches in 0.6 minutes a corner against
+       0.8 to 0.9 in the pass before (85cc792, 176.4 CPU-minutes), so a
+       slower host takes more. A 100 ns whole-circuit run took 57 s on the
+       merged core extraction (D2), and 122 s for the asleep lead-in with
+       the drawn LO generator's schematic (integration notes, Where the
+       burst's time goes). Every figure of the README, the datasheet and
+       this table that names no other run comes from this pass; the
+       earlier passes are in git's history.
    * - R6
      - A NAND of CLK and SLEEP passes the clock while asleep.
      - minor
@@ -156,8 +159,8 @@ now covers it, and the state of that run in this cut.
        core's extraction replaces the estimates.
      - Extraction: 93 to 97 fF a LO line across the core, 422 fF a TAIL
        net. In the whole circuit, with the LO generator's extraction too,
-       ``lo_skew`` and ``lo_duty`` hold at every corner, at most 2.31 and
-       12.53 ps (see R5's run). Fixed.
+       ``lo_skew`` and ``lo_duty`` hold at every corner, at most 2.94 and
+       16.42 ps (see R5's run). Fixed.
    * - C5b
      - SLEEP may cut an SCLK pulse short at ss.
      - minor
@@ -516,27 +519,28 @@ now covers it, and the state of that run in this cut.
      - None yet. Three hold devices on the stack node were tried and
        removed (doc/logen.rst); whether the tt peak is a power-on event or
        an artefact of the operating point is not traced. With the
-       generator's extraction in the whole circuit (R5's run) the worst
-       pairs moved again: 2.192 V at ff across a driver latch's master gate
-       nmos, gate to source, at 0.246 ns, the run's first clock edge, and
-       2.013 V at tt across a flop's master hold pmos as PD falls.
+       generator's extraction in the whole circuit and both LO edges from
+       GCLK (R5's run) the worst pairs moved again: 2.144 V at ff across
+       the clock gate's CLK nmos, drain to body, as SLEEP rises with CLK
+       running, and 2.020 V at tt across a driver latch's master hold nmos
+       as PD falls. The pass of 85cc792 read 2.192 V at ff at the run's
+       first clock edge.
      - R5's run, stress_1v8's pending row. Open.
    * - E20
-     - ``logen_skew`` stays over 10 ps at ss, -40 C on sample 2 (11.34 ps
-       in the pass of b5ee890). Each falling LO edge starts when GCLKB
-       falls, one inverter (175 ps at ss) before GCLK starts the rising
-       edges, and the hvt pmos pair is kept slow to fill that gap; the six
-       drivers' x nodes rise 4.4 ps apart and their lines fall 7.4 ps
-       apart after it, moving together.
+     - ``logen_skew`` stayed over 10 ps at ss, -40 C on sample 2 (11.34 and
+       11.51 ps in the passes of b5ee890 and 85cc792). Each falling LO edge
+       started when GCLKB fell, one inverter (175 ps at ss) before GCLK
+       starts the rising edges, and the hvt pmos pair was kept slow to fill
+       that gap; the six drivers' x nodes rose 4.4 ps apart and their lines
+       fell 7.4 ps apart after it, moving together.
      - serious for the own row
-     - None that holds both: nineteen variants (output devices, nmos and
-       pmos pairs, standard-Vt and longer pmos, GCLKB through a
-       transmission gate, also with wider pmos pairs, or from an inverter after GCLK) either left the
-       skew over 10 ps or moved the duty error by 30 to 260 ps. A retiming
-       stage that starts both edges from GCLK is the next attempt.
-     - doc/attempts/logen_skew_2.rst (the CI deck of ss sample 2 with
-       edited devices, one ngspice run each); the row's pending entry.
-       Open.
+     - Attempt 2 (nineteen variants of sizes, Vt and clock alignment) found
+       none that held both skew and duty error. Attempt 3 starts both edges
+       at the rising GCLK: an nmos stack on GCLK and the inverse data
+       discharges a precharged node p, which turns on a 30 um pull-up of x;
+       output nmos 14 um. Schematic and layout together.
+     - doc/attempts/logen_skew_2.rst and _3.rst; ``logen_skew`` and
+       ``lo_duty`` in R5's run. Fixed.
    * - E21
      - With the extraction in the whole circuit and the 8 um retiming
        nmos pair, the burst read duty errors of 16.2, 13.2, 20.6 and 16.7 ps
@@ -548,7 +552,8 @@ now covers it, and the state of that run in this cut.
        lists the drawn ``logen`` cell in place of its five leaves, the trim
        command too.
      - One ``signoff sim signoff/wethex.toml burst`` run a corner before
-       the pass: 7.0, 2.6, 7.4 and 12.5 ps. ``lo_duty`` in R5's run.
+       the pass of 85cc792: 7.0, 2.6, 7.4 and 12.5 ps. With both edges from
+       GCLK (E20) R5's run reads 8.81, 4.58, 16.42 and 11.68 ps. Fixed.
    * - E22
      - The clock's edges set the time step of every whole-circuit bench
        (about 32 points a nanosecond), and device evaluation takes about
@@ -556,18 +561,19 @@ now covers it, and the state of that run in this cut.
        ``reltol=3e-3``) take a third fewer points but move the LO duty
        error by 4 ps and ``stress_1v8`` by up to 50 mV.
      - serious for CI time
-     - Neither tolerance taken for the whole-circuit benches; the CPU
-       budget stays in ``signoff/pending``.
+     - Neither tolerance taken for the whole-circuit benches.
      - The 100 ns profiles and the two whole tt bursts of the integration
-       notes (Where the burst's time goes). Open.
+       notes (Where the burst's time goes). R5's run is within the budget
+       on a faster host (F4).
    * - E23
      - signoff runs the ss, -40 C burst twice in each pass (the corner's
        own temperature and ``output_power``'s ``at``), identical decks and
        values, 15 to 17 CPU-minutes.
      - minor, the command's
      - None in the project: a tool item in ``signoff/pending``.
-     - CI run folders ``burst/ss`` and ``burst/ss_temp_-40`` of commit
-       b5ee890. Open.
+     - CI run folders ``burst/ss`` and ``burst/ss_temp_-40`` of commits
+       b5ee890, 85cc792 and 7d96008 (R5's run: 10.3 CPU-minutes). Open,
+       the command's.
    * - E24
      - A deck run by hand from a folder without signoff's start-up file
        (no ``ngbehavior=hsa``) draws other mismatch values and expands its
@@ -578,6 +584,24 @@ now covers it, and the state of that run in this cut.
        them; the integration notes say so.
      - The rerun of that deck with the start-up file reproduced 11.34 ps.
        Fixed in the procedure.
+   * - E25
+     - The falling-edge stack drawn as two 3 um fingers a device gave
+       hundreds of DRC errors around it and shorted every LO line to VSS
+       in LVS.
+     - blocking for the layout, caught by sign-off
+     - Single 6 um fingers; the stage row's channel has 8 and 6 tracks.
+       The cause inside the generated devices is not traced (LO generator
+       notes, Layout failures).
+     - ``signoff run signoff/logen.toml``: DRC and LVS pass (R5's run).
+       Fixed.
+   * - E26
+     - Edits of device sizes in an extracted netlist predicted the drawn
+       block's duty error 8 to 14 ps too low in the whole circuit (the new
+       wiring of p, x and the stacks delays the falling edge).
+     - minor, it cost a round of runs
+     - Each candidate is drawn and extracted before its width is chosen:
+       the output nmos was chosen from drawn runs at 12, 14 and 16 um.
+     - doc/attempts/logen_skew_3.rst. Fixed in the procedure.
    * - F1
      - The LVS references would hold ideal capacitors (the gated clock's
        wire estimate in logen, the top level's SLEEP, RAMP_EN and SCLK
@@ -618,13 +642,13 @@ now covers it, and the state of that run in this cut.
        merged extractions. A cut of the sleep bench to 24 clock periods
        (50 ns less) read 5.30 uA at ff against 4.72 uA, because the supply
        current is still falling over the window, so it was not taken.
-     - R5's run: 176.4 CPU-minutes, over the 150 (179.9 in the pass of
-       b5ee890, 122.8 to 134.0 before the LO generator was drawn). The
-       bursts took 12.9 to 17.2 minutes each against 12 to 16 before, the
-       sleep bench 9.9 against 5.8, and ``logen_edges`` about 1.6 a sample;
-       its settling now ends at 40 ns instead of 65 ns, which read the same
-       figures to 0.01 ps on CI's tt and ss sample 2 decks in 25 % less
-       time. Looser tolerances were measured and not taken (E22). Open.
+     - R5's run: 112.9 CPU-minutes, within the 150, on a faster host
+       (176.4 in the pass of 85cc792, 179.9 in that of b5ee890, 122.8 to
+       134.0 before the LO generator was drawn). ``logen_edges`` settles
+       for 40 ns instead of 65 ns, which read the same figures to 0.01 ps on
+       CI's tt and ss sample 2 decks in 25 % less time. Looser tolerances
+       were measured and not taken (E22). Met in R5's run; a slower host
+       may not meet it.
    * - F5
      - Mismatch breaks the LO skew budget: on the block bench into the
        extracted core four fixed samples read 16.2 to 26.2 ps of edge
@@ -643,9 +667,11 @@ now covers it, and the state of that run in this cut.
        from VDDO.
      - ``logen_skew`` of ``signoff/logen.toml`` on the schematic, two fixed
        samples: 2.18 and 1.64 ps at tt, 6.05 and 3.17 ps at ss, -40 C,
-       1.65 and 1.53 ps at ff. On the extraction, after E17 and E21 (R5's
-       run): 3.38 and 5.31 ps at tt, 8.73 and 11.51 ps at ss, 2.10 and
+       1.65 and 1.53 ps at ff. On the extraction, after E17 and E21 (pass
+       of 85cc792): 3.38 and 5.31 ps at tt, 8.73 and 11.51 ps at ss, 2.10 and
        3.60 ps at ff. The trim's corner bursts on the sign-off samples,
        with the extraction in the whole circuit, read 3.36 and 5.12 ps at
-       tt, 10.18 and 13.24 ps at ss and 1.85 and 3.28 ps at ff. Open at ss
-       (E20).
+       tt, 10.18 and 13.24 ps at ss and 1.85 and 3.28 ps at ff. With both
+       edges from GCLK (E20, R5's run): 2.87 and 4.60 ps at tt, 5.83 and
+       9.94 ps at ss, 2.05 and 3.27 ps at ff, and in the trim's corner
+       bursts 3.25 and 4.98, 5.78 and 10.74, and 2.03 and 3.56 ps. Fixed.

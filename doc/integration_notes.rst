@@ -456,6 +456,15 @@ of tt and ss sample 2 of that pass the figures agreed to 0.01 ps
 tt) with 25 % less CPU. A 20 ps step limit instead of 10 ps saved 30 to
 35 % but moved the skew by up to 0.09 ps, and was not taken.
 
+With both LO edges from GCLK, the fresh-clone pass of commit 7d96008 took
+24.7 minutes on 8 cores and 112.9 CPU-minutes (112.1 user, 0.8 system):
+bursts 9.2 to 11.6 minutes, trim samples 5.1 to 6.2, the sleep bench 6.2,
+``logen_edges`` 0.7 to 0.8 a sample. The bursts kept about as many time
+points as before (30,042 at tt against 29,071), and the core's own benches,
+which did not change, ran in 0.6 minutes a corner against 0.8 to 0.9 in
+the pass of 85cc792, so most of the drop is the host's speed on that day,
+not the circuit. The budget is met in that pass; a slower host takes more.
+
 Where the burst's time goes
 ---------------------------
 

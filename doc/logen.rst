@@ -444,11 +444,13 @@ stops otherwise.
 Floorplan
 ~~~~~~~~~
 
-The block is 94.7 um wide and 108.4 um high (10,270 um2 by sign-off's area
-figure) since the ring and the driver latch were resized. Before that it was
-95.2 um by 98.6 um (9,105 um2), and the y ranges in the table below are from
-that layout, as the rows grew with the larger devices. It is cut into seven slices at a 12.6 um pitch, starting at
-x = 5.4 um. Slice k holds flip-flop k above a NOR and the driver of LO(k-1).
+The block is 106.8 um wide and 114.9 um high (12,275 um2 by the layout's
+bounding box) since the drivers take both edges from GCLK. With the former
+retiming stage it was 94.7 um by 108.4 um (10,270 um2), and before the ring
+and the driver latch were resized 95.2 um by 98.6 um (9,105 um2); the y
+ranges and the 12.6 um pitch in the table below are from that first layout,
+as the rows and slices grew with the larger devices. It is cut into seven
+slices, now at a 14.4 um pitch, starting at x = 5.4 um. Slice k holds flip-flop k above a NOR and the driver of LO(k-1).
 Each driver is drawn as two cells, its latch above its clocked stage. Slice
 7 holds the dummy flop, and the clock cell with the SLEEP inverter sits
 under it in the stage row, so it feeds every clock spine from the right.
@@ -519,15 +521,15 @@ Matching and wiring
 Results
 ~~~~~~~
 
-``signoff run signoff/logen.toml --only drc,lvs,pex,faults`` passes on the
-layout of commit f46a601, with the ring and the driver latch resized: no
-violation in the kit's KLayout deck or in Magic's full rules, LVS matches
-the schematic, the capacitors of the merged extraction sum to 1,576 fF, and
-the planted fault (the LO3 riser starts above its bus line) is refused by
-LVS. ``signoff extract
-build/lvs/logen_magic.toml logen`` is the quick loop while drawing.
+``signoff run signoff/logen.toml`` passes DRC, LVS, extraction and the
+planted fault on the layout of commit 7d96008, whose drivers take both
+edges from GCLK: no violation in the kit's KLayout deck or in Magic's full
+rules, LVS matches the schematic, the capacitors of the merged extraction
+sum to 1,773 fF, and the planted fault (the LO3 riser starts above its bus
+line) is refused by LVS. ``signoff extract build/lvs/logen_magic.toml
+logen`` is the quick loop while drawing.
 
-Capacitance on each net of the extracted layout of commit f46a601
+Capacitance on each net of the extracted layout of commit 7d96008
 (capacitance only), summed by ``python3 layout/net_caps.py
 build/extracted/logen_merged.spice NET ...``. Ranges run over the seven flops
 or the six drivers.
@@ -535,26 +537,31 @@ or the six drivers.
 =====================  ================  =============================================
 Net                    Extracted (fF)    Sized for
 =====================  ================  =============================================
-LO0..LO5               31.91 to 32.25    150 fF of wire, the core's LO line included
-Q1..Q6                 53.68 to 55.27    the drawn line (flop output inverter)
-gclk                   161.31            the 80 fF estimate in spice/logen.spice
-gclkb                  104.26            the 50 fF estimate in spice/logen.spice
-sleepb                 29.87             no wire
-SCLK                   6.97              no wire
+LO0..LO5               36.47 to 36.92    150 fF of wire, the core's LO line included
+Q1..Q6                 55.17 to 56.72    the drawn line (flop output inverter)
+gclk                   192.07            the drawn spines (no estimate any more)
+gclkb                  89.55             the drawn spines (no estimate any more)
+sleepb                 32.44             no wire
+SCLK                   8.53              no wire
 flop a (master)        7.42 to 7.81      the drawn line (master gate)
 flop b                 8.40 to 8.50      the drawn line (master inverter)
 flop c (slave)         6.72 to 7.00      the drawn line (slave gate)
-flop ckb (local clk)   10.43 to 10.63    no wire
-flop fa, fc            5.12 to 6.84      no wire
-NOR output, buffers    6.67 to 14.62     the drawn line (NOR pmos, inverters)
-driver x               22.08 to 22.23    no wire
-driver bb              16.79 to 16.87    the drawn line (data buffer)
-driver xp, xn          6.21 to 10.76     no wire
+flop ckb (local clk)   10.42 to 10.63    no wire
+driver x               30.20 to 30.32    no wire
+driver p               12.56 to 12.61    no wire (the falling edge's local node)
+driver bb              19.01 to 19.08    the drawn line (data buffer)
+driver bn, pn, xn      5.25 to 8.29      no wire
 =====================  ================  =============================================
+
+With the former retiming stage (layout of commit f46a601) the LO lines
+carried 31.91 to 32.25 fF, gclk 161.31 fF, gclkb 104.26 fF, x 22.08 to
+22.23 fF and the whole extraction 1,576 fF. GCLK now carries the six
+falling-edge stacks and precharge devices, and GCLKB only the latches.
 
 The core's extracted LO lines carry 92.9 to 97.0 fF, so logen and core
 together stay under the 150 fF of wire that the drivers were sized for.
-The two clocks carry about twice their estimates. Before the resize the Q
+On the layout of commit f46a601 the two clocks carried about twice their
+former estimates (80 and 50 fF). Before the ring's resize the Q
 lines carried 48.21 to 49.76 fF, the flops' inner nodes 4.69 to 9.87 fF,
 bb 14.71 to 14.79 fF, gclk 153.03 fF and gclkb 104.02 fF. The larger devices
 added their own diffusion and pad area to every net they touch.
@@ -623,6 +630,13 @@ commit 85cc792 read 3.38 and 5.31 ps at tt, 8.73 and 11.51 ps at ss and
 and 8.5 and 9.6 ps. The second attempt on the row is
 doc/attempts/logen_skew_2.rst.
 
+With both edges started at GCLK (doc/attempts/logen_skew_3.rst) the
+fresh-clone CI pass of commit 7d96008 reads 2.87 and 4.60 ps at tt, 5.83
+and 9.94 ps at ss and 2.05 and 3.27 ps at ff, with duty errors of 11.2
+and 12.8, 4.2 and 7.9, and 13.7 and 14.9 ps: the row is met, by 0.06 ps
+on ss sample 2, where the rising edges now spread most (the falling ones
+over 7.4 ps). ``signoff run signoff/logen.toml`` ends SIGNOFF PASS.
+
 
 Layout failures
 ~~~~~~~~~~~~~~~
@@ -681,6 +695,16 @@ until the schematic made it 3 um, which runs.
 gone, the stage cells used the inverted clock on their pmos side only, and
 that line had no riser to the row's spine in the nmos half. LVS found it
 open, and the stage row's spine is now on the pmos side.
+
+**Two 3 um fingers drawn over the tap strip.** With the falling-edge stack
+of the new retiming stage drawn as two-finger 6 um nmos devices ({6 2} in
+layout/logen.tcl), the kit's KLayout deck and Magic's rules reported
+hundreds of errors around them (poly width and spacing, contacts, nFET
+against p-diffusion at the substrate tap strip), and LVS shorted every LO
+line to VSS. The placement of the row was as planned (printed from the
+script); the cause inside the generated devices was not traced. Drawn as
+single 6 um fingers, the cell is clean. The stage row also needed 8 and 6
+channel tracks instead of 5 and 4 for the three new nets.
 
 Design failures
 ---------------
@@ -874,14 +898,10 @@ Open problems
   hundred picoseconds of their clock at ss, and every resize draws more
   charge from VDDL. More margin needs less wiring per ring node (the flop
   and NOR drawn with shared poly and local li wiring) or a stiffer VDDL.
-- ``logen_skew`` is missed at ss on its second sample (11.51 ps before the
-  CI pass, with the 9 um nmos pair), set by the falling edges through the 17
-  um retiming pmos. The 18.5 um pair met it with no margin (10.00 ps) but
-  put the duty error at 30.9 ps. The second attempt
-  (doc/attempts/logen_skew_2.rst) traced the spread to the pmos pair, which
-  GCLKB starts one inverter before GCLK starts the rising edge and which is
-  kept slow to fill that gap; none of nineteen variants held both the skew
-  and the duty error.
+- ``logen_skew`` is met with 0.06 ps to spare on ss sample 2 (9.94 ps),
+  where the rising edges through the 9 um nmos pair and the 37 um output
+  pmos now spread most. A wider nmos pair would cut that spread and move
+  the duty error up, and a wider output nmos would bring it back.
 - Sizing the ring for its wiring raised the block's power on the extraction
   to 2.45 mW at tt and 3.05 mW at ff (benches/blocks/logen.sp, rail cell
   included), against the 3 mW budget at tt.

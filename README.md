@@ -24,57 +24,57 @@ Wethex is a trimmed SKY130 hard macro for a burst-mode transmitter: a six-path p
 
 ## Results
 
-The core (paths, tail banks, cascode, damper) and the LO generator are drawn in Magic. Every whole-circuit figure below simulates the merged-finger extractions of both; the bias, rails and sequencer are schematics there, with the sequencer's kit cells extracted from the kit's layouts. Mid-scale trim except the trim rows. Every transistor and logic figure comes from one `.ci/run` pass in a fresh clone, of commit 85cc792 (`signoff run` of every configuration). The model column comes from the real-number model (`model/wethex.sv`): the trim bench runs it in the same pass, the other model figures are named below the table.
+The core (paths, tail banks, cascode, damper) and the LO generator are drawn in Magic. Every whole-circuit figure below simulates the merged-finger extractions of both; the bias, rails and sequencer are schematics there, with the sequencer's kit cells extracted from the kit's layouts. Mid-scale trim except the trim rows. Every transistor and logic figure comes from one `.ci/run` pass in a fresh clone, of commit 7d96008 (`signoff run` of every configuration). The model column comes from the real-number model (`model/wethex.sv`): the trim bench runs it in the same pass, the other model figures are named below the table.
 
 | Configuration | Verdict of that pass | What is open |
 |---|---|---|
 | `signoff/core.toml` (drawn core) | SIGNOFF PASS | nothing |
-| `signoff/logen.toml` (drawn LO generator) | SIGNOFF OPEN | `logen_skew` missed at ss, 11.51 ps on one of two samples |
-| `signoff/wethex.toml` (whole circuit) | SIGNOFF OPEN | `stress_1v8`, out of reach, 2.192 V at ff |
+| `signoff/logen.toml` (drawn LO generator) | SIGNOFF PASS | nothing |
+| `signoff/wethex.toml` (whole circuit) | SIGNOFF OPEN | `stress_1v8`, out of reach, 2.144 V at ff |
 
 | Row | Limit | tt 27 C | ss -40 C | ss 85 C | ff 85 C | Model | Bench | State |
 |---|---|---|---|---|---|---|---|---|
-| function_typical, function_corners: worst product DC to 330 MHz | -30 dBc | -43.67 | -41.15 | -43.84 | -45.27 | | burst | met |
-| output_power: wanted sideband at 90 MHz | 3 dBm at ss | 5.79 | 4.87 | 4.50 | 5.83 | | burst | met |
-| wakeup: PD low to within 1 dB | 200 ns | 105.8 | 157.4 | 142.3 | 81.9 | 93.7, 115.8, 117.9, 87.3 | burst, logic | met |
-| power: supply power in a burst | 55 mW at tt | 47.33 | 33.83 | 38.50 | 59.27 | | burst | met |
-| stress_1v8: largest 1.8 V device voltage | 1.98 V | 2.013 | 1.838 | 1.826 | 2.192 | | burst | out of reach |
-| stress_5v0: largest 5 V device voltage | 5.5 V | 1.315 | 1.396 | 1.265 | 1.288 | | burst | met |
-| pd_current: power-down current | 5 uA at ff | | | | 4.66 | | sleep | met |
+| function_typical, function_corners: worst product DC to 330 MHz | -30 dBc | -43.68 | -41.27 | -43.93 | -45.10 | | burst | met |
+| output_power: wanted sideband at 90 MHz | 3 dBm at ss | 5.81 | 4.88 | 4.53 | 5.87 | | burst | met |
+| wakeup: PD low to within 1 dB | 200 ns | 107.3 | 152.4 | 145.3 | 83.9 | 93.7, 115.8, 117.9, 87.3 | burst, logic | met |
+| power: supply power in a burst | 55 mW at tt | 47.90 | 34.21 | 38.99 | 60.06 | | burst | met |
+| stress_1v8: largest 1.8 V device voltage | 1.98 V | 2.020 | 1.877 | 1.781 | 2.144 | | burst | out of reach |
+| stress_5v0: largest 5 V device voltage | 5.5 V | 1.304 | 1.378 | 1.229 | 1.294 | | burst | met |
+| pd_current: power-down current | 5 uA at ff | | | | 4.71 | | sleep | met |
 | bias_startup: loop current 300 ns after start | 1 uA | 10.32 | 8.19 | | 12.51 | | startup | met |
-| rejection: worst product after trim, two mismatch samples | -30 dBc | -43.94, -44.07 | -41.75, -41.96 | | -45.37, -45.41 | -45.80, -45.86 (tt) | trim | met |
-| rejection_stretch (stretch, gates nothing) | -40 dBc at tt | -43.94, -44.07 | | | | | trim | met |
-| model_agreement: model against transistors, worst product after trim | 3 dB at tt | 1.86, 1.79 | | | | | trim | met |
-| lo_skew, lo_skew_ss_temps (own): largest LO edge offset, no mismatch | 10 ps | 1.12 | 2.31 | 1.60 | 1.10 | | burst | met |
-| lo_duty, lo_duty_ss_temps (own): largest LO duty error, either sign | 20 ps | 6.98 | 2.55 | 7.39 | 12.53 | | burst | met |
+| rejection: worst product after trim, two mismatch samples | -30 dBc | -43.95, -43.83 | -41.80, -41.70 | | -45.30, -45.05 | -45.60, -45.55 (tt) | trim | met |
+| rejection_stretch (stretch, gates nothing) | -40 dBc at tt | -43.95, -43.83 | | | | | trim | met |
+| model_agreement: model against transistors, worst product after trim | 3 dB at tt | 1.66, 1.72 | | | | | trim | met |
+| lo_skew, lo_skew_ss_temps (own): largest LO edge offset, no mismatch | 10 ps | 0.99 | 2.94 | 1.71 | 1.43 | | burst | met |
+| lo_duty, lo_duty_ss_temps (own): largest LO duty error, either sign | 20 ps | 8.81 | 4.58 | 16.42 | 11.68 | | burst | met |
 | logic_bench: failed checks of the logic bench and the reset test | 0 | 0 | | | | | logic | met |
 | logic_setup_slack, logic_hold_slack: routed sequencer, slow and fast corners, 5 % derate | 0 ns | 1.422, 0.097 | | | | | flow | met |
 | logic_routed: routing and antenna violations | 0 | 0 | | | | | flow | met |
 | core_function: the drawn core alone (signoff/core.toml) | -30 dBc | -41.30 | -45.32 | | -40.67 | | core | met |
-| logen_skew (own): the drawn LO generator alone under mismatch, two samples (signoff/logen.toml) | 10 ps | 3.38, 5.31 | 8.73, 11.51 | | 2.10, 3.60 | | logen_edges | missed at ss |
-| 5th and 7th sidebands (390 and 570 MHz), outside the judged window | | -14.23, -17.88 | -14.00, -18.54 | -14.19, -18.77 | -14.39, -17.69 | -13.86, -17.01 (tt) | burst, model | for the external filter |
+| logen_skew (own): the drawn LO generator alone under mismatch, two samples (signoff/logen.toml) | 10 ps | 2.87, 4.60 | 5.83, 9.94 | | 2.05, 3.27 | | logen_edges | met |
+| 5th and 7th sidebands (390 and 570 MHz), outside the judged window | | -14.40, -17.63 | -14.12, -18.31 | -14.40, -18.37 | -14.58, -17.51 | -13.86, -17.01 (tt) | burst, model | for the external filter |
 
-The model's wake-up figures are its first wake-up from sleep at tt, ss -40 C, ss 85 C and ff in the logic bench (`python3 model/logic.py`, in the same pass), with the bias ramps of those corners and no other corner parameters. Its sidebands come from `make model-spectra` on the parameters of tt sample 1 (doc/model.rst). Own rows of the project, also met in the same pass: the trim codes keep 6 to 7 codes to either end of the range (`trim_margin`, at least 3), and the core's gain a code across the DAC's major carry is 1.51, 1.48 and 1.34 % at tt, ss and ff (`dac_step`, at least 0.8 %).
+The model's wake-up figures are its first wake-up from sleep at tt, ss -40 C, ss 85 C and ff in the logic bench (`python3 model/logic.py`, in the same pass), with the bias ramps of those corners and no other corner parameters. Its sidebands come from `make model-spectra` on the parameters of tt sample 1 (doc/model.rst). Own rows of the project, also met in the same pass: the trim codes keep 7 codes to either end of the range (`trim_margin`, at least 3), and the core's gain a code across the DAC's major carry is 1.51, 1.48 and 1.34 % at tt, ss and ff (`dac_step`, at least 0.8 %).
 
-The drawn core passes DRC, LVS and extraction in `signoff run signoff/core.toml` (115,579 um2, 17.7 pF of wiring), and so does the drawn LO generator in `signoff run signoff/logen.toml` (10,270 um2, 1.58 pF of wiring) and again in `signoff/wethex.toml`, where both are drawn cells. The five planted faults are caught: a missing via in the core's layout script (LVS) and the DAC's largest group at half weight (`dac_step`) in the core's configuration, an LO riser that misses its bus line in the LO generator's layout (LVS) in its own configuration, and the bias start-up device's gate on the wrong node (`bias_startup`) and SLEEP one stage early in the sequencer (`logic_bench`) in the whole circuit's.
+The drawn core passes DRC, LVS and extraction in `signoff run signoff/core.toml` (115,579 um2, 17.7 pF of wiring), and so does the drawn LO generator in `signoff run signoff/logen.toml` (12,275 um2, 1.77 pF of wiring) and again in `signoff/wethex.toml`, where both are drawn cells. The five planted faults are caught: a missing via in the core's layout script (LVS) and the DAC's largest group at half weight (`dac_step`) in the core's configuration, an LO riser that misses its bus line in the LO generator's layout (LVS) in its own configuration, and the bias start-up device's gate on the wrong node (`bias_startup`) and SLEEP one stage early in the sequencer (`logic_bench`) in the whole circuit's.
 
 ### LO edges under mismatch
 
-Each LO driver retimes its edges from the shared gated clock, so one large device per phase passes the common clock edge instead of six flip-flops and their drivers setting each edge (doc/logen.rst). The table gives the largest LO edge offset against LO0 and the worst product after trim on the sign-off's mismatch samples: before the retiming drivers (the `.ci/run` pass of commit 4f09b42, schematic generator, the trim bench reading the offsets only at tt, from the model's edge extraction), with the retiming drivers as a schematic (the pass of commit b5ee890), and with their extraction in the whole circuit (the pass above).
+Each LO driver retimes its edges from the shared gated clock, so one large device per phase passes the common clock edge instead of six flip-flops and their drivers setting each edge, and both edges now start at the rising GCLK: the rising edge through a 9 um nmos pair, the falling edge through an nmos stack that discharges a small precharged node, which turns on a 30 um pull-up (doc/logen.rst, doc/attempts/logen_skew_3.rst). The table gives the largest LO edge offset against LO0 and the worst product after trim on the sign-off's mismatch samples: with the former drivers (the `.ci/run` pass of commit 4f09b42, schematic generator, offsets at tt only, from the model's edge extraction), with the first retiming drivers as a schematic (the pass of commit b5ee890) and extracted (the pass of commit 85cc792), and with both edges from GCLK, extracted (the pass above). The offsets of the last three columns are the trim's corner bursts.
 
-| Corner | LO offset, former drivers (ps) | Retiming, schematic (ps) | Retiming, extracted (ps) | Worst after trim: former, schematic, extracted (dBc) |
-|---|---|---|---|---|
-| tt | 15.6, 13.3 | 3.08, 1.49 | 3.36, 5.12 | -43.89, -42.89; -43.97, -44.10; -43.94, -44.07 |
-| ss -40 C | not measured | 6.33, 2.89 | 10.18, 13.24 | -39.71, -37.38; -41.83, -42.05; -41.75, -41.96 |
-| ff 85 C | not measured | 4.12, 3.84 | 1.85, 3.28 | -45.09, -44.64; -45.37, -45.50; -45.37, -45.41 |
+| Corner | Former drivers (ps) | Retiming, schematic (ps) | Retiming, extracted (ps) | Both edges from GCLK (ps) | Worst after trim, last pass (dBc) |
+|---|---|---|---|---|---|
+| tt | 15.6, 13.3 | 3.08, 1.49 | 3.36, 5.12 | 3.25, 4.98 | -43.95, -43.83 |
+| ss -40 C | not measured | 6.33, 2.89 | 10.18, 13.24 | 5.78, 10.74 | -41.80, -41.70 |
+| ff 85 C | not measured | 4.12, 3.84 | 1.85, 3.28 | 2.03, 3.56 | -45.30, -45.05 |
 
-The last two columns of offsets are the trim's corner bursts. On the LO generator's own block bench into the extracted core, four fixed samples of the former drivers read 16.2 to 26.2 ps at tt, 35.6 to 64.8 ps at ss, -40 C and 10.0 to 17.7 ps at ff (schematic). The drawn block's extraction reads the `logen_skew` figures of the table, and at ss, -40 C it misses the 10 ps budget on one sample by itself and on both in the trim's corner bursts; the rejection after trim moves by under 0.1 dB. Two attempts to close it are recorded (`doc/attempts/logen_skew_2.rst`): the falling edges start from GCLKB one inverter before GCLK starts the rising ones, and the slow pmos pair that fills that gap sets their spread.
+Before the retiming drivers the worst product after trim was -43.89 and -42.89 dBc at tt, -39.71 and -37.38 dBc at ss and -45.09 and -44.64 dBc at ff. On the LO generator's own block bench into the extracted core, four fixed samples of the former drivers read 16.2 to 26.2 ps at tt, 35.6 to 64.8 ps at ss, -40 C and 10.0 to 17.7 ps at ff (schematic). The drawn block's extraction now holds `logen_skew` at every corner, by 0.06 ps on ss sample 2, where the rising edges spread most; in the trim's corner burst on that sample (whole circuit at its trim codes, looser tolerances, judged by no row) the offset reads 10.74 ps. The attempts are recorded in `doc/attempts/logen_skew_2.rst` and `_3.rst`.
 
 ### Open items
 
-stress_1v8 is out of reach (the lock's `out_of_reach` names the three attempts in `doc/attempts/`; a fourth, `stress_1v8_4.rst`, holds the core's enable inverter with a 48 um nmos and takes it out of the worst pairs). At ff the supply equals the 1.98 V limit, and every logic rail returns to VDD in power-down. With the extracted LO generator the worst pair at ff is its driver latch's master gate nmos at the first clock edge of the run, and at tt a flop's master hold pmos as PD falls. Closing the row needs regulated logic rails and a cascode bias below VDD.
+stress_1v8 is out of reach (the lock's `out_of_reach` names the three attempts in `doc/attempts/`; a fourth, `stress_1v8_4.rst`, holds the core's enable inverter with a 48 um nmos and takes it out of the worst pairs). At ff the supply equals the 1.98 V limit, and every logic rail returns to VDD in power-down. The worst pair at ff is now the clock gate's CLK nmos, drain to body, as SLEEP rises and CLK keeps running (958 ns), and at tt a driver latch's master hold nmos as PD falls. Closing the row needs regulated logic rails and a cascode bias below VDD.
 
-The `.ci/run` pass above took 38.1 minutes on 8 cores and 176.4 CPU-minutes (175.4 user, 1.0 system), over the 150 CPU-minutes that a 2-core machine allows; 15.7 of them are a second, identical ss -40 C burst that `signoff` runs for `output_power`. That budget miss stands in `signoff/pending` with the others (the LO generator's skew row, the tool's second burst, and a wake-up L di/dt of 0.324 V at the crossing ff, 1.98 V, -40 C). The design review and its runs are in `doc/design_review.rst`, the crossings in `doc/crossings.rst`, the model in `doc/model.rst`, the flow in `doc/flow.rst`, the LO generator in `doc/logen.rst`, the CPU profile in `doc/integration_notes.rst`, the datasheet in `doc/datasheet.rst`.
+The `.ci/run` pass above took 24.7 minutes on 8 cores and 112.9 CPU-minutes (112.1 user, 0.8 system), within the 150 CPU-minutes that a 2-core machine allows. The host was faster than in the pass before: `signoff/core.toml`'s benches, which did not change, ran in 0.6 minutes a corner against 0.8 to 0.9, and a burst deck took about a third less time a point, so a slower host takes more (the pass of 85cc792 took 176.4). 10.3 of those minutes are a second, identical ss -40 C burst that `signoff` runs for `output_power`, a tool item in `signoff/pending`, as is a wake-up L di/dt of 0.324 V at the crossing ff, 1.98 V, -40 C. The design review and its runs are in `doc/design_review.rst`, the crossings in `doc/crossings.rst`, the model in `doc/model.rst`, the flow in `doc/flow.rst`, the LO generator in `doc/logen.rst`, the CPU profile in `doc/integration_notes.rst`, the datasheet in `doc/datasheet.rst`.
 
 ## Pins
 
