@@ -87,7 +87,9 @@ now covers it, and the state of that run in this cut.
        the drawn LO generator's schematic (integration notes, Where the
        burst's time goes). Every figure of the README, the datasheet and
        this table that names no other run comes from this pass; the
-       earlier passes are in git's history.
+       earlier passes are in git's history. A second fresh-clone pass, of
+       the documents' commit d270e92, gave the same values table and
+       verdicts in 25.2 minutes and 114.9 CPU-minutes.
    * - R6
      - A NAND of CLK and SLEEP passes the clock while asleep.
      - minor

@@ -464,6 +464,8 @@ points as before (30,042 at tt against 29,071), and the core's own benches,
 which did not change, ran in 0.6 minutes a corner against 0.8 to 0.9 in
 the pass of 85cc792, so most of the drop is the host's speed on that day,
 not the circuit. The budget is met in that pass; a slower host takes more.
+A second pass, of the documents' commit d270e92, took 25.2 minutes and
+114.9 CPU-minutes with the same values.
 
 Where the burst's time goes
 ---------------------------
