@@ -631,7 +631,7 @@ proc latch_leaves {k d} {
 }
 
 proc stage_leaves {k out} {
-    set map [dict create VDD VDDO VSS VSS CLK gclk CLKB gclkb LO LO$k]
+    set map [dict create VDD VDDO VSS VSS CLK gclk LO LO$k]
     return [list [leaf stage drv$k $map lodrv] \
         [leaf inv buf$k.a [dict create VDD VDDO VSS VSS A LO$k Y buf$k.b]] \
         [leaf inv buf$k.b [dict create VDD VDDO VSS VSS A buf$k.b Y $out]]]
