@@ -87,9 +87,11 @@ now covers it, and the state of that run in this cut.
        the drawn LO generator's schematic (integration notes, Where the
        burst's time goes). Every figure of the README, the datasheet and
        this table that names no other run comes from this pass; the
-       earlier passes are in git's history. A second fresh-clone pass, of
-       the documents' commit d270e92, gave the same values table and
-       verdicts in 25.2 minutes and 114.9 CPU-minutes.
+       earlier passes are in git's history. Two later fresh-clone passes
+       gave the same values table and verdicts: of the documents' commit
+       d270e92 in 25.2 minutes and 114.9 CPU-minutes, and of commit
+       ba7f0c4 (the stage cell's unused CLKB map entry dropped, extraction
+       unchanged), the last, in 25.0 minutes and 113.9 CPU-minutes.
    * - R6
      - A NAND of CLK and SLEEP passes the clock while asleep.
      - minor
