@@ -270,7 +270,8 @@ Design failures
   too little drain voltage, the pair could no longer steer fully and 56 uA
   stayed on MP13 (7.2 % residue at SLEEP). Only two of the eight dump devices
   now feed the sink, through an lvt mirror, and the residue is at most
-  0.46 % at every corner and crossing.
+  0.46 % at every corner and crossing of the block bench; in the macro more
+  is left when SLEEP rises.
 
 Known limits
 ------------

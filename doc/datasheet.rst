@@ -113,10 +113,16 @@ Power-down and wake-up
 Event                                            Timing
 ===============================================  ================================
 PD rises                                         RAMP_EN falls at once
-Tail currents ramp down                          1 % of full within 200 to 270 ns
+Tail currents ramp down                          most of the way before SLEEP.
+                                                 On the bias block alone (nominal
+                                                 resistors and capacitors, static
+                                                 tail drains) 1 % of full is
+                                                 reached within 200 to 270 ns; in
+                                                 the macro it is not reached
+                                                 before SLEEP.
 SLEEP rises                                      24 SCLK cycles after PD, about
-                                                 300 ns, with under 0.5 % of the
-                                                 tail left
+                                                 300 ns, and cuts the tail
+                                                 current that is still flowing.
 Asleep                                           clock gated, every LO low, bias
                                                  loop off
 PD falls                                         SLEEP and the delay line clear
@@ -130,10 +136,11 @@ about 300 ns after PD rises. If the clock stops earlier, SLEEP never rises:
 the tails still ramp down, but the bias loop stays on and the power-down
 current is not reached until the clock runs again.
 
-PD reaches the sequencer through an RC filter of about 10 ns, so a pulse on
-PD shorter than that is not seen. A PD pulse that ends before SLEEP leaves
-the LO running and ramps the tails back up. The wake-up plot below shows
-the envelope at ss, 1.62 V, -40 C, the slowest corner.
+PD reaches the sequencer through an RC filter that slows its edge to about
+10 ns. The filter does not reject short pulses, so PD must be free of
+glitches. A PD pulse that ends before SLEEP leaves the LO running and ramps
+the tails back up. The wake-up plot below shows the envelope at ss, 1.62 V,
+-40 C, the slowest corner.
 
 Production trim
 ---------------
@@ -180,12 +187,12 @@ end of the judged window. The model's spectrum to 630 MHz on the parameters
 of tt sample 1 is below. The 5th and 7th LO sidebands sit at 390 and
 570 MHz, beyond the judged window:
 
-==================  ===========  ===========  ===========  ===========  ==============
-Sideband            tt, 27 C     ss, -40 C    ss, 85 C     ff, 85 C     Model, tt
-==================  ===========  ===========  ===========  ===========  ==============
-5fLO - fBB, 390 MHz -14.40 dBc   -14.12 dBc   -14.40 dBc   -14.58 dBc   -13.86 dBc
-7fLO + fBB, 570 MHz -17.63 dBc   -18.31 dBc   -18.37 dBc   -17.51 dBc   -17.01 dBc
-==================  ===========  ===========  ===========  ===========  ==============
+===================  ===========  ===========  ===========  ===========  ==============
+Sideband             tt, 27 C     ss, -40 C    ss, 85 C     ff, 85 C     Model, tt
+===================  ===========  ===========  ===========  ===========  ==============
+5fLO - fBB, 390 MHz  -14.40 dBc   -14.12 dBc   -14.40 dBc   -14.58 dBc   -13.86 dBc
+7fLO + fBB, 570 MHz  -17.63 dBc   -18.31 dBc   -18.37 dBc   -17.51 dBc   -17.01 dBc
+===================  ===========  ===========  ===========  ===========  ==============
 
 The transistor columns are the burst bench's figures (``sideband5_dbc``,
 ``sideband7_dbc``, judged by no row) in the table's run; the model column is

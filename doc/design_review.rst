@@ -8,9 +8,10 @@ reviewed against its own runs (C1 to C11), the plan change for the
 drawn core was reviewed once more (D1 to D5), and so was the plan change
 for the whole macro drawn (F1 to F5). E1 to E26 are what the runs of the
 model, the flow, the CPU work, the LO generator's rework and the drawn LO
-generator found. The plan carries the fixes of
-the first review. This table keeps each finding with the run or test that
-now covers it, and the state of that run in this cut.
+generator found; E27 corrects two datasheet statements on power-down. The
+plan carries the fixes of the first review. This table keeps each finding
+with the run or test that now covers it, and the state of that run in this
+cut.
 
 .. list-table::
    :header-rows: 1
@@ -606,6 +607,12 @@ now covers it, and the state of that run in this cut.
      - Each candidate is drawn and extracted before its width is chosen:
        the output nmos was chosen from drawn runs at 12, 14 and 16 um.
      - doc/attempts/logen_skew_3.rst. Fixed in the procedure.
+   * - E27
+     - The datasheet gave the bias block bench's ramp-down as the macro's,
+       and PD's edge filter as rejecting short pulses.
+     - minor, documents
+     - Datasheet, README and the bias, sequencer and logic notes reworded.
+     - No run; documents only. Fixed.
    * - F1
      - The LVS references would hold ideal capacitors (the gated clock's
        wire estimate in logen, the top level's SLEEP, RAMP_EN and SCLK

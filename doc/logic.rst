@@ -19,10 +19,11 @@ sequence ff_hot    model/tb_logic.sv      model/ramps/ff_hot.par (ff, 1.98 V, 85
 reset              model/tb_reset.sv      defaults, output loop left out
 =================  =====================  ==========================================
 
-PD reaches the RTL directly, without the rail cell's filter of about 10 ns,
-and SCLK is LO0 with no buffer delay. The ramp files carry the bias ramp
-bench's times at each corner (doc/bias.rst), so the sequence is checked
-against the slowest ramp-down (ss, -40 C) and the slowest ramp-up (ss, 85 C).
+PD reaches the RTL directly, without the rail cell's filter that slows PD's
+edge to about 10 ns, and SCLK is LO0 with no buffer delay. The ramp files
+carry the bias ramp bench's times at each corner (doc/bias.rst), so the
+sequence is checked against the slowest ramp-down (ss, -40 C) and the
+slowest ramp-up (ss, 85 C).
 The earlier Icarus bench of the sequencer alone (tests/seq/tb_seq.sv,
 ``make logic-unit``) is unchanged.
 

@@ -6,8 +6,9 @@ Design
 
 The sequencer turns the PD pin into the two controls of the power-down
 sequence. RAMP_EN is the inverse of PD, so the bias starts its ramp down the
-moment PD rises. SLEEP follows PD only after the tail currents have ramped down
-at every corner, and then stops the gated clock, forces the LO low and shuts
+moment PD rises. SLEEP follows PD after the bias block's own ramp-down has
+ended at every corner; in the macro some tail current is still flowing then,
+and SLEEP cuts it as it stops the gated clock, forces the LO low and shuts
 the bias loop.
 
 The delay is one shift line of ``STAGES`` flip-flops (24 today) clocked by

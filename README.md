@@ -88,7 +88,7 @@ The `.ci/run` pass above took 24.7 minutes on 8 cores and 112.9 CPU-minutes (112
 | BB0 to BB5 | analog input | six-phase baseband, VCM 1.25 V, full scale 0.125 V peak on each pin |
 | OUTP, OUTN | analog output | open drains of the cascode pair |
 
-The benches drive CLK from 0 to VDD with 100 ps edges through 50 ohm, each BB pin through 100 ohm and PD and every EN pin through 100 ohm. Each choke is 1 uH with 0.5 ohm in series and a parallel loss for Q 30 at 90 MHz. Inside the macro the LO drivers and the clock gate, the LO generator's ring and the sequencer run from rails fed from VDD through kit resistors (VDDO, VDDL, VDDS), and PD reaches the sequencer through an RC filter of about 10 ns.
+The benches drive CLK from 0 to VDD with 100 ps edges through 50 ohm, each BB pin through 100 ohm and PD and every EN pin through 100 ohm. Each choke is 1 uH with 0.5 ohm in series and a parallel loss for Q 30 at 90 MHz. Inside the macro the LO drivers and the clock gate, the LO generator's ring and the sequencer run from rails fed from VDD through kit resistors (VDDO, VDDL, VDDS), and PD reaches the sequencer through an RC filter that slows PD's edge to about 10 ns.
 
 ## Use
 
