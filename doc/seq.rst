@@ -6,10 +6,9 @@ Design
 
 The sequencer turns the PD pin into the two controls of the power-down
 sequence. RAMP_EN is the inverse of PD, so the bias starts its ramp down the
-moment PD rises. SLEEP follows PD after the bias block's own ramp-down has
-ended at every corner; in the macro some tail current is still flowing then,
-and SLEEP cuts it as it stops the gated clock, forces the LO low and shuts
-the bias loop.
+moment PD rises. SLEEP follows PD after a delay longer than the bias block
+bench's ramp-down at every corner, and then stops the gated clock, forces the
+LO low and shuts the bias loop.
 
 The delay is one shift line of ``STAGES`` flip-flops (24 today) clocked by
 SCLK (LO0 at 80 MHz, 12.5 ns), so SLEEP rises 24 clocks (300 ns) after PD.
