@@ -88,11 +88,13 @@ cut.
        the drawn LO generator's schematic (integration notes, Where the
        burst's time goes). Every figure of the README, the datasheet and
        this table that names no other run comes from this pass; the
-       earlier passes are in git's history. Two later fresh-clone passes
+       earlier passes are in git's history. Three later fresh-clone passes
        gave the same values table and verdicts: of the documents' commit
-       d270e92 in 25.2 minutes and 114.9 CPU-minutes, and of commit
-       ba7f0c4 (the stage cell's unused CLKB map entry dropped, extraction
-       unchanged), the last, in 25.0 minutes and 113.9 CPU-minutes.
+       d270e92 in 25.2 minutes and 114.9 CPU-minutes, of commit ba7f0c4
+       (the stage cell's unused CLKB map entry dropped, extraction
+       unchanged) in 25.0 minutes and 113.9 CPU-minutes, and of the
+       documents' commit dd1f1c7 (E27), the last, in 28.5 minutes and
+       130.8 CPU-minutes (129.8 user, 1.0 system).
    * - R6
      - A NAND of CLK and SLEEP passes the clock while asleep.
      - minor

@@ -74,7 +74,7 @@ Before the retiming drivers the worst product after trim was -43.89 and -42.89 d
 
 stress_1v8 is out of reach (the lock's `out_of_reach` names the three attempts in `doc/attempts/`; a fourth, `stress_1v8_4.rst`, holds the core's enable inverter with a 48 um nmos and takes it out of the worst pairs). At ff the supply equals the 1.98 V limit, and every logic rail returns to VDD in power-down. The worst pair at ff is now the clock gate's CLK nmos, drain to body, as SLEEP rises and CLK keeps running (958 ns), and at tt a driver latch's master hold nmos as PD falls. Closing the row needs regulated logic rails and a cascode bias below VDD.
 
-The `.ci/run` pass above took 24.7 minutes on 8 cores and 112.9 CPU-minutes (112.1 user, 0.8 system), within the 150 CPU-minutes that a 2-core machine allows. The host was faster than in the pass before: `signoff/core.toml`'s benches, which did not change, ran in 0.6 minutes a corner against 0.8 to 0.9, and a burst deck took about a third less time a point, so a slower host takes more (the pass of 85cc792 took 176.4). Two later fresh-clone passes gave the same values and verdicts: of commit d270e92 (documents only) in 25.2 minutes and 114.9 CPU-minutes, and of commit ba7f0c4 (an unused map entry dropped from the layout script, extraction unchanged) in 25.0 minutes and 113.9 CPU-minutes. 10.3 of those minutes are a second, identical ss -40 C burst that `signoff` runs for `output_power`, a tool item in `signoff/pending`, as is a wake-up L di/dt of 0.324 V at the crossing ff, 1.98 V, -40 C. The design review and its runs are in `doc/design_review.rst`, the crossings in `doc/crossings.rst`, the model in `doc/model.rst`, the flow in `doc/flow.rst`, the LO generator in `doc/logen.rst`, the CPU profile in `doc/integration_notes.rst`, the datasheet in `doc/datasheet.rst`.
+The `.ci/run` pass above took 24.7 minutes on 8 cores and 112.9 CPU-minutes (112.1 user, 0.8 system), within the 150 CPU-minutes that a 2-core machine allows. The host was faster than in the pass before: `signoff/core.toml`'s benches, which did not change, ran in 0.6 minutes a corner against 0.8 to 0.9, and a burst deck took about a third less time a point, so a slower host takes more (the pass of 85cc792 took 176.4). Three later fresh-clone passes gave the same values and verdicts: of commit d270e92 (documents only) in 25.2 minutes and 114.9 CPU-minutes, of commit ba7f0c4 (an unused map entry dropped from the layout script, extraction unchanged) in 25.0 minutes and 113.9 CPU-minutes, and of commit dd1f1c7 (documents only), the last, in 28.5 minutes and 130.8 CPU-minutes (129.8 user, 1.0 system). 10.3 of those minutes are a second, identical ss -40 C burst that `signoff` runs for `output_power`, a tool item in `signoff/pending`, as is a wake-up L di/dt of 0.324 V at the crossing ff, 1.98 V, -40 C. The design review and its runs are in `doc/design_review.rst`, the crossings in `doc/crossings.rst`, the model in `doc/model.rst`, the flow in `doc/flow.rst`, the LO generator in `doc/logen.rst`, the CPU profile in `doc/integration_notes.rst`, the datasheet in `doc/datasheet.rst`.
 
 ## Pins
 
